@@ -1,0 +1,39 @@
+* ----------------------------------------------------------------------
+* ex_xorxnr2_1.spice  simultaneous XOR and XNOR with restoring outputs
+* ----------------------------------------------------------------------
+
+* The transmission-gate pairs follow the simultaneous XOR-XNOR generation
+* of section III of "Ultra-Low Voltage 4-to-2 Compressors for Near-Vth
+* Computing", with buffered inputs and outputs.
+
+.subckt ex_xorxnr2_1 A B VGND VNB VPB VPWR X Y
+
+* input inverters
+* XM4 is two fingers of 0.47, because the rise of BN starts the slower
+* B to BB path and also charges one TG node.
+XM1  AN  A   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XM2  AN  A   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.47 l=0.15
+XM3  BN  B   VGND VNB sky130_fd_pr__nfet_01v8     w=0.45 l=0.15
+XM4  BN  B   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.94 l=0.15
+XM5  BB  BN  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XM6  BB  BN  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.47 l=0.15
+
+* XNOR node, XNI = A ? BB : BN
+XM7  XNI A   BB   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XM8  XNI AN  BB   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XM9  XNI AN  BN   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XM10 XNI A   BN   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+* XOR node, XOI = A ? BN : BB
+XM11 XOI A   BN   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XM12 XOI AN  BN   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XM13 XOI AN  BB   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XM14 XOI A   BB   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+* output inverters
+XM15 X   XNI VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XM16 X   XNI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.47 l=0.15
+XM17 Y   XOI VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XM18 Y   XOI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.47 l=0.15
+
+.ends

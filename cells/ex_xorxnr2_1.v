@@ -1,0 +1,13 @@
+// ----------------------------------------------------------------------
+// ex_xorxnr2_1.v  behaviour of the XOR-XNOR block
+// ----------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module ex_xorxnr2_1 (A, B, X, Y);
+  input  A, B;
+  output X, Y;
+
+  assign X = A ^ B;
+  assign Y = ~(A ^ B);
+endmodule

@@ -1,0 +1,151 @@
+=======================
+exor-loom design review
+=======================
+
+The plan of exor-loom went through a design review before any layout was
+drawn. Every finding changed the plan, and no requirement was eased. This
+table keeps each finding with the test or run that covers it, so that a
+finding stays closed once its part is built. A finding that is not covered
+yet stands in signoff/pending under the key given.
+
+1 Findings
+==========
+
+The findings of the design review are listed in the table below. Severity is
+high where a gate cannot pass or a check cannot fail, and medium otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 33 27
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The combined models have no bin below W = 0.42 um, so a narrower
+       finger passes DRC and LVS and then stops every simulation.
+     - high
+     - The least finger is 0.42 um for both device types. The reader rejects
+       a narrower device, and folding stops and names the device where W/n
+       would fall below 0.42 um.
+     - tests/tcl/test_reader.tcl and tests/tcl/test_fold.tcl (W = 0.415 um
+       is rejected, 0.42 um is accepted, and W = 0.70 um at a 0.65 um limit
+       stops).
+   * - R2
+     - An exhaustive break search over every flip of eight columns takes
+       hours.
+     - high
+     - Column orders and pairings are enumerated, and a two-state pass along
+       each row finds the best flips exactly.
+     - Partly. tests/tcl/test_order.tcl checks the two-state pass against
+       full flip enumeration on up to five columns. The break check is not
+       written yet (brief:check:breaks).
+   * - R3
+     - A best-flip count cannot see a reversed column order.
+     - medium
+     - The break check counts breaks as drawn in build/mag, and the reversed
+       order fault targets a network with a series stack.
+     - Not covered yet. The break check and its fault
+       (brief:check:breaks, brief:fault:order_reversed).
+   * - R4
+     - The solver's step and the netlist order decide an exact tie of the
+       mutex.
+     - high
+     - Exclusion is judged at every separation. Resolution time is judged
+       at 10 ps over mismatch samples, and the tie as a yield of a
+       resolved-within-10-ns flag.
+     - Not covered yet. The mutex bench under the mutex specification rows
+       of signoff (brief:proof:mutex_bench).
+   * - R5
+     - At 0.6 V the cold corner is the slow one, and a fixed slew index is
+       far too short there.
+     - medium
+     - The next release characterises at ss, -40 C and 0.6 V, with a hot ss
+       run for leakage, and takes each corner's index from an FO4 stage
+       measured at that corner.
+     - Not covered yet. The next release (brief:release:slow_0v60).
+   * - R6
+     - Pairing by common gate costs the buffered transmission-gate mux a
+       break that a checker starting from the same columns cannot see.
+     - high
+     - The synthesiser orders each network under both pairing rules and
+       keeps the one with fewer breaks. The break check enumerates
+       pairings too.
+     - tests/tcl/test_order.tcl (the mux has 1 break under common-gate
+       pairing and 0 under transmission-gate pairing, and both rules
+       together pick the latter).
+   * - R7
+     - A build that writes the committed views in place leaves
+       [[rebuilt]] comparing a file with itself.
+     - high
+     - Every view is built into build/. Only ``make release-views`` copies
+       them into lef/, lib/ and verilog/, and [[rebuilt]] compares lef/
+       with build/lef.
+     - tests/test_views_apart.py (no recipe outside release-views writes
+       lef/, lib/ or verilog/, and planted Makefiles that do are caught).
+       The [[rebuilt]] entry of signoff compares lef/ with build/lef once
+       a LEF is released.
+   * - R8
+     - ex_c2_1 has no arc for Q rising when RESET_B is released with A and
+       B high.
+     - medium
+     - The arcs of each sequential cell are found by walking its
+       statetable, so every single-input change that moves an output has
+       an arc.
+     - Not covered yet. Characterisation and the arcs check of signoff on
+       the C-elements (brief:view:liberty, brief:cell:ex_c2_1).
+   * - R9
+     - The margin check flags spacings at the rule inside kit cells.
+     - medium
+     - Only pairs with at least one exor-loom shape are judged, and
+       kit-to-own pairs only across the junction.
+     - Not covered yet. The margin script (brief:check:margins).
+   * - R10
+     - The first block needs ex_mutex2_1, which is drawn later.
+     - medium
+     - The block is built in stages. The first stage has no arbiter, and
+       arbitration joins when ex_mutex2_1 is drawn.
+     - Not covered yet. The routed block (brief:proof:routed_block).
+   * - R11
+     - Characterisation of the compressor overruns its CI stage.
+     - high
+     - Side states are searched at the middle grid point only, one ngspice
+       process runs each input pin, and the library is capped at 4,800
+       transients for two corners.
+     - Not covered yet. The characteriser, which prints its count and time
+       in every CI log (brief:view:liberty).
+   * - R12
+     - Two cuts rarely fit at one-site pitch, so a check on the drawn
+       overlap cannot fail.
+     - medium
+     - The template states the two-cut rule by device width and column
+       pitch, and the cut check judges from those.
+     - Not covered yet. The cut redundancy check (brief:check:cuts).
+
+2 Mutex bench cases
+===================
+
+Two more cases concern the mutex bench. They are listed in the table below
+with the fix suggested for each. Both stand in signoff/pending under
+brief:proof:mutex_bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Id
+     - Case
+     - Suggested fix
+     - Status
+   * - M1
+     - The exclusion bench runs fixed separations, so it can step over the
+       separation at which the drawn mutex is metastable.
+     - Bisect the separation to find the metastable point and judge
+       exclusion there.
+     - Not built yet. The mutex is drawn in a later part.
+   * - M2
+     - The 10 ps resolution case drives the requests in one order only.
+     - Run the case with each request first.
+     - Not built yet. The mutex is drawn in a later part.

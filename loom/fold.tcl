@@ -1,0 +1,76 @@
+# ============================================================================
+# fold.tcl                      Device folding into fingers
+# ============================================================================
+
+namespace eval loom::fold {
+    namespace export fold
+}
+
+# Widths print with no float residue and at least the given number of
+# decimals. Messages use two (0.70), finger widths one (0.5), so that a
+# caller's expr never falls into integer division.
+proc loom::fold::Format {value {decimals 2}} {
+    set text [format %.3f $value]
+    while {[string index $text end] eq "0"
+            && [string length $text] - [string first . $text] - 1 > $decimals} {
+        set text [string range $text 0 end-1]
+    }
+    return $text
+}
+
+proc loom::fold::fold {devices limits} {
+    set fingers {}
+    foreach device $devices {
+        set name [dict get $device name]
+        set type [dict get $device type]
+        if {![dict exists $limits $type]} {
+            error "device $name: no finger limit for type $type"
+        }
+        set limit [dict get $limits $type]
+        set least [expr {[dict exists $limits least] ? [dict get $limits least] : 0.42}]
+        set w [dict get $device w]
+        if {![string is double -strict $w] || $w <= 0} {
+            error "device $name: W = $w is not a positive width"
+        }
+        if {![string is double -strict $limit] || $limit <= 0} {
+            error "device $name: finger limit $limit for $type is not a positive width"
+        }
+        set nf [expr {[dict exists $device nf] ? [dict get $device nf] : 1}]
+        set m  [expr {[dict exists $device m]  ? [dict get $device m]  : 1}]
+        foreach {key value} [list nf $nf m $m] {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "device $name: $key = $value is not a positive integer"
+            }
+        }
+
+        # Finger count
+        set units [expr {round($w * 200) * $m}]
+        set total [expr {$units / 200.0}]
+        set count [expr {max($nf * $m, int(ceil($total / $limit - 1e-9)))}]
+
+        # Finger widths in grid units, the first ones one unit wider
+        set base  [expr {$units / $count}]
+        set extra [expr {$units % $count}]
+        if {$base / 200.0 < $least - 1e-9} {
+            set widths [Format [expr {$base / 200.0}]]
+            if {$extra} {
+                set widths "[Format [expr {($base + 1) / 200.0}]] and $widths"
+            }
+            error "device $name: W = [Format $total] um needs $count fingers\
+                   of $widths um at the [Format $limit] um limit, below the\
+                   least finger of [Format $least] um"
+        }
+
+        set parent [dict remove $device nf m]
+        for {set k 0} {$k < $count} {incr k} {
+            set width [expr {$k < $extra ? $base + 1 : $base}]
+            set finger $parent
+            dict set finger finger $k
+            dict set finger parent $name
+            dict set finger name [expr {$count > 1 ? "${name}_f$k" : $name}]
+            dict set finger w [Format [expr {$width / 200.0}] 1]
+            lappend fingers $finger
+        }
+    }
+    return $fingers
+}

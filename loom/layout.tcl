@@ -1,0 +1,241 @@
+# ============================================================================
+# layout.tcl                    Synthesis chain from netlist to shapes
+# ============================================================================
+
+namespace eval loom {}
+set loom::root [file dirname [file normalize [info script]]]
+foreach part {geometry reader fold order sharing placement routing pins} {
+    source [file join $loom::root $part.tcl]
+}
+
+namespace eval loom {
+    namespace import ::loom::geometry::du ::loom::geometry::tval ::loom::geometry::gap
+}
+
+# ----------------------------------------------------------------------------
+# Port classes
+# ----------------------------------------------------------------------------
+
+proc loom::port_classes {netlist} {
+    set classes [dict create]
+    set gates {}
+    foreach device [dict get $netlist devices] {
+        lappend gates [dict get $device g]
+    }
+    foreach port [dict get $netlist ports] {
+        switch -- $port {
+            VPWR - VPB {dict set classes $port power}
+            VGND - VNB {dict set classes $port ground}
+            default {
+                dict set classes $port [expr {$port in $gates ? "input" : "output"}]
+            }
+        }
+    }
+    return $classes
+}
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+
+# Pins are chosen first, on the fixed shapes alone, and the nets are then
+# negotiated. A pin that finds no place grows the cell by one site at its
+# right edge, a counted number of times.
+proc loom::route_placed {template placed classes growths passes} {
+    set supplies {VPWR VGND}
+    set site [tval $template site_width]
+    set failed ""
+    for {set growth 0} {$growth <= $growths} {incr growth} {
+        set width [expr {[dict get $placed width] + $growth * $site}]
+        loom::routing::grid $template $width
+        foreach item [dict get $placed shapes] {
+            set layer [dict get $item layer]
+            if {$layer in {locali metal1 viali}} {
+                set rect [dict get $item rect]
+                if {[dict get $item net] in $supplies && [lindex $rect 2] == [dict get $placed width]} {
+                    lset rect 2 $width
+                }
+                loom::routing::fix $layer $rect [dict get $item net]
+            }
+        }
+
+        set terminals [dict create]
+        dict for {net items} [dict get $placed terminals] {
+            if {$net in $supplies} continue
+            foreach item $items {dict lappend terminals $net [lindex $item 1]}
+        }
+        set pins [dict create]
+        set failed ""
+        foreach port [dict keys $classes] {
+            if {[dict get $classes $port] ni {input output}} continue
+            if {![dict exists $terminals $port]} {error "port $port has no terminal in the layout"}
+            set pin [loom::pins::choose $template $width $port [dict get $terminals $port] 0]
+            if {$pin eq ""} {
+                set failed "no place for pin $port"
+                break
+            }
+            dict set pins $port $pin
+            dict lappend terminals $port [dict get $pin rect]
+        }
+        if {$failed ne ""} {
+            if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: $failed"}
+            continue
+        }
+        set result [loom::routing::negotiate $terminals $passes]
+        if {[dict get $result ok]} {
+            return [dict create ok 1 pins $pins width $width growth $growth \
+                passes [dict get $result pass] \
+                shapes [loom::routing::shapes [dict keys $terminals]]]
+        }
+        return [dict create ok 0 failed "net [dict get $result net] after $passes passes" \
+            places [dict get $result places]]
+    }
+    return [dict create ok 0 failed $failed places {}]
+}
+
+# The junction between two columns where most conflicts lie.
+proc loom::worst_junction {xs places} {
+    set tally [dict create]
+    foreach x $places {
+        set index 1
+        while {$index < [llength $xs] - 1 && $x > [lindex $xs $index]} {incr index}
+        if {$index < [llength $xs]} {dict incr tally $index}
+    }
+    set best ""
+    dict for {index count} $tally {
+        if {$best eq "" || $count > [dict get $tally $best]} {set best $index}
+    }
+    return $best
+}
+
+# ----------------------------------------------------------------------------
+# Notches
+# ----------------------------------------------------------------------------
+
+# Two shapes of one net closer than the spacing would leave a notch, so the
+# gap between them is filled where they face each other. A fill can open a
+# notch of its own against a third shape, so the filling repeats, a counted
+# number of rounds.
+proc loom::fill_notches {template shapes} {
+    set fills {}
+    for {set round 0} {$round < 6} {incr round} {
+        set added [fill_round $template [concat $shapes $fills]]
+        if {$added eq ""} break
+        lappend fills {*}$added
+    }
+    return $fills
+}
+
+proc loom::fill_round {template shapes} {
+    set space [dict create locali [loom::routing::space $template {li li}] \
+        metal1 [loom::routing::space $template {met1 met1}]]
+    set fills {}
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $shapes $i] layer a net
+        if {![dict exists $space $layer]} continue
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $shapes $j] otherLayer b otherNet
+            if {$otherLayer ne $layer || $otherNet ne $net} continue
+            set distance [gap $a $b]
+            if {$distance <= 0 || $distance >= [dict get $space $layer]} continue
+            set fill [gap_fill $a $b]
+            if {![covered $fill $layer $net [concat $shapes $fills]]} {
+                lappend fills [list $layer $fill $net]
+            }
+        }
+    }
+    return $fills
+}
+
+proc loom::covered {rect layer net shapes} {
+    lassign $rect f0 g0 f1 g1
+    foreach item $shapes {
+        lassign $item itemLayer itemRect itemNet
+        if {$itemLayer ne $layer || $itemNet ne $net} continue
+        lassign $itemRect c0 d0 c1 d1
+        if {$c0 <= $f0 && $d0 <= $g0 && $c1 >= $f1 && $d1 >= $g1} {return 1}
+    }
+    return 0
+}
+
+# The gap between two rectangles: across their common span where they face
+# each other, or the corner box where they only meet diagonally.
+proc loom::gap_fill {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set ox0 [expr {max($ax0, $bx0)}]
+    set ox1 [expr {min($ax1, $bx1)}]
+    set oy0 [expr {max($ay0, $by0)}]
+    set oy1 [expr {min($ay1, $by1)}]
+    if {$ox0 < $ox1} {
+        return [list $ox0 [expr {min($ay1, $by1)}] $ox1 [expr {max($ay0, $by0)}]]
+    } elseif {$oy0 < $oy1} {
+        return [list [expr {min($ax1, $bx1)}] $oy0 [expr {max($ax0, $bx0)}] $oy1]
+    }
+    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+        [expr {max($ax0, $bx0)}] [expr {max($ay0, $by0)}]]
+}
+
+# ----------------------------------------------------------------------------
+# Chain
+# ----------------------------------------------------------------------------
+
+proc loom::synthesise {template path} {
+    set netlist [loom::reader::read_subckt $path \
+        [dict create least [dict get $template least_finger] lmin [dict get $template device_limits l]]]
+    set limits [dict merge [dict get $template finger_limit] \
+        [dict create least [dict get $template least_finger]]]
+    set fingers [loom::fold::fold [dict get $netlist devices] $limits]
+
+    set orders {}
+    set breaks 0
+    foreach network [loom::order::networks $fingers] {
+        set result [loom::order::order $fingers $network]
+        lappend orders $result
+        incr breaks [dict get $result breaks]
+    }
+    set supplies {VPWR VGND}
+    set columns [loom::sharing::concatenate $fingers $orders $supplies]
+    set ports [dict get $netlist ports]
+    set joins [loom::sharing::joins $columns [loom::sharing::usage $fingers] $ports]
+    set widths [dict create]
+    foreach finger $fingers {
+        dict set widths [dict get $finger name] [du [dict get $finger w]]
+    }
+    set classes [loom::port_classes $netlist]
+
+    # a junction that the router cannot clear is widened by one site, a
+    # counted number of times
+    set extra [dict create]
+    set widenings 0
+    while 1 {
+        set placed [loom::placement::place $template $columns $joins $widths $supplies $extra]
+        set routed [route_placed $template $placed $classes 2 [expr {[info exists ::env(LOOM_PASSES)] ? $::env(LOOM_PASSES) : 20}]]
+        if {[dict get $routed ok]} break
+        set junction [worst_junction [dict get $placed xs] [dict get $routed places]]
+        if {$junction eq "" || $widenings >= 4} {
+            error "routing failed: [dict get $routed failed]"
+        }
+        if {[info exists ::env(LOOM_TRACE)]} {puts "widening junction $junction: [dict get $routed failed]"}
+        dict incr extra $junction [tval $template site_width]
+        incr widenings
+    }
+
+    set shapes [dict get $routed shapes]
+    lappend shapes {*}[fill_notches $template $shapes]
+    set drawn {}
+    foreach item [dict get $placed shapes] {
+        if {[dict get $item layer] ni {locali metal1 viali}} {lappend drawn $item}
+    }
+    foreach item $shapes {
+        lassign $item layer rect net
+        if {[string index $net 0] eq "#"} continue
+        lappend drawn [dict create layer $layer rect $rect net $net]
+    }
+
+    return [dict create name [dict get $netlist name] ports $ports classes $classes \
+        shapes $drawn pins [dict get $routed pins] width [dict get $routed width] \
+        height [dict get $placed height] columns $columns orders $orders \
+        passes [dict get $routed passes] growth [dict get $routed growth] widenings $widenings fingers $fingers]
+}

@@ -1,0 +1,5 @@
+* reader accepts: W = 0.425 um, one grid step above the least finger
+.subckt ex_wide_1 A Y VGND VNB VPB VPWR
+XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.425 l=0.15
+XM2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.425 l=0.15
+.ends

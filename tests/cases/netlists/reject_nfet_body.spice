@@ -1,0 +1,5 @@
+* reader rejects: nfet body on VPB (line 3)
+.subckt ex_body_1 A Y VGND VNB VPB VPWR
+XM1 Y A VGND VPB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XM2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends

@@ -1,0 +1,340 @@
+# ============================================================================
+# test_order.tcl                Tests of networks and column ordering
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. .. loom order.tcl]
+
+proc finger {name type d g s} {
+    dict create name $name type $type d $d g $g s $s
+}
+
+proc names {fingers} {
+    lmap finger $fingers {dict get $finger name}
+}
+
+# Row of a column list as {dev left right ...}, "-" for an empty slot
+proc row {columns which} {
+    set out {}
+    foreach column $columns {
+        set device [dict get $column $which]
+        if {$device eq {}} {
+            lappend out -
+        } else {
+            lappend out [dict get $device dev] [dict get $device left] [dict get $device right]
+        }
+    }
+    return $out
+}
+
+# Every finger placed once, in its own row, with its own nets and gate,
+# and the break count agrees with the columns as drawn
+proc consistent {fingers result} {
+    set placed {}
+    foreach column [dict get $result columns] {
+        if {[dict get $column n] eq {} && [dict get $column p] eq {}} {
+            return "empty column"
+        }
+        foreach which {n p} type {nfet pfet} {
+            set device [dict get $column $which]
+            if {$device eq {}} {
+                continue
+            }
+            set name [dict get $device dev]
+            lappend placed $name
+            foreach finger $fingers {
+                if {[dict get $finger name] ne $name} {
+                    continue
+                }
+                if {[dict get $finger type] ne $type
+                        || [dict get $finger g] ne [dict get $device gate]
+                        || [lsort [list [dict get $finger d] [dict get $finger s]]]
+                           ne [lsort [list [dict get $device left] [dict get $device right]]]} {
+                    return "$name misplaced"
+                }
+            }
+        }
+    }
+    if {[lsort $placed] ne [lsort [names $fingers]]} {
+        return "placed $placed"
+    }
+    if {[loom::order::breaks_of [dict get $result columns]] != [dict get $result breaks]} {
+        return "breaks_of disagrees"
+    }
+    return ok
+}
+
+# ----------------------------------------------------------------------------
+# Circuits
+# ----------------------------------------------------------------------------
+
+set nand2 [list \
+    [finger nA nfet Y  A m1] \
+    [finger nB nfet m1 B VGND] \
+    [finger pA pfet VPWR A Y] \
+    [finger pB pfet VPWR B Y]]
+
+set inverters [list \
+    [finger n1 nfet Y1 A VGND] \
+    [finger p1 pfet Y1 A VPWR] \
+    [finger n2 nfet Y2 B VGND] \
+    [finger p2 pfet Y2 B VPWR]]
+
+# Static XNOR2, pull-down A.B + AN.BN, pull-up (A|B) in series with (AN|BN)
+set xnor2 [list \
+    [finger nA  nfet Y  A  m1] \
+    [finger nB  nfet m1 B  VGND] \
+    [finger nAN nfet Y  AN m2] \
+    [finger nBN nfet m2 BN VGND] \
+    [finger pA  pfet VPWR A  p1] \
+    [finger pB  pfet VPWR B  p1] \
+    [finger pAN pfet p1   AN Y] \
+    [finger pBN pfet p1   BN Y]]
+
+set mux [list \
+    [finger n0  nfet A0N A0 VGND] \
+    [finger p0  pfet A0N A0 VPWR] \
+    [finger n1  nfet A1N A1 VGND] \
+    [finger p1  pfet A1N A1 VPWR] \
+    [finger nt0 nfet A0N SN XN] \
+    [finger pt0 pfet A0N S  XN] \
+    [finger nt1 nfet A1N S  XN] \
+    [finger pt1 pfet A1N SN XN]]
+
+set nand5 {}
+set previous VGND
+foreach input {A B C D E} {
+    set net [expr {$input eq "E" ? "Y" : "s$input"}]
+    lappend nand5 [finger n$input nfet $net $input $previous]
+    lappend nand5 [finger p$input pfet VPWR $input Y]
+    set previous $net
+}
+
+# Series chain of ten nfets listed out of order
+set chain {}
+foreach k {3 7 1 5 0 9 6 2 8 4} {
+    lappend chain [finger c$k nfet n$k g$k n[expr {$k + 1}]]
+}
+
+# ----------------------------------------------------------------------------
+# Networks
+# ----------------------------------------------------------------------------
+
+test networks-1 {a NAND2 is one network} -body {
+    loom::order::networks $nand2
+} -result {{nA nB pA pB}}
+
+test networks-2 {two inverters share only supplies} -body {
+    loom::order::networks $inverters
+} -result {{n1 p1} {n2 p2}}
+
+test networks-3 {the mux is one network} -body {
+    loom::order::networks $mux
+} -result {{n0 p0 n1 p1 nt0 pt0 nt1 pt1}}
+
+test networks-4 {order of first appearance, gates do not join} -body {
+    loom::order::networks [list \
+        [finger a nfet X  P VGND] \
+        [finger b nfet Z  X VGND] \
+        [finger c pfet X  P VPWR] \
+        [finger d nfet Z  Q W] \
+        [finger e pfet W  R VPWR]]
+} -result {{a c} {b d e}}
+
+# ----------------------------------------------------------------------------
+# Ordering
+# ----------------------------------------------------------------------------
+
+test order-nand2-1 {NAND2 has no break} -body {
+    set result [loom::order::order $nand2 [names $nand2]]
+    list [dict get $result rule] [dict get $result breaks] \
+        [llength [dict get $result columns]] [consistent $nand2 $result]
+} -result {gate 0 2 ok}
+
+test order-nand2-2 {NAND2 pull-up ends on VPWR at both sides} -body {
+    set result [loom::order::order $nand2 [names $nand2]]
+    set p [row [dict get $result columns] p]
+    list [lindex $p 1] [lindex $p end]
+} -result {VPWR VPWR}
+
+test order-inverters-1 {two inverters abut on a shared supply} -body {
+    set result [loom::order::order $inverters [names $inverters]]
+    set columns [dict get $result columns]
+    list [dict get $result breaks] [llength $columns] \
+        [lindex [row $columns n] 2] [lindex [row $columns n] 4] \
+        [lindex [row $columns p] 2] [lindex [row $columns p] 4] \
+        [consistent $inverters $result]
+} -result {0 2 VGND VGND VPWR VPWR ok}
+
+test order-inverters-2 {one inverter alone is one column} -body {
+    set result [loom::order::order $inverters {n1 p1}]
+    set columns [dict get $result columns]
+    list [dict get $result breaks] [llength $columns] [dict get [lindex $columns 0] n dev] \
+        [dict get [lindex $columns 0] p dev]
+} -result {0 1 n1 p1}
+
+test order-xnor-1 {static XNOR2 has no break under the gate rule} -body {
+    set result [loom::order::order $xnor2 [names $xnor2] gate]
+    list [dict get $result breaks] [llength [dict get $result columns]] \
+        [consistent $xnor2 $result]
+} -result {0 4 ok}
+
+test order-xnor-2 {every XNOR2 column carries one gate net} -body {
+    set result [loom::order::order $xnor2 [names $xnor2]]
+    lmap column [dict get $result columns] {
+        expr {[dict get $column n gate] eq [dict get $column p gate]}
+    }
+} -result {1 1 1 1}
+
+test order-mux-1 {mux under the gate rule has one break} -body {
+    set result [loom::order::order $mux [names $mux] gate]
+    list [dict get $result rule] [dict get $result breaks] \
+        [llength [dict get $result columns]] [consistent $mux $result]
+} -result {gate 1 4 ok}
+
+test order-mux-2 {mux under the tg rule has no break} -body {
+    set result [loom::order::order $mux [names $mux] tg]
+    list [dict get $result rule] [dict get $result breaks] [consistent $mux $result]
+} -result {tg 0 ok}
+
+test order-mux-3 {mux takes the tg rule when both are tried} -body {
+    set result [loom::order::order $mux [names $mux]]
+    list [dict get $result rule] [dict get $result breaks]
+} -result {tg 0}
+
+test order-mux-4 {tg columns pair the transmission gates} -body {
+    set result [loom::order::order $mux [names $mux] tg]
+    set pairs {}
+    foreach column [dict get $result columns] {
+        if {[dict get $column n] ne {} && [dict get $column p] ne {}} {
+            lappend pairs [dict get $column n dev]/[dict get $column p dev]
+        }
+    }
+    expr {"nt0/pt0" in $pairs && "nt1/pt1" in $pairs}
+} -result 1
+
+test order-mux-5 {the result does not depend on the run} -body {
+    expr {[loom::order::order $mux [names $mux]] eq [loom::order::order $mux [names $mux]]}
+} -result 1
+
+test order-nand5-1 {NAND5 pairs greedily and has no break} -body {
+    set result [loom::order::order $nand5 [names $nand5]]
+    list [dict get $result breaks] [llength [dict get $result columns]] \
+        [consistent $nand5 $result]
+} -result {0 5 ok}
+
+test order-chain-1 {ten-column chain is laid out by the heuristic without a break} -body {
+    set result [loom::order::order $chain [names $chain]]
+    list [dict get $result breaks] [llength [dict get $result columns]] \
+        [consistent $chain $result]
+} -result {0 10 ok}
+
+test order-empty-1 {an empty network} -body {
+    loom::order::order $nand2 {}
+} -result {rule gate breaks 0 columns {}}
+
+test order-bad-1 {unknown rule} -body {
+    loom::order::order $nand2 [names $nand2] poly
+} -returnCodes error -match glob -result {unknown pairing rule*}
+
+test order-bad-2 {a name that is not a finger} -body {
+    loom::order::order $nand2 {nA nQ}
+} -returnCodes error -match glob -result {finger nQ *}
+
+# ----------------------------------------------------------------------------
+# Break counting
+# ----------------------------------------------------------------------------
+
+proc slot {dev left right} {
+    dict create dev $dev left $left right $right gate G
+}
+
+test breaks-1 {breaks as drawn, empty slots are skipped} -body {
+    loom::order::breaks_of [list \
+        [dict create n [slot a VGND x] p [slot b VPWR y]] \
+        [dict create n {}              p [slot c z y]] \
+        [dict create n [slot d x VGND] p {}] \
+        [dict create n [slot e w q]    p [slot f y VPWR]]]
+} -result 2
+
+test breaks-2 {no re-flipping in breaks_of} -body {
+    loom::order::breaks_of [list \
+        [dict create n [slot a VGND x] p {}] \
+        [dict create n [slot b VGND x] p {}]]
+} -result 1
+
+test breaks-3 {flip turns fingers to the fewest breaks} -body {
+    set columns [loom::order::flip [list \
+        [dict create n [slot a VGND x] p {}] \
+        [dict create n [slot b VGND x] p {}]]]
+    list [loom::order::breaks_of $columns] [row $columns n]
+} -result {0 {a VGND x b x VGND}}
+
+# Flip enumeration against the two-state pass on random columns
+test breaks-4 {two-state pass equals full flip enumeration} -body {
+    expr {srand(20240611)}
+    set nets {VPWR VGND a b c d}
+    set wrong {}
+    for {set trial 0} {$trial < 300} {incr trial} {
+        set columns {}
+        set count [expr {1 + int(rand() * 5)}]
+        for {set c 0} {$c < $count} {incr c} {
+            set kind [expr {int(rand() * 3)}]
+            set column [dict create n {} p {}]
+            foreach which {n p} skip {2 1} {
+                if {$kind != $skip} {
+                    dict set column $which [slot $which$c \
+                        [lindex $nets [expr {int(rand() * 6)}]] \
+                        [lindex $nets [expr {int(rand() * 6)}]]]
+                }
+            }
+            lappend columns $column
+        }
+
+        # Every flip of every finger
+        set places {}
+        for {set c 0} {$c < $count} {incr c} {
+            foreach which {n p} {
+                if {[dict get [lindex $columns $c] $which] ne {}} {
+                    lappend places [list $c $which]
+                }
+            }
+        }
+        set least {}
+        for {set mask 0} {$mask < (1 << [llength $places])} {incr mask} {
+            set trialColumns $columns
+            set bit 0
+            foreach place $places {
+                if {$mask & (1 << $bit)} {
+                    lassign $place c which
+                    set column [lindex $trialColumns $c]
+                    set device [dict get $column $which]
+                    set device [dict merge $device [dict create \
+                        left [dict get $device right] right [dict get $device left]]]
+                    dict set column $which $device
+                    lset trialColumns $c $column
+                }
+                incr bit
+            }
+            set breaks [loom::order::breaks_of $trialColumns]
+            if {$least eq {} || $breaks < $least} {
+                set least $breaks
+            }
+        }
+
+        set pass [loom::order::breaks_of [loom::order::flip $columns]]
+        if {$pass != $least} {
+            lappend wrong "$columns: pass $pass, enumeration $least"
+        }
+    }
+    set wrong
+} -result {}
+
+# ----------------------------------------------------------------------------
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

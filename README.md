@@ -1,0 +1,43 @@
+# exor-loom
+
+exor-loom is a layout synthesiser for SKY130 standard cells. It is written in Tcl and runs inside Magic 8.3 in batch mode. For each cell it reads the SPICE subcircuit in cells/ and the template dict, folds wide devices, orders the transistors into columns that share diffusion, places them, routes on li1 with met1 only where li1 is blocked, and paints and labels the layout itself. The layout is saved as build/mag/NAME.mag, and the LEF abstract, the GDS and a Magic-extracted netlist with parasitics are written from it by Magic batch scripts.
+
+The library serves carry-save reduction at low supply voltage and the asynchronous control around it. Its anchor is the 4:2 compressor ex_cmp42_1 of Ultra-Low Voltage 4-to-2 Compressors for Near-Vth Computing (section II), built from simultaneous XOR-XNOR blocks and transmission-gate muxes and sized for SKY130. Muller C-elements and a mutual exclusion element serve the handshake around it.
+
+The cells abut sky130_fd_sc_hd in its 2.72 um rows and rely on the kit's tap cell (sky130_fd_sc_hd__tapvpwrvgnd_1) between cells. Double-height cells (5.44 um) share the rows in pairs.
+
+## 1 Set-up
+
+The following tools must be installed on the machine and are not part of the repository: Magic 8.3, the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), tclsh, Python 3 with pytest, GNU make and the sign-off command `signoff`. On a fresh machine the two commands below are all that is needed.
+
+| Command | Runs |
+|---|---|
+| `make` | the main job: rebuilds every cell and view into build/ and runs `signoff run signoff/exor-loom.toml` |
+| `make test` | the tests: pytest, synthesis of every cell and sign-off, then prints signoff/pending (.ci/run calls it) |
+
+Only a last line of `SIGNOFF PASS` from signoff means that the library is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which holds one row with its reason for each open item. `make signoff` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
+
+A cell whose synthesis fails is reported and does not stop the other cells, and its log is build/log/NAME.synth.log. Built views stay in build/. `make release-views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and no other target writes there. Signoff compares the committed views with the rebuilt ones.
+
+## 2 Folders
+
+The folders of the repository are listed in the table below.
+
+| Folder | Holds |
+|---|---|
+| template/ | the template dict |
+| cells/ | one SPICE subcircuit and one Verilog behaviour per cell |
+| loom/ | the synthesiser and the views scripts |
+| char/ | the characteriser and the specify writer |
+| checks/ | the project's own checks |
+| benches/ | ngspice testbenches for the specification rows of signoff |
+| block/ | the routed block's Verilog, constraints and flow settings |
+| lef/, lib/, verilog/ | committed views |
+| reports/ | short committed reports |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest files, with tests/cases, tests/fixtures and tests/faults |
+| doc/ | the datasheet and the design review table |
+
+## 3 Status
+
+Neither of the first two cells passes sign-off yet. The synthesiser does not finish routing ex_xorxnr2_1, so no layout or view is written for it. ex_mux2t_1 is routed, and its layout matches the schematic, but the router still leaves li1 gaps below the li.3 spacing and the LEF has no power rail across the whole cell width. Each of these failures stands in signoff/pending with its reason, beside the parts, cells, benches and faults that are not built yet.
