@@ -8,10 +8,6 @@ PDK_ROOT      ?= /opt/pdk
 MAGIC_TECH     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 CELLS          = ex_xorxnr2_1 ex_mux2t_1
 
-# Seconds allowed for one cell's synthesis and views. A router that does
-# not converge is stopped, so one cell cannot hold up the whole build.
-SYNTH_TIMEOUT  = 180
-
 export PDK_ROOT
 
 .PHONY: all cells release-views signoff unit test clean
@@ -24,20 +20,23 @@ all: cells signoff
 # ----------------------------------------------------------------------------
 
 # Magic exits 0 after an error in the script, so a cell counts as built only
-# when its .mag has been written anew.
+# when its .mag has been written anew. The synthesiser limits its own work by
+# counts of passes and widenings; the time of each cell is printed as a
+# benchmark line.
 cells:
 	@mkdir -p build/log
 	@for cell in $(CELLS); do \
 	    log=build/log/$$cell.synth.log; \
 	    rm -f build/mag/$$cell.mag build/lef/$$cell.lef build/gds/$$cell.gds build/pex/$$cell.spice; \
-	    status=0; \
-	    CELL=$$cell timeout $(SYNTH_TIMEOUT) magic -dnull -noconsole -T $(MAGIC_TECH) loom/synth.tcl \
+	    begin=$$(date +%s); status=0; \
+	    CELL=$$cell magic -dnull -noconsole -T $(MAGIC_TECH) loom/synth.tcl \
 	        </dev/null >$$log 2>&1 || status=$$?; \
-	    if [ $$status -eq 124 ]; then echo "cells: stopped after $(SYNTH_TIMEOUT) s" >>$$log; fi; \
+	    seconds=$$(( $$(date +%s) - begin )); \
 	    if [ $$status -eq 0 ] && [ -s build/mag/$$cell.mag ]; then \
-	        grep '^loom: ' $$log || true; \
+	        echo "$$(grep '^loom: ' $$log), $$seconds s"; \
 	    else \
-	        echo "cells: $$cell failed (see $$log)"; \
+	        echo "cells: $$cell failed after $$seconds s (see $$log)"; \
+	        grep '^loom: ' $$log || true; \
 	    fi; \
 	done
 
@@ -82,9 +81,6 @@ test:
 	    fi; \
 	    echo "test: $$stage took $$(( $$(date +%s) - begin )) s"; \
 	done
-	@echo
-	@echo "Open items (signoff/pending)"
-	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@
 XM1  AN  A   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XM2  AN  A   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.47 l=0.15
 XM3  BN  B   VGND VNB sky130_fd_pr__nfet_01v8     w=0.45 l=0.15
-XM4  BN  B   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.94 l=0.15
+XM4  BN  B   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.47 l=0.15
 XM5  BB  BN  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XM6  BB  BN  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.47 l=0.15
 

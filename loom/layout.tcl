@@ -87,8 +87,12 @@ proc loom::route_placed {template placed classes growths passes} {
                 passes [dict get $result pass] \
                 shapes [loom::routing::shapes [dict keys $terminals]]]
         }
-        return [dict create ok 0 failed "net [dict get $result net] after $passes passes" \
-            places [dict get $result places]]
+        if {[dict get $result net] ne ""} {
+            set failed "no route for net [dict get $result net]"
+        } else {
+            set failed "nets still crowd each other after [dict get $result pass] passes"
+        }
+        return [dict create ok 0 failed $failed places [dict get $result places]]
     }
     return [dict create ok 0 failed $failed places {}]
 }
@@ -211,11 +215,11 @@ proc loom::synthesise {template path} {
     set widenings 0
     while 1 {
         set placed [loom::placement::place $template $columns $joins $widths $supplies $extra]
-        set routed [route_placed $template $placed $classes 2 [expr {[info exists ::env(LOOM_PASSES)] ? $::env(LOOM_PASSES) : 20}]]
+        set routed [route_placed $template $placed $classes 2 [loom::routing::tune passes 30]]
         if {[dict get $routed ok]} break
         set junction [worst_junction [dict get $placed xs] [dict get $routed places]]
         if {$junction eq "" || $widenings >= 4} {
-            error "routing failed: [dict get $routed failed]"
+            error "routing failed after $widenings widenings: [dict get $routed failed]"
         }
         if {[info exists ::env(LOOM_TRACE)]} {puts "widening junction $junction: [dict get $routed failed]"}
         dict incr extra $junction [tval $template site_width]

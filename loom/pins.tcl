@@ -35,6 +35,7 @@ proc loom::pins::candidates {template width rects} {
             foreach other $rects {
                 set nearest [expr {min($nearest, [gap $rect $other])}]
             }
+
             lappend result [list $nearest $rect [list $x $y] [list $x [expr {$y + $dy}]]]
         }
     }
@@ -73,7 +74,7 @@ proc loom::pins::choose {template width net rects skip} {
     set reach [expr {2 * [tval $template pins dx]}]
     foreach candidate [candidates $template $width $rects] {
         lassign $candidate distance rect pointA pointB
-        if {$distance > $reach} break
+        if {$distance > $reach} continue
         set legal 1
         foreach item $state(fixed) {
             lassign $item layer other otherNet

@@ -52,8 +52,18 @@ proc loom::routing::grid {template width} {
     set state(encX) [expr {$state(cut) + [tval $template enclosures met1_mcon]}]
     set state(encY) [expr {$state(cut) + [tval $template enclosures met1_mcon_end]}]
     set state(fixed) {}
-    set state(pressure) 1.0
+    set state(pressure) [tune pressure 1.0]
     set state(template) $template
+
+    # cost of a unit of wire by layer and direction; met1 costs twice li1
+    set state(factor) [dict create locali {x 1.0 y 1.0} metal1 {x 2.0 y 2.0}]
+}
+
+# Negotiation constants, which a study can override from the environment.
+proc loom::routing::tune {name value} {
+    set key LOOM_[string toupper $name]
+    if {[info exists ::env($key)]} {return $::env($key)}
+    return $value
 }
 
 proc loom::routing::space {template pair} {
@@ -256,7 +266,7 @@ proc loom::routing::heap_pop {heapName} {
     return $top
 }
 
-# Dijkstra from a set of nodes to any target. met1 costs twice li1 and a via
+# A* from a set of nodes to any target. met1 costs twice li1 and a via
 # costs 2 um of li1, so met1 is taken only where li1 is blocked. Crowding
 # other nets costs more on every pass, and so do nodes fought over before.
 proc loom::routing::search {sources targets net} {
@@ -285,6 +295,7 @@ proc loom::routing::search {sources targets net} {
         set ty1 [expr {max($ty1, $y)}]
     }
     set penalty [expr {200.0 * $state(pressure)}]
+    set weight [tune history 100.0]
     while {[llength $heap]} {
         lassign [heap_pop heap] rank item
         if {[info exists done($item)]} continue
@@ -299,7 +310,6 @@ proc loom::routing::search {sources targets net} {
             return [lreverse $path]
         }
         lassign [split $item ,] layer ix iy
-        set factor [expr {$layer eq "locali" ? 1.0 : 2.0}]
         set moves {}
         foreach {dx dy} {1 0 -1 0 0 1 0 -1} {
             set jx [expr {$ix + $dx}]
@@ -307,6 +317,7 @@ proc loom::routing::search {sources targets net} {
             if {$jx < 0 || $jy < 0 || $jx >= $state(nx) || $jy >= $state(ny)} continue
             set step [expr {abs([lindex $state(xs) $jx] - [lindex $state(xs) $ix]) + \
                 abs([lindex $state(ys) $jy] - [lindex $state(ys) $iy])}]
+            set factor [dict get $state(factor) $layer [expr {$dx != 0 ? "x" : "y"}]]
             lappend moves [list $layer $jx $jy [expr {$step * $factor}] wire]
         }
         set other [expr {$layer eq "locali" ? "metal1" : "locali"}]
@@ -323,7 +334,7 @@ proc loom::routing::search {sources targets net} {
             }
             set key history,$toLayer,$jx,$jy
             if {[info exists state($key)]} {
-                set extra [expr {$extra + 60.0 * $state($key)}]
+                set extra [expr {$extra + $weight * $state($key)}]
             }
             set total [expr {$here + $step + $extra}]
             if {![info exists cost($next)] || $total < $cost($next)} {
@@ -541,13 +552,13 @@ proc loom::routing::negotiate {terminals passes} {
             if {$net ni $pending} {lappend pending $net}
         }
         set places [dict get $found places]
-        set state(pressure) [expr {$state(pressure) * 1.6}]
+        set state(pressure) [expr {$state(pressure) * [tune growth 1.3]}]
 
         # a run of passes that finds no fewer conflicts ends the negotiation
         if {$best eq "" || [dict get $found count] < $best} {
             set best [dict get $found count]
             set stale 0
-        } elseif {[incr stale] >= 6} {
+        } elseif {[incr stale] >= 10} {
             return [dict create ok 0 pass $pass net "" places $places]
         }
     }
