@@ -215,10 +215,10 @@ proc loom::synthesise {template path} {
     set widenings 0
     while 1 {
         set placed [loom::placement::place $template $columns $joins $widths $supplies $extra]
-        set routed [route_placed $template $placed $classes 2 [loom::routing::tune passes 30]]
+        set routed [route_placed $template $placed $classes 2 [loom::routing::tune passes 20]]
         if {[dict get $routed ok]} break
         set junction [worst_junction [dict get $placed xs] [dict get $routed places]]
-        if {$junction eq "" || $widenings >= 4} {
+        if {$junction eq "" || $widenings >= 2} {
             error "routing failed after $widenings widenings: [dict get $routed failed]"
         }
         if {[info exists ::env(LOOM_TRACE)]} {puts "widening junction $junction: [dict get $routed failed]"}

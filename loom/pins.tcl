@@ -54,7 +54,7 @@ proc loom::pins::landing {point} {
 proc loom::pins::open_point {point} {
     upvar #0 loom::routing::state state
     set landing [landing $point]
-    foreach item $state(fixed) {
+    foreach item [concat $state(fixed) $state(reserve)] {
         lassign $item layer rect
         if {$layer eq "metal1" && [gap $landing $rect] < $state(space,metal1)} {return 0}
     }
@@ -96,7 +96,7 @@ proc loom::pins::choose {template width net rects skip} {
             continue
         }
         loom::routing::fix locali $rect $net
-        loom::routing::fix metal1 [landing $open] "#access"
+        loom::routing::reserve metal1 [landing $open] $net
         return [dict create rect $rect access $open]
     }
     return {}

@@ -52,6 +52,7 @@ proc loom::routing::grid {template width} {
     set state(encX) [expr {$state(cut) + [tval $template enclosures met1_mcon]}]
     set state(encY) [expr {$state(cut) + [tval $template enclosures met1_mcon_end]}]
     set state(fixed) {}
+    set state(reserve) {}
     set state(pressure) [tune pressure 1.0]
     set state(template) $template
 
@@ -133,6 +134,17 @@ proc loom::routing::fix {layer rect net} {
     }
 }
 
+# A reserved shape blocks the other nets like a fixed one but is not drawn,
+# as for the met1 landing of a pin's access point.
+proc loom::routing::reserve {layer rect net} {
+    variable state
+    lappend state(reserve) [list $layer $rect $net]
+    foreach item [near $layer $rect] {
+        lassign $item ix iy
+        lappend state(hard,$layer,$ix,$iy) $net
+    }
+}
+
 proc loom::routing::lay {layer rect net} {
     variable state
     lappend state(route,$net) [list $layer $rect $net]
@@ -187,7 +199,7 @@ proc loom::routing::via_blockers {ix iy} {
     set pad [via_pad $ix $iy]
     set cut [via_cut $ix $iy]
     set nets {}
-    foreach item $state(fixed) {
+    foreach item [concat $state(fixed) $state(reserve)] {
         lassign $item layer rect other
         if {$layer eq "metal1" && [gap $rect $pad] < $state(space,metal1)} {lappend nets $other}
         if {$layer eq "viali" && [gap $rect $cut] < $state(space,viali)} {lappend nets "*"}
@@ -558,7 +570,7 @@ proc loom::routing::negotiate {terminals passes} {
         if {$best eq "" || [dict get $found count] < $best} {
             set best [dict get $found count]
             set stale 0
-        } elseif {[incr stale] >= 10} {
+        } elseif {[incr stale] >= 8} {
             return [dict create ok 0 pass $pass net "" places $places]
         }
     }

@@ -106,6 +106,52 @@ test routing-buffer-1 {a buffer routes at its placed width with pins on the grid
     list [dict get $layout growth] [lsort [dict keys [dict get $layout pins]]] $onGrid
 } -result {0 {A X} 1}
 
+test placement-jumper-1 {split columns whose gates swap get a poly jumper} -body {
+    set columns [list [dict create n [rowdev n1 P Q SN] p [rowdev p1 P Q S]] \
+        [dict create n [rowdev n2 Q R S] p [rowdev p2 Q R SN]]]
+    set pads [loom::placement::pads $columns]
+    set jumpers [loom::placement::jumpers $columns pads]
+    list $jumpers $pads
+} -result {{{0 1 SN}} {{{a SN n} {b S p}} {{a S n}}}}
+
+test placement-jumper-2 {split columns without a swap keep both pads} -body {
+    set columns [list [dict create n [rowdev n1 P Q SN] p [rowdev p1 P Q S]] \
+        [dict create n [rowdev n2 Q R SN] p [rowdev p2 Q R S]]]
+    set pads [loom::placement::pads $columns]
+    list [loom::placement::jumpers $columns pads] [llength [lindex $pads 1]]
+} -result {{} 2}
+
+test notches-fill-1 {facing shapes of one net are joined across their common span} -body {
+    loom::gap_fill {0 0 34 100} {50 20 84 60}
+} -result {34 20 50 60}
+
+test notches-fill-2 {shapes that meet diagonally get the corner box} -body {
+    loom::gap_fill {0 0 34 34} {50 50 84 84}
+} -result {34 34 50 50}
+
+test notches-fill-3 {a notch is filled once and a fill opens no second notch} -body {
+    set shapes [list {locali {0 0 34 100} N} {locali {50 0 84 100} N}]
+    set fills [loom::fill_notches $::template $shapes]
+    list [llength $fills] [lindex $fills 0 1]
+} -result {1 {34 0 50 100}}
+
+test notches-fill-4 {shapes of two nets are never joined} -body {
+    loom::fill_notches $::template [list {locali {0 0 34 100} N} {locali {50 0 84 100} M}]
+} -result {}
+
+test widening-1 {the junction with most conflicts is widened} -body {
+    loom::worst_junction {100 200 300 400} {250 260 350 150}
+} -result 2
+
+test routing-reserve-1 {a reserved landing blocks other nets and not its own} -body {
+    loom::routing::grid $::template 920
+    loom::routing::reserve metal1 {437 215 483 261} P
+    set ix [lsearch $loom::routing::state(xs) 460]
+    set iy [lsearch $loom::routing::state(ys) 238]
+    list [loom::routing::open_for metal1 $ix $iy P] [loom::routing::open_for metal1 $ix $iy Q] \
+        [llength [loom::routing::shapes {}]]
+} -result {1 0 0}
+
 test routing-gap-1 {gap is Euclidean between corners and negative on overlap} -body {
     list [loom::geometry::gap {0 0 10 10} {13 14 20 20}] [loom::geometry::gap {0 0 10 10} {5 5 20 20}]
 } -result {5.0 -5}

@@ -40,4 +40,4 @@ The folders of the repository are listed in the table below.
 
 ## 3 Status
 
-Neither of the first two cells passes sign-off yet. The synthesiser does not finish routing ex_xorxnr2_1, so no layout or view is written for it. ex_mux2t_1 is routed, and its layout matches the schematic, but the router still leaves li1 gaps below the li.3 spacing and the LEF has no power rail across the whole cell width. Each of these failures stands in signoff/pending with its reason, beside the parts, cells, benches and faults that are not built yet.
+ex_mux2t_1 is drawn by the synthesiser and passes the drawn checks of signoff (drc, abutment, lvs, pex, lef and original), and its LEF is released in lef/. The router does not converge on ex_xorxnr2_1, so that cell has no layout or view yet. Cell widths and the template's finger limits are given in doc/datasheet.rst. Every open item stands in signoff/pending with its reason, beside the parts, cells, benches and faults that are not built yet.
