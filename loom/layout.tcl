@@ -234,12 +234,12 @@ proc loom::synthesise {template path} {
     }
     foreach item $shapes {
         lassign $item layer rect net
-        if {[string index $net 0] eq "#"} continue
         lappend drawn [dict create layer $layer rect $rect net $net]
     }
 
     return [dict create name [dict get $netlist name] ports $ports classes $classes \
         shapes $drawn pins [dict get $routed pins] width [dict get $routed width] \
-        height [dict get $placed height] columns $columns orders $orders \
-        passes [dict get $routed passes] growth [dict get $routed growth] widenings $widenings fingers $fingers]
+        height [dict get $placed height] columns $columns orders $orders breaks $breaks \
+        passes [dict get $routed passes] growth [dict get $routed growth] widenings $widenings \
+        fingers $fingers]
 }

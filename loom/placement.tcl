@@ -149,6 +149,11 @@ proc loom::placement::positions {template columns joins widths pads extra} {
 # Shapes
 # ----------------------------------------------------------------------------
 
+# A pair of heights of the row template, in grid units.
+proc loom::placement::span {template key} {
+    return [lmap value [dict get $template rows $key] {du $value}]
+}
+
 proc loom::placement::shape {layer x0 y0 x1 y1 {net ""}} {
     return [dict create layer $layer rect [list $x0 $y0 $x1 $y1] net $net]
 }
@@ -170,18 +175,12 @@ proc loom::placement::place {template columns joins widths supplies {extra {}}} 
     set railHalf    [expr {[tval $template rails width] / 2}]
     set nTop        [tval $template rows n_top]
     set pBottom     [tval $template rows p_bottom]
-    lassign [dict get $template rows n_cut] a b
-    set nCut [list [du $a] [du $b]]
-    lassign [dict get $template rows p_cut] a b
-    set pCut [list [du $a] [du $b]]
-    lassign [dict get $template rows n_strip] a b
-    set nStrip [list [du $a] [du $b]]
-    lassign [dict get $template rows p_strip] a b
-    set pStrip [list [du $a] [du $b]]
-    lassign [dict get $template rows gate_cut_a] a b
-    set cutA [list [du $a] [du $b]]
-    lassign [dict get $template rows gate_cut_b] a b
-    set cutB [list [du $a] [du $b]]
+    set nCut        [span $template n_cut]
+    set pCut        [span $template p_cut]
+    set nStrip      [span $template n_strip]
+    set pStrip      [span $template p_strip]
+    set cutA        [span $template gate_cut_a]
+    set cutB        [span $template gate_cut_b]
 
     set pads [pads $columns]
     set splitPads $pads

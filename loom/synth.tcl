@@ -21,7 +21,7 @@ loom::paint::cell $::template $cell [dict get $layout ports] [dict get $layout c
     [dict get $layout height]
 loom::views::write $cell $build
 
-puts [format "loom: %-14s width %.2f um, %d fingers, %d routing passes, %d added sites" \
+puts [format "loom: %-14s width %.2f um, %d fingers, %d breaks, %d routing passes, %d widenings, %d added sites" \
     $cell [expr {[dict get $layout width] / 200.0}] [llength [dict get $layout fingers]] \
-    [dict get $layout passes] [dict get $layout growth]]
+    [dict get $layout breaks] [dict get $layout passes] [dict get $layout widenings] [dict get $layout growth]]
 exit 0
