@@ -190,9 +190,7 @@ proc loom::placement::place {template columns joins widths supplies {extra {}}} 
     set contacts {}
 
     # diffusion, gates and contacts of each row
-    foreach row {n p} diffLayer {ndiff pdiff} fetLayer {nmos pmoshvt} \
-            contactLayer {ndiffc pdiffc} cut [list $nCut $pCut] strip [list $nStrip $pStrip] {
-        set rail [expr {$row eq "n" ? [lindex $supplies 1] : [lindex $supplies 0]}]
+    foreach row {n p} diffLayer {ndiff pdiff} fetLayer {nmos pmoshvt} {
         set members {}
         set index 0
         foreach column $columns {
@@ -245,7 +243,7 @@ proc loom::placement::place {template columns joins widths supplies {extra {}}} 
                 if {[dict get $join kind] eq "break"} {
                     set right [expr {$x + $grid + $contactEnd}]
                     lappend contacts [list $row [expr {$x + $grid}] [dict get $join net]]
-                    lappend contacts [list $row [expr {$otherX - $grid}] [dict get $join net] \
+                    lappend contacts [list $row [expr {$otherX - $grid}] \
                         [dict get [lindex $columns $to] $row left]]
                 } else {
                     set right [expr {$w > $otherW ? $x + $stepFromGate : $otherX}]
@@ -266,13 +264,7 @@ proc loom::placement::place {template columns joins widths supplies {extra {}}} 
 
     # contacts on diffusion and their li1 strips
     set terminals [dict create]
-    set contactList {}
     foreach contact $contacts {
-        lassign $contact row x net otherNet
-        if {$otherNet ne ""} {set net $otherNet}
-        lappend contactList [list $row $x $net]
-    }
-    foreach contact $contactList {
         lassign $contact row x net
         set cut [expr {$row eq "n" ? $nCut : $pCut}]
         set strip [expr {$row eq "n" ? $nStrip : $pStrip}]
