@@ -10,10 +10,10 @@ CELLS          = ex_xorxnr2_1 ex_mux2t_1
 
 export PDK_ROOT
 
-.PHONY: all cells release-views signoff unit test clean
+.PHONY: all cells labels release-views signoff unit test clean
 .NOTPARALLEL:
 
-all: cells signoff
+all: cells labels signoff
 
 # ----------------------------------------------------------------------------
 # Synthesis and views
@@ -39,6 +39,15 @@ cells:
 	        grep '^loom: ' $$log || true; \
 	    fi; \
 	done
+
+# ----------------------------------------------------------------------------
+# Own checks
+# ----------------------------------------------------------------------------
+
+# signoff matches an unlabelled well to VPB or VNB, so the body labels are
+# checked here
+labels:
+	tclsh checks/labels.tcl signoff/pending build/mag $(CELLS)
 
 # ----------------------------------------------------------------------------
 # Release of built views
@@ -73,7 +82,7 @@ unit:
 	python3 -m pytest -q tests
 
 test:
-	@for stage in unit cells signoff; do \
+	@for stage in unit cells labels signoff; do \
 	    begin=$$(date +%s); \
 	    if ! $(MAKE) --no-print-directory $$stage; then \
 	        echo "test: $$stage failed after $$(( $$(date +%s) - begin )) s"; \

@@ -1,0 +1,8 @@
+magic
+tech sky130A
+<< labels >>
+rlabel locali 213 221 247 323 0 A0
+port 1 nsew signal input
+rlabel pwell 56 60 90 94 0 VNB
+port 5 nsew ground bidirectional
+<< end >>

@@ -13,7 +13,7 @@ The following tools must be installed on the machine and are not part of the rep
 | Command | Runs |
 |---|---|
 | `make` | the main job: rebuilds every cell and view into build/ and runs `signoff run signoff/exor-loom.toml` |
-| `make test` | the tests: pytest, synthesis of every cell and sign-off (.ci/run calls it and then prints signoff/pending) |
+| `make test` | the tests: pytest, synthesis of every cell, the body label check and sign-off (.ci/run calls it and then prints signoff/pending) |
 
 Only a last line of `SIGNOFF PASS` from signoff means that the library is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which holds one row with its reason for each open item. `make signoff` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
 
