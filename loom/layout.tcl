@@ -69,7 +69,7 @@ proc loom::route_placed {template placed classes growths passes} {
         foreach port [dict keys $classes] {
             if {[dict get $classes $port] ni {input output}} continue
             if {![dict exists $terminals $port]} {error "port $port has no terminal in the layout"}
-            set pin [loom::pins::choose $template $width $port [dict get $terminals $port] 0]
+            set pin [loom::pins::choose $template $width $port [dict get $terminals $port]]
             if {$pin eq ""} {
                 set failed "no place for pin $port"
                 break
@@ -215,7 +215,7 @@ proc loom::synthesise {template path} {
     set widenings 0
     while 1 {
         set placed [loom::placement::place $template $columns $joins $widths $supplies $extra]
-        set routed [route_placed $template $placed $classes 2 [loom::routing::tune passes 20]]
+        set routed [route_placed $template $placed $classes 2 20]
         if {[dict get $routed ok]} break
         set junction [worst_junction [dict get $placed xs] [dict get $routed places]]
         if {$junction eq "" || $widenings >= 2} {

@@ -35,7 +35,6 @@ proc loom::pins::candidates {template width rects} {
             foreach other $rects {
                 set nearest [expr {min($nearest, [gap $rect $other])}]
             }
-
             lappend result [list $nearest $rect [list $x $y] [list $x [expr {$y + $dy}]]]
         }
     }
@@ -68,9 +67,8 @@ proc loom::pins::open_point {point} {
 # Fixes the first legal candidate within two pin pitches of the net's own
 # shapes as the net's pin (a gap to its own pad is filled later as a notch), and keeps one access point clear of the cell's met1
 # for good.
-proc loom::pins::choose {template width net rects skip} {
+proc loom::pins::choose {template width net rects} {
     upvar #0 loom::routing::state state
-    set seen 0
     set reach [expr {2 * [tval $template pins dx]}]
     foreach candidate [candidates $template $width $rects] {
         lassign $candidate distance rect pointA pointB
@@ -91,10 +89,6 @@ proc loom::pins::choose {template width net rects skip} {
             }
         }
         if {$open eq ""} continue
-        if {$seen < $skip} {
-            incr seen
-            continue
-        }
         loom::routing::fix locali $rect $net
         loom::routing::reserve metal1 [landing $open] $net
         return [dict create rect $rect access $open]

@@ -53,18 +53,8 @@ proc loom::routing::grid {template width} {
     set state(encY) [expr {$state(cut) + [tval $template enclosures met1_mcon_end]}]
     set state(fixed) {}
     set state(reserve) {}
-    set state(pressure) [tune pressure 1.0]
+    set state(pressure) 1.0
     set state(template) $template
-
-    # cost of a unit of wire by layer and direction; met1 costs twice li1
-    set state(factor) [dict create locali {x 1.0 y 1.0} metal1 {x 2.0 y 2.0}]
-}
-
-# Negotiation constants, which a study can override from the environment.
-proc loom::routing::tune {name value} {
-    set key LOOM_[string toupper $name]
-    if {[info exists ::env($key)]} {return $::env($key)}
-    return $value
 }
 
 proc loom::routing::space {template pair} {
@@ -307,7 +297,6 @@ proc loom::routing::search {sources targets net} {
         set ty1 [expr {max($ty1, $y)}]
     }
     set penalty [expr {200.0 * $state(pressure)}]
-    set weight [tune history 100.0]
     while {[llength $heap]} {
         lassign [heap_pop heap] rank item
         if {[info exists done($item)]} continue
@@ -322,6 +311,7 @@ proc loom::routing::search {sources targets net} {
             return [lreverse $path]
         }
         lassign [split $item ,] layer ix iy
+        set factor [expr {$layer eq "locali" ? 1.0 : 2.0}]
         set moves {}
         foreach {dx dy} {1 0 -1 0 0 1 0 -1} {
             set jx [expr {$ix + $dx}]
@@ -329,7 +319,6 @@ proc loom::routing::search {sources targets net} {
             if {$jx < 0 || $jy < 0 || $jx >= $state(nx) || $jy >= $state(ny)} continue
             set step [expr {abs([lindex $state(xs) $jx] - [lindex $state(xs) $ix]) + \
                 abs([lindex $state(ys) $jy] - [lindex $state(ys) $iy])}]
-            set factor [dict get $state(factor) $layer [expr {$dx != 0 ? "x" : "y"}]]
             lappend moves [list $layer $jx $jy [expr {$step * $factor}] wire]
         }
         set other [expr {$layer eq "locali" ? "metal1" : "locali"}]
@@ -346,7 +335,7 @@ proc loom::routing::search {sources targets net} {
             }
             set key history,$toLayer,$jx,$jy
             if {[info exists state($key)]} {
-                set extra [expr {$extra + $weight * $state($key)}]
+                set extra [expr {$extra + 100.0 * $state($key)}]
             }
             set total [expr {$here + $step + $extra}]
             if {![info exists cost($next)] || $total < $cost($next)} {
@@ -564,7 +553,7 @@ proc loom::routing::negotiate {terminals passes} {
             if {$net ni $pending} {lappend pending $net}
         }
         set places [dict get $found places]
-        set state(pressure) [expr {$state(pressure) * [tune growth 1.3]}]
+        set state(pressure) [expr {$state(pressure) * 1.3}]
 
         # a run of passes that finds no fewer conflicts ends the negotiation
         if {$best eq "" || [dict get $found count] < $best} {
