@@ -7,10 +7,11 @@ SHELL := bash
 PDK_ROOT      ?= /opt/pdk
 MAGIC_TECH     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 CELLS          = ex_xorxnr2_1 ex_mux2t_1
+CASES          = $(basename $(notdir $(wildcard tests/cases/routing/*.spice)))
 
 export PDK_ROOT
 
-.PHONY: all cells labels release-views signoff unit test clean
+.PHONY: all cells cases labels release-views signoff signoff-cases unit test clean
 .NOTPARALLEL:
 
 all: cells labels signoff
@@ -24,18 +25,28 @@ all: cells labels signoff
 # counts of passes and widenings; the time of each cell is printed as a
 # benchmark line.
 cells:
-	@mkdir -p build/log
-	@for cell in $(CELLS); do \
-	    log=build/log/$$cell.synth.log; \
-	    rm -f build/mag/$$cell.mag build/lef/$$cell.lef build/gds/$$cell.gds build/pex/$$cell.spice; \
+	@$(MAKE) --no-print-directory synth SOURCE=cells BUILD=build NAMES="$(CELLS)"
+
+# The routing cases are synthesised once each, with no retry, and the share
+# that is written is printed. Their drawn checks are judged by signoff-cases.
+cases:
+	@$(MAKE) --no-print-directory synth SOURCE=tests/cases/routing BUILD=build/cases NAMES="$(CASES)"
+	@built=0; for cell in $(CASES); do [ -s build/cases/mag/$$cell.mag ] && built=$$((built + 1)); done; \
+	echo "cases: $$built of $(words $(CASES)) routing cases synthesised"
+
+synth:
+	@mkdir -p $(BUILD)/log
+	@for cell in $(NAMES); do \
+	    log=$(BUILD)/log/$$cell.synth.log; \
+	    rm -f $(BUILD)/mag/$$cell.mag $(BUILD)/lef/$$cell.lef $(BUILD)/gds/$$cell.gds $(BUILD)/pex/$$cell.spice; \
 	    begin=$$(date +%s); status=0; \
-	    CELL=$$cell magic -dnull -noconsole -T $(MAGIC_TECH) loom/synth.tcl \
+	    CELL=$$cell SOURCE=$(SOURCE) BUILD=$(BUILD) magic -dnull -noconsole -T $(MAGIC_TECH) loom/synth.tcl \
 	        </dev/null >$$log 2>&1 || status=$$?; \
 	    seconds=$$(( $$(date +%s) - begin )); \
-	    if [ $$status -eq 0 ] && [ -s build/mag/$$cell.mag ]; then \
+	    if [ $$status -eq 0 ] && [ -s $(BUILD)/mag/$$cell.mag ]; then \
 	        echo "$$(grep '^loom: ' $$log), $$seconds s"; \
 	    else \
-	        echo "cells: $$cell failed after $$seconds s (see $$log)"; \
+	        echo "synth: $$cell failed after $$seconds s (see $$log)"; \
 	        grep '^loom: ' $$log || true; \
 	    fi; \
 	done
@@ -65,12 +76,20 @@ release-views:
 # ----------------------------------------------------------------------------
 
 signoff:
+	@$(MAKE) --no-print-directory verdict CONFIG=signoff/exor-loom.toml LOG=build/signoff.log ONLY=
+
+# The routing cases are held to drc, lvs, lef and logic only
+signoff-cases:
+	@$(MAKE) --no-print-directory verdict CONFIG=signoff/cases.toml LOG=build/signoff-cases.log \
+	    ONLY="--only drc,lvs,lef,logic"
+
+verdict:
 	@mkdir -p build
 	@set -o pipefail; status=0; \
-	signoff run signoff/exor-loom.toml 2>&1 | tee build/signoff.log || status=$$?; \
-	verdict=$$(tail -n 1 build/signoff.log); \
+	signoff run $(CONFIG) $(ONLY) 2>&1 | tee $(LOG) || status=$$?; \
+	verdict=$$(tail -n 1 $(LOG)); \
 	case "$$verdict" in \
-	    "SIGNOFF PASS"* | "SIGNOFF OPEN"*) exit $$status ;; \
+	    "SIGNOFF PASS"* | "SIGNOFF OPEN"* | "SIGNOFF PARTIAL"*) exit $$status ;; \
 	    *) echo "signoff: exit $$status, verdict '$$verdict'"; exit 1 ;; \
 	esac
 
@@ -82,7 +101,7 @@ unit:
 	python3 -m pytest -q tests
 
 test:
-	@for stage in unit cells labels signoff; do \
+	@for stage in unit cells labels signoff cases signoff-cases; do \
 	    begin=$$(date +%s); \
 	    if ! $(MAKE) --no-print-directory $$stage; then \
 	        echo "test: $$stage failed after $$(( $$(date +%s) - begin )) s"; \

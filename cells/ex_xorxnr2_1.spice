@@ -8,9 +8,8 @@
 
 .subckt ex_xorxnr2_1 A B VGND VNB VPB VPWR X Y
 
-* input inverters
-* XM4 is two fingers of 0.47, because the rise of BN starts the slower
-* B to BB path and also charges one TG node.
+* input inverters; the BN inverter has the wider nfet, because BN drives the
+* BB inverter and two transmission-gate nodes
 XM1  AN  A   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XM2  AN  A   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.47 l=0.15
 XM3  BN  B   VGND VNB sky130_fd_pr__nfet_01v8     w=0.45 l=0.15

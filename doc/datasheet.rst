@@ -3,53 +3,68 @@ exor-loom cell library
 =====================
 
 exor-loom cells sit in the 2.72 um rows of sky130_fd_sc_hd and are drawn by
-the synthesiser in loom/ from the subcircuits in cells/. Every cell places
-its nfets in one row under a shared gate band and its pfets in a row above
-it, with gate contacts at two heights of the band and one free li1 track
-between them. A net that is contacted in both rows at one junction crosses
-the band on li1, which costs that junction a second site. A pair of
-transmission-gate columns whose gate nets swap is joined by a poly jumper
-under the shared node.
+the synthesiser in loom/ from the subcircuits in cells/. The row is drawn
+like the kit's own cells. The nfets stand on the bottom of their row and the
+pfets hang from the top of theirs, every gate contact sits at one height in
+the band between them, and columns are compacted on the 0.005 um grid with
+only the cell width rounded to whole sites. Gate pads jog away from a net
+that must cross the band on li1 between two gates.
 
-1 Cells
-=======
+1 Row geometry
+==============
 
-The cells of the first part are listed in the table below against the kit
-cells of the same function. Widths come from the ``make cells`` run of
-2026-12-20 on the commit that adds this table, whose log line for each cell
-reads ``loom: NAME width ...``.
+Every height of the row is derived in template/sky130_hd.tcl from the kit
+rule it stands on and a margin of 0.01 um on spacings. Enclosures and
+extensions take no margin. The heights are listed in the table below, and
+``tests/tcl/test_layout.tcl`` moves each one 0.005 um past its rule and
+checks that the row check names that rule.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 14 20 36
+   :widths: 34 14 52
 
-   * - Cell
-     - Devices
-     - Width (um)
-     - Kit cells, width (um)
-     - Status
-   * - ex_mux2t_1
-     - 12
-     - 5.06
-     - mux2_1, 4.14
-     - routed in 5 passes with no widening; passes drc, abutment, lvs,
-       pex, lef and original of signoff
-   * - ex_xorxnr2_1
-     - 18
-     - not drawn
-     - xor2_1 plus xnor2_1, 6.44
-     - the router does not converge on it, so no layout is written
+   * - Value
+     - Height (um)
+     - Set by
+   * - poly end, bottom
+     - 0.115
+     - half of poly.2 plus the margin from the cell edge
+   * - nfet diffusion bottom
+     - 0.245
+     - poly.8 end cap of 0.13 um
+   * - nfet diffusion top
+     - 0.875
+     - licon.14 (0.19 um plus margin) below the gate licon
+   * - gate licon
+     - 1.075 to 1.245
+     - the kit's height, npc 0.975 to 1.345 um
+   * - gate pad poly and li1
+     - 0.995 to 1.325
+     - licon.8a and li.5 end enclosures of 0.08 um along the gate
+   * - psdm edge
+     - 1.365
+     - licon.9 (0.11 um plus margin) above the gate licon
+   * - pfet diffusion bottom
+     - 1.49
+     - psd.5a (0.125 um) inside psdm, and 0.235 um plus margin from the
+       gate licon
+   * - pfet diffusion top
+     - 2.475
+     - poly.8 end cap below a poly end 0.115 um from the top edge
 
-ex_mux2t_1 is 0.92 um wider than the kit's mux2_1. Its three output nodes
-(A0N, XN and A1N) each take a two-site junction so that they cross the band
-on li1.
+The column pitches between gate centres follow from the same table. They
+are 0.45 um across a contacted junction (licon.11 on both sides), 0.40 um
+across an uncontacted series node (poly.7's 0.25 um of diffusion past a
+gate), 0.485 um where two fingers of unequal width share diffusion, and
+1.02 um across a break. Two gate pads at one height need 0.49 um between
+their centres for poly.2, so a long run of columns settles near that pitch
+unless pads jog.
 
-2 Template limits
-=================
+2 Finger limits and the width hole
+==================================
 
-The row geometry of template/sky130_hd.tcl sets the finger limits in the
-table below. A device between a limit and 0.84 um cannot be folded into
-fingers of 0.42 um or more and stops the synthesis with its name.
+The finger limits are the room between the row heights. They are listed in
+the table below.
 
 .. list-table::
    :header-rows: 1
@@ -60,12 +75,121 @@ fingers of 0.42 um or more and stops the synthesis with its name.
      - Finger limit (um)
    * - sky130_fd_pr__nfet_01v8
      - 0.42
-     - 0.45
+     - 0.63
    * - sky130_fd_pr__pfet_01v8_hvt
      - 0.42
-     - 0.47
+     - 0.985
 
-The pfets of both cells were sized at 0.58 um (and 1.16 um for the BN
-inverter of ex_xorxnr2_1) in the first ngspice function runs. They are drawn
-at 0.47 um to fit the template, so the output rise is slower than in those
-runs. Delays are characterised in a later part.
+An nfet wider than 0.63 um and narrower than 0.84 um can neither be one
+finger nor be folded into two fingers of 0.42 um or more, because the
+combined models have no bin below 0.42 um. The reader stops on such a
+device with its name and the hole. Every pfet width of 0.42 um or more can
+be drawn. A device that needs more than 16 fingers (10.08 um of nfet or
+15.76 um of pfet) is refused by the reader.
+
+Two licons stacked along a finger need 0.60 um of diffusion (two end
+enclosures of 0.04 um, two cuts and licon.2 with its margin). Fingers of
+0.59 and 0.595 um therefore keep one cut where the cut rule asks for two,
+and that shortfall stands in signoff/pending. An nfet strap on a signal
+net is 0.33 um wide when it carries two cuts, because a narrow strap needs
+li.5's end enclosure and would reach the VGND rail's li1.
+
+3 Implant step at a kit neighbour
+=================================
+
+exor-loom cells start psdm at 1.365 um, 0.01 um above the kit's 1.355 um,
+so psdm steps at a junction with a kit cell. The step was probed before the
+template moved. ex_mux2t_1 as drawn on the previous row was built with
+``make cells CELLS=ex_mux2t_1`` and judged by ``signoff run
+signoff/psdm_probe.toml --only drc,abutment`` with ``library.abuts`` set to
+sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__inv_1 and
+sky130_fd_sc_hd__tapvpwrvgnd_1, once with psdm at 1.355 um and once at
+1.365 um (the probe configuration was a scratch copy and is not part of the
+repository). Both runs passed drc (the kit's KLayout deck and Magic) and
+abutment on 15 junctions in 7 rows, in which every kit cell met both edges
+of the mux in both of its flips. The GDS of the second run holds psdm from
+1.365 um. The probe ran on the previous row, so licon.9 at the new gate
+licon is covered by the drc runs of section 4, not by the probe.
+
+4 Cells and routing cases
+=========================
+
+The routing cases in tests/cases/routing are sized at the finger limits and
+synthesised once each, with no retry. Their widths are listed in the table
+below against the kit cell of the same function, from the kit's LEF sizes.
+Widths and results come from ``make cases`` and ``make signoff-cases`` (the
+run of ``signoff run signoff/cases.toml --only drc,lvs,lef,logic``) on the
+commit that adds this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 14 20 38
+
+   * - Cell
+     - Devices
+     - Width (um)
+     - Kit cell, width (um)
+     - Status
+   * - case_inv
+     - 2
+     - 1.38
+     - inv_1, 1.38
+     - passes drc, lvs, lef and logic at both corners
+   * - case_nand2
+     - 4
+     - 2.30
+     - nand2_1, 1.38
+     - passes drc, lvs, lef and logic at both corners, one site added for
+       the output pin
+   * - case_nand3
+     - 6
+     - 2.30
+     - nand3_1, 1.84
+     - passes drc, lvs, lef and logic at both corners
+   * - case_nor3
+     - 6
+     - 2.30
+     - nor3_1, 1.84
+     - passes drc, lvs, lef and logic at both corners
+   * - case_aoi22
+     - 8
+     - not drawn
+     - a22oi_1, 2.76
+     - no place for pin A1
+   * - case_oai21
+     - 6
+     - not drawn
+     - o21ai_1, 1.84
+     - net Y finds no route once its pins are fixed ahead of routing
+   * - case_xor2
+     - 12
+     - not drawn
+     - xor2_1, 3.22
+     - the nets still crowd each other after the last pass
+   * - case_maj3
+     - 12
+     - not drawn
+     - maj3_1, 3.68
+     - the nets still crowd each other after the last pass
+   * - ex_mux2t_1
+     - 12
+     - not drawn
+     - mux2_1, 4.14
+     - the nets still crowd each other after the last pass
+   * - ex_xorxnr2_1
+     - 18
+     - not drawn
+     - xor2_1 plus xnor2_1, 6.44
+     - the nets still crowd each other after the last pass
+
+ex_mux2t_1 is re-sized for the row. Its output inverter is at the finger
+limits (nfet 0.63 um, pfet 0.985 um), the input and select inverters have
+0.42 um nfets and 0.63 um pfets, and the transmission gates are at the
+least finger, because they drive only the gate of the output inverter. With
+common-gate columns its large network keeps one break, and A0N, A1N, SN
+and XN each cross the gate band once. The router does not yet resolve
+those crossings.
+
+Pictures of the drawn cells are in doc/cells, written from build/cases/gds
+by ``$PYTHON_EXE doc/cells/render.py build/cases/gds/NAME.gds
+doc/cells/NAME.png``.

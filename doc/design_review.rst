@@ -70,12 +70,11 @@ high where a gate cannot pass or a check cannot fail, and medium otherwise.
      - Pairing by common gate costs the buffered transmission-gate mux a
        break that a checker starting from the same columns cannot see.
      - high
-     - The synthesiser orders each network under both pairing rules and
-       keeps the one with fewer breaks. The break check enumerates
-       pairings too.
-     - tests/tcl/test_order.tcl (the mux has 1 break under common-gate
-       pairing and 0 under transmission-gate pairing, and both rules
-       together pick the latter).
+     - Withdrawn by G3. Split columns do not fit the row, so columns pair
+       by common gate only and the mux keeps one break.
+     - tests/tcl/test_order.tcl (the mux's large network has 1 break, and
+       a full enumeration of common-gate pairings, column orders and
+       flips written in the test agrees that 1 is the least).
    * - R7
      - A build that writes the committed views in place leaves
        [[rebuilt]] comparing a file with itself.
@@ -124,12 +123,64 @@ high where a gate cannot pass or a check cannot fail, and medium otherwise.
        pitch, and the cut check judges from those.
      - Not covered yet. The cut redundancy check (brief:check:cuts).
 
-2 Mutex bench cases
+2 Review of the row geometry
+============================
+
+The row was revised to the kit's own geometry after the first layouts
+showed fingers of 0.45 um (nfet) and 0.47 um (pfet). The findings of that
+review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 33 27
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Poly end caps break poly.2 across mirrored rows when the nfet
+       diffusion starts at 0.225 um.
+     - high
+     - nfet diffusion from 0.245 um and pfet diffusion to 2.475 um, so
+       poly ends 0.115 um from each edge. Finger limits 0.63 and 0.985 um.
+     - tests/tcl/test_layout.tcl (each height at its rule passes, and
+       0.005 um past it the row check names the rule).
+   * - G2
+     - Two cuts do not fit on a 0.63 um nfet strap on a signal net at
+       0.45 um pitch.
+     - high
+     - Signal-net nfet straps with two cuts are 0.33 um wide, and
+       compaction keeps li.3 between straps one gate apart.
+     - tests/tcl/test_layout.tcl (strap tests at 0.595, 0.60 and
+       0.63 um). The cut check is not built yet (brief:check:cuts).
+   * - G3
+     - A split transmission-gate column does not fit the row.
+     - high
+     - Split columns are dropped and columns pair by common gate only.
+     - tests/tcl/test_order.tcl (common-gate pairing of the buffered mux
+       against full enumeration).
+   * - G4
+     - licon.9 keeps no margin at the kit's psdm edge.
+     - medium
+     - psdm starts at 1.365 um.
+     - The abutment probe of section 3 of the datasheet, and the drc
+       runs of signoff on the routing cases (make signoff-cases).
+   * - G5
+     - Two-cut vias do not fit on nfet junctions.
+     - medium
+     - Vias land on pfet straps where the net allows.
+     - Not covered yet. The router draws one mcon per via
+       (brief:part:routing).
+
+3 Mutex bench cases
 ===================
 
 Two more cases concern the mutex bench. They are listed in the table below
-with the fix suggested for each. Both stand in signoff/pending under
-brief:proof:mutex_bench.
+with the fix suggested for each. They stand in signoff/pending under
+brief:proof:mutex_balance_point (M1) and brief:proof:mutex_both_orders
+(M2).
 
 .. list-table::
    :header-rows: 1

@@ -18,6 +18,45 @@ proc loom::fold::Format {value {decimals 2}} {
     return $text
 }
 
+proc loom::fold::Words {count} {
+    set words {one two three four five six seven eight nine}
+    if {$count >= 1 && $count <= 9} {
+        return [lindex $words [expr {$count - 1}]]
+    }
+    return $count
+}
+
+# A count set by the limit leaves a hole: one finger fewer is too wide and
+# the count itself too narrow. A count set by nf and m is narrow by itself.
+proc loom::fold::Narrow {name w nf m wanted count limit least widths} {
+    set subject "W = [Format $w] um"
+    if {$wanted > $nf * $m} {
+        if {$m > 1} {
+            append subject " with m = $m, [Format [expr {$w * $m}]] um in all,"
+        }
+        set fewer [expr {$count - 1}]
+        set exceed [expr {$fewer == 1 ? "finger exceeds" : "fingers exceed"}]
+        error "device $name: $subject lies in the hole between\
+               [Format [expr {$fewer * $limit}]] and\
+               [Format [expr {$count * $least}]] um: [Words $fewer] $exceed\
+               the [Format $limit] um limit and [Words $count] fingers would\
+               be $widths um, below the least finger of [Format $least] um"
+    }
+    set parameters {}
+    if {$nf > 1} {
+        lappend parameters "nf = $nf"
+    }
+    if {$m > 1} {
+        lappend parameters "m = $m"
+    }
+    if {[llength $parameters]} {
+        append subject " with [join $parameters { and }]"
+    }
+    set noun [expr {$count == 1 ? "finger" : "fingers"}]
+    error "device $name: $subject makes [Words $count] $noun of $widths um,\
+           below the least finger of [Format $least] um"
+}
+
 proc loom::fold::fold {devices limits} {
     set fingers {}
     foreach device $devices {
@@ -44,9 +83,10 @@ proc loom::fold::fold {devices limits} {
         }
 
         # Finger count
-        set units [expr {round($w * 200) * $m}]
-        set total [expr {$units / 200.0}]
-        set count [expr {max($nf * $m, int(ceil($total / $limit - 1e-9)))}]
+        set units  [expr {round($w * 200) * $m}]
+        set total  [expr {$units / 200.0}]
+        set wanted [expr {int(ceil($total / $limit - 1e-9))}]
+        set count  [expr {max($nf * $m, $wanted)}]
 
         # Finger widths in grid units, the first ones one unit wider
         set base  [expr {$units / $count}]
@@ -56,9 +96,7 @@ proc loom::fold::fold {devices limits} {
             if {$extra} {
                 set widths "[Format [expr {($base + 1) / 200.0}]] and $widths"
             }
-            error "device $name: W = [Format $total] um needs $count fingers\
-                   of $widths um at the [Format $limit] um limit, below the\
-                   least finger of [Format $least] um"
+            Narrow $name $w $nf $m $wanted $count $limit $least $widths
         }
 
         set parent [dict remove $device nf m]

@@ -38,16 +38,21 @@ proc loom::port_classes {netlist} {
 # Routing
 # ----------------------------------------------------------------------------
 
-# Pins are chosen first, on the fixed shapes alone, and the nets are then
-# negotiated. A pin that finds no place grows the cell by one site at its
-# right edge, a counted number of times.
+# Nets are negotiated first and each pin is then laid over its own net's
+# li1 where a legal place exists. A port that finds none has its pin fixed
+# before routing in the next attempt, and a pin with no place at all grows
+# the cell by one site at its right edge, a counted number of times.
 proc loom::route_placed {template placed classes growths passes} {
     set supplies {VPWR VGND}
     set site [tval $template site_width]
     set failed ""
-    for {set growth 0} {$growth <= $growths} {incr growth} {
+    set early {}
+    set attempt 0
+    set growth 0
+    while {$growth <= $growths} {
         set width [expr {[dict get $placed width] + $growth * $site}]
-        loom::routing::grid $template $width
+        loom::routing::grid $template $width [routing_lines $template $placed $width] \
+            [terminal_heights $placed]
         foreach item [dict get $placed shapes] {
             set layer [dict get $item layer]
             if {$layer in {locali metal1 viali}} {
@@ -64,11 +69,17 @@ proc loom::route_placed {template placed classes growths passes} {
             if {$net in $supplies} continue
             foreach item $items {dict lappend terminals $net [lindex $item 1]}
         }
-        set pins [dict create]
-        set failed ""
+        set ports {}
         foreach port [dict keys $classes] {
             if {[dict get $classes $port] ni {input output}} continue
             if {![dict exists $terminals $port]} {error "port $port has no terminal in the layout"}
+            lappend ports $port
+        }
+
+        # pins fixed ahead of routing
+        set pins [dict create]
+        set failed ""
+        foreach port $early {
             set pin [loom::pins::choose $template $width $port [dict get $terminals $port]]
             if {$pin eq ""} {
                 set failed "no place for pin $port"
@@ -79,22 +90,82 @@ proc loom::route_placed {template placed classes growths passes} {
         }
         if {$failed ne ""} {
             if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: $failed"}
+            incr growth
             continue
         }
+
         set result [loom::routing::negotiate $terminals $passes]
-        if {[dict get $result ok]} {
+        if {![dict get $result ok] && $early ne "" && $growth < $growths} {
+            if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: no route with pins $early fixed"}
+            incr growth
+            continue
+        }
+        if {![dict get $result ok]} {
+            if {[dict get $result net] ne ""} {
+                set failed "no route for net [dict get $result net]"
+            } else {
+                set failed "nets still crowd each other after [dict get $result pass] passes"
+            }
+            return [dict create ok 0 failed $failed places [dict get $result places]]
+        }
+
+        # pins over the routed nets
+        set late {}
+        foreach port $ports {
+            if {[dict exists $pins $port]} continue
+            set pin [loom::pins::over_route $template $width $port]
+            if {$pin eq ""} {
+                lappend late $port
+            } else {
+                dict set pins $port $pin
+            }
+        }
+        if {$late eq ""} {
             return [dict create ok 1 pins $pins width $width growth $growth \
                 passes [dict get $result pass] \
-                shapes [loom::routing::shapes [dict keys $terminals]]]
+                shapes [concat [loom::routing::shapes [dict keys $terminals]] \
+                    [lmap port [dict keys $pins] {list locali [dict get $pins $port rect] $port}]]]
         }
-        if {[dict get $result net] ne ""} {
-            set failed "no route for net [dict get $result net]"
-        } else {
-            set failed "nets still crowd each other after [dict get $result pass] passes"
-        }
-        return [dict create ok 0 failed $failed places [dict get $result places]]
+        if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: pins $late fixed ahead"}
+        lappend early {*}$late
+        if {[incr attempt] > [llength $ports]} {incr growth}
     }
     return [dict create ok 0 failed $failed places {}]
+}
+
+# Vertical grid lines: gates, pads, contacts and the pin grid, with a line
+# between any two that leave room for an li1 wire between them.
+proc loom::routing_lines {template placed width} {
+    set lines [concat [dict get $placed xs] [dict get $placed pads]]
+    foreach contact [dict get $placed contacts] {lappend lines [dict get $contact x]}
+    set pitch [tval $template pins dx]
+    for {set x [tval $template pins x0]} {$x < $width} {incr x $pitch} {lappend lines $x}
+    set lines [lsort -integer -unique $lines]
+    set room [expr {[tval $template widths li] + [loom::routing::space $template {li li}]}]
+    set result {}
+    set before ""
+    foreach x $lines {
+        if {$before ne "" && $x - $before >= 2 * $room} {
+            lappend result [expr {($before + $x) / 2}]
+        }
+        lappend result $x
+        set before $x
+    }
+    set edge [expr {[tval $template widths li] / 2 + [loom::routing::space $template {li li}] / 2 + 1}]
+    return [lmap x $result {expr {$x >= $edge && $x <= $width - $edge ? $x : [continue]}}]
+}
+
+# Centre heights of the li1 terminals, in um, so that every strap has nodes
+# wholly inside it.
+proc loom::terminal_heights {placed} {
+    set heights {}
+    dict for {net items} [dict get $placed terminals] {
+        foreach item $items {
+            lassign [lindex $item 1] x0 y0 x1 y1
+            lappend heights [expr {($y0 + $y1) / 2 / 200.0}]
+        }
+    }
+    return [lsort -real -unique $heights]
 }
 
 # The junction between two columns where most conflicts lie.
@@ -186,8 +257,9 @@ proc loom::gap_fill {a b} {
 # ----------------------------------------------------------------------------
 
 proc loom::synthesise {template path} {
-    set netlist [loom::reader::read_subckt $path \
-        [dict create least [dict get $template least_finger] lmin [dict get $template device_limits l]]]
+    set netlist [loom::reader::read_subckt $path [dict create \
+        least [dict get $template least_finger] lmin [dict get $template device_limits l] \
+        limits [dict get $template finger_limit] largest [dict get $template largest_fingers]]]
     set limits [dict merge [dict get $template finger_limit] \
         [dict create least [dict get $template least_finger]]]
     set fingers [loom::fold::fold [dict get $netlist devices] $limits]

@@ -246,20 +246,13 @@ proc loom::order::Build {nslots pslots} {
 # Pairing
 # ----------------------------------------------------------------------------
 
-proc loom::order::Pairs {nslots pslots rule} {
+proc loom::order::Pairs {nslots pslots} {
     set pairs [dict create]
     set i 0
     foreach nslot $nslots {
         set j 0
         foreach pslot $pslots {
-            lassign $nslot nd ns - ng
-            lassign $pslot pd ps - pg
-            # rule tg admits transmission-gate pairs beside common-gate ones
-            set match [expr {$ng eq $pg}]
-            if {$rule eq "tg" && [lsort [list $nd $ns]] eq [lsort [list $pd $ps]]} {
-                set match 1
-            }
-            if {$match} {
+            if {[lindex $nslot 3] eq [lindex $pslot 3]} {
                 dict lappend pairs $i $j
             }
             incr j
@@ -269,7 +262,10 @@ proc loom::order::Pairs {nslots pslots rule} {
     return $pairs
 }
 
-# Every maximal matching, depth first, pairing before leaving unpaired.
+# Every maximal matching, depth first, pairing before leaving unpaired. A
+# finger is left alone only when no finger of its gate net in the other row
+# is still free. Empty slots cost no break, so smaller matchings would always
+# score at least as well and would only spend width.
 proc loom::order::Match {pairs count i taken chosen resultName} {
     upvar 1 $resultName result
     if {$i == $count} {
@@ -490,14 +486,67 @@ proc loom::order::Arrange {columns} {
                      + [Floor [lmap column $columns {lindex $column 1}]]}]
     set best [list 1000000000 {}]
     Explore $columns [lsearch -all $columns *] {} {} {} $floor best
-    return $best
+    if {[llength $columns] > 7} {
+        return $best
+    }
+
+    # Among the orders of least cost, the one whose signal nets span the
+    # fewest columns is kept, so that a net's devices sit together.
+    set cost [lindex $best 0]
+    set sequence [lindex $best 1]
+    set span [Span $columns $sequence]
+    foreach trial [Permutations [lsearch -all $columns *]] {
+        if {[lindex $trial 0] > [lindex $trial end]} continue
+        if {[Cost $columns $trial] != $cost} continue
+        set trialSpan [Span $columns $trial]
+        if {$trialSpan < $span} {
+            set span $trialSpan
+            set sequence $trial
+        }
+    }
+    return [list $cost $sequence]
+}
+
+proc loom::order::Permutations {items} {
+    if {[llength $items] <= 1} {return [list $items]}
+    set result {}
+    foreach item $items {
+        foreach rest [Permutations [lsearch -all -inline -not -exact $items $item]] {
+            lappend result [linsert $rest 0 $item]
+        }
+    }
+    return $result
+}
+
+# Sum over signal nets of the distance between the first and last column
+# that touches the net.
+proc loom::order::Span {columns sequence} {
+    set first [dict create]
+    set last [dict create]
+    set position 0
+    foreach index $sequence {
+        foreach slot [lindex $columns $index] {
+            if {$slot eq {}} continue
+            foreach net [list [lindex $slot 0] [lindex $slot 1] [lindex $slot 3]] {
+                if {$net in {VPWR VGND}} continue
+                if {![dict exists $first $net]} {dict set first $net $position}
+                dict set last $net $position
+            }
+        }
+        incr position
+    }
+    set total 0
+    dict for {net start} $first {
+        incr total [expr {[dict get $last $net] - $start}]
+    }
+    return $total
 }
 
 # ----------------------------------------------------------------------------
 # Ordering
 # ----------------------------------------------------------------------------
 
-proc loom::order::Search {members rule} {
+proc loom::order::Search {members} {
     set nslots {}
     set pslots {}
     foreach finger $members {
@@ -511,7 +560,7 @@ proc loom::order::Search {members rule} {
         }
     }
 
-    set pairs [Pairs $nslots $pslots $rule]
+    set pairs [Pairs $nslots $pslots]
     if {[llength $members] <= 8} {
         set matchings {}
         Match $pairs [llength $nslots] 0 {} [dict create] matchings
@@ -554,11 +603,10 @@ proc loom::order::Search {members rule} {
         lappend nrow $nslot
         lappend prow $pslot
     }
-    return [dict create rule $rule breaks [expr {$cost / 10}] \
-                columns [Build $nrow $prow]]
+    return [dict create breaks [expr {$cost / 10}] columns [Build $nrow $prow]]
 }
 
-proc loom::order::order {fingers network {rule {}}} {
+proc loom::order::order {fingers network} {
     set byName [dict create]
     foreach finger $fingers {
         dict set byName [dict get $finger name] $finger
@@ -570,21 +618,5 @@ proc loom::order::order {fingers network {rule {}}} {
         }
         lappend members [dict get $byName $name]
     }
-
-    switch -- $rule {
-        gate - tg {
-            return [Search $members $rule]
-        }
-        "" {
-            set gate [Search $members gate]
-            set tg [Search $members tg]
-            if {[dict get $tg breaks] < [dict get $gate breaks]} {
-                return $tg
-            }
-            return $gate
-        }
-        default {
-            error "unknown pairing rule '$rule' (gate or tg)"
-        }
-    }
+    return [Search $members]
 }

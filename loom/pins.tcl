@@ -95,3 +95,83 @@ proc loom::pins::choose {template width net rects} {
     }
     return {}
 }
+
+# ----------------------------------------------------------------------------
+# Pins over routed nets
+# ----------------------------------------------------------------------------
+
+# After routing, a pin is an li1 bar over two adjacent access points that
+# touches its own net's li1 and keeps li.3 from every other net. One of its
+# points must take a router's mcon and met1 landing clear of the cell's met1
+# and mcons.
+proc loom::pins::over_route {template width net} {
+    upvar #0 loom::routing::state state
+    set half [expr {[tval $template widths li] / 2}]
+    set x0 [tval $template pins x0]
+    set dx [tval $template pins dx]
+    set y0 [tval $template pins y0]
+    set dy [tval $template pins dy]
+    set low [lindex $state(ys) 0]
+    set high [lindex $state(ys) end]
+    set edge [expr {$state(space,locali) / 2 + 1}]
+
+    set own {}
+    set others {}
+    set metal {}
+    set cuts {}
+    set items $state(fixed)
+    foreach key [array names state route,*] {lappend items {*}$state($key)}
+    foreach item $items {
+        lassign $item layer rect itemNet
+        switch -- $layer {
+            locali {
+                if {$itemNet eq $net} {lappend own $rect} else {lappend others $rect}
+            }
+            metal1 {lappend metal $rect}
+            viali {lappend cuts $rect}
+        }
+    }
+
+    set candidates {}
+    for {set x $x0} {$x + $half + $edge <= $width} {incr x $dx} {
+        if {$x - $half < $edge} continue
+        for {set y $y0} {$y + $dy <= $high} {incr y $dy} {
+            if {$y < $low} continue
+            lappend candidates [list [list [expr {$x - $half}] [expr {$y - $half}] \
+                [expr {$x + $half}] [expr {$y + $dy + $half}]] [list $x $y] [list $x [expr {$y + $dy}]]]
+            if {$x + $dx + $half + $edge <= $width} {
+                lappend candidates [list [list [expr {$x - $half}] [expr {$y - $half}] \
+                    [expr {$x + $dx + $half}] [expr {$y + $half}]] [list $x $y] [list [expr {$x + $dx}] $y]]
+            }
+        }
+    }
+
+    set cutHalf $state(cut)
+    foreach candidate $candidates {
+        lassign $candidate rect pointA pointB
+        set touches 0
+        foreach other $own {
+            if {[gap $rect $other] <= 0} {set touches 1; break}
+        }
+        if {!$touches} continue
+        set clear 1
+        foreach other $others {
+            if {[gap $rect $other] < $state(space,locali)} {set clear 0; break}
+        }
+        if {!$clear} continue
+        foreach point [list $pointA $pointB] {
+            set landing [landing $point]
+            lassign $point px py
+            set cut [list [expr {$px - $cutHalf}] [expr {$py - $cutHalf}] [expr {$px + $cutHalf}] [expr {$py + $cutHalf}]]
+            set open 1
+            foreach other $metal {
+                if {[gap $landing $other] < $state(space,metal1)} {set open 0; break}
+            }
+            foreach other $cuts {
+                if {[gap $cut $other] < $state(space,viali)} {set open 0; break}
+            }
+            if {$open} {return [dict create rect $rect access $point]}
+        }
+    }
+    return {}
+}

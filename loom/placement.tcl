@@ -1,196 +1,158 @@
 # ============================================================================
-# placement.tcl                 Column positions and device shapes
+# placement.tcl                 Column compaction and device shapes
 # ============================================================================
 
 namespace eval loom::placement {
-    namespace import ::loom::geometry::du ::loom::geometry::tval
+    namespace import ::loom::geometry::du ::loom::geometry::tval ::loom::geometry::gap
 }
 
 # ----------------------------------------------------------------------------
-# Gate pads
+# Row values
 # ----------------------------------------------------------------------------
 
-# A column with one gate net gets one pad; a transmission-gate column with
-# split poly gets the nfet's pad low (a) and the pfet's pad high (b).
-proc loom::placement::pads {columns} {
-    set result {}
-    set before {}
-    foreach column $columns {
-        set n [dict get $column n]
-        set p [dict get $column p]
-        if {$n ne "" && $p ne "" && [dict get $n gate] ne [dict get $p gate]} {
-            set pads [list [list a [dict get $n gate] n] [list b [dict get $p gate] p]]
-        } else {
-            set net [expr {$n ne "" ? [dict get $n gate] : [dict get $p gate]}]
-            set rows {}
-            if {$n ne ""} {lappend rows n}
-            if {$p ne ""} {lappend rows p}
-            set used {}
-            foreach pad $before {lappend used [lindex $pad 0]}
-            set height [expr {"a" in $used && "b" ni $used ? "b" : "a"}]
-            set pads [list [list $height $net $rows]]
-        }
-        lappend result $pads
-        set before $pads
+# The template's row, spacing and cut values in grid units, read once.
+proc loom::placement::values {template} {
+    set v [dict create]
+    foreach key {poly_low poly_high n_bottom n_top p_bottom p_top pad_half_x
+                 contacted series step diff_end broken edge_keep first_gate
+                 contact_off corridor} {
+        dict set v $key [tval $template rows $key]
     }
-    return $result
-}
-
-# Two split columns side by side whose gate nets swap (the nfet gate on the
-# left drives the pfet on the right) would force both nets across the shared
-# node. The left nfet gate is joined to the right pfet gate by a poly jumper
-# instead, and the right column drops that pad.
-proc loom::placement::jumpers {columns padsName} {
-    upvar 1 $padsName pads
-    set split $pads
-    set result {}
-    for {set index 1} {$index < [llength $columns]} {incr index} {
-        set left [lindex $split $index-1]
-        set right [lindex $split $index]
-        if {[llength $left] != 2 || [llength $right] != 2} continue
-        set net [lindex $left 0 1]
-        if {[lindex $right 1 1] ne $net} continue
-
-        # the jumper runs at pad height a out of the left column and at b
-        # into the right one, so jumpers can chain along split columns
-        set kept {}
-        foreach pad [lindex $pads $index] {
-            if {[lindex $pad 0] ne "b"} {lappend kept $pad}
-        }
-        lset pads $index $kept
-        lappend result [list [expr {$index - 1}] $index $net]
+    foreach key {gate_cut pad_poly pad_li} {
+        dict set v $key [lmap value [dict get $template rows $key] {du $value}]
     }
-    return $result
-}
-
-proc loom::placement::pads_clash {left right} {
-    foreach a $left {
-        foreach b $right {
-            if {[lindex $a 0] eq [lindex $b 0]} {return 1}
-        }
+    foreach {key pair} {poly {poly poly} li {li li} licon {licon licon} diff {diff diff}} {
+        lassign [dict get $template spacing $pair] rule value margin
+        dict set v space_$key [expr {[du $value] + [du $margin]}]
     }
-    return 0
+    dict set v half_gate  [expr {[tval $template widths gate_length] / 2}]
+    dict set v licon      [tval $template widths licon]
+    dict set v li         [tval $template widths li]
+    dict set v li_end     [tval $template enclosures li_licon_end]
+    dict set v diff_enc   [tval $template enclosures diff_licon]
+    dict set v rail_li    [expr {[tval $template rails li_width] / 2}]
+    dict set v height     [tval $template row_height]
+    dict set v site       [tval $template site_width]
+    dict set v two_cuts   [tval $template cut_rule diff_two_cuts]
+    dict set v two_fit    [tval $template cut_rule two_cuts_fit]
+    dict set v poly_end   [tval $template extensions poly_end]
+    dict set v past       [tval $template extensions diff_past_gate]
+    dict set v keep_poly  [expr {[dict get $v space_poly] / 2}]
+    dict set v keep_li    [expr {[dict get $v space_li] / 2 + 1}]
+    return $v
 }
 
 # ----------------------------------------------------------------------------
-# Column positions
+# Diffusion straps
 # ----------------------------------------------------------------------------
 
-proc loom::placement::positions {template columns joins widths pads extra} {
-    set pitch      [tval $template rows pitch]
-    set pitchPads  [tval $template rows pitch_pads]
-    set pitchStep  [tval $template rows pitch_step]
-    set pitchBreak [tval $template rows pitch_break]
+# Strap choices for one diffusion contact, best first. Each is {cuts li}:
+# the licon rectangles and the li1 rectangle, centred on x = 0. An nfet strap
+# on VGND and a pfet strap on VPWR run into the rail; any other strap keeps
+# li.3 from the rail's li1. Two cuts need the finger width that two_cuts_fit
+# gives, and a narrow strap needs li.5's end enclosure along the finger, so a
+# non-supply strap with two cuts is 0.33 um wide. Straps that stay short come
+# first, because they leave li1 tracks free over each row (0.73 um over the
+# nfets, and 1.59 and 1.94 um over pfets with one cut).
+proc loom::placement::strap_options {v row w supply} {
+    dict with v {}
+    set half [expr {$licon / 2}]
+    set pitch [expr {$licon + $space_licon}]
+    set wide [expr {$half + $li_end}]
+    set narrow [expr {$li / 2}]
+    set railEdge [expr {$rail_li + $space_li}]
+    set options {}
 
-    set need [dict create]
+    if {$row eq "n"} {
+        set floor [expr {$n_bottom + $diff_enc}]
+        set ceiling [expr {$n_bottom + $w - $diff_enc}]
+        foreach {cuts width} {2 wide 2 narrow 1 wide 1 narrow} {
+            if {$cuts == 2 && $w < $two_fit} continue
+            set li_half [expr {$width eq "wide" ? $wide : $narrow}]
+            set end [expr {$width eq "wide" ? 0 : $li_end}]
+            set low $floor
+            if {!$supply} {set low [expr {max($low, $railEdge + $end)}]}
+            set high [expr {$low + $cuts * $licon + ($cuts - 1) * $space_licon}]
+            if {$high > $ceiling} continue
+            set rects {}
+            for {set k 0} {$k < $cuts} {incr k} {
+                set y [expr {$low + $k * $pitch}]
+                lappend rects [list [expr {-$half}] $y $half [expr {$y + $licon}]]
+            }
+            set bottom [expr {$supply ? -$rail_li : $low - $end}]
+            lappend options [list $rects [list [expr {-$li_half}] $bottom $li_half [expr {$high + $end}]]]
+        }
+    } else {
+        set ceiling [expr {$p_top - $diff_enc}]
+        set floor [expr {$p_top - $w + $diff_enc}]
+        foreach {cuts width} {2 wide 2 narrow 1 wide 1 narrow} {
+            if {$cuts == 2 && $w < $two_fit} continue
+            set li_half [expr {$width eq "wide" ? $wide : $narrow}]
+            set end [expr {$width eq "wide" ? 0 : $li_end}]
+            set high $ceiling
+            if {!$supply} {set high [expr {min($high, $height - $railEdge - $end)}]}
+            set low [expr {$high - $cuts * $licon - ($cuts - 1) * $space_licon}]
+            if {$low < $floor} continue
+            set rects {}
+            for {set k 0} {$k < $cuts} {incr k} {
+                set y [expr {$high - $k * $pitch}]
+                lappend rects [list [expr {-$half}] [expr {$y - $licon}] $half $y]
+            }
+            set top [expr {$supply ? $height + $rail_li : $high + $end}]
+            lappend options [list $rects [list [expr {-$li_half}] [expr {$low - $end}] $li_half $top]]
+        }
+    }
+    return $options
+}
+
+proc loom::placement::shift {rect dx} {
+    lassign $rect x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
+}
+
+# ----------------------------------------------------------------------------
+# Column shapes
+# ----------------------------------------------------------------------------
+
+proc loom::placement::row_extent {v row w} {
+    dict with v {}
+    if {$row eq "n"} {return [list $n_bottom [expr {$n_bottom + $w}]]}
+    return [list [expr {$p_top - $w}] $p_top]
+}
+
+# Poly of one column: the gate from end cap to end cap, or from the pad where
+# a row is empty, and the pad joined to the gate.
+proc loom::placement::column_poly {v column widths x jog} {
+    dict with v {}
+    lassign $pad_poly pad0 pad1
+    set y0 $pad0
+    set y1 $pad1
+    if {[dict get $column n] ne ""} {set y0 $poly_low}
+    if {[dict get $column p] ne ""} {set y1 $poly_high}
+    set q [expr {$x + $jog}]
+    set gate [list [expr {$x - $half_gate}] $y0 [expr {$x + $half_gate}] $y1]
+    set pad [list [expr {min($q - $pad_half_x, $x - $half_gate)}] $pad0 \
+        [expr {max($q + $pad_half_x, $x + $half_gate)}] $pad1]
+    return [list $gate $pad]
+}
+
+proc loom::placement::pad_li {v x jog} {
+    dict with v {}
+    set q [expr {$x + $jog}]
+    lassign $pad_li y0 y1
+    return [list [expr {$q - $li / 2}] $y0 [expr {$q + $li / 2}] $y1]
+}
+
+# ----------------------------------------------------------------------------
+# Compaction
+# ----------------------------------------------------------------------------
+
+# Contacts of each row as {row x net w from to}: row ends, both sides of a
+# break and every shared junction that needs a contact. from and to are the
+# columns on either side (-1 at a row end).
+proc loom::placement::contact_plan {columns joins widths} {
+    set plan {}
     foreach row {n p} {
-        foreach join [dict get $joins $row] {
-            set from [dict get $join from]
-            set to [dict get $join to]
-            if {[dict get $join kind] eq "break"} {
-                set distance $pitchBreak
-            } else {
-                set left [dict get [lindex $columns $from] $row dev]
-                set right [dict get [lindex $columns $to] $row dev]
-                set distance [expr {[dict get $widths $left] == [dict get $widths $right] \
-                    ? $pitch : $pitchStep}]
-            }
-            dict lappend need $to [list $from $distance]
-        }
-    }
-
-    # a net contacted in both rows at one junction crosses the band there on
-    # li1, which needs a full site of clearance to the pads on either side
-    set crossing [dict create]
-    foreach join [dict get $joins n] {
-        if {[dict get $join kind] ne "shared" || ![dict get $join contact]} continue
-        foreach other [dict get $joins p] {
-            if {[dict get $other kind] eq "shared" && [dict get $other contact] && \
-                    [dict get $other net] eq [dict get $join net] && \
-                    [dict get $other from] == [dict get $join from] && \
-                    [dict get $other to] == [dict get $join to]} {
-                dict set crossing [dict get $join to] [dict get $join from]
-            }
-        }
-    }
-
-    set xs {}
-    set count [llength $columns]
-    for {set index 0} {$index < $count} {incr index} {
-        if {$index == 0} {
-            lappend xs [tval $template rows first_gate]
-            continue
-        }
-        set x [expr {[lindex $xs end] + \
-            ([pads_clash [lindex $pads $index-1] [lindex $pads $index]] ? $pitchPads : $pitch)}]
-
-        # between two split columns the shared node must cross the band on li1
-        if {[llength [lindex $pads $index-1]] == 2 && [llength [lindex $pads $index]] == 2} {
-            set x [expr {max($x, [lindex $xs end] + 2 * $pitch)}]
-        }
-        if {[dict exists $need $index]} {
-            foreach pair [dict get $need $index] {
-                lassign $pair from distance
-                set x [expr {max($x, [lindex $xs $from] + $distance)}]
-            }
-        }
-        if {[dict exists $crossing $index]} {
-            set x [expr {max($x, [lindex $xs [dict get $crossing $index]] + 2 * $pitch)}]
-        }
-        if {[dict exists $extra $index]} {
-            set x [expr {$x + [dict get $extra $index]}]
-        }
-        lappend xs $x
-    }
-    return $xs
-}
-
-# ----------------------------------------------------------------------------
-# Shapes
-# ----------------------------------------------------------------------------
-
-# A pair of heights of the row template, in grid units.
-proc loom::placement::span {template key} {
-    return [lmap value [dict get $template rows $key] {du $value}]
-}
-
-proc loom::placement::shape {layer x0 y0 x1 y1 {net ""}} {
-    return [dict create layer $layer rect [list $x0 $y0 $x1 $y1] net $net]
-}
-
-# Builds every drawn shape but the routing: diffusion, gates, contacts, pads,
-# rails and the li1 terminals of each net.
-proc loom::placement::place {template columns joins widths supplies {extra {}}} {
-    set grid        [tval $template rows grid]
-    set half        [expr {[tval $template rows gate_length] / 2}]
-    set polyEnd     [tval $template rows poly_end]
-    set contactEnd  [tval $template rows contact_end]
-    set stepFromGate [tval $template rows step_from_gate]
-    set padX        [tval $template rows pad_x]
-    set padY        [tval $template rows pad_y]
-    set cutHalf     [expr {[tval $template widths licon] / 2}]
-    set height      [tval $template row_height]
-    set siteWidth   [tval $template site_width]
-    set liHalf      [expr {[tval $template rails li_width] / 2}]
-    set railHalf    [expr {[tval $template rails width] / 2}]
-    set nTop        [tval $template rows n_top]
-    set pBottom     [tval $template rows p_bottom]
-    set nCut        [span $template n_cut]
-    set pCut        [span $template p_cut]
-    set nStrip      [span $template n_strip]
-    set pStrip      [span $template p_strip]
-    set cutA        [span $template gate_cut_a]
-    set cutB        [span $template gate_cut_b]
-
-    set pads [pads $columns]
-    set splitPads $pads
-    set jumpers [jumpers $columns pads]
-    set xs [positions $template $columns $joins $widths $splitPads $extra]
-    set shapes {}
-    set contacts {}
-
-    # diffusion, gates and contacts of each row
-    foreach row {n p} diffLayer {ndiff pdiff} fetLayer {nmos pmoshvt} {
         set members {}
         set index 0
         foreach column $columns {
@@ -198,155 +160,444 @@ proc loom::placement::place {template columns joins widths supplies {extra {}}} 
             incr index
         }
         if {$members eq ""} continue
-        set joinAt [dict create]
+        set first [lindex $members 0]
+        set last [lindex $members end]
+        set width {{columns widths row index} {
+            dict get $widths [dict get [lindex $columns $index] $row dev]
+        }}
+        lappend plan [dict create row $row side left at $first from -1 to $first \
+            net [dict get [lindex $columns $first] $row left] \
+            w [apply $width $columns $widths $row $first]]
         foreach join [dict get $joins $row] {
-            dict set joinAt [dict get $join from] $join
+            set from [dict get $join from]
+            set to [dict get $join to]
+            set wFrom [apply $width $columns $widths $row $from]
+            set wTo [apply $width $columns $widths $row $to]
+            if {[dict get $join kind] eq "break"} {
+                lappend plan [dict create row $row side right at $from from $from to -1 \
+                    net [dict get $join net] w $wFrom]
+                lappend plan [dict create row $row side left at $to from -1 to $to \
+                    net [dict get [lindex $columns $to] $row left] w $wTo]
+            } elseif {[dict get $join contact]} {
+                lappend plan [dict create row $row side middle at $to from $from to $to \
+                    net [dict get $join net] w [expr {min($wFrom, $wTo)}]]
+            }
+        }
+        lappend plan [dict create row $row side right at $last from $last to -1 \
+            net [dict get [lindex $columns $last] $row right] \
+            w [apply $width $columns $widths $row $last]]
+    }
+    return $plan
+}
+
+# Junctions whose net is contacted in both rows, as a set of right columns.
+proc loom::placement::corridors {joins} {
+    set result [dict create]
+    foreach join [dict get $joins n] {
+        if {[dict get $join kind] ne "shared" || ![dict get $join contact]} continue
+        foreach other [dict get $joins p] {
+            if {[dict get $other kind] eq "shared" && [dict get $other contact]
+                    && [dict get $other net] eq [dict get $join net]
+                    && [dict get $other from] == [dict get $join from]
+                    && [dict get $other to] == [dict get $join to]} {
+                dict set result [dict get $join to] [dict get $join from]
+            }
+        }
+    }
+    return $result
+}
+
+# A net contacted in both rows must cross the gate band on li1 once. Where
+# its two rows meet at one junction the crossing is there; otherwise one of
+# its contacts is chosen, the pair of contacts that lie closest together,
+# taking the one between two gates so that its neighbours' pads can jog
+# away. Returns a set of contact indices into the plan.
+proc loom::placement::crossings {plan} {
+    set byNet [dict create]
+    set index 0
+    foreach contact $plan {
+        set net [dict get $contact net]
+        if {$net ni {VPWR VGND}} {dict lappend byNet $net $index}
+        incr index
+    }
+    set position {{contact} {
+        if {[dict get $contact side] eq "middle"} {
+            return [expr {([dict get $contact from] + [dict get $contact to]) / 2.0}]
+        }
+        return [dict get $contact at]
+    }}
+    set chosen [dict create]
+    dict for {net members} $byNet {
+        set best ""
+        foreach a $members {
+            set ca [lindex $plan $a]
+            if {[dict get $ca row] ne "n"} continue
+            foreach b $members {
+                set cb [lindex $plan $b]
+                if {[dict get $cb row] ne "p"} continue
+                set distance [expr {abs([apply $position $ca] - [apply $position $cb])}]
+                if {$best eq "" || $distance < [lindex $best 0]} {
+                    set best [list $distance $a $b]
+                }
+            }
+        }
+        if {$best eq "" || [lindex $best 0] == 0} continue
+        lassign $best - a b
+        set pick [expr {[dict get [lindex $plan $b] side] eq "middle" || [dict get [lindex $plan $a] side] ne "middle" ? $b : $a}]
+        dict set chosen $pick 1
+    }
+    return $chosen
+}
+
+# Least distance from column from to column to that the rows ask for.
+proc loom::placement::row_pitch {v columns joins widths to} {
+    dict with v {}
+    set need {}
+    foreach row {n p} {
+        foreach join [dict get $joins $row] {
+            if {[dict get $join to] != $to} continue
+            set from [dict get $join from]
+            if {[dict get $join kind] eq "break"} {
+                set distance $broken
+            } else {
+                set a [dict get $widths [dict get [lindex $columns $from] $row dev]]
+                set b [dict get $widths [dict get [lindex $columns $to] $row dev]]
+                set distance [expr {[dict get $join contact] ? $contacted : $series}]
+                if {$a != $b} {set distance [expr {max($distance, $step)}]}
+            }
+            lappend need [list $from $distance]
+        }
+    }
+    return $need
+}
+
+# Contact x from the columns' positions.
+proc loom::placement::contact_x {v contact xs x} {
+    dict with v {}
+    set from [dict get $contact from]
+    set to [dict get $contact to]
+    switch -- [dict get $contact side] {
+        left    {return [expr {$x - $contact_off}]}
+        right   {return [expr {$x + $contact_off}]}
+        middle  {return [expr {([lindex $xs $from] + $x) / 2}]}
+    }
+}
+
+# Picks the first strap that keeps li.3 from every li1 shape placed so far.
+proc loom::placement::pick_strap {v contact cx liShapes} {
+    set supply [expr {[dict get $contact net] in {VPWR VGND}}]
+    set options [strap_options $v [dict get $contact row] [dict get $contact w] $supply]
+    set space [dict get $v space_li]
+    foreach option $options {
+        lassign $option cuts li
+        set rect [shift $li $cx]
+        set clear 1
+        foreach other $liShapes {
+            if {[gap $rect $other] < $space} {set clear 0; break}
+        }
+        if {$clear} {return [list [lmap cut $cuts {shift $cut $cx}] $rect]}
+    }
+    return ""
+}
+
+# Tries column index at x with its pad jogged by jog against everything
+# placed to its left. Returns the column's shapes, or "" where a rule fails.
+proc loom::placement::try_column {v columns widths plan crossings xs state index x jog} {
+    dict with v {}
+    set column [lindex $columns $index]
+    lassign [column_poly $v $column $widths $x $jog] gate pad
+    set padLi [pad_li $v $x $jog]
+
+    # poly and pad li1 against the columns on the left
+    foreach other [dict get $state poly] {
+        if {[gap $gate $other] < $space_poly || [gap $pad $other] < $space_poly} {return ""}
+    }
+    foreach other [dict get $state padli] {
+        if {[gap $padLi $other] < $space_li} {return ""}
+    }
+    foreach other [dict get $state strapli] {
+        if {[gap $padLi $other] < $space_li} {return ""}
+    }
+    set q [expr {$x + $jog}]
+    foreach line [dict get $state lines] {
+        if {abs($q - $line) < $corridor} {return ""}
+    }
+
+    # straps of the contacts that this column fixes
+    set li [concat [dict get $state padli] [list $padLi] [dict get $state strapli]]
+    set straps {}
+    set facing [dict create]
+    set number -1
+    foreach contact $plan {
+        incr number
+        if {[dict get $contact at] != $index} continue
+        set cx [contact_x $v $contact $xs $x]
+        set strap [pick_strap $v $contact $cx $li]
+        if {$strap eq ""} {return ""}
+        lappend straps [list $contact $cx {*}$strap]
+        lappend li [lindex $strap 1]
+        dict lappend facing [list $cx [dict get $contact net]] [dict get $contact row]
+        if {[dict exists $crossings $number]} {
+            dict lappend facing [list $cx [dict get $contact net]] n p
+        }
+    }
+
+    # one net contacted in both rows at one x crosses the band on li1 there,
+    # so every pad keeps clear of that line
+    set lines {}
+    dict for {key rows} $facing {
+        if {[llength $rows] < 2} continue
+        set line [lindex $key 0]
+        foreach other [concat [dict get $state pads] [list $q]] {
+            if {abs($other - $line) < $corridor} {return ""}
+        }
+        lappend lines $line
+    }
+    return [dict create gate $gate pad $pad padli $padLi straps $straps lines $lines]
+}
+
+# Left-to-right compaction on the 0.005 um grid. Each column takes the least
+# x that the rows, poly.2, li.3 and the corridors allow, trying pad jogs of
+# up to 0.2 um either way. Before a corridor the pad that leaves the next
+# column the least distance wins.
+proc loom::placement::compact {v columns joins widths extra} {
+    dict with v {}
+    set plan [contact_plan $columns $joins $widths]
+    set corridors [corridors $joins]
+    set crossings [crossings $plan]
+    dict for {number -} $crossings {
+        set contact [lindex $plan $number]
+        if {[dict get $contact side] eq "middle"} {
+            dict set corridors [dict get $contact to] [dict get $contact from]
+        }
+    }
+    set jogs {0}
+    for {set step 4} {$step <= 40} {incr step 4} {lappend jogs $step -$step}
+
+    set state [dict create poly {} padli {} strapli {} pads {} lines {}]
+    set xs {}
+    set placed {}
+    set count [llength $columns]
+    for {set index 0} {$index < $count} {incr index} {
+        set low $first_gate
+        if {$index > 0} {
+            set low [expr {[lindex $xs end] + $space_poly + 2 * $half_gate}]
+        }
+        foreach pair [row_pitch $v $columns $joins $widths $index] {
+            lassign $pair from distance
+            set low [expr {max($low, [lindex $xs $from] + $distance)}]
+        }
+        if {[dict exists $extra $index]} {
+            set low [expr {$low + [dict get $extra $index]}]
         }
 
-        set first [lindex $members 0]
-        lappend contacts [list $row [expr {[lindex $xs $first] - $grid}] \
-            [dict get [lindex $columns $first] $row left]]
-        foreach index $members {
-            set rowdev [dict get [lindex $columns $index] $row]
+        set best ""
+        foreach jog $jogs {
+            for {set x $low} {$x < $low + 400} {incr x} {
+                set shapes [try_column $v $columns $widths $plan $crossings $xs $state $index $x $jog]
+                if {$shapes ne ""} break
+            }
+            if {$shapes eq ""} continue
+            set score $x
+            if {[dict exists $corridors [expr {$index + 1}]]} {
+                set score [expr {max($x + $contacted, $x + 2 * ($jog + $corridor))}]
+            }
+            # a pad pushed right costs the next column as much
+            set score [expr {max($score, $x + $jog)}]
+            if {$best eq "" || $score < [lindex $best 0]} {
+                set best [list $score $x $jog $shapes]
+            }
+        }
+        if {$best eq ""} {error "column $index finds no place within 2 um of its least position"}
+        lassign $best - x jog shapes
+        lappend xs $x
+        dict lappend state pads [expr {$x + $jog}]
+        dict lappend state poly [dict get $shapes gate] [dict get $shapes pad]
+        dict lappend state padli [dict get $shapes padli]
+        foreach strap [dict get $shapes straps] {
+            dict lappend state strapli [lindex $strap 3]
+        }
+        foreach line [dict get $shapes lines] {
+            dict lappend state lines $line
+        }
+        lappend placed [dict merge $shapes [dict create x $x jog $jog]]
+    }
+    return $placed
+}
+
+# ----------------------------------------------------------------------------
+# Shapes
+# ----------------------------------------------------------------------------
+
+proc loom::placement::shape {layer rect {net ""}} {
+    return [dict create layer $layer rect $rect net $net]
+}
+
+# Builds every drawn shape but the routing: diffusion, gates, contacts, pads,
+# rails and the li1 terminals of each net.
+proc loom::placement::place {template columns joins widths supplies {extra {}}} {
+    set v [values $template]
+    dict with v {}
+    set placed [compact $v $columns $joins $widths $extra]
+    set xs [lmap item $placed {dict get $item x}]
+    set shapes {}
+    set terminals [dict create]
+    set contacts {}
+
+    # diffusion and transistors of each row
+    foreach row {n p} diffLayer {ndiff pdiff} fetLayer {nmos pmoshvt} {
+        set left [dict create]
+        set right [dict create]
+        foreach join [dict get $joins $row] {
+            dict set right [dict get $join from] $join
+            dict set left [dict get $join to] $join
+        }
+        set index 0
+        foreach column $columns {
+            set rowdev [dict get $column $row]
+            if {$rowdev eq ""} {incr index; continue}
             set x [lindex $xs $index]
             set w [dict get $widths [dict get $rowdev dev]]
-            if {$row eq "n"} {
-                set y0 [expr {$nTop - $w}]
-                set y1 $nTop
-            } else {
-                set y0 $pBottom
-                set y1 [expr {$pBottom + $w}]
-            }
-            lappend shapes [shape $fetLayer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]
-            lappend shapes [shape poly [expr {$x - $half}] [expr {$y0 - $polyEnd}] \
-                [expr {$x + $half}] [expr {$y1 + $polyEnd}]]
-
-            # left side of the device
-            set leftJoin ""
-            foreach join [dict get $joins $row] {
-                if {[dict get $join to] == $index} {set leftJoin $join}
-            }
-            if {$leftJoin eq "" || [dict get $leftJoin kind] eq "break"} {
-                set left [expr {$x - $grid - $contactEnd}]
-            } else {
-                set other [lindex $xs [dict get $leftJoin from]]
-                set otherW [dict get $widths [dict get [lindex $columns [dict get $leftJoin from]] $row dev]]
-                set left [expr {$w > $otherW ? $x - $stepFromGate : $other}]
-            }
-
-            # right side of the device
-            if {[dict exists $joinAt $index]} {
+            lassign [row_extent $v $row $w] y0 y1
+            set x0 [expr {$x - $diff_end}]
+            set x1 [expr {$x + $diff_end}]
+            foreach side {left right} sign {-1 1} {
+                set joinAt [set $side]
+                if {![dict exists $joinAt $index]} continue
                 set join [dict get $joinAt $index]
-                set to [dict get $join to]
-                set otherX [lindex $xs $to]
-                set otherW [dict get $widths [dict get [lindex $columns $to] $row dev]]
-                if {[dict get $join kind] eq "break"} {
-                    set right [expr {$x + $grid + $contactEnd}]
-                    lappend contacts [list $row [expr {$x + $grid}] [dict get $join net]]
-                    lappend contacts [list $row [expr {$otherX - $grid}] \
-                        [dict get [lindex $columns $to] $row left]]
-                } else {
-                    set right [expr {$w > $otherW ? $x + $stepFromGate : $otherX}]
-                    # the contact sits midway, so that its net can cross the
-                    # band on li1 where the gates are far enough apart
-                    if {[dict get $join contact]} {
-                        set middle [expr {$x + (($otherX - $x) / (2 * $grid)) * $grid}]
-                        lappend contacts [list $row $middle [dict get $join net]]
-                    }
-                }
-            } else {
-                set right [expr {$x + $grid + $contactEnd}]
-                lappend contacts [list $row [expr {$x + $grid}] [dict get $rowdev right]]
+                if {[dict get $join kind] eq "break"} continue
+                set other [dict get $join [expr {$side eq "left" ? "from" : "to"}]]
+                set otherX [lindex $xs $other]
+                set otherW [dict get $widths [dict get [lindex $columns $other] $row dev]]
+                # a wider finger steps down poly.7's extension past its gate
+                set end [expr {$w > $otherW ? $x + $sign * ($half_gate + $past) : $otherX}]
+                if {$side eq "left"} {set x0 $end} else {set x1 $end}
             }
-            lappend shapes [shape $diffLayer $left $y0 $right $y1]
+            lappend shapes [shape $diffLayer [list $x0 $y0 $x1 $y1]]
+            lappend shapes [shape $fetLayer [list [expr {$x - $half_gate}] $y0 [expr {$x + $half_gate}] $y1]]
+            incr index
         }
     }
 
-    # contacts on diffusion and their li1 strips
-    set terminals [dict create]
-    foreach contact $contacts {
-        lassign $contact row x net
-        set cut [expr {$row eq "n" ? $nCut : $pCut}]
-        set strip [expr {$row eq "n" ? $nStrip : $pStrip}]
-        set layer [expr {$row eq "n" ? "ndiffc" : "pdiffc"}]
-        lassign $cut c0 c1
-        lassign $strip s0 s1
-        lappend shapes [shape $layer [expr {$x - $cutHalf}] $c0 [expr {$x + $cutHalf}] $c1 $net]
-        if {$row eq "n" && $net eq [lindex $supplies 1]} {set s0 [expr {-$liHalf}]}
-        if {$row eq "p" && $net eq [lindex $supplies 0]} {set s1 [expr {$height + $liHalf}]}
-        set rect [list [expr {$x - $cutHalf}] $s0 [expr {$x + $cutHalf}] $s1]
-        lappend shapes [dict create layer locali rect $rect net $net]
-        dict lappend terminals $net [list locali $rect]
-    }
-
-    # gate pads and the poly between pad and gate
+    # gates, pads and their contacts
+    lassign $gate_cut c0 c1
     set index 0
-    foreach column $columns columnPads $pads {
-        set x [lindex $xs $index]
-        incr index
-        foreach pad $columnPads {
-            lassign $pad level net rows
-            set cut [expr {$level eq "a" ? $cutA : $cutB}]
-            lassign $cut c0 c1
-            lappend shapes [shape poly [expr {$x - $padX}] [expr {$c0 - $padY}] \
-                [expr {$x + $padX}] [expr {$c1 + $padY}]]
-            lappend shapes [shape polycont [expr {$x - $cutHalf}] $c0 [expr {$x + $cutHalf}] $c1 $net]
-            set rect [list [expr {$x - $padX}] $c0 [expr {$x + $padX}] $c1]
-            lappend shapes [dict create layer locali rect $rect net $net]
-            dict lappend terminals $net [list locali $rect]
-            foreach row $rows {
-                set rowdev [dict get $column $row]
-                set w [dict get $widths [dict get $rowdev dev]]
-                if {$row eq "n"} {
-                    lappend shapes [shape poly [expr {$x - $half}] [expr {$nTop - $w}] \
-                        [expr {$x + $half}] [expr {$c1 + $padY}]]
-                } else {
-                    lappend shapes [shape poly [expr {$x - $half}] [expr {$c0 - $padY}] \
-                        [expr {$x + $half}] [expr {$pBottom + $w}]]
-                }
-            }
-        }
-    }
+    foreach column $columns item $placed {
+        set net [expr {[dict get $column n] ne "" ? [dict get $column n gate] : [dict get $column p gate]}]
+        set q [expr {[dict get $item x] + [dict get $item jog]}]
+        lappend shapes [shape poly [dict get $item gate]] [shape poly [dict get $item pad]]
+        lappend shapes [shape polycont [list [expr {$q - $licon / 2}] $c0 [expr {$q + $licon / 2}] $c1] $net]
+        lappend shapes [shape locali [dict get $item padli] $net]
+        dict lappend terminals $net [list locali [dict get $item padli]]
 
-    # poly jumpers: along pad height a, up the middle, along pad height b
-    lassign $cutA a0 a1
-    lassign $cutB b0 b1
-    set aMid [expr {($a0 + $a1) / 2}]
-    set bMid [expr {($b0 + $b1) / 2}]
-    foreach jumper $jumpers {
-        lassign $jumper from to net
-        set left [lindex $xs $from]
-        set right [lindex $xs $to]
-        set middle [expr {($left + $right) / 2}]
-        set w [dict get $widths [dict get [lindex $columns $to] p dev]]
-        lappend shapes [shape poly $left [expr {$aMid - $half}] [expr {$middle + $half}] [expr {$aMid + $half}]]
-        lappend shapes [shape poly [expr {$middle - $half}] [expr {$aMid - $half}] \
-            [expr {$middle + $half}] [expr {$bMid + $half}]]
-        lappend shapes [shape poly [expr {$middle - $half}] [expr {$bMid - $half}] $right [expr {$bMid + $half}]]
-        lappend shapes [shape poly [expr {$right - $half}] [expr {$bMid - $half}] \
-            [expr {$right + $half}] [expr {$pBottom + $w}]]
+        # diffusion contacts and their straps
+        foreach strap [dict get $item straps] {
+            lassign $strap contact cx cuts li
+            set net [dict get $contact net]
+            set row [dict get $contact row]
+            foreach cut $cuts {
+                lappend shapes [shape [expr {$row eq "n" ? "ndiffc" : "pdiffc"}] $cut $net]
+            }
+            lappend shapes [shape locali $li $net]
+            dict lappend terminals $net [list locali $li]
+            lappend contacts [dict create row $row x $cx net $net w [dict get $contact w] cuts [llength $cuts]]
+        }
+        incr index
     }
 
     # cell width in whole sites
     set extent 0
+    set keeps [dict create ndiff $edge_keep pdiff $edge_keep poly $keep_poly locali $keep_li]
     foreach item $shapes {
-        set extent [expr {max($extent, [lindex [dict get $item rect] 2])}]
+        set layer [dict get $item layer]
+        if {![dict exists $keeps $layer]} continue
+        set extent [expr {max($extent, [lindex [dict get $item rect] 2] + [dict get $keeps $layer])}]
     }
-    lassign [dict get $template spacing {diff diff}] rule value margin
-    set keep [expr {[du $value] / 2 + [du $margin]}]
-    set width [expr {(($extent + $keep + $siteWidth - 1) / $siteWidth) * $siteWidth}]
+    set width [expr {(($extent + $site - 1) / $site) * $site}]
 
     # rails on li1 and met1 with mcons every site
+    set railHalf [expr {[tval $template rails width] / 2}]
+    set cutHalf [expr {[tval $template widths mcon] / 2}]
     foreach net $supplies y [list $height 0] {
-        lappend shapes [shape locali 0 [expr {$y - $liHalf}] $width [expr {$y + $liHalf}] $net]
-        lappend shapes [shape metal1 0 [expr {$y - $railHalf}] $width [expr {$y + $railHalf}] $net]
-        dict lappend terminals $net [list locali [list 0 [expr {$y - $liHalf}] $width [expr {$y + $liHalf}]]]
+        set railLi [list 0 [expr {$y - $rail_li}] $width [expr {$y + $rail_li}]]
+        lappend shapes [shape locali $railLi $net]
+        lappend shapes [shape metal1 [list 0 [expr {$y - $railHalf}] $width [expr {$y + $railHalf}]] $net]
+        dict lappend terminals $net [list locali $railLi]
         for {set x [tval $template rails mcon_x0]} {$x < $width} {incr x [tval $template rails mcon_pitch]} {
-            lappend shapes [shape viali [expr {$x - $cutHalf}] [expr {$y - $cutHalf}] \
-                [expr {$x + $cutHalf}] [expr {$y + $cutHalf}] $net]
+            lappend shapes [shape viali [list [expr {$x - $cutHalf}] [expr {$y - $cutHalf}] \
+                [expr {$x + $cutHalf}] [expr {$y + $cutHalf}]] $net]
         }
     }
 
-    return [dict create xs $xs width $width height $height shapes $shapes \
-        terminals $terminals pads $pads jumpers $jumpers]
+    set pads [lmap item $placed {expr {[dict get $item x] + [dict get $item jog]}}]
+    return [dict create xs $xs pads $pads width $width height $height shapes $shapes \
+        terminals $terminals contacts $contacts]
+}
+
+# ----------------------------------------------------------------------------
+# Row check
+# ----------------------------------------------------------------------------
+
+# Judges the heights of the template's row against the rules they stand on.
+# Returns one line for each rule that a height breaks, or an empty list.
+proc loom::placement::row_faults {template} {
+    set rows [dict get $template rows]
+    set spacing [dict get $template spacing]
+    set gap {{spacing pair} {
+        lassign [dict get $spacing $pair] rule value margin
+        list $rule [::loom::geometry::du [expr {$value + $margin}]]
+    }}
+    set half {{spacing pair} {
+        lassign [dict get $spacing $pair] rule value margin
+        list $rule [::loom::geometry::du [expr {$value / 2 + $margin}]]
+    }}
+    set h {{rows key {index -1}} {
+        set value [dict get $rows $key]
+        if {$index >= 0} {set value [lindex $value $index]}
+        ::loom::geometry::du $value
+    }}
+    set height [tval $template row_height]
+    set polyEnd [tval $template extensions poly_end]
+    set enclose [dict get $template enclosures]
+
+    set checks [list \
+        [list {*}[apply $half $spacing {poly poly}] "poly end above the bottom edge" \
+            [apply $h $rows poly_low]] \
+        [list poly.8 $polyEnd "nfet poly end cap" \
+            [expr {[apply $h $rows n_bottom] - [apply $h $rows poly_low]}]] \
+        [list {*}[apply $gap $spacing {pcon diff}] "gate licon above the nfet diffusion" \
+            [expr {[apply $h $rows gate_cut 0] - [apply $h $rows n_top]}]] \
+        [list {*}[apply $gap $spacing {poly diff}] "gate pad above the nfet diffusion" \
+            [expr {[apply $h $rows pad_poly 0] - [apply $h $rows n_top]}]] \
+        [list licon.8a [du [dict get $enclose poly_licon_end]] "pad poly below the gate licon" \
+            [expr {[apply $h $rows gate_cut 0] - [apply $h $rows pad_poly 0]}]] \
+        [list licon.8a [du [dict get $enclose poly_licon_end]] "pad poly above the gate licon" \
+            [expr {[apply $h $rows pad_poly 1] - [apply $h $rows gate_cut 1]}]] \
+        [list li.5 [du [dict get $enclose li_licon_end]] "pad li1 below the gate licon" \
+            [expr {[apply $h $rows gate_cut 0] - [apply $h $rows pad_li 0]}]] \
+        [list li.5 [du [dict get $enclose li_licon_end]] "pad li1 above the gate licon" \
+            [expr {[apply $h $rows pad_li 1] - [apply $h $rows gate_cut 1]}]] \
+        [list {*}[apply $gap $spacing {pcon psdm}] "psdm edge above the gate licon" \
+            [expr {[apply $h $rows psdm_edge] - [apply $h $rows gate_cut 1]}]] \
+        [list psd.5a [du [dict get $enclose psdm_pdiff]] "pfet diffusion inside psdm" \
+            [expr {[apply $h $rows p_bottom] - [apply $h $rows psdm_edge]}]] \
+        [list {*}[apply $gap $spacing {pcon pdiff}] "pfet diffusion above the gate licon" \
+            [expr {[apply $h $rows p_bottom] - [apply $h $rows gate_cut 1]}]] \
+        [list {*}[apply $gap $spacing {poly diff}] "gate pad below the pfet diffusion" \
+            [expr {[apply $h $rows p_bottom] - [apply $h $rows pad_poly 1]}]] \
+        [list poly.8 $polyEnd "pfet poly end cap" \
+            [expr {[apply $h $rows poly_high] - [apply $h $rows p_top]}]] \
+        [list {*}[apply $half $spacing {poly poly}] "poly end below the top edge" \
+            [expr {$height - [apply $h $rows poly_high]}]] \
+    ]
+
+    set faults {}
+    foreach check $checks {
+        lassign $check rule need what have
+        if {$have < $need} {
+            lappend faults [format "%s: %s is %.3f um, under %.3f um" $rule $what \
+                [expr {$have / 200.0}] [expr {$need / 200.0}]]
+        }
+    }
+    return $faults
 }

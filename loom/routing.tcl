@@ -11,15 +11,13 @@ namespace eval loom::routing {
 # Grid
 # ----------------------------------------------------------------------------
 
-# Nodes lie on the half-site columns and on a 0.05 um ladder of heights, with
-# the cut, pad, track and pin heights added. A node stands for a wire square,
-# and conflicts are judged on real rectangles, so the grid may be uneven.
-proc loom::routing::grid {template width} {
+# Nodes lie on the vertical lines that placement gives and on a 0.05 um
+# ladder of heights, with the gate contact and pin heights added. A node
+# stands for a wire square, and conflicts are judged on real rectangles, so
+# the grid may be uneven.
+proc loom::routing::grid {template width xs {heights {}}} {
     variable state
     array unset state
-    set step [tval $template rows grid]
-    set xs {}
-    for {set x $step} {$x <= $width - $step} {incr x $step} {lappend xs $x}
 
     set liHalf [expr {[tval $template widths li] / 2}]
     set liSpace [space $template {li li}]
@@ -27,11 +25,12 @@ proc loom::routing::grid {template width} {
     set high [expr {[tval $template row_height] - $low}]
     set ys {}
     for {set y $low} {$y <= $high} {incr y 10} {lappend ys $y}
-    foreach key {n_cut p_cut gate_cut_a gate_cut_b} {
-        lassign [dict get $template rows $key] a b
-        lappend ys [expr {([du $a] + [du $b]) / 2}]
+    lassign [dict get $template rows gate_cut] a b
+    lappend ys [expr {([du $a] + [du $b]) / 2}]
+    foreach y [concat [dict get $template rows tracks] $heights] {
+        set y [du $y]
+        if {$y >= $low && $y <= $high} {lappend ys $y}
     }
-    lappend ys [tval $template rows track]
     set pinY [tval $template pins y0]
     while {$pinY <= $high} {
         if {$pinY >= $low} {lappend ys $pinY}
@@ -49,8 +48,16 @@ proc loom::routing::grid {template width} {
     set state(space,metal1) [space $template {met1 met1}]
     set state(space,viali) [space $template {mcon mcon}]
     set state(cut) [expr {[tval $template widths mcon] / 2}]
-    set state(encX) [expr {$state(cut) + [tval $template enclosures met1_mcon]}]
-    set state(encY) [expr {$state(cut) + [tval $template enclosures met1_mcon_end]}]
+    # met1 runs only along the tracks, so a via's met1 takes m1.5's end
+    # enclosure along the track
+    set state(encX) [expr {$state(cut) + [tval $template enclosures met1_mcon_end]}]
+    set state(encY) [expr {$state(cut) + [tval $template enclosures met1_mcon]}]
+    set railEdge [expr {[tval $template rails width] / 2 + $state(space,metal1) + $state(encY)}]
+    set pinY [tval $template pins y0]
+    while {$pinY <= [tval $template row_height] - $railEdge} {
+        if {$pinY >= $railEdge} {set state(track,[lsearch $ys $pinY]) 1}
+        incr pinY [tval $template pins dy]
+    }
     set state(fixed) {}
     set state(reserve) {}
     set state(pressure) 1.0
@@ -268,8 +275,9 @@ proc loom::routing::heap_pop {heapName} {
     return $top
 }
 
-# A* from a set of nodes to any target. met1 costs twice li1 and a via
-# costs 2 um of li1, so met1 is taken only where li1 is blocked. Crowding
+# A* from a set of nodes to any target. met1 runs only along its tracks,
+# costs twice li1, and a via costs 2 um of li1, so met1 is taken only where
+# li1 is blocked. Crowding
 # other nets costs more on every pass, and so do nodes fought over before.
 proc loom::routing::search {sources targets net} {
     variable state
@@ -313,7 +321,8 @@ proc loom::routing::search {sources targets net} {
         lassign [split $item ,] layer ix iy
         set factor [expr {$layer eq "locali" ? 1.0 : 2.0}]
         set moves {}
-        foreach {dx dy} {1 0 -1 0 0 1 0 -1} {
+        set directions [expr {$layer eq "locali" ? {1 0 -1 0 0 1 0 -1} : {1 0 -1 0}}]
+        foreach {dx dy} $directions {
             set jx [expr {$ix + $dx}]
             set jy [expr {$iy + $dy}]
             if {$jx < 0 || $jy < 0 || $jx >= $state(nx) || $jy >= $state(ny)} continue
@@ -321,8 +330,10 @@ proc loom::routing::search {sources targets net} {
                 abs([lindex $state(ys) $jy] - [lindex $state(ys) $iy])}]
             lappend moves [list $layer $jx $jy [expr {$step * $factor}] wire]
         }
-        set other [expr {$layer eq "locali" ? "metal1" : "locali"}]
-        lappend moves [list $other $ix $iy 400.0 via]
+        if {[info exists state(track,$iy)]} {
+            set other [expr {$layer eq "locali" ? "metal1" : "locali"}]
+            lappend moves [list $other $ix $iy 400.0 via]
+        }
         foreach move $moves {
             lassign $move toLayer jx jy step kind
             set next "$toLayer,$jx,$jy"

@@ -102,27 +102,55 @@ proc loom::sharing::edge_nets {columns side} {
     return $nets
 }
 
-proc loom::sharing::junction_breaks {before after} {
+# Cost of a junction between two networks: 10 for each row that breaks, and
+# 1 for each signal net that faces the break. A signal net at the cell's
+# outer edge can cross the band beside the last gate, where at an inner
+# break it would cut across the nets that run between the networks.
+proc loom::sharing::junction_cost {before after supplies} {
     set left [edge_nets $before right]
     set right [edge_nets $after left]
-    set breaks 0
+    set cost 0
     foreach row {n p} {
         set a [dict get $left $row]
         set b [dict get $right $row]
-        if {$a ne "" && $b ne "" && $a ne $b} {incr breaks}
+        if {$a ne "" && $b ne "" && $a ne $b} {
+            incr cost 10
+            if {$a ni $supplies} {incr cost}
+            if {$b ni $supplies} {incr cost}
+        }
     }
-    return $breaks
+    return $cost
 }
 
 # ----------------------------------------------------------------------------
 # Concatenation
 # ----------------------------------------------------------------------------
 
-# Each network is placed as ordered or mirrored. A two-state pass along the
-# networks picks the orientations that share the most supply diffusion, with
-# ties kept unmirrored.
+# Networks are tried in every order (up to six of them) and each is placed as
+# ordered or mirrored. A two-state pass along the networks picks the
+# orientations that share the most supply diffusion and then turn signal nets
+# away from breaks, with ties kept unmirrored. Among sequences of equal cost
+# the one whose nets span the fewest columns wins.
 proc loom::sharing::concatenate {fingers orders supplies} {
-    set sequence [signal_order $fingers $orders $supplies]
+    set sequences [list [signal_order $fingers $orders $supplies]]
+    if {[llength $orders] <= 6} {
+        lappend sequences {*}[loom::order::Permutations [lsort -integer [lindex $sequences 0]]]
+    }
+
+    # the sequence with the cheapest junctions, then the shortest nets
+    set best ""
+    foreach sequence $sequences {
+        lassign [orient $orders $sequence $supplies] cost columns
+        set span [column_span $columns $supplies]
+        if {$best eq "" || $cost < [lindex $best 0]
+                || ($cost == [lindex $best 0] && $span < [lindex $best 1])} {
+            set best [list $cost $span $columns]
+        }
+    }
+    return [lindex $best 2]
+}
+
+proc loom::sharing::orient {orders sequence supplies} {
     set variants {}
     foreach index $sequence {
         set own [dict get [lindex $orders $index] columns]
@@ -137,8 +165,8 @@ proc loom::sharing::concatenate {fingers orders supplies} {
         foreach state {0 1} {
             set best ""
             foreach before {0 1} {
-                set cost [expr {[lindex $costs $before] + 10 * [junction_breaks \
-                    [lindex $variants $k-1 $before] [lindex $variants $k $state]]}]
+                set cost [expr {[lindex $costs $before] + 2 * [junction_cost \
+                    [lindex $variants $k-1 $before] [lindex $variants $k $state] $supplies]}]
                 if {$best eq "" || $cost < $best} {
                     set best $cost
                     set from $before
@@ -151,6 +179,7 @@ proc loom::sharing::concatenate {fingers orders supplies} {
         set costs $next
     }
     set state [expr {[lindex $costs 1] < [lindex $costs 0] ? 1 : 0}]
+    set total [lindex $costs $state]
     set states [list $state]
     for {set k [expr {[llength $back] - 1}]} {$k >= 0} {incr k -1} {
         set state [lindex $back $k $state]
@@ -164,7 +193,31 @@ proc loom::sharing::concatenate {fingers orders supplies} {
             lappend columns $column
         }
     }
-    return $columns
+    return [list $total $columns]
+}
+
+# Sum over signal nets of the columns between the first and last column
+# that touch the net.
+proc loom::sharing::column_span {columns supplies} {
+    set first [dict create]
+    set last [dict create]
+    set position 0
+    foreach column $columns {
+        foreach row {n p} {
+            set rowdev [dict get $column $row]
+            if {$rowdev eq ""} continue
+            foreach key {left right gate} {
+                set net [dict get $rowdev $key]
+                if {$net in $supplies} continue
+                if {![dict exists $first $net]} {dict set first $net $position}
+                dict set last $net $position
+            }
+        }
+        incr position
+    }
+    set total 0
+    dict for {net start} $first {incr total [expr {[dict get $last $net] - $start}]}
+    return $total
 }
 
 # ----------------------------------------------------------------------------

@@ -3,16 +3,18 @@
 # ============================================================================
 
 # Run as: CELL=name magic -dnull -noconsole -T <sky130A.tech> loom/synth.tcl
-# from the project's root. Nothing is written when synthesis stops.
+# from the project's root, with SOURCE and BUILD naming other folders than
+# cells/ and build/. Nothing is written when synthesis stops.
 
 set cell $::env(CELL)
 set build [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : "build"}]
+set source [expr {[info exists ::env(SOURCE)] ? $::env(SOURCE) : "cells"}]
 source template/sky130_hd.tcl
 source loom/layout.tcl
 source loom/paint.tcl
 source loom/views.tcl
 
-if {[catch {loom::synthesise $::template cells/$cell.spice} layout]} {
+if {[catch {loom::synthesise $::template $source/$cell.spice} layout]} {
     puts stderr "loom: $cell: $layout"
     exit 1
 }

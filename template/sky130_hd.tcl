@@ -3,6 +3,8 @@
 # ============================================================================
 
 # Every length is in um. Sourcing this file sets ::template and nothing else.
+# Derived values are computed inside apply so that no helper variable is left
+# behind, and every one moves with the rule or margin that it stands on.
 
 set ::template [dict create]
 
@@ -43,32 +45,55 @@ dict set ::template pins {
 }
 
 # ----------------------------------------------------------------------------
-# Edge layers
+# Spacing table
 # ----------------------------------------------------------------------------
 
-# Implants, wells and markers run to the cell edges as in the kit's inv_1, so
-# that they merge with any neighbour. They are written as MASKHINTS, because
-# Magic otherwise grows implants around diffusion and leaves notches.
-dict set ::template edge {
-    nwell        {1.305 2.91}
-    nwell_side   0.19
-    pwell        {0.105 1.015}
-    nsdm         {-0.19 1.015}
-    psdm         {1.355 2.91}
-    hvtp         {1.25 2.72}
-    npc          {0.79 1.86}
-    stdcell      {0.0 2.72}
+# Pair, kit rule, rule value and the margin that exor-loom adds. Values are the
+# kit's periphery rules; pcon is a poly licon and dcon a diffusion licon.
+dict set ::template spacing {
+    {diff diff}       {difftap.3  0.27  0.01}
+    {poly poly}       {poly.2     0.21  0.01}
+    {poly diff}       {poly.4     0.075 0.01}
+    {dcon gate}       {licon.11   0.055 0.01}
+    {licon licon}     {licon.2    0.17  0.01}
+    {pcon diff}       {licon.14   0.19  0.01}
+    {pcon pdiff}      {licon.9    0.235 0.01}
+    {pcon psdm}       {licon.9    0.11  0.01}
+    {li li}           {li.3       0.17  0.01}
+    {mcon mcon}       {ct.2       0.19  0.01}
+    {met1 met1}       {m1.2       0.14  0.01}
+}
+
+# Widths, enclosures and extensions are drawn at the rule, with no margin
+dict set ::template widths {
+    li           0.17
+    met1         0.14
+    mcon         0.17
+    licon        0.17
+    gate_length  0.15
+}
+dict set ::template enclosures {
+    li_licon_end     0.08
+    met1_mcon        0.03
+    met1_mcon_end    0.06
+    diff_licon       0.04
+    diff_licon_end   0.06
+    poly_licon       0.05
+    poly_licon_end   0.08
+    npc_licon        0.10
+    psdm_pdiff       0.125
+}
+dict set ::template extensions {
+    poly_end         0.13
+    diff_past_gate   0.25
 }
 
 # ----------------------------------------------------------------------------
 # Devices and folding
 # ----------------------------------------------------------------------------
 
-dict set ::template finger_limit {
-    nfet         0.45
-    pfet         0.47
-}
 dict set ::template least_finger 0.42
+dict set ::template largest_fingers 16
 dict set ::template device_limits {
     nfet_w_standardc  0.36
     nfet_w            0.42
@@ -83,75 +108,114 @@ dict set ::template models {
 # Row geometry
 # ----------------------------------------------------------------------------
 
-# The nfet diffusion hangs from n_top and the pfet diffusion stands on p_bottom,
-# so every diffusion cut of a row sits at one height. Gate contacts take two
-# heights, a and b, with one free li1 track between them, because a pad at
-# one-site pitch blocks any li1 that would cross the band beside it. The finger
-# limits follow from the band and keep every diffusion contact at one cut.
-dict set ::template rows {
-    n_top        0.69
-    p_bottom     2.005
-    n_cut        {0.46 0.63}
-    p_cut        {2.065 2.235}
-    n_strip      {0.38 0.71}
-    p_strip      {1.985 2.315}
-    gate_cut_a   {0.89 1.06}
-    gate_cut_b   {1.59 1.76}
-    track        1.325
-    pad_x        0.165
-    pad_y        0.05
-    gate_length  0.15
-    poly_end     0.13
-    grid         0.23
-    first_gate   0.69
-    contact_end  0.15
-    pitch        0.46
-    pitch_pads   0.69
-    pitch_step   0.69
-    pitch_break  1.15
-    step_from_gate 0.325
-}
+# Heights from the bottom edge of the row. Every gate contact sits at the kit's
+# one height, with its licon at 1.075 to 1.245 um. The nfet diffusion stands on
+# n_bottom and the pfet diffusion hangs from p_top, so a finger's width moves
+# only its inner edge. The finger limits are what is left between.
+apply {{} {
+    upvar #0 ::template template
+    set height   [dict get $template row_height]
+    set space    [dict get $template spacing]
+    set licon    [dict get $template widths licon]
+    set gate     [dict get $template widths gate_length]
+    set poly_end [dict get $template extensions poly_end]
+    set past     [dict get $template extensions diff_past_gate]
+    set rule     {{pair} {upvar 1 space space; lindex [dict get $space $pair] 1}}
+    set margin   {{pair} {upvar 1 space space; lindex [dict get $space $pair] 2}}
+    set gap      {{pair} {upvar 1 space space; expr {[lindex [dict get $space $pair] 1] + [lindex [dict get $space $pair] 2]}}}
+    set r        {{value} {expr {round($value * 1000.0) / 1000.0}}}
 
-# ----------------------------------------------------------------------------
-# Cut rule
-# ----------------------------------------------------------------------------
+    # Gate contact band, as in the kit's nand2_1
+    set gate_cut {1.075 1.245}
+    lassign $gate_cut cut_low cut_high
 
-dict set ::template cut_rule {
-    diff_two_cuts     0.59
-    diff_two_cuts_end 0.63
-    gate_cuts         1
-    gate_reason       "poly.2 at one-site pitch"
-    mcon_cuts         2
-    via_cuts          2
-}
+    # Poly ends keep half of poly.2 plus the margin from each edge, so that a
+    # mirrored kit cell (poly ends 0.105 um from its edge) stays clear.
+    set poly_low  [apply $r [expr {[apply $rule {poly poly}] / 2 + [apply $margin {poly poly}]}]]
+    set poly_high [apply $r [expr {$height - $poly_low}]]
 
-# ----------------------------------------------------------------------------
-# Spacing table
-# ----------------------------------------------------------------------------
+    set n_bottom  [apply $r [expr {$poly_low + $poly_end}]]
+    set n_top     [apply $r [expr {$cut_low - [apply $gap {pcon diff}]}]]
+    set psdm_edge [apply $r [expr {$cut_high + [apply $gap {pcon psdm}]}]]
+    set p_bottom  [apply $r [expr {max($psdm_edge + [dict get $template enclosures psdm_pdiff],
+                                       $cut_high + [apply $gap {pcon pdiff}])}]]
+    set p_top     [apply $r [expr {$poly_high - $poly_end}]]
 
-# Pair, kit rule, rule value and the margin that exor-loom adds. Values are the
-# kit's periphery rules.
-dict set ::template spacing {
-    {diff diff}       {difftap.3  0.27  0.01}
-    {poly poly}       {poly.2     0.21  0.01}
-    {poly diff}       {poly.4     0.075 0.01}
-    {licon poly}      {licon.11   0.055 0.01}
-    {licon licon}     {licon.2    0.17  0.01}
-    {pcon diff}       {licon.14   0.19  0.01}
-    {pcon pdiff}      {licon.9    0.235 0.01}
-    {li li}           {li.3       0.17  0.01}
-    {mcon mcon}       {ct.2       0.19  0.01}
-    {met1 met1}       {m1.2       0.14  0.01}
-}
-dict set ::template widths {
-    li           0.17
-    met1         0.14
-    mcon         0.17
-    licon        0.17
-}
-dict set ::template enclosures {
-    li_licon_end 0.08
-    met1_mcon    0.03
-    met1_mcon_end 0.06
-    diff_licon   0.04
-}
+    # Gate pads take licon.8a's end enclosure along the gate, so the pad is
+    # narrow across it; the li1 over a pad runs along the gate for li.5.
+    set pad_half_x [apply $r [expr {$licon / 2 + [dict get $template enclosures poly_licon]}]]
+    set pad_low    [apply $r [expr {$cut_low - [dict get $template enclosures poly_licon_end]}]]
+    set pad_high   [apply $r [expr {$cut_high + [dict get $template enclosures poly_licon_end]}]]
+    set pad_li     [list [apply $r [expr {$cut_low - [dict get $template enclosures li_licon_end]}]] \
+                         [apply $r [expr {$cut_high + [dict get $template enclosures li_licon_end]}]]]
+    set npc        [list [apply $r [expr {$cut_low - [dict get $template enclosures npc_licon]}]] \
+                         [apply $r [expr {$cut_high + [dict get $template enclosures npc_licon]}]]]
+
+    # Column pitches between gate centres
+    set contact_gap [apply $gap {dcon gate}]
+    set contacted   [apply $r [expr {$gate + 2 * $contact_gap + $licon}]]
+    set series      [apply $r [expr {$gate + max($past, [apply $gap {poly poly}])}]]
+    set step        [apply $r [expr {$gate + $past + [apply $gap {poly diff}]}]]
+    set diff_end    [apply $r [expr {$gate / 2 + $contact_gap + $licon + [dict get $template enclosures diff_licon_end]}]]
+    set broken      [apply $r [expr {2 * $diff_end + [apply $gap {diff diff}]}]]
+    set edge_keep   [apply $r [expr {[apply $rule {diff diff}] / 2 + [apply $margin {diff diff}]}]]
+
+    dict set template rows [dict create \
+        poly_low     $poly_low \
+        poly_high    $poly_high \
+        n_bottom     $n_bottom \
+        n_top        $n_top \
+        gate_cut     $gate_cut \
+        pad_half_x   $pad_half_x \
+        pad_poly     [list $pad_low $pad_high] \
+        pad_li       $pad_li \
+        psdm_edge    $psdm_edge \
+        p_bottom     $p_bottom \
+        p_top        $p_top \
+        contacted    $contacted \
+        series       $series \
+        step         $step \
+        diff_end     $diff_end \
+        broken       $broken \
+        edge_keep    $edge_keep \
+        first_gate   [apply $r [expr {$edge_keep + $diff_end}]] \
+        contact_off  [apply $r [expr {$gate / 2 + $contact_gap + $licon / 2}]] \
+        corridor     [apply $r [expr {[dict get $template widths li] + [apply $gap {li li}]}]] \
+        tracks       [list [apply $r [expr {[lindex $pad_li 0] - [apply $gap {li li}] - [dict get $template widths li] / 2}]] \
+                           [apply $r [expr {[lindex $pad_li 1] + [apply $gap {li li}] + [dict get $template widths li] / 2}]] \
+                           [apply $r [expr {[lindex $pad_li 1] + 2 * [apply $gap {li li}] + 1.5 * [dict get $template widths li]}]]] \
+    ]
+
+    dict set template finger_limit [dict create \
+        nfet [apply $r [expr {$n_top - $n_bottom}]] \
+        pfet [apply $r [expr {$p_top - $p_bottom}]]]
+
+    # Two licons stacked along W need both end enclosures, two cuts and
+    # licon.2 with its margin: 0.60 um. The cut rule asks for two from
+    # 0.59 um, which is licon.2 without the margin, so a finger of 0.59 or
+    # 0.595 um keeps one cut and stands in the pending list.
+    dict set template cut_rule [dict create \
+        diff_two_cuts     0.59 \
+        diff_two_cuts_end 0.63 \
+        two_cuts_fit      [apply $r [expr {2 * [dict get $template enclosures diff_licon] + 2 * $licon + [apply $gap {licon licon}]}]] \
+        gate_cuts         1 \
+        gate_reason       "poly.2 at one-site pitch" \
+        mcon_cuts         2 \
+        via_cuts          2 \
+    ]
+
+    # Edge layers run to the cell edges as in the kit's inv_1 so that they
+    # merge with any neighbour. They are written as MASKHINTS, because Magic
+    # otherwise grows implants around diffusion and leaves notches. psdm
+    # starts 0.01 um above the kit's 1.355 um for licon.9's margin.
+    dict set template edge [dict create \
+        nwell        {1.305 2.91} \
+        nwell_side   0.19 \
+        pwell        {0.105 1.015} \
+        nsdm         {-0.19 1.015} \
+        psdm         [list $psdm_edge 2.91] \
+        hvtp         {1.25 2.72} \
+        npc          $npc \
+        stdcell      {0.0 2.72} \
+    ]
+}}

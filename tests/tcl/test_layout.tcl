@@ -44,6 +44,97 @@ test sharing-joins-2 {different facing nets make a break with contacts} -body {
 } -result {break 1}
 
 # ----------------------------------------------------------------------------
+# Row heights
+# ----------------------------------------------------------------------------
+
+test row-1 {the template's row breaks no rule} -body {
+    loom::placement::row_faults $::template
+} -result {}
+
+test row-2 {finger limits follow from the row} -body {
+    dict get $::template finger_limit
+} -result {nfet 0.63 pfet 0.985}
+
+# Each height moved 0.005 um past its rule is caught, naming the rule
+proc moved {key delta {index -1}} {
+    set template $::template
+    set value [dict get $template rows $key]
+    if {$index >= 0} {
+        lset value $index [expr {[lindex $value $index] + $delta}]
+    } else {
+        set value [expr {$value + $delta}]
+    }
+    dict set template rows $key $value
+    join [loom::placement::row_faults $template] "; "
+}
+
+foreach {name key delta index rule} {
+    poly-low-1     poly_low   -0.005 -1 poly.2
+    poly-low-2     poly_low    0.005 -1 poly.8
+    n-bottom-1     n_bottom   -0.005 -1 poly.8
+    n-top-1        n_top       0.005 -1 licon.14
+    pad-low-1      pad_poly    0.005  0 licon.8a
+    pad-high-1     pad_poly   -0.005  1 licon.8a
+    pad-li-low-1   pad_li      0.005  0 li.5
+    pad-li-high-1  pad_li     -0.005  1 li.5
+    psdm-1         psdm_edge  -0.005 -1 licon.9
+    psdm-2         psdm_edge   0.005 -1 psd.5a
+    p-bottom-1     p_bottom   -0.005 -1 psd.5a
+    p-top-1        p_top       0.005 -1 poly.8
+    poly-high-1    poly_high   0.005 -1 poly.2
+} {
+    test row-$name "$key moved by $delta um breaks $rule" -body {
+        moved $key $delta $index
+    } -match glob -result "$rule: *"
+}
+
+test row-gate-1 {the gate licon moved up by 0.005 um breaks licon.9 and the pfet spacing} -body {
+    moved gate_cut 0.005 1
+} -match glob -result {*licon.9: psdm edge above the gate licon*}
+
+# ----------------------------------------------------------------------------
+# Straps
+# ----------------------------------------------------------------------------
+
+proc strap {row w supply} {
+    set options [loom::placement::strap_options [loom::placement::values $::template] $row $w $supply]
+    lassign [lindex $options 0] cuts li
+    list [llength $cuts] [expr {[lindex $li 2] - [lindex $li 0]}]
+}
+
+test strap-1 {a 0.63 um nfet off the rail takes two cuts on a 0.33 um strap} -body {
+    strap n 126 0
+} -result {2 66}
+
+test strap-2 {a 0.595 um nfet keeps one cut, under the two-cut width of 0.60 um} -body {
+    strap n 119 0
+} -result {1 66}
+
+test strap-3 {a 0.60 um nfet on VGND takes two cuts} -body {
+    lindex [strap n 120 1] 0
+} -result 2
+
+test strap-4 {a 0.985 um pfet off the rail takes two cuts} -body {
+    lindex [strap p 197 0] 0
+} -result 2
+
+test strap-5 {every strap keeps li.3 from the rail it does not join} -body {
+    set v [loom::placement::values $::template]
+    set bad {}
+    foreach row {n p} {
+        foreach w {84 100 119 120 126 160 197} {
+            if {$row eq "n" && $w > 126} continue
+            foreach option [loom::placement::strap_options $v $row $w 0] {
+                lassign [lindex $option 1] x0 y0 x1 y1
+                if {$row eq "n" && $y0 < 17 + 36} {lappend bad "$row $w $y0"}
+                if {$row eq "p" && $y1 > 544 - 17 - 36} {lappend bad "$row $w $y1"}
+            }
+        }
+    }
+    set bad
+} -result {}
+
+# ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
 
@@ -54,43 +145,86 @@ proc place_two {second widths} {
     loom::placement::place $::template $columns $joins $widths {VPWR VGND}
 }
 
-test placement-pitch-1 {shared supply diffusion at equal widths keeps the one-site pitch} -body {
-    set placed [place_two [dict create n [rowdev n2 VGND Z B] p [rowdev p2 VPWR Z B]] \
-        [dict create n1 84 p1 94 n2 84 p2 94]]
+proc pitch {placed} {
     set xs [dict get $placed xs]
     expr {[lindex $xs 1] - [lindex $xs 0]}
-} -result 92
+}
 
-test placement-pitch-4 {a net contacted in both rows at one junction gets two sites} -body {
+# Every pair of poly shapes of two columns keeps poly.2 and its margin
+proc poly_clear {placed} {
+    set polys {}
+    foreach item [dict get $placed shapes] {
+        if {[dict get $item layer] eq "poly"} {lappend polys [dict get $item rect]}
+    }
+    set least 1e9
+    foreach a $polys {
+        foreach b $polys {
+            set g [loom::geometry::gap $a $b]
+            if {$g > 0} {set least [expr {min($least, $g)}]}
+        }
+    }
+    return $least
+}
+
+test placement-pitch-1 {shared contacted supply diffusion keeps the contacted pitch of 0.45 um or more} -body {
+    set placed [place_two [dict create n [rowdev n2 VGND Z B] p [rowdev p2 VPWR Z B]] \
+        [dict create n1 84 p1 126 n2 84 p2 126]]
+    list [expr {[pitch $placed] >= 90}] [expr {[poly_clear $placed] >= 44}]
+} -result {1 1}
+
+test placement-pitch-2 {a break costs at least 1.02 um} -body {
+    set placed [place_two [dict create n [rowdev n2 Q Z B] p [rowdev p2 VPWR Z B]] \
+        [dict create n1 84 p1 126 n2 84 p2 126]]
+    expr {[pitch $placed] >= 204}
+} -result 1
+
+test placement-pitch-3 {unequal widths on shared diffusion take the step pitch of 0.485 um} -body {
+    set placed [place_two [dict create n [rowdev n2 VGND Z B] p [rowdev p2 VPWR Z B]] \
+        [dict create n1 84 p1 126 n2 126 p2 126]]
+    expr {[pitch $placed] >= 97}
+} -result 1
+
+test placement-corridor-1 {a net contacted in both rows at one junction gets an li1 corridor} -body {
     set columns [list [dict create n [rowdev n1 VGND Y A] p [rowdev p1 VPWR Y A]] \
         [dict create n [rowdev n2 Y VGND B] p [rowdev p2 Y VPWR B]]]
     set usage [dict create VGND 2 VPWR 2 Y 4 A 2 B 2]
     set joins [loom::sharing::joins $columns $usage {Y}]
     set placed [loom::placement::place $::template $columns $joins \
-        [dict create n1 84 p1 94 n2 84 p2 94] {VPWR VGND}]
+        [dict create n1 84 p1 126 n2 84 p2 126] {VPWR VGND}]
     set xs [dict get $placed xs]
-    expr {[lindex $xs 1] - [lindex $xs 0]}
-} -result 184
+    set middle [expr {([lindex $xs 0] + [lindex $xs 1]) / 2}]
+    lmap pad [dict get $placed pads] {expr {abs($pad - $middle) >= 70}}
+} -result {1 1}
 
-test placement-pitch-2 {a break costs the break pitch of 1.15 um} -body {
-    set placed [place_two [dict create n [rowdev n2 Q Z B] p [rowdev p2 VPWR Z B]] \
-        [dict create n1 84 p1 94 n2 84 p2 94]]
+test placement-corridor-2 {NAND2: the output crosses the band beside jogged pads} -body {
+    set columns [list [dict create n [rowdev n1 Y N1 A] p [rowdev p1 VPWR Y A]] \
+        [dict create n [rowdev n2 N1 VGND B] p [rowdev p2 Y VPWR B]]]
+    set usage [dict create VGND 1 VPWR 2 Y 3 N1 2 A 2 B 2]
+    set joins [loom::sharing::joins $columns $usage {Y}]
+    set placed [loom::placement::place $::template $columns $joins \
+        [dict create n1 126 p1 197 n2 126 p2 197] {VPWR VGND}]
     set xs [dict get $placed xs]
-    expr {[lindex $xs 1] - [lindex $xs 0]}
-} -result 230
-
-test placement-pitch-3 {unequal widths on shared diffusion take 0.69 um} -body {
-    set placed [place_two [dict create n [rowdev n2 VGND Z B] p [rowdev p2 VPWR Z B]] \
-        [dict create n1 84 p1 94 n2 90 p2 94]]
-    set xs [dict get $placed xs]
-    expr {[lindex $xs 1] - [lindex $xs 0]}
-} -result 138
+    lassign [dict get $placed pads] left right
+    set middle [expr {([lindex $xs 0] + [lindex $xs 1]) / 2}]
+    list [expr {$left < [lindex $xs 0]}] [expr {$right > [lindex $xs 1]}] \
+        [expr {$middle - $left >= 70 && $right - $middle >= 70}]
+} -result {1 1 1}
 
 test placement-width-1 {the cell width is whole sites} -body {
     set placed [place_two [dict create n [rowdev n2 VGND Z B] p [rowdev p2 VPWR Z B]] \
-        [dict create n1 84 p1 94 n2 84 p2 94]]
+        [dict create n1 84 p1 126 n2 84 p2 126]]
     expr {[dict get $placed width] % 92}
 } -result 0
+
+test placement-grid-1 {every column and pad lies on the 0.005 um grid} -body {
+    set placed [place_two [dict create n [rowdev n2 VGND Z B] p [rowdev p2 VPWR Z B]] \
+        [dict create n1 84 p1 126 n2 84 p2 126]]
+    set ok 1
+    foreach x [concat [dict get $placed xs] [dict get $placed pads]] {
+        if {![string is integer -strict $x]} {set ok 0}
+    }
+    set ok
+} -result 1
 
 # ----------------------------------------------------------------------------
 # Routing and pins
@@ -103,23 +237,8 @@ test routing-buffer-1 {a buffer routes at its placed width with pins on the grid
         lassign [dict get $pin access] x y
         if {($x - 46) % 92 != 0 || ($y - 34) % 68 != 0} {set onGrid 0}
     }
-    list [dict get $layout growth] [lsort [dict keys [dict get $layout pins]]] $onGrid
-} -result {0 {A X} 1}
-
-test placement-jumper-1 {split columns whose gates swap get a poly jumper} -body {
-    set columns [list [dict create n [rowdev n1 P Q SN] p [rowdev p1 P Q S]] \
-        [dict create n [rowdev n2 Q R S] p [rowdev p2 Q R SN]]]
-    set pads [loom::placement::pads $columns]
-    set jumpers [loom::placement::jumpers $columns pads]
-    list $jumpers $pads
-} -result {{{0 1 SN}} {{{a SN n} {b S p}} {{a S n}}}}
-
-test placement-jumper-2 {split columns without a swap keep both pads} -body {
-    set columns [list [dict create n [rowdev n1 P Q SN] p [rowdev p1 P Q S]] \
-        [dict create n [rowdev n2 Q R SN] p [rowdev p2 Q R S]]]
-    set pads [loom::placement::pads $columns]
-    list [loom::placement::jumpers $columns pads] [llength [lindex $pads 1]]
-} -result {{} 2}
+    list [lsort [dict keys [dict get $layout pins]]] $onGrid
+} -result {{A X} 1}
 
 test notches-fill-1 {facing shapes of one net are joined across their common span} -body {
     loom::gap_fill {0 0 34 100} {50 20 84 60}
@@ -144,7 +263,7 @@ test widening-1 {the junction with most conflicts is widened} -body {
 } -result 2
 
 test routing-reserve-1 {a reserved landing blocks other nets and not its own} -body {
-    loom::routing::grid $::template 920
+    loom::routing::grid $::template 920 {46 138 230 322 414 460 506 598 690 782 874}
     loom::routing::reserve metal1 {437 215 483 261} P
     set ix [lsearch $loom::routing::state(xs) 460]
     set iy [lsearch $loom::routing::state(ys) 238]

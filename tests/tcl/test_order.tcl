@@ -94,15 +94,30 @@ set xnor2 [list \
     [finger pAN pfet p1   AN Y] \
     [finger pBN pfet p1   BN Y]]
 
+# Buffered transmission-gate mux, as in ex_mux2t_1
 set mux [list \
-    [finger n0  nfet A0N A0 VGND] \
-    [finger p0  pfet A0N A0 VPWR] \
-    [finger n1  nfet A1N A1 VGND] \
-    [finger p1  pfet A1N A1 VPWR] \
-    [finger nt0 nfet A0N SN XN] \
-    [finger pt0 pfet A0N S  XN] \
-    [finger nt1 nfet A1N S  XN] \
-    [finger pt1 pfet A1N SN XN]]
+    [finger XM1  nfet A0N A0 VGND] \
+    [finger XM2  pfet A0N A0 VPWR] \
+    [finger XM3  nfet A1N A1 VGND] \
+    [finger XM4  pfet A1N A1 VPWR] \
+    [finger XM5  nfet SN  S  VGND] \
+    [finger XM6  pfet SN  S  VPWR] \
+    [finger XM7  nfet XN  SN A0N] \
+    [finger XM8  pfet XN  S  A0N] \
+    [finger XM9  nfet XN  S  A1N] \
+    [finger XM10 pfet XN  SN A1N] \
+    [finger XM11 nfet X   XN VGND] \
+    [finger XM12 pfet X   XN VPWR]]
+set muxNetwork {XM1 XM2 XM3 XM4 XM7 XM8 XM9 XM10}
+
+# Gate G has two nfets and one pfet, so the pairing is a choice
+set shared [list \
+    [finger na nfet X G VGND] \
+    [finger nb nfet Y G VGND] \
+    [finger nc nfet Z H Y] \
+    [finger pa pfet X G VPWR] \
+    [finger pc pfet Z H W] \
+    [finger pd pfet W K VPWR]]
 
 set nand5 {}
 set previous VGND
@@ -120,6 +135,154 @@ foreach k {3 7 1 5 0 9 6 2 8 4} {
 }
 
 # ----------------------------------------------------------------------------
+# Full enumeration
+# ----------------------------------------------------------------------------
+
+# This shares no code with the synthesiser. Fingers of the two rows are
+# paired by a common gate net, and a finger is left alone only when no free
+# finger of the other row has its gate net. Every such pairing is tried in
+# every column order with every finger in both orientations.
+
+namespace eval enumeration {}
+
+proc enumeration::Pair {nfets pfets columns resultName} {
+    upvar 1 $resultName result
+    if {![llength $nfets]} {
+        foreach column $columns {
+            lassign $column nfet pfet
+            if {$pfet ne {}} {
+                continue
+            }
+            foreach free $pfets {
+                if {[dict get $free g] eq [dict get $nfet g]} {
+                    return
+                }
+            }
+        }
+        foreach pfet $pfets {
+            lappend columns [list {} $pfet]
+        }
+        lappend result $columns
+        return
+    }
+    set nfet [lindex $nfets 0]
+    set rest [lrange $nfets 1 end]
+    for {set k 0} {$k < [llength $pfets]} {incr k} {
+        set pfet [lindex $pfets $k]
+        if {[dict get $pfet g] eq [dict get $nfet g]} {
+            Pair $rest [lreplace $pfets $k $k] [linsert $columns end [list $nfet $pfet]] result
+        }
+    }
+    Pair $rest $pfets [linsert $columns end [list $nfet {}]] result
+}
+
+proc enumeration::pairings {fingers} {
+    set nfets {}
+    set pfets {}
+    foreach finger $fingers {
+        if {[dict get $finger type] eq "nfet"} {
+            lappend nfets $finger
+        } else {
+            lappend pfets $finger
+        }
+    }
+    set result {}
+    Pair $nfets $pfets {} result
+    return $result
+}
+
+proc enumeration::permutations {count} {
+    set result {{}}
+    for {set k 0} {$k < $count} {incr k} {
+        set longer {}
+        foreach partial $result {
+            for {set at 0} {$at <= [llength $partial]} {incr at} {
+                lappend longer [linsert $partial $at $k]
+            }
+        }
+        set result $longer
+    }
+    return $result
+}
+
+# Breaks of a row of {left right} pairs, consecutive devices only
+proc enumeration::RowBreaks {row} {
+    set count 0
+    for {set k 1} {$k < [llength $row]} {incr k} {
+        if {[lindex $row $k-1 1] ne [lindex $row $k 0]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc enumeration::search {fingers} {
+    set minimum {}
+    set configurations 0
+    set atMinimum 0
+    set pairings [pairings $fingers]
+    foreach columns $pairings {
+        foreach sequence [permutations [llength $columns]] {
+            set devices {}
+            foreach index $sequence {
+                foreach finger [lindex $columns $index] row {n p} {
+                    if {$finger ne {}} {
+                        lappend devices [list $row [dict get $finger d] [dict get $finger s]]
+                    }
+                }
+            }
+            for {set mask 0} {$mask < (1 << [llength $devices])} {incr mask} {
+                set rows [dict create n {} p {}]
+                set bit 0
+                foreach device $devices {
+                    lassign $device row d s
+                    if {$mask & (1 << $bit)} {
+                        dict lappend rows $row [list $s $d]
+                    } else {
+                        dict lappend rows $row [list $d $s]
+                    }
+                    incr bit
+                }
+                set breaks [expr {[RowBreaks [dict get $rows n]] + [RowBreaks [dict get $rows p]]}]
+                incr configurations
+                if {$minimum eq {} || $breaks < $minimum} {
+                    set minimum $breaks
+                    set atMinimum 0
+                }
+                if {$breaks == $minimum} {
+                    incr atMinimum
+                }
+            }
+        }
+    }
+    dict create minimum $minimum pairings [llength $pairings] \
+        configurations $configurations at_minimum $atMinimum
+}
+
+# Breaks of the columns as drawn, counted from the result itself
+proc enumeration::drawn {columns} {
+    set count 0
+    foreach row {n p} {
+        set pairs {}
+        foreach column $columns {
+            set device [dict get $column $row]
+            if {$device ne {}} {
+                lappend pairs [list [dict get $device left] [dict get $device right]]
+            }
+        }
+        incr count [RowBreaks $pairs]
+    }
+    return $count
+}
+
+proc select {fingers network} {
+    lmap finger $fingers {
+        if {[dict get $finger name] ni $network} continue
+        set finger
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Networks
 # ----------------------------------------------------------------------------
 
@@ -131,9 +294,9 @@ test networks-2 {two inverters share only supplies} -body {
     loom::order::networks $inverters
 } -result {{n1 p1} {n2 p2}}
 
-test networks-3 {the mux is one network} -body {
+test networks-3 {the mux has the gates and data inverters in one network} -body {
     loom::order::networks $mux
-} -result {{n0 p0 n1 p1 nt0 pt0 nt1 pt1}}
+} -result {{XM1 XM2 XM3 XM4 XM7 XM8 XM9 XM10} {XM5 XM6} {XM11 XM12}}
 
 test networks-4 {order of first appearance, gates do not join} -body {
     loom::order::networks [list \
@@ -150,9 +313,9 @@ test networks-4 {order of first appearance, gates do not join} -body {
 
 test order-nand2-1 {NAND2 has no break} -body {
     set result [loom::order::order $nand2 [names $nand2]]
-    list [dict get $result rule] [dict get $result breaks] \
-        [llength [dict get $result columns]] [consistent $nand2 $result]
-} -result {gate 0 2 ok}
+    list [dict get $result breaks] [llength [dict get $result columns]] \
+        [consistent $nand2 $result]
+} -result {0 2 ok}
 
 test order-nand2-2 {NAND2 pull-up ends on VPWR at both sides} -body {
     set result [loom::order::order $nand2 [names $nand2]]
@@ -176,8 +339,8 @@ test order-inverters-2 {one inverter alone is one column} -body {
         [dict get [lindex $columns 0] p dev]
 } -result {0 1 n1 p1}
 
-test order-xnor-1 {static XNOR2 has no break under the gate rule} -body {
-    set result [loom::order::order $xnor2 [names $xnor2] gate]
+test order-xnor-1 {static XNOR2 has no break} -body {
+    set result [loom::order::order $xnor2 [names $xnor2]]
     list [dict get $result breaks] [llength [dict get $result columns]] \
         [consistent $xnor2 $result]
 } -result {0 4 ok}
@@ -189,36 +352,87 @@ test order-xnor-2 {every XNOR2 column carries one gate net} -body {
     }
 } -result {1 1 1 1}
 
-test order-mux-1 {mux under the gate rule has one break} -body {
-    set result [loom::order::order $mux [names $mux] gate]
-    list [dict get $result rule] [dict get $result breaks] \
-        [llength [dict get $result columns]] [consistent $mux $result]
-} -result {gate 1 4 ok}
+test order-mux-1 {the mux network has one break} -body {
+    set result [loom::order::order $mux $muxNetwork]
+    list [dict get $result breaks] [llength [dict get $result columns]] \
+        [consistent [select $mux $muxNetwork] $result]
+} -result {1 4 ok}
 
-test order-mux-2 {mux under the tg rule has no break} -body {
-    set result [loom::order::order $mux [names $mux] tg]
-    list [dict get $result rule] [dict get $result breaks] [consistent $mux $result]
-} -result {tg 0 ok}
+test order-mux-2 {full enumeration finds one break as the least} -body {
+    set result [loom::order::order $mux $muxNetwork]
+    set search [enumeration::search [select $mux $muxNetwork]]
+    list [dict get $search minimum] [dict get $search pairings] \
+        [dict get $search configurations] [enumeration::drawn [dict get $result columns]]
+} -result {1 1 6144 1}
 
-test order-mux-3 {mux takes the tg rule when both are tried} -body {
-    set result [loom::order::order $mux [names $mux]]
-    list [dict get $result rule] [dict get $result breaks]
-} -result {tg 0}
-
-test order-mux-4 {tg columns pair the transmission gates} -body {
-    set result [loom::order::order $mux [names $mux] tg]
-    set pairs {}
+test order-mux-3 {every mux column carries one gate net} -body {
+    set result [loom::order::order $mux $muxNetwork]
+    set gates {}
     foreach column [dict get $result columns] {
-        if {[dict get $column n] ne {} && [dict get $column p] ne {}} {
-            lappend pairs [dict get $column n dev]/[dict get $column p dev]
+        set n [dict get $column n]
+        set p [dict get $column p]
+        if {$n eq {} || $p eq {}} {
+            lappend gates alone
+        } elseif {[dict get $n gate] eq [dict get $p gate]} {
+            lappend gates "[dict get $n dev]/[dict get $p dev] [dict get $n gate]"
+        } else {
+            lappend gates "[dict get $n dev]/[dict get $p dev] split"
         }
     }
-    expr {"nt0/pt0" in $pairs && "nt1/pt1" in $pairs}
+    lsort $gates
+} -result {{XM1/XM2 A0} {XM3/XM4 A1} {XM7/XM10 SN} {XM9/XM8 S}}
+
+test order-mux-4 {the result does not depend on the run} -body {
+    expr {[loom::order::order $mux $muxNetwork] eq [loom::order::order $mux $muxNetwork]}
 } -result 1
 
-test order-mux-5 {the result does not depend on the run} -body {
-    expr {[loom::order::order $mux [names $mux]] eq [loom::order::order $mux [names $mux]]}
-} -result 1
+test order-mux-5 {select and output inverters have no break} -body {
+    lmap network {{XM5 XM6} {XM11 XM12}} {
+        dict get [loom::order::order $mux $network] breaks
+    }
+} -result {0 0}
+
+test order-shared-1 {a lone finger has no free partner of its gate net} -body {
+    set result [loom::order::order $shared [names $shared]]
+    set alone {}
+    set wrong {}
+    foreach column [dict get $result columns] {
+        set n [dict get $column n]
+        set p [dict get $column p]
+        if {$n ne {} && $p ne {}} {
+            if {[dict get $n gate] ne [dict get $p gate]} {
+                lappend wrong [dict get $n dev]/[dict get $p dev]
+            }
+        } elseif {$n ne {}} {
+            lappend alone n [dict get $n gate]
+        } else {
+            lappend alone p [dict get $p gate]
+        }
+    }
+    foreach {row gate} $alone {
+        foreach {other otherGate} $alone {
+            if {$other ne $row && $otherGate eq $gate} {
+                lappend wrong "lone $row and $other on $gate"
+            }
+        }
+    }
+    list [lsort -stride 2 $alone] $wrong [consistent $shared $result]
+} -result {{n G p K} {} ok}
+
+test order-enumeration-1 {the search agrees with full enumeration} -body {
+    set wrong {}
+    foreach name {nand2 inverters xnor2 shared nand5} {
+        set fingers [set $name]
+        set result [loom::order::order $fingers [names $fingers]]
+        set search [enumeration::search $fingers]
+        set drawn [enumeration::drawn [dict get $result columns]]
+        if {[dict get $result breaks] != [dict get $search minimum] || $drawn != [dict get $search minimum]} {
+            lappend wrong "$name: search [dict get $result breaks], drawn $drawn,\
+                           enumeration [dict get $search minimum]"
+        }
+    }
+    set wrong
+} -result {}
 
 test order-nand5-1 {NAND5 pairs greedily and has no break} -body {
     set result [loom::order::order $nand5 [names $nand5]]
@@ -234,15 +448,19 @@ test order-chain-1 {ten-column chain is laid out by the heuristic without a brea
 
 test order-empty-1 {an empty network} -body {
     loom::order::order $nand2 {}
-} -result {rule gate breaks 0 columns {}}
+} -result {breaks 0 columns {}}
 
-test order-bad-1 {unknown rule} -body {
-    loom::order::order $nand2 [names $nand2] poly
-} -returnCodes error -match glob -result {unknown pairing rule*}
+test order-bad-1 {a third argument is refused} -body {
+    loom::order::order $nand2 [names $nand2] gate
+} -returnCodes error -match glob -result {wrong # args*}
 
 test order-bad-2 {a name that is not a finger} -body {
     loom::order::order $nand2 {nA nQ}
 } -returnCodes error -match glob -result {finger nQ *}
+
+test order-bad-3 {a finger of unknown type} -body {
+    loom::order::order [list [finger nA nfet Y A VGND] [finger xA resistor Y A VPWR]] {nA xA}
+} -returnCodes error -match glob -result {finger xA: unknown type resistor}
 
 # ----------------------------------------------------------------------------
 # Break counting

@@ -13,9 +13,9 @@ The following tools must be installed on the machine and are not part of the rep
 | Command | Runs |
 |---|---|
 | `make` | the main job: rebuilds every cell and view into build/ and runs `signoff run signoff/exor-loom.toml` |
-| `make test` | the tests: pytest, synthesis of every cell, the body label check and sign-off (.ci/run calls it and then prints signoff/pending) |
+| `make test` | the tests: pytest, synthesis of every cell, the body label check, sign-off of the library, and synthesis and sign-off of the routing cases (.ci/run calls it and then prints signoff/pending) |
 
-Only a last line of `SIGNOFF PASS` from signoff means that the library is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which holds one row with its reason for each open item. `make signoff` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
+Only a last line of `SIGNOFF PASS` from signoff means that the library is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which holds one row with its reason for each open item. `make signoff` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`. The routing cases are judged by `make signoff-cases` with `--only drc,lvs,lef,logic`, whose verdict is `SIGNOFF PARTIAL` because the other checks are left out on purpose.
 
 A cell whose synthesis fails is reported and does not stop the other cells, and its log is build/log/NAME.synth.log. Built views stay in build/. `make release-views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and no other target writes there. Signoff compares the committed views with the rebuilt ones.
 
@@ -40,4 +40,4 @@ The folders of the repository are listed in the table below.
 
 ## 3 Status
 
-ex_mux2t_1 is drawn by the synthesiser and passes the drawn checks of signoff (drc, abutment, lvs, pex, lef and original), and its LEF is released in lef/. The router does not converge on ex_xorxnr2_1, so that cell has no layout or view yet. Cell widths and the template's finger limits are given in doc/datasheet.rst. Every open item stands in signoff/pending with its reason, beside the parts, cells, benches and faults that are not built yet.
+The row geometry follows the kit's own cells: one gate-contact height, finger limits of 0.63 um (nfet) and 0.985 um (pfet), and columns compacted on the 0.005 um grid. Four of the eight routing cases in tests/cases/routing (inverter, NAND2, NAND3 and NOR3) are drawn and pass drc, lvs, lef and logic of signoff at both corners. The router does not yet converge on the re-sized ex_mux2t_1 or on ex_xorxnr2_1, so neither cell has a layout or views. The row geometry, the finger limits and the widths are given in doc/datasheet.rst. Every open item stands in signoff/pending with its reason, beside the parts, cells, benches and faults that are not built yet.
