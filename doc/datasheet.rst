@@ -137,35 +137,38 @@ commit that adds this table.
      - passes drc, lvs, lef and logic at both corners
    * - case_nand2
      - 4
-     - 2.30
+     - 2.76
      - nand2_1, 1.38
-     - passes drc, lvs, lef and logic at both corners, one site added for
-       the output pin
+     - passes drc, lvs, lef and logic at both corners, with two sites
+       added for the output pin
    * - case_nand3
      - 6
-     - 2.30
+     - 3.22
      - nand3_1, 1.84
-     - passes drc, lvs, lef and logic at both corners
+     - passes drc, lvs, lef and logic at both corners, with two junctions
+       widened
    * - case_nor3
      - 6
-     - 2.30
+     - 3.22
      - nor3_1, 1.84
-     - passes drc, lvs, lef and logic at both corners
+     - passes drc, lvs, lef and logic at both corners, with two junctions
+       widened
    * - case_aoi22
      - 8
-     - not drawn
+     - 3.68
      - a22oi_1, 2.76
-     - no place for pin A1
+     - passes drc, lvs, lef and logic at both corners, with two junctions
+       widened
    * - case_oai21
      - 6
      - not drawn
      - o21ai_1, 1.84
-     - net Y finds no route once its pins are fixed ahead of routing
+     - net Y finds no route after two widenings
    * - case_xor2
      - 12
      - not drawn
      - xor2_1, 3.22
-     - the nets still crowd each other after the last pass
+     - net N1 finds no route after two widenings
    * - case_maj3
      - 12
      - not drawn
@@ -181,6 +184,22 @@ commit that adds this table.
      - not drawn
      - xor2_1 plus xnor2_1, 6.44
      - the nets still crowd each other after the last pass
+
+Every via carries the cut rule's two mcons side by side along its met1
+track, so it takes 0.54 um of li1 and 0.66 um of met1. met1 runs only
+along the tracks at y = 0.17 + 0.34 j um. Where the router needs more room
+it widens the junction with the most conflicts by a site, at most once for
+every four columns and never fewer than twice, and a pin with no place
+grows the cell at its right edge. The widenings and the added sites are
+printed for each cell by ``make cells`` and ``make cases``.
+
+The routing room of the row is small. A horizontal li1 track is left at
+0.73 um over the nfets and at 1.59 um (and 1.94 um under one-cut straps)
+over the pfets. An nfet of 0.60 um or more carries two cuts whose strap
+reaches 0.805 um and closes the nfet track there. A net contacted in both
+rows crosses the band in a corridor that closes every li1 track at its x,
+and a met1 via can land only where its 0.54 um of li1 keeps li.3, which in
+practice means on the net's own straps, pads and corridors.
 
 ex_mux2t_1 is re-sized for the row. Its output inverter is at the finger
 limits (nfet 0.63 um, pfet 0.985 um), the input and select inverters have

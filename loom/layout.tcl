@@ -95,6 +95,9 @@ proc loom::route_placed {template placed classes growths passes} {
         }
 
         set result [loom::routing::negotiate $terminals $passes]
+        if {![dict get $result ok] && [dict get $result net] eq ""} {
+            set result [loom::routing::sequential $terminals [expr {3 * [dict size $terminals]}]]
+        }
         if {![dict get $result ok] && $early ne "" && $growth < $growths} {
             if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: no route with pins $early fixed"}
             incr growth
@@ -282,15 +285,18 @@ proc loom::synthesise {template path} {
     set classes [loom::port_classes $netlist]
 
     # a junction that the router cannot clear is widened by one site, a
-    # counted number of times
+    # counted number of times that grows with the columns
     set extra [dict create]
     set widenings 0
+    set allowed [expr {max([dict get $template widenings least],
+        ([llength $columns] + [dict get $template widenings per_columns] - 1)
+        / [dict get $template widenings per_columns])}]
     while 1 {
         set placed [loom::placement::place $template $columns $joins $widths $supplies $extra]
         set routed [route_placed $template $placed $classes 2 20]
         if {[dict get $routed ok]} break
         set junction [worst_junction [dict get $placed xs] [dict get $routed places]]
-        if {$junction eq "" || $widenings >= 2} {
+        if {$junction eq "" || $widenings >= $allowed} {
             error "routing failed after $widenings widenings: [dict get $routed failed]"
         }
         if {[info exists ::env(LOOM_TRACE)]} {puts "widening junction $junction: [dict get $routed failed]"}

@@ -46,7 +46,7 @@ proc loom::pins::candidates {template width rects} {
 proc loom::pins::landing {point} {
     upvar #0 loom::routing::state state
     lassign $point x y
-    set h $state(encX)
+    set h $state(land)
     return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
 }
 

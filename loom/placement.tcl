@@ -167,7 +167,7 @@ proc loom::placement::contact_plan {columns joins widths} {
         }}
         lappend plan [dict create row $row side left at $first from -1 to $first \
             net [dict get [lindex $columns $first] $row left] \
-            w [apply $width $columns $widths $row $first]]
+            w [apply $width $columns $widths $row $first] end 1]
         foreach join [dict get $joins $row] {
             set from [dict get $join from]
             set to [dict get $join to]
@@ -185,7 +185,7 @@ proc loom::placement::contact_plan {columns joins widths} {
         }
         lappend plan [dict create row $row side right at $last from $last to -1 \
             net [dict get [lindex $columns $last] $row right] \
-            w [apply $width $columns $widths $row $last]]
+            w [apply $width $columns $widths $row $last] end 1]
     }
     return $plan
 }
@@ -283,12 +283,16 @@ proc loom::placement::contact_x {v contact xs x} {
     }
 }
 
-# Picks the first strap that keeps li.3 from every li1 shape placed so far.
+# Picks the first strap with the most cuts that keeps li.3 from every li1
+# shape placed so far. Where none fits, the column moves instead of the
+# contact losing a cut.
 proc loom::placement::pick_strap {v contact cx liShapes} {
     set supply [expr {[dict get $contact net] in {VPWR VGND}}]
     set options [strap_options $v [dict get $contact row] [dict get $contact w] $supply]
+    set most [llength [lindex $options 0 0]]
     set space [dict get $v space_li]
     foreach option $options {
+        if {[llength [lindex $option 0]] < $most} break
         lassign $option cuts li
         set rect [shift $li $cx]
         set clear 1
@@ -331,10 +335,19 @@ proc loom::placement::try_column {v columns widths plan crossings xs state index
     foreach contact $plan {
         incr number
         if {[dict get $contact at] != $index} continue
-        set cx [contact_x $v $contact $xs $x]
-        set strap [pick_strap $v $contact $cx $li]
+        set side [dict get $contact side]
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        set strap ""
+        # only a contact at a row end may move outward, because a break
+        # keeps difftap.3 at its fixed pitch
+        foreach extra [expr {[dict exists $contact end] ? {0 4 8 12 16 20 24 28 32} : {0}}] {
+            set cx [expr {[contact_x $v $contact $xs $x] + $sign * $extra}]
+            if {$side eq "left" && $x - $diff_end - $extra < $edge_keep} break
+            set strap [pick_strap $v $contact $cx $li]
+            if {$strap ne ""} break
+        }
         if {$strap eq ""} {return ""}
-        lappend straps [list $contact $cx {*}$strap]
+        lappend straps [list $contact $cx {*}$strap $extra]
         lappend li [lindex $strap 1]
         dict lappend facing [list $cx [dict get $contact net]] [dict get $contact row]
         if {[dict exists $crossings $number]} {
@@ -440,6 +453,18 @@ proc loom::placement::place {template columns joins widths supplies {extra {}}} 
     dict with v {}
     set placed [compact $v $columns $joins $widths $extra]
     set xs [lmap item $placed {dict get $item x}]
+
+    # an end contact moved outward takes its diffusion with it
+    set reach [dict create]
+    foreach item $placed {
+        foreach strap [dict get $item straps] {
+            lassign $strap contact cx cuts li moved
+            set side [dict get $contact side]
+            if {$side eq "middle"} continue
+            set column [expr {$side eq "left" ? [dict get $contact to] : [dict get $contact from]}]
+            dict set reach [list [dict get $contact row] $column $side] $moved
+        }
+    }
     set shapes {}
     set terminals [dict create]
     set contacts {}
@@ -461,6 +486,12 @@ proc loom::placement::place {template columns joins widths supplies {extra {}}} 
             lassign [row_extent $v $row $w] y0 y1
             set x0 [expr {$x - $diff_end}]
             set x1 [expr {$x + $diff_end}]
+            if {[dict exists $reach [list $row $index left]]} {
+                set x0 [expr {$x0 - [dict get $reach [list $row $index left]]}]
+            }
+            if {[dict exists $reach [list $row $index right]]} {
+                set x1 [expr {$x1 + [dict get $reach [list $row $index right]]}]
+            }
             foreach side {left right} sign {-1 1} {
                 set joinAt [set $side]
                 if {![dict exists $joinAt $index]} continue
@@ -492,7 +523,7 @@ proc loom::placement::place {template columns joins widths supplies {extra {}}} 
 
         # diffusion contacts and their straps
         foreach strap [dict get $item straps] {
-            lassign $strap contact cx cuts li
+            lassign $strap contact cx cuts li moved
             set net [dict get $contact net]
             set row [dict get $contact row]
             foreach cut $cuts {

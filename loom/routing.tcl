@@ -38,6 +38,8 @@ proc loom::routing::grid {template width xs {heights {}}} {
     }
     set ys [lsort -integer -unique $ys]
 
+    set state(width) $width
+    set state(edge) [expr {$liSpace / 2 + 1}]
     set state(xs) $xs
     set state(ys) $ys
     set state(nx) [llength $xs]
@@ -48,10 +50,14 @@ proc loom::routing::grid {template width xs {heights {}}} {
     set state(space,metal1) [space $template {met1 met1}]
     set state(space,viali) [space $template {mcon mcon}]
     set state(cut) [expr {[tval $template widths mcon] / 2}]
-    # met1 runs only along the tracks, so a via's met1 takes m1.5's end
-    # enclosure along the track
-    set state(encX) [expr {$state(cut) + [tval $template enclosures met1_mcon_end]}]
+    # A via carries the cut rule's two mcons side by side along its met1
+    # track, so its met1 takes m1.5's end enclosure along the track and its
+    # li1 runs 0.54 um under both cuts.
+    set state(offset) [expr {([tval $template widths mcon] + $state(space,viali)) / 2}]
+    set state(encX) [expr {$state(offset) + $state(cut) + [tval $template enclosures met1_mcon_end]}]
     set state(encY) [expr {$state(cut) + [tval $template enclosures met1_mcon]}]
+    set state(liX) [expr {$state(offset) + $state(cut)}]
+    set state(land) [expr {$state(cut) + [tval $template enclosures met1_mcon_end]}]
     set railEdge [expr {[tval $template rails width] / 2 + $state(space,metal1) + $state(encY)}]
     set pinY [tval $template pins y0]
     while {$pinY <= [tval $template row_height] - $railEdge} {
@@ -85,12 +91,24 @@ proc loom::routing::via_pad {ix iy} {
         [expr {$x + $state(encX)}] [expr {$y + $state(encY)}]]
 }
 
-proc loom::routing::via_cut {ix iy} {
+proc loom::routing::via_cuts {ix iy} {
     variable state
     set x [lindex $state(xs) $ix]
     set y [lindex $state(ys) $iy]
     set h $state(cut)
-    return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+    set cuts {}
+    foreach dx [list [expr {-$state(offset)}] $state(offset)] {
+        lappend cuts [list [expr {$x + $dx - $h}] [expr {$y - $h}] [expr {$x + $dx + $h}] [expr {$y + $h}]]
+    }
+    return $cuts
+}
+
+proc loom::routing::via_li {ix iy} {
+    variable state
+    set x [lindex $state(xs) $ix]
+    set y [lindex $state(ys) $iy]
+    return [list [expr {$x - $state(liX)}] [expr {$y - $state(cut)}] \
+        [expr {$x + $state(liX)}] [expr {$y + $state(cut)}]]
 }
 
 # Nodes whose squares come within the spacing of a rectangle, and whether
@@ -188,35 +206,59 @@ proc loom::routing::crowd {layer ix iy net} {
 }
 
 # Fixed shapes that forbid a via at a node are listed once per node: the nets
-# of fixed met1 near its pad, or "*" for a fixed mcon within cut spacing.
+# of fixed met1 near its pad and of fixed li1 near its li1, or "*" for a
+# fixed mcon within cut spacing. Spacings are judged corner to corner.
 proc loom::routing::via_blockers {ix iy} {
     variable state
     set key viablock,$ix,$iy
     if {[info exists state($key)]} {return $state($key)}
     set pad [via_pad $ix $iy]
-    set cut [via_cut $ix $iy]
+    set li [via_li $ix $iy]
+    set cuts [via_cuts $ix $iy]
     set nets {}
+    # the via's li1 and met1 keep half their spacing from the cell edges
+    if {[lindex $li 0] < $state(edge) || [lindex $li 2] > $state(width) - $state(edge)
+            || [lindex $pad 0] < $state(space,metal1) / 2
+            || [lindex $pad 2] > $state(width) - $state(space,metal1) / 2} {
+        lappend nets "*"
+    }
     foreach item [concat $state(fixed) $state(reserve)] {
         lassign $item layer rect other
-        if {$layer eq "metal1" && [gap $rect $pad] < $state(space,metal1)} {lappend nets $other}
-        if {$layer eq "viali" && [gap $rect $cut] < $state(space,viali)} {lappend nets "*"}
+        switch -- $layer {
+            metal1 {
+                if {[gap $rect $pad] < $state(space,metal1)} {lappend nets $other}
+            }
+            locali {
+                if {[gap $rect $li] < $state(space,locali)} {lappend nets $other}
+            }
+            viali {
+                foreach cut $cuts {
+                    if {[gap $rect $cut] < $state(space,viali)} {lappend nets "*"}
+                }
+            }
+        }
     }
     set state($key) [lsort -unique $nets]
     set state(padnear,$ix,$iy) [near metal1 $pad]
+    set state(linear,$ix,$iy) [near locali $li]
     return $state($key)
 }
 
+# A via of the net's own keeps ct.2 from its other vias unless it is the
+# same via.
 proc loom::routing::via_open {ix iy net} {
     variable state
     if {![open_for locali $ix $iy $net] || ![open_for metal1 $ix $iy $net]} {return 0}
     foreach other [via_blockers $ix $iy] {
         if {$other ne $net} {return 0}
     }
-    set cut [via_cut $ix $iy]
+    set cuts [via_cuts $ix $iy]
     if {[info exists state(vias,$net)]} {
         foreach rect $state(vias,$net) {
-            if {[gap $rect $cut] < $state(space,viali) && [gap $rect $cut] >= 0} {return 0}
-            if {[gap $rect $cut] < 0 && $rect ne $cut} {return 0}
+            foreach cut $cuts {
+                if {$rect eq $cut} continue
+                if {[gap $rect $cut] < $state(space,viali)} {return 0}
+            }
         }
     }
     return 1
@@ -229,6 +271,10 @@ proc loom::routing::via_crowd {ix iy net} {
     foreach item $state(padnear,$ix,$iy) {
         lassign $item jx jy
         incr count [crowd metal1 $jx $jy $net]
+    }
+    foreach item $state(linear,$ix,$iy) {
+        lassign $item jx jy
+        incr count [crowd locali $jx $jy $net]
     }
     return $count
 }
@@ -396,10 +442,12 @@ proc loom::routing::lay_path {path net} {
             if {$lastLayer ne $layer} {
                 lay_run $run $net
                 set run {}
-                lappend state(vias,$net) [via_cut $ix $iy]
-                lay viali [via_cut $ix $iy] $net
+                foreach cut [via_cuts $ix $iy] {
+                    lappend state(vias,$net) $cut
+                    lay viali $cut $net
+                }
                 lay metal1 [via_pad $ix $iy] $net
-                lay locali [square locali $ix $iy] $net
+                lay locali [via_li $ix $iy] $net
             } elseif {[llength $run] >= 2} {
                 lassign [split [lindex $run 0] ,] - fx fy
                 if {($fx == $ix && $lx == $ix) || ($fy == $iy && $ly == $iy)} {
@@ -544,7 +592,10 @@ proc loom::routing::negotiate {terminals passes} {
     for {set pass 1} {$pass <= $passes} {incr pass} {
         foreach net $pending {
             if {![route_net $net [dict get $terminals $net]]} {
-                return [dict create ok 0 pass $pass net $net places {}]
+                set centres [lmap rect [dict get $terminals $net] {
+                    expr {([lindex $rect 0] + [lindex $rect 2]) / 2}
+                }]
+                return [dict create ok 0 pass $pass net $net places $centres]
             }
         }
         set found [conflicts $nets]
@@ -575,6 +626,58 @@ proc loom::routing::negotiate {terminals passes} {
         }
     }
     return [dict create ok 0 pass $passes net "" places $places]
+}
+
+# Routes the nets one at a time, each kept off the nets before it wherever a
+# path exists. A net that still conflicts is moved to the front of the order
+# and everything is routed again, a counted number of times. Nets start in
+# order of their terminals' spread, short ones first.
+proc loom::routing::sequential {terminals tries} {
+    variable state
+    set spread {}
+    dict for {net rects} $terminals {
+        set x0 1e9
+        set x1 -1e9
+        foreach rect $rects {
+            set x0 [expr {min($x0, [lindex $rect 0])}]
+            set x1 [expr {max($x1, [lindex $rect 2])}]
+        }
+        lappend spread [list [expr {$x1 - $x0}] $net]
+    }
+    set order [lmap item [lsort -integer -index 0 $spread] {lindex $item 1}]
+    set nets [dict keys $terminals]
+    set places {}
+    for {set try 1} {$try <= $tries} {incr try} {
+        foreach key [array names state history,*] {unset state($key)}
+        foreach net $nets {rip $net}
+        set state(pressure) 1e6
+        set failed ""
+        foreach net $order {
+            if {![route_net $net [dict get $terminals $net]]} {
+                set failed $net
+                break
+            }
+        }
+        if {$failed eq ""} {
+            set found [conflicts $nets]
+            if {[dict get $found count] == 0} {
+                set found [notches $nets]
+            }
+            if {[info exists ::env(LOOM_TRACE)]} {puts "  order $try: [dict get $found count] conflicts"}
+            if {[dict get $found count] == 0} {
+                return [dict create ok 1 pass $try]
+            }
+            set places [dict get $found places]
+            # the last net of the order that takes part is the one that gave way
+            set failed ""
+            foreach net $order {
+                if {$net in [dict get $found nets]} {set failed $net}
+            }
+        }
+        if {$failed eq "" || [lindex $order 0] eq $failed} break
+        set order [linsert [lsearch -all -inline -not -exact $order $failed] 0 $failed]
+    }
+    return [dict create ok 0 pass $tries net "" places $places]
 }
 
 proc loom::routing::shapes {nets} {

@@ -93,6 +93,13 @@ dict set ::template extensions {
 # ----------------------------------------------------------------------------
 
 dict set ::template least_finger 0.42
+
+# A junction that the router cannot clear is widened by a site, at most once
+# for every four columns of the cell and never fewer than twice.
+dict set ::template widenings {
+    per_columns  4
+    least        2
+}
 dict set ::template largest_fingers 16
 dict set ::template device_limits {
     nfet_w_standardc  0.36

@@ -271,6 +271,29 @@ test routing-reserve-1 {a reserved landing blocks other nets and not its own} -b
         [llength [loom::routing::shapes {}]]
 } -result {1 0 0}
 
+# Two vias of one net whose nearest mcons are 0.06 um apart in x and
+# 0.18 um in y are 0.19 um apart corner to corner, under ct.2 plus its margin
+proc second_via {x y} {
+    loom::routing::grid $::template 920 [list 200 $x] [list 0.85 [expr {$y / 200.0}]]
+    set ys $loom::routing::state(ys)
+    set loom::routing::state(vias,N) [loom::routing::via_cuts 0 [lsearch $ys 170]]
+    loom::routing::via_open 1 [lsearch $ys $y] N
+}
+
+test routing-corner-1 {a via 0.06 um by 0.18 um from another of its net is refused} -body {
+    second_via 320 240
+} -result 0
+
+test routing-corner-2 {the same via 0.06 um by 0.195 um away is drawn} -body {
+    second_via 320 243
+} -result 1
+
+test routing-via-1 {a via carries two mcons 0.20 um apart along its track} -body {
+    loom::routing::grid $::template 920 {200} {0.85}
+    lassign [loom::routing::via_cuts 0 [lsearch $loom::routing::state(ys) 170]] a b
+    list [expr {[lindex $b 0] - [lindex $a 2]}] [expr {[lindex $a 1] == [lindex $b 1]}]
+} -result {40 1}
+
 test routing-gap-1 {gap is Euclidean between corners and negative on overlap} -body {
     list [loom::geometry::gap {0 0 10 10} {13 14 20 20}] [loom::geometry::gap {0 0 10 10} {5 5 20 20}]
 } -result {5.0 -5}
