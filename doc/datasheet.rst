@@ -174,6 +174,31 @@ commit that adds this table.
      - not drawn
      - maj3_1, 3.68
      - the nets still crowd each other after the last pass
+   * - case_xnor2
+     - 12
+     - not drawn
+     - xnor2_1, 3.22
+     - the nets still crowd each other after the last pass
+   * - case_ha
+     - 18
+     - not drawn
+     - ha_1, 4.60
+     - the nets still crowd each other after the last pass
+   * - case_mux2t
+     - 12
+     - not drawn
+     - mux2_1, 4.14
+     - the nets still crowd each other after the last pass
+   * - case_xorxnr2
+     - 18
+     - not drawn
+     - xor2_1 plus xnor2_1, 6.44
+     - the nets still crowd each other after the last pass
+   * - case_fa28
+     - 28
+     - not drawn
+     - fa_1, 7.36
+     - the nets still crowd each other after the last pass
    * - ex_mux2t_1
      - 12
      - not drawn
@@ -208,6 +233,12 @@ least finger, because they drive only the gate of the output inverter. With
 common-gate columns its large network keeps one break, and A0N, A1N, SN
 and XN each cross the gate band once. The router does not yet resolve
 those crossings.
+
+Synthesis times from the same ``make cases`` run, on one core each, are
+1 to 4 s for the drawn cases. A case that fails spends longer in the
+negotiation: 16 s for case_xnor2, 49 s for case_mux2t, 138 s for case_ha,
+228 s for case_xorxnr2 (18 devices) and 257 s for case_fa28 (28 devices),
+against the 20 s and 2 min expected of an 18- and a 32-device cell.
 
 Pictures of the drawn cells are in doc/cells, written from build/cases/gds
 by ``$PYTHON_EXE doc/cells/render.py build/cases/gds/NAME.gds

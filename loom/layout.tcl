@@ -172,16 +172,25 @@ proc loom::terminal_heights {placed} {
 }
 
 # The junction between two columns where most conflicts lie.
-proc loom::worst_junction {xs places} {
+# Among junctions with as many conflicts, the one widened least so far wins,
+# so that a net stuck at two places gets room at both.
+proc loom::worst_junction {xs places {extra {}}} {
     set tally [dict create]
     foreach x $places {
         set index 1
         while {$index < [llength $xs] - 1 && $x > [lindex $xs $index]} {incr index}
         if {$index < [llength $xs]} {dict incr tally $index}
     }
+    set widened {{extra index} {
+        expr {[dict exists $extra $index] ? [dict get $extra $index] : 0}
+    }}
     set best ""
     dict for {index count} $tally {
-        if {$best eq "" || $count > [dict get $tally $best]} {set best $index}
+        if {$best eq "" || $count > [dict get $tally $best]
+                || ($count == [dict get $tally $best]
+                    && [apply $widened $extra $index] < [apply $widened $extra $best])} {
+            set best $index
+        }
     }
     return $best
 }
@@ -295,7 +304,7 @@ proc loom::synthesise {template path} {
         set placed [loom::placement::place $template $columns $joins $widths $supplies $extra]
         set routed [route_placed $template $placed $classes 2 20]
         if {[dict get $routed ok]} break
-        set junction [worst_junction [dict get $placed xs] [dict get $routed places]]
+        set junction [worst_junction [dict get $placed xs] [dict get $routed places] $extra]
         if {$junction eq "" || $widenings >= $allowed} {
             error "routing failed after $widenings widenings: [dict get $routed failed]"
         }

@@ -14,6 +14,21 @@ namespace eval loom::pins {
 # are sorted by their distance to the net's own terminals, so that an input
 # pin lands on its own gate pad where it can.
 proc loom::pins::candidates {template width rects} {
+    set result {}
+    foreach bar [bars $template $width vertical] {
+        lassign $bar rect pointA pointB
+        set nearest 1e9
+        foreach other $rects {
+            set nearest [expr {min($nearest, [gap $rect $other])}]
+        }
+        lappend result [list $nearest $rect $pointA $pointB]
+    }
+    return [lsort -real -index 0 $result]
+}
+
+# Every li1 bar over two adjacent access points that fits the cell, as
+# {rect pointA pointB}, the vertical ones only or both kinds.
+proc loom::pins::bars {template width kinds} {
     upvar #0 loom::routing::state state
     set half [expr {[tval $template widths li] / 2}]
     set x0 [tval $template pins x0]
@@ -22,23 +37,22 @@ proc loom::pins::candidates {template width rects} {
     set dy [tval $template pins dy]
     set low [lindex $state(ys) 0]
     set high [lindex $state(ys) end]
-    set edge [expr {$state(space,locali) / 2}]
+    set edge [expr {$state(space,locali) / 2 + ($kinds eq "both")}]
 
     set result {}
     for {set x $x0} {$x + $half + $edge <= $width} {incr x $dx} {
         if {$x - $half < $edge} continue
         for {set y $y0} {$y + $dy <= $high} {incr y $dy} {
             if {$y < $low} continue
-            set rect [list [expr {$x - $half}] [expr {$y - $half}] \
-                [expr {$x + $half}] [expr {$y + $dy + $half}]]
-            set nearest 1e9
-            foreach other $rects {
-                set nearest [expr {min($nearest, [gap $rect $other])}]
+            lappend result [list [list [expr {$x - $half}] [expr {$y - $half}] \
+                [expr {$x + $half}] [expr {$y + $dy + $half}]] [list $x $y] [list $x [expr {$y + $dy}]]]
+            if {$kinds eq "both" && $x + $dx + $half + $edge <= $width} {
+                lappend result [list [list [expr {$x - $half}] [expr {$y - $half}] \
+                    [expr {$x + $dx + $half}] [expr {$y + $half}]] [list $x $y] [list [expr {$x + $dx}] $y]]
             }
-            lappend result [list $nearest $rect [list $x $y] [list $x [expr {$y + $dy}]]]
         }
     }
-    return [lsort -real -index 0 $result]
+    return $result
 }
 
 # An access point is open when a router's mcon and met1 landing there keeps
@@ -106,15 +120,6 @@ proc loom::pins::choose {template width net rects} {
 # and mcons.
 proc loom::pins::over_route {template width net} {
     upvar #0 loom::routing::state state
-    set half [expr {[tval $template widths li] / 2}]
-    set x0 [tval $template pins x0]
-    set dx [tval $template pins dx]
-    set y0 [tval $template pins y0]
-    set dy [tval $template pins dy]
-    set low [lindex $state(ys) 0]
-    set high [lindex $state(ys) end]
-    set edge [expr {$state(space,locali) / 2 + 1}]
-
     set own {}
     set others {}
     set metal {}
@@ -132,22 +137,8 @@ proc loom::pins::over_route {template width net} {
         }
     }
 
-    set candidates {}
-    for {set x $x0} {$x + $half + $edge <= $width} {incr x $dx} {
-        if {$x - $half < $edge} continue
-        for {set y $y0} {$y + $dy <= $high} {incr y $dy} {
-            if {$y < $low} continue
-            lappend candidates [list [list [expr {$x - $half}] [expr {$y - $half}] \
-                [expr {$x + $half}] [expr {$y + $dy + $half}]] [list $x $y] [list $x [expr {$y + $dy}]]]
-            if {$x + $dx + $half + $edge <= $width} {
-                lappend candidates [list [list [expr {$x - $half}] [expr {$y - $half}] \
-                    [expr {$x + $dx + $half}] [expr {$y + $half}]] [list $x $y] [list [expr {$x + $dx}] $y]]
-            }
-        }
-    }
-
     set cutHalf $state(cut)
-    foreach candidate $candidates {
+    foreach candidate [bars $template $width both] {
         lassign $candidate rect pointA pointB
         set touches 0
         foreach other $own {

@@ -404,13 +404,24 @@ proc loom::placement::compact {v columns joins widths extra} {
             set low [expr {$low + [dict get $extra $index]}]
         }
 
+        # coarse steps of 0.04 um find a place, then single grid steps
+        # back find the least one
         set best ""
         foreach jog $jogs {
-            for {set x $low} {$x < $low + 400} {incr x} {
+            set shapes ""
+            for {set x $low} {$x < $low + 400} {incr x 8} {
                 set shapes [try_column $v $columns $widths $plan $crossings $xs $state $index $x $jog]
                 if {$shapes ne ""} break
             }
             if {$shapes eq ""} continue
+            for {set back [expr {max($low, $x - 7)}]} {$back < $x} {incr back} {
+                set trial [try_column $v $columns $widths $plan $crossings $xs $state $index $back $jog]
+                if {$trial ne ""} {
+                    set x $back
+                    set shapes $trial
+                    break
+                }
+            }
             set score $x
             if {[dict exists $corridors [expr {$index + 1}]]} {
                 set score [expr {max($x + $contacted, $x + 2 * ($jog + $corridor))}]

@@ -118,19 +118,36 @@ proc loom::routing::near {layer rect} {
     set reach [expr {$state(space,$layer) + $state(half,$layer)}]
     lassign $rect x0 y0 x1 y1
     set result {}
-    for {set ix 0} {$ix < $state(nx)} {incr ix} {
+    lassign [span $state(xs) [expr {$x0 - $reach}] [expr {$x1 + $reach}]] ix0 ix1
+    lassign [span $state(ys) [expr {$y0 - $reach}] [expr {$y1 + $reach}]] iy0 iy1
+    # the gap of each node square, worked out in line for speed
+    set h $state(half,$layer)
+    set space $state(space,$layer)
+    set limit [expr {$space * $space}]
+    for {set ix $ix0} {$ix <= $ix1} {incr ix} {
         set x [lindex $state(xs) $ix]
-        if {$x < $x0 - $reach || $x > $x1 + $reach} continue
-        for {set iy 0} {$iy < $state(ny)} {incr iy} {
+        set dx [expr {max($x0 - $x - $h, $x - $h - $x1)}]
+        for {set iy $iy0} {$iy <= $iy1} {incr iy} {
             set y [lindex $state(ys) $iy]
-            if {$y < $y0 - $reach || $y > $y1 + $reach} continue
-            set distance [gap [square $layer $ix $iy] $rect]
-            if {$distance < $state(space,$layer)} {
-                lappend result [list $ix $iy [expr {$distance < 0}]]
+            set dy [expr {max($y0 - $y - $h, $y - $h - $y1)}]
+            if {$dx < 0 && $dy < 0} {
+                lappend result [list $ix $iy 1]
+            } elseif {$dx <= 0 || $dy <= 0} {
+                if {max($dx, $dy) < $space} {lappend result [list $ix $iy 0]}
+            } elseif {$dx * $dx + $dy * $dy < $limit} {
+                lappend result [list $ix $iy 0]
             }
         }
     }
     return $result
+}
+
+# First and last index of a sorted list of grid lines within low to high.
+proc loom::routing::span {lines low high} {
+    set first [lsearch -integer -sorted -bisect $lines $low]
+    if {$first < 0 || [lindex $lines $first] < $low} {incr first}
+    set last [lsearch -integer -sorted -bisect $lines $high]
+    return [list $first $last]
 }
 
 # ----------------------------------------------------------------------------
@@ -578,6 +595,16 @@ proc loom::routing::notches {nets} {
     return [dict create count $count nets [lsort -unique $involved] places $places]
 }
 
+# Conflicts between routes, and once there are none, notches whose fill
+# would crowd another net.
+proc loom::routing::judge {nets} {
+    set found [conflicts $nets]
+    if {[dict get $found count] == 0} {
+        set found [notches $nets]
+    }
+    return $found
+}
+
 # Routes every net again on every pass, each pass raising the price of
 # crowding, until no two nets crowd each other. The count of
 # passes is the limit.
@@ -598,10 +625,7 @@ proc loom::routing::negotiate {terminals passes} {
                 return [dict create ok 0 pass $pass net $net places $centres]
             }
         }
-        set found [conflicts $nets]
-        if {[dict get $found count] == 0} {
-            set found [notches $nets]
-        }
+        set found [judge $nets]
         if {[info exists ::env(LOOM_TRACE)]} {puts "  pass $pass: [dict get $found count] conflicts"}
         if {[dict get $found count] == 0} {
             return [dict create ok 1 pass $pass]
@@ -659,10 +683,7 @@ proc loom::routing::sequential {terminals tries} {
             }
         }
         if {$failed eq ""} {
-            set found [conflicts $nets]
-            if {[dict get $found count] == 0} {
-                set found [notches $nets]
-            }
+            set found [judge $nets]
             if {[info exists ::env(LOOM_TRACE)]} {puts "  order $try: [dict get $found count] conflicts"}
             if {[dict get $found count] == 0} {
                 return [dict create ok 1 pass $try]

@@ -262,6 +262,11 @@ test widening-1 {the junction with most conflicts is widened} -body {
     loom::worst_junction {100 200 300 400} {250 260 350 150}
 } -result 2
 
+test widening-2 {of two junctions with as many conflicts the one widened less wins, in both orders} -body {
+    list [loom::worst_junction {100 200 300 400} {150 350} {1 92}] \
+        [loom::worst_junction {100 200 300 400} {150 350} {3 92}]
+} -result {3 1}
+
 test routing-reserve-1 {a reserved landing blocks other nets and not its own} -body {
     loom::routing::grid $::template 920 {46 138 230 322 414 460 506 598 690 782 874}
     loom::routing::reserve metal1 {437 215 483 261} P
