@@ -297,6 +297,7 @@ proc loom::synthesise {template path} {
     # counted number of times that grows with the columns
     set extra [dict create]
     set widenings 0
+    set unwidened [dict get [loom::placement::place $template $columns $joins $widths $supplies] width]
     set allowed [expr {max([dict get $template widenings least],
         ([llength $columns] + [dict get $template widenings per_columns] - 1)
         / [dict get $template widenings per_columns])}]
@@ -328,5 +329,6 @@ proc loom::synthesise {template path} {
         shapes $drawn pins [dict get $routed pins] width [dict get $routed width] \
         height [dict get $placed height] columns $columns orders $orders breaks $breaks \
         passes [dict get $routed passes] growth [dict get $routed growth] widenings $widenings \
+        widened [expr {[dict get $routed width] - [dict get $routed growth] * [tval $template site_width] - $unwidened}] \
         fingers $fingers]
 }

@@ -23,7 +23,8 @@ loom::paint::cell $::template $cell [dict get $layout ports] [dict get $layout c
     [dict get $layout height]
 loom::views::write $cell $build
 
-puts [format "loom: %-14s width %.2f um, %d fingers, %d breaks, %d routing passes, %d widenings, %d added sites" \
+puts [format "loom: %-14s width %.2f um, %d fingers, %d breaks, %d routing passes, %d widenings (%.2f um), %d added sites" \
     $cell [expr {[dict get $layout width] / 200.0}] [llength [dict get $layout fingers]] \
-    [dict get $layout breaks] [dict get $layout passes] [dict get $layout widenings] [dict get $layout growth]]
+    [dict get $layout breaks] [dict get $layout passes] [dict get $layout widenings] \
+    [expr {[dict get $layout widened] / 200.0}] [dict get $layout growth]]
 exit 0
