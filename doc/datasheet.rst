@@ -119,7 +119,7 @@ synthesised once each, with no retry. Their widths are listed in the table
 below against the kit cell of the same function, from the kit's LEF sizes.
 Widths and results come from ``make cases`` and ``make signoff-cases`` (the
 run of ``signoff run signoff/cases.toml --only drc,lvs,lef,logic``) on the
-commit that adds this table.
+commit that last changed this table.
 
 .. list-table::
    :header-rows: 1
