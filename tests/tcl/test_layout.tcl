@@ -230,6 +230,16 @@ test placement-grid-1 {every column and pad lies on the 0.005 um grid} -body {
 # Routing and pins
 # ----------------------------------------------------------------------------
 
+# The NAND2 case finds no place for its output pin at the placed width, so
+# the cell grows at its right edge by whole sites until the pin fits
+test pins-growth-1 {a pin with no place grows the cell by whole sites} -body {
+    set layout [loom::synthesise $::template [file join $root tests cases routing case_nand2.spice]]
+    set grown [expr {[dict get $layout growth] * 92}]
+    list [expr {[dict get $layout growth] >= 1}] \
+        [expr {[dict get $layout width] - $grown - [dict get $layout widened]}] \
+        [lsort [dict keys [dict get $layout pins]]]
+} -result {1 368 {A B Y}}
+
 test routing-buffer-1 {a buffer routes at its placed width with pins on the grid} -body {
     set layout [loom::synthesise $::template [file join $root tests cases netlists layout_buffer.spice]]
     set onGrid 1
