@@ -297,12 +297,13 @@ proc loom::synthesise {template path} {
     # counted number of times that grows with the columns
     set extra [dict create]
     set widenings 0
-    set unwidened [dict get [loom::placement::place $template $columns $joins $widths $supplies] width]
+    set unwidened ""
     set allowed [expr {max([dict get $template widenings least],
         ([llength $columns] + [dict get $template widenings per_columns] - 1)
         / [dict get $template widenings per_columns])}]
     while 1 {
         set placed [loom::placement::place $template $columns $joins $widths $supplies $extra]
+        if {$unwidened eq ""} {set unwidened [dict get $placed width]}
         set routed [route_placed $template $placed $classes 2 20]
         if {[dict get $routed ok]} break
         set junction [worst_junction [dict get $placed xs] [dict get $routed places] $extra]

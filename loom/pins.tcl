@@ -37,7 +37,7 @@ proc loom::pins::bars {template width kinds} {
     set dy [tval $template pins dy]
     set low [lindex $state(ys) 0]
     set high [lindex $state(ys) end]
-    set edge [expr {$state(space,locali) / 2 + ($kinds eq "both")}]
+    set edge $state(edge)
 
     set result {}
     for {set x $x0} {$x + $half + $edge <= $width} {incr x $dx} {
