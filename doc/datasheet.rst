@@ -118,8 +118,8 @@ The routing cases in tests/cases/routing are sized at the finger limits and
 synthesised once each, with no retry. Their widths are listed in the table
 below against the kit cell of the same function, from the kit's LEF sizes.
 Widths and results come from ``make cases`` and ``make signoff-cases`` (the
-run of ``signoff run signoff/cases.toml --only drc,lvs,lef,logic``) on the
-commit that last changed this table.
+run of ``signoff run signoff/cases.toml --only drc,lvs,lef,logic``) in the
+CI run of commit 1f1aa82, on a fresh clone.
 
 .. list-table::
    :header-rows: 1
@@ -234,10 +234,10 @@ common-gate columns its large network keeps one break, and A0N, A1N, SN
 and XN each cross the gate band once. The router does not yet resolve
 those crossings.
 
-Synthesis times from the same ``make cases`` run, on one core each, are
-1 to 4 s for the drawn cases. A case that fails spends longer in the
-negotiation: 16 s for case_xnor2, 49 s for case_mux2t, 138 s for case_ha,
-228 s for case_xorxnr2 (18 devices) and 257 s for case_fa28 (28 devices),
+Synthesis times from the same CI run, one cell at a time on one core, are
+1 to 3 s for the drawn cases. A case that fails spends longer in the
+negotiation: 12 s for case_xnor2, 36 s for case_mux2t, 109 s for case_ha,
+189 s for case_xorxnr2 (18 devices) and 199 s for case_fa28 (28 devices),
 against the 20 s and 2 min expected of an 18- and a 32-device cell.
 
 Pictures of the drawn cells are in doc/cells, written from build/cases/gds
