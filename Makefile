@@ -5,9 +5,9 @@
 SHELL := bash
 
 PDK_ROOT      ?= /opt/pdk
-MAGIC_TECH     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 CELLS          = ex_xorxnr2_1 ex_mux2t_1
 CASES          = $(basename $(notdir $(wildcard tests/cases/routing/*.spice)))
+JOBS          ?= $(shell nproc)
 
 export PDK_ROOT
 
@@ -34,21 +34,15 @@ cases:
 	@built=0; for cell in $(CASES); do [ -s build/cases/mag/$$cell.mag ] && built=$$((built + 1)); done; \
 	echo "cases: $$built of $(words $(CASES)) routing cases synthesised"
 
+# Cells are synthesised in parallel, one Magic process and one thread each,
+# up to JOBS at a time, and their result lines are printed in the order of
+# NAMES once all have ended.
 synth:
 	@mkdir -p $(BUILD)/log
+	@printf '%s\n' $(NAMES) | xargs -P $(JOBS) -I{} bash loom/synth.sh $(SOURCE) $(BUILD) {}
 	@for cell in $(NAMES); do \
-	    log=$(BUILD)/log/$$cell.synth.log; \
-	    rm -f $(BUILD)/mag/$$cell.mag $(BUILD)/lef/$$cell.lef $(BUILD)/gds/$$cell.gds $(BUILD)/pex/$$cell.spice; \
-	    begin=$$(date +%s); status=0; \
-	    CELL=$$cell SOURCE=$(SOURCE) BUILD=$(BUILD) magic -dnull -noconsole -T $(MAGIC_TECH) loom/synth.tcl \
-	        </dev/null >$$log 2>&1 || status=$$?; \
-	    seconds=$$(( $$(date +%s) - begin )); \
-	    if [ $$status -eq 0 ] && [ -s $(BUILD)/mag/$$cell.mag ]; then \
-	        echo "$$(grep '^loom: ' $$log), $$seconds s"; \
-	    else \
-	        echo "synth: $$cell failed after $$seconds s (see $$log)"; \
-	        grep '^loom: ' $$log || true; \
-	    fi; \
+	    if [ -s $(BUILD)/log/$$cell.result ]; then cat $(BUILD)/log/$$cell.result; \
+	    else echo "synth: $$cell wrote no result line"; fi; \
 	done
 
 # ----------------------------------------------------------------------------

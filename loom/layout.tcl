@@ -38,11 +38,100 @@ proc loom::port_classes {netlist} {
 # Routing
 # ----------------------------------------------------------------------------
 
-# Nets are negotiated first and each pin is then laid over its own net's
+# The first way: nets are negotiated with their pins, each port's route ending in one of the
+# pin bars that fit near its terminals (loom::pins::targets). A port with no
+# bar at all grows the cell by one site at its right edge, a counted number
+# of times.
+proc loom::route_with_pins {template placed classes growths passes} {
+    set supplies {VPWR VGND}
+    set site [tval $template site_width]
+    set failed ""
+    set growth 0
+    while {$growth <= $growths} {
+        set width [expr {[dict get $placed width] + $growth * $site}]
+        loom::routing::grid $template $width [routing_lines $template $placed $width] \
+            [terminal_heights $placed]
+        foreach item [dict get $placed shapes] {
+            set layer [dict get $item layer]
+            if {$layer in {locali metal1 viali}} {
+                set rect [dict get $item rect]
+                if {[dict get $item net] in $supplies && [lindex $rect 2] == [dict get $placed width]} {
+                    lset rect 2 $width
+                }
+                loom::routing::fix $layer $rect [dict get $item net]
+            }
+        }
+
+        set terminals [dict create]
+        dict for {net items} [dict get $placed terminals] {
+            if {$net in $supplies} continue
+            foreach item $items {dict lappend terminals $net [lindex $item 1]}
+        }
+        set ports {}
+        foreach port [dict keys $classes] {
+            if {[dict get $classes $port] ni {input output}} continue
+            if {![dict exists $terminals $port]} {error "port $port has no terminal in the layout"}
+            lappend ports $port
+        }
+
+        set failed ""
+        foreach port $ports {
+            set bars [loom::pins::targets $template $width $port [dict get $terminals $port]]
+            if {$bars eq ""} {
+                set failed "no place for pin $port"
+                break
+            }
+            set loom::routing::state(bars,$port) $bars
+        }
+        if {$failed ne ""} {
+            if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: $failed"}
+            incr growth
+            continue
+        }
+
+        set result [loom::routing::negotiate $terminals $passes]
+        if {![dict get $result ok] && [dict get $result net] eq ""} {
+            set result [loom::routing::sequential $terminals [expr {3 * [dict size $terminals]}]]
+        }
+        if {![dict get $result ok]} {
+            if {[dict get $result net] ne ""} {
+                set failed "no route for net [dict get $result net]"
+            } else {
+                set failed "nets still crowd each other after [dict get $result pass] passes"
+            }
+            return [dict create ok 0 failed $failed places [dict get $result places]]
+        }
+
+        set pins [dict create]
+        foreach port $ports {
+            dict set pins $port $loom::routing::state(pin,$port)
+        }
+        return [dict create ok 1 pins $pins width $width growth $growth \
+            passes [dict get $result pass] \
+            shapes [loom::routing::shapes [dict keys $terminals]]]
+    }
+    return [dict create ok 0 failed $failed places {}]
+}
+
+# Routing tries two ways and keeps the first that routes: pins as targets
+# of the negotiation, then pins laid over the routed nets. Each way has its
+# own count of passes and of added sites.
+proc loom::route_placed {template placed classes growths passes} {
+    set first [route_with_pins $template $placed $classes $growths $passes]
+    if {[dict get $first ok]} {return $first}
+    if {[info exists ::env(LOOM_TRACE)]} {puts "pins as targets: [dict get $first failed]"}
+    set second [route_late_pins $template $placed $classes $growths $passes]
+    if {[dict get $second ok]} {return $second}
+    # the places of the first way's conflicts steer the widening
+    if {[dict get $first places] ne ""} {return $first}
+    return $second
+}
+
+# The second way: nets are negotiated first and each pin is then laid over its own net's
 # li1 where a legal place exists. A port that finds none has its pin fixed
 # before routing in the next attempt, and a pin with no place at all grows
 # the cell by one site at its right edge, a counted number of times.
-proc loom::route_placed {template placed classes growths passes} {
+proc loom::route_late_pins {template placed classes growths passes} {
     set supplies {VPWR VGND}
     set site [tval $template site_width]
     set failed ""

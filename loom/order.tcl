@@ -490,16 +490,19 @@ proc loom::order::Arrange {columns} {
         return $best
     }
 
-    # Among the orders of least cost, the one whose signal nets span the
-    # fewest columns is kept, so that a net's devices sit together.
+    # Among the orders of least cost, the one whose densest junction is
+    # crossed by the fewest signal nets is kept, and then the one whose
+    # signal nets span the fewest columns, so that a net's devices sit
+    # together and the router has room where the nets meet.
     set cost [lindex $best 0]
     set sequence [lindex $best 1]
-    set span [Span $columns $sequence]
+    set span [list [Density $columns $sequence] [Span $columns $sequence]]
     foreach trial [Permutations [lsearch -all $columns *]] {
         if {[lindex $trial 0] > [lindex $trial end]} continue
         if {[Cost $columns $trial] != $cost} continue
-        set trialSpan [Span $columns $trial]
-        if {$trialSpan < $span} {
+        set trialSpan [list [Density $columns $trial] [Span $columns $trial]]
+        if {[lindex $trialSpan 0] < [lindex $span 0]
+                || ([lindex $trialSpan 0] == [lindex $span 0] && [lindex $trialSpan 1] < [lindex $span 1])} {
             set span $trialSpan
             set sequence $trial
         }
@@ -516,6 +519,34 @@ proc loom::order::Permutations {items} {
         }
     }
     return $result
+}
+
+# The most signal nets that pass one junction between columns: a net passes
+# every junction between the first and the last column that touches it.
+proc loom::order::Density {columns sequence} {
+    set first [dict create]
+    set last [dict create]
+    set position 0
+    foreach index $sequence {
+        foreach slot [lindex $columns $index] {
+            if {$slot eq {}} continue
+            foreach net [list [lindex $slot 0] [lindex $slot 1] [lindex $slot 3]] {
+                if {$net in {VPWR VGND}} continue
+                if {![dict exists $first $net]} {dict set first $net $position}
+                dict set last $net $position
+            }
+        }
+        incr position
+    }
+    set most 0
+    for {set junction 0} {$junction < $position - 1} {incr junction} {
+        set count 0
+        dict for {net start} $first {
+            if {$start <= $junction && [dict get $last $net] > $junction} {incr count}
+        }
+        set most [expr {max($most, $count)}]
+    }
+    return $most
 }
 
 # Sum over signal nets of the distance between the first and last column

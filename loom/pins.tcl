@@ -111,6 +111,57 @@ proc loom::pins::choose {template width net rects} {
 }
 
 # ----------------------------------------------------------------------------
+# Pin bars as routing targets
+# ----------------------------------------------------------------------------
+
+# Every bar that a port's route may end in: clear of other nets' fixed li1,
+# with an access point
+# whose mcon and met1 landing keep clear of the cell's fixed met1 and mcons.
+# Each is {rect access landing}, nearest first. The router lays the first
+# bar that the port's route enters.
+proc loom::pins::targets {template width net rects} {
+    upvar #0 loom::routing::state state
+    set cutHalf $state(cut)
+    set result {}
+    foreach bar [bars $template $width both] {
+        lassign $bar rect pointA pointB
+        set nearest 1e9
+        foreach other $rects {
+            set nearest [expr {min($nearest, [gap $rect $other])}]
+        }
+        set legal 1
+        foreach item [concat $state(fixed) $state(reserve)] {
+            lassign $item layer other otherNet
+            if {$layer eq "locali" && $otherNet ne $net && [gap $rect $other] < $state(space,locali)} {
+                set legal 0
+                break
+            }
+        }
+        if {!$legal} continue
+        foreach point [list $pointA $pointB] {
+            set landing [landing $point]
+            lassign $point px py
+            set cut [list [expr {$px - $cutHalf}] [expr {$py - $cutHalf}] \
+                [expr {$px + $cutHalf}] [expr {$py + $cutHalf}]]
+            set open 1
+            foreach item [concat $state(fixed) $state(reserve)] {
+                lassign $item layer other
+                if {($layer eq "metal1" && [gap $landing $other] < $state(space,metal1))
+                        || ($layer eq "viali" && [gap $cut $other] < $state(space,viali))} {
+                    set open 0
+                    break
+                }
+            }
+            if {$open} {
+                lappend result [list $nearest $rect $point $landing]
+                break
+            }
+        }
+    }
+    return [lmap item [lsort -real -index 0 $result] {lrange $item 1 end}]
+}
+
+# ----------------------------------------------------------------------------
 # Pins over routed nets
 # ----------------------------------------------------------------------------
 

@@ -306,7 +306,7 @@ proc loom::placement::pick_strap {v contact cx liShapes} {
 
 # Tries column index at x with its pad jogged by jog against everything
 # placed to its left. Returns the column's shapes, or "" where a rule fails.
-proc loom::placement::try_column {v columns widths plan crossings xs state index x jog} {
+proc loom::placement::try_column {v columns widths plan crossings xs state index x jog {exits all}} {
     dict with v {}
     set column [lindex $columns $index]
     lassign [column_poly $v $column $widths $x $jog] gate pad
@@ -350,13 +350,18 @@ proc loom::placement::try_column {v columns widths plan crossings xs state index
         lappend straps [list $contact $cx {*}$strap $extra]
         lappend li [lindex $strap 1]
         dict lappend facing [list $cx [dict get $contact net]] [dict get $contact row]
-        if {[dict exists $crossings $number]} {
+        if {[dict exists $crossings $number] || ([dict get $contact net] ni {VPWR VGND}
+                && ($exits eq "all" || [dict get $contact side] eq "middle"))} {
             dict lappend facing [list $cx [dict get $contact net]] n p
         }
     }
 
     # one net contacted in both rows at one x crosses the band on li1 there,
-    # so every pad keeps clear of that line
+    # and every signal contact leaves its row on li1 at its x, so every pad
+    # keeps clear of those lines. A column whose pad cannot clear the lines
+    # of contacts on both its sides keeps the lines of the contacts between
+    # two gates only (exits middle), because only those move away from the
+    # pads as their junction widens.
     set lines {}
     dict for {key rows} $facing {
         if {[llength $rows] < 2} continue
@@ -407,15 +412,17 @@ proc loom::placement::compact {v columns joins widths extra} {
         # coarse steps of 0.04 um find a place, then single grid steps
         # back find the least one
         set best ""
+        foreach exits {all middle} {
+        if {$best ne ""} break
         foreach jog $jogs {
             set shapes ""
             for {set x $low} {$x < $low + 400} {incr x 8} {
-                set shapes [try_column $v $columns $widths $plan $crossings $xs $state $index $x $jog]
+                set shapes [try_column $v $columns $widths $plan $crossings $xs $state $index $x $jog $exits]
                 if {$shapes ne ""} break
             }
             if {$shapes eq ""} continue
             for {set back [expr {max($low, $x - 7)}]} {$back < $x} {incr back} {
-                set trial [try_column $v $columns $widths $plan $crossings $xs $state $index $back $jog]
+                set trial [try_column $v $columns $widths $plan $crossings $xs $state $index $back $jog $exits]
                 if {$trial ne ""} {
                     set x $back
                     set shapes $trial
@@ -431,6 +438,7 @@ proc loom::placement::compact {v columns joins widths extra} {
             if {$best eq "" || $score < [lindex $best 0]} {
                 set best [list $score $x $jog $shapes]
             }
+        }
         }
         if {$best eq ""} {error "column $index finds no place within 2 um of its least position"}
         lassign $best - x jog shapes

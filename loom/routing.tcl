@@ -50,9 +50,10 @@ proc loom::routing::grid {template width xs {heights {}}} {
     set state(space,metal1) [space $template {met1 met1}]
     set state(space,viali) [space $template {mcon mcon}]
     set state(cut) [expr {[tval $template widths mcon] / 2}]
-    # A via carries the cut rule's two mcons side by side along its met1
-    # track, so its met1 takes m1.5's end enclosure along the track and its
-    # li1 runs 0.54 um under both cuts.
+    # A via carries the cut rule's two mcons, side by side along its met1
+    # track (kind h) or stacked across it (kind v, along a strap or a
+    # vertical li1 wire). Its met1 takes m1.5's end enclosure along the
+    # track and its li1 runs 0.54 um under both cuts.
     set state(offset) [expr {([tval $template widths mcon] + $state(space,viali)) / 2}]
     set state(encX) [expr {$state(offset) + $state(cut) + [tval $template enclosures met1_mcon_end]}]
     set state(encY) [expr {$state(cut) + [tval $template enclosures met1_mcon]}]
@@ -64,9 +65,10 @@ proc loom::routing::grid {template width xs {heights {}}} {
         if {$pinY >= $railEdge} {set state(track,[lsearch $ys $pinY]) 1}
         incr pinY [tval $template pins dy]
     }
+    set state(via_weight) 4
     set state(fixed) {}
     set state(reserve) {}
-    set state(pressure) 1.0
+    set state(pressure) 0.5
     set state(template) $template
 }
 
@@ -83,30 +85,44 @@ proc loom::routing::square {layer ix iy} {
     return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
 }
 
-proc loom::routing::via_pad {ix iy} {
+proc loom::routing::via_pad {ix iy {kind h}} {
     variable state
     set x [lindex $state(xs) $ix]
     set y [lindex $state(ys) $iy]
+    if {$kind eq "v"} {
+        set along [expr {$state(offset) + $state(cut) + [tval $state(template) enclosures met1_mcon]}]
+        set across [expr {$state(cut) + [tval $state(template) enclosures met1_mcon_end]}]
+        return [list [expr {$x - $across}] [expr {$y - $along}] \
+            [expr {$x + $across}] [expr {$y + $along}]]
+    }
     return [list [expr {$x - $state(encX)}] [expr {$y - $state(encY)}] \
         [expr {$x + $state(encX)}] [expr {$y + $state(encY)}]]
 }
 
-proc loom::routing::via_cuts {ix iy} {
+proc loom::routing::via_cuts {ix iy {kind h}} {
     variable state
     set x [lindex $state(xs) $ix]
     set y [lindex $state(ys) $iy]
     set h $state(cut)
     set cuts {}
-    foreach dx [list [expr {-$state(offset)}] $state(offset)] {
-        lappend cuts [list [expr {$x + $dx - $h}] [expr {$y - $h}] [expr {$x + $dx + $h}] [expr {$y + $h}]]
+    foreach d [list [expr {-$state(offset)}] $state(offset)] {
+        if {$kind eq "v"} {
+            lappend cuts [list [expr {$x - $h}] [expr {$y + $d - $h}] [expr {$x + $h}] [expr {$y + $d + $h}]]
+        } else {
+            lappend cuts [list [expr {$x + $d - $h}] [expr {$y - $h}] [expr {$x + $d + $h}] [expr {$y + $h}]]
+        }
     }
     return $cuts
 }
 
-proc loom::routing::via_li {ix iy} {
+proc loom::routing::via_li {ix iy {kind h}} {
     variable state
     set x [lindex $state(xs) $ix]
     set y [lindex $state(ys) $iy]
+    if {$kind eq "v"} {
+        return [list [expr {$x - $state(cut)}] [expr {$y - $state(liX)}] \
+            [expr {$x + $state(cut)}] [expr {$y + $state(liX)}]]
+    }
     return [list [expr {$x - $state(liX)}] [expr {$y - $state(cut)}] \
         [expr {$x + $state(liX)}] [expr {$y + $state(cut)}]]
 }
@@ -179,7 +195,13 @@ proc loom::routing::reserve {layer rect net} {
 
 proc loom::routing::lay {layer rect net} {
     variable state
-    lappend state(route,$net) [list $layer $rect $net]
+    if {$layer eq "keep"} {
+        # a pin's access landing: kept clear of other nets' met1, not drawn
+        lappend state(keeps,$net) $rect
+        set layer metal1
+    } else {
+        lappend state(route,$net) [list $layer $rect $net]
+    }
     if {$layer ni {locali metal1}} return
     foreach item [near $layer $rect] {
         lassign $item ix iy
@@ -202,6 +224,8 @@ proc loom::routing::rip {net} {
     set state(route,$net) {}
     set state(nodes,$net) {}
     set state(vias,$net) {}
+    set state(keeps,$net) {}
+    set state(pin,$net) {}
 }
 
 proc loom::routing::open_for {layer ix iy net} {
@@ -225,13 +249,13 @@ proc loom::routing::crowd {layer ix iy net} {
 # Fixed shapes that forbid a via at a node are listed once per node: the nets
 # of fixed met1 near its pad and of fixed li1 near its li1, or "*" for a
 # fixed mcon within cut spacing. Spacings are judged corner to corner.
-proc loom::routing::via_blockers {ix iy} {
+proc loom::routing::via_blockers {ix iy {kind h}} {
     variable state
-    set key viablock,$ix,$iy
+    set key viablock,$kind,$ix,$iy
     if {[info exists state($key)]} {return $state($key)}
-    set pad [via_pad $ix $iy]
-    set li [via_li $ix $iy]
-    set cuts [via_cuts $ix $iy]
+    set pad [via_pad $ix $iy $kind]
+    set li [via_li $ix $iy $kind]
+    set cuts [via_cuts $ix $iy $kind]
     set nets {}
     # the via's li1 and met1 keep half their spacing from the cell edges
     if {[lindex $li 0] < $state(edge) || [lindex $li 2] > $state(width) - $state(edge)
@@ -256,20 +280,20 @@ proc loom::routing::via_blockers {ix iy} {
         }
     }
     set state($key) [lsort -unique $nets]
-    set state(padnear,$ix,$iy) [near metal1 $pad]
-    set state(linear,$ix,$iy) [near locali $li]
+    set state(padnear,$kind,$ix,$iy) [near metal1 $pad]
+    set state(linear,$kind,$ix,$iy) [near locali $li]
     return $state($key)
 }
 
 # A via of the net's own keeps ct.2 from its other vias unless it is the
 # same via.
-proc loom::routing::via_open {ix iy net} {
+proc loom::routing::via_open {ix iy net {kind h}} {
     variable state
     if {![open_for locali $ix $iy $net] || ![open_for metal1 $ix $iy $net]} {return 0}
-    foreach other [via_blockers $ix $iy] {
+    foreach other [via_blockers $ix $iy $kind] {
         if {$other ne $net} {return 0}
     }
-    set cuts [via_cuts $ix $iy]
+    set cuts [via_cuts $ix $iy $kind]
     if {[info exists state(vias,$net)]} {
         foreach rect $state(vias,$net) {
             foreach cut $cuts {
@@ -281,19 +305,23 @@ proc loom::routing::via_open {ix iy net} {
     return 1
 }
 
-proc loom::routing::via_crowd {ix iy net} {
+# A via that crowds other nets costs as much as a short wire through each of
+# them: the count is of nets, not of the nodes that its pads cover.
+proc loom::routing::via_crowd {ix iy net {kind h}} {
     variable state
-    via_blockers $ix $iy
-    set count 0
-    foreach item $state(padnear,$ix,$iy) {
-        lassign $item jx jy
-        incr count [crowd metal1 $jx $jy $net]
+    via_blockers $ix $iy $kind
+    set others {}
+    foreach layer {metal1 locali} near {padnear linear} {
+        foreach item $state($near,$kind,$ix,$iy) {
+            lassign $item jx jy
+            set key soft,$layer,$jx,$jy
+            if {![info exists state($key)]} continue
+            foreach other [dict keys $state($key)] {
+                if {$other ne $net} {lappend others $other}
+            }
+        }
     }
-    foreach item $state(linear,$ix,$iy) {
-        lassign $item jx jy
-        incr count [crowd locali $jx $jy $net]
-    }
-    return $count
+    return [expr {$state(via_weight) * [llength [lsort -unique $others]]}]
 }
 
 # ----------------------------------------------------------------------------
@@ -339,16 +367,23 @@ proc loom::routing::heap_pop {heapName} {
 }
 
 # A* from a set of nodes to any target. met1 runs only along its tracks,
-# costs twice li1, and a via costs 2 um of li1, so met1 is taken only where
-# li1 is blocked. Crowding
-# other nets costs more on every pass, and so do nodes fought over before.
-proc loom::routing::search {sources targets net} {
+# costs twice li1, and a via of either kind costs 2 um of li1, so met1 is
+# taken only where li1 is blocked. A step costs its length and 0.05 um,
+# times 1 + the history of the node (the passes in which it was fought
+# over) and times 1 + the pressure for each other net that it crowds; the
+# pressure grows by half on every pass. A target with an arrival cost (a
+# pin bar that crowds other nets) is entered once that cost is paid.
+proc loom::routing::search {sources targets net {arrival {}}} {
     variable state
     set heap {}
     array set cost {}
     array set from {}
+    array set via {}
     array set goal {}
-    foreach item $targets {set goal($item) 1}
+    foreach item $targets {set goal($item) 0}
+    dict for {item extra} $arrival {
+        if {[info exists goal($item)]} {set goal($item) $extra}
+    }
     foreach item $sources {
         set cost($item) 0
         set from($item) ""
@@ -367,16 +402,29 @@ proc loom::routing::search {sources targets net} {
         set ty0 [expr {min($ty0, $y)}]
         set ty1 [expr {max($ty1, $y)}]
     }
-    set penalty [expr {200.0 * $state(pressure)}]
+    set penalty $state(pressure)
     while {[llength $heap]} {
         lassign [heap_pop heap] rank item
-        if {[info exists done($item)]} continue
+        # a target with an arrival cost is entered once that cost is paid
+        if {[string index $item 0] eq "@"} {
+            set item [string range $item 1 end]
+            set goal($item) 0
+            set rank -1
+        } elseif {[info exists done($item)]} {
+            continue
+        }
         set done($item) 1
         set here $cost($item)
-        if {[info exists goal($item)]} {
+        if {[info exists goal($item)] && $goal($item) > 0} {
+            heap_push heap [expr {$here + $goal($item)}] "@$item"
+        } elseif {[info exists goal($item)]} {
             set path {}
+            set state(kinds) [dict create]
             while {$item ne ""} {
                 lappend path $item
+                if {[info exists via($item)] && $via($item) ne ""} {
+                    dict set state(kinds) $item $via($item)
+                }
                 set item $from($item)
             }
             return [lreverse $path]
@@ -391,30 +439,29 @@ proc loom::routing::search {sources targets net} {
             if {$jx < 0 || $jy < 0 || $jx >= $state(nx) || $jy >= $state(ny)} continue
             set step [expr {abs([lindex $state(xs) $jx] - [lindex $state(xs) $ix]) + \
                 abs([lindex $state(ys) $jy] - [lindex $state(ys) $iy])}]
-            lappend moves [list $layer $jx $jy [expr {$step * $factor}] wire]
+            lappend moves [list $layer $jx $jy [expr {$step * $factor}] ""]
         }
         if {[info exists state(track,$iy)]} {
             set other [expr {$layer eq "locali" ? "metal1" : "locali"}]
-            lappend moves [list $other $ix $iy 400.0 via]
+            lappend moves [list $other $ix $iy 400.0 h] [list $other $ix $iy 400.0 v]
         }
         foreach move $moves {
             lassign $move toLayer jx jy step kind
             set next "$toLayer,$jx,$jy"
             if {![open_for $toLayer $jx $jy $net]} continue
-            if {$kind eq "via"} {
-                if {![via_open $ix $iy $net]} continue
-                set extra [expr {$penalty * ([via_crowd $ix $iy $net] + [crowd $toLayer $jx $jy $net])}]
+            if {$kind ne ""} {
+                if {![via_open $ix $iy $net $kind]} continue
+                set crowded [expr {[via_crowd $ix $iy $net $kind] + [crowd $toLayer $jx $jy $net]}]
             } else {
-                set extra [expr {$penalty * [crowd $toLayer $jx $jy $net]}]
+                set crowded [crowd $toLayer $jx $jy $net]
             }
             set key history,$toLayer,$jx,$jy
-            if {[info exists state($key)]} {
-                set extra [expr {$extra + 100.0 * $state($key)}]
-            }
-            set total [expr {$here + $step + $extra}]
+            set past [expr {[info exists state($key)] ? $state($key) : 0}]
+            set total [expr {$here + ($step + 10.0) * (1.0 + $past) * (1.0 + $penalty * $crowded)}]
             if {![info exists cost($next)] || $total < $cost($next)} {
                 set cost($next) $total
                 set from($next) $item
+                set via($next) $kind
                 set x [lindex $state(xs) $jx]
                 set y [lindex $state(ys) $jy]
                 set bound [expr {max(0, $tx0 - $x, $x - $tx1) + max(0, $ty0 - $y, $y - $ty1)}]
@@ -459,12 +506,13 @@ proc loom::routing::lay_path {path net} {
             if {$lastLayer ne $layer} {
                 lay_run $run $net
                 set run {}
-                foreach cut [via_cuts $ix $iy] {
+                set kind [dict get $state(kinds) $item]
+                foreach cut [via_cuts $ix $iy $kind] {
                     lappend state(vias,$net) $cut
                     lay viali $cut $net
                 }
-                lay metal1 [via_pad $ix $iy] $net
-                lay locali [via_li $ix $iy] $net
+                lay metal1 [via_pad $ix $iy $kind] $net
+                lay locali [via_li $ix $iy $kind] $net
             } elseif {[llength $run] >= 2} {
                 lassign [split [lindex $run 0] ,] - fx fy
                 if {($fx == $ix && $lx == $ix) || ($fy == $iy && $ly == $iy)} {
@@ -491,7 +539,28 @@ proc loom::routing::lay_run {run net} {
         [expr {max($a1, $c1)}] [expr {max($b1, $d1)}]] $net
 }
 
+# The price of ending a port's route in a pin bar: the nodes of other
+# nets' routes that the bar and its access landing would crowd, priced like
+# wire through them, and the history of those nodes.
+proc loom::routing::bar_price {net bar} {
+    variable state
+    lassign $bar rect access landing
+    set count 0
+    set past 0
+    foreach layer {locali metal1} area [list $rect $landing] {
+        foreach item [near $layer $area] {
+            lassign $item ix iy
+            if {[crowd $layer $ix $iy $net] > 0} {incr count}
+            set key history,$layer,$ix,$iy
+            if {[info exists state($key)]} {incr past $state($key)}
+        }
+    }
+    return [expr {20.0 * (1.0 + $past) * (1.0 + $state(pressure) * $count) - 20.0}]
+}
+
 # Connects the terminals of one net, nearest first from the first terminal.
+# A port also reaches one of its pin bars: the first bar that the route
+# enters is laid whole, with its access landing kept clear of met1.
 proc loom::routing::route_net {net rects} {
     variable state
     rip $net
@@ -501,19 +570,48 @@ proc loom::routing::route_net {net rects} {
         if {$nodes eq ""} {return 0}
         lappend groups $nodes
     }
+    set bars [expr {[info exists state(bars,$net)] ? $state(bars,$net) : {}}]
+    set barOf [dict create]
+    set arrival [dict create]
+    if {$bars ne ""} {
+        set nodes {}
+        set index 0
+        foreach bar $bars {
+            set price [bar_price $net $bar]
+            foreach node [terminal_nodes [lindex $bar 0] $net] {
+                if {![dict exists $barOf $node] || $price < [dict get $arrival $node]} {
+                    if {![dict exists $barOf $node]} {lappend nodes $node}
+                    dict set barOf $node $index
+                    dict set arrival $node $price
+                }
+            }
+            incr index
+        }
+        if {$nodes eq ""} {return 0}
+        lappend groups $nodes
+    }
     set tree [lindex $groups 0]
     set rest [lrange $groups 1 end]
     while {[llength $rest]} {
         set targets {}
         foreach group $rest {lappend targets {*}$group}
-        set path [search $tree $targets $net]
+        set path [search $tree $targets $net $arrival]
         if {$path eq ""} {return 0}
         lay_path $path $net
         set reached [lindex $path end]
+        if {[dict exists $barOf $reached]} {
+            lassign [lindex $bars [dict get $barOf $reached]] rect access landing
+            lay locali $rect $net
+            lay keep $landing $net
+            set state(pin,$net) [dict create rect $rect access $access]
+            set barNodes [terminal_nodes $rect $net]
+            lappend state(nodes,$net) {*}$barNodes
+            lappend tree {*}$barNodes
+        }
         set remaining {}
         foreach group $rest {
             if {$reached in $group} {
-                lappend tree {*}$group
+                if {![dict exists $barOf $reached]} {lappend tree {*}$group}
             } else {
                 lappend remaining $group
             }
@@ -557,6 +655,28 @@ proc loom::routing::conflicts {nets} {
                         incr count
                         lappend involved $net $other
                         lappend places [expr {([lindex $rect 0] + [lindex $rect 2]) / 2}]
+                    }
+                }
+            }
+        }
+    }
+    # a pin's access landing stays clear of every met1 shape and mcon of the
+    # cell, its own net's included
+    foreach net $nets {
+        if {![info exists state(keeps,$net)]} continue
+        foreach keep $state(keeps,$net) {
+            lassign $state(pin,$net) - rect - access
+            lassign $access px py
+            set h $state(cut)
+            set cut [list [expr {$px - $h}] [expr {$py - $h}] [expr {$px + $h}] [expr {$py + $h}]]
+            foreach other $nets {
+                foreach theirs $state(route,$other) {
+                    lassign $theirs otherLayer otherRect
+                    if {($otherLayer eq "metal1" && [gap $keep $otherRect] < $state(space,metal1))
+                            || ($otherLayer eq "viali" && [gap $cut $otherRect] < $state(space,viali))} {
+                        incr count
+                        lappend involved $net $other
+                        lappend places $px
                     }
                 }
             }
@@ -630,22 +750,19 @@ proc loom::routing::negotiate {terminals passes} {
         if {[dict get $found count] == 0} {
             return [dict create ok 1 pass $pass]
         }
-        # every net is routed again, those in conflict first
+        # the nets in conflict are routed again, the others keep their routes
         set pending {}
         foreach net [dict get $found nets] {
             if {[dict exists $terminals $net]} {lappend pending $net}
         }
-        foreach net $nets {
-            if {$net ni $pending} {lappend pending $net}
-        }
         set places [dict get $found places]
-        set state(pressure) [expr {$state(pressure) * 1.3}]
+        set state(pressure) [expr {$state(pressure) * 1.5}]
 
         # a run of passes that finds no fewer conflicts ends the negotiation
         if {$best eq "" || [dict get $found count] < $best} {
             set best [dict get $found count]
             set stale 0
-        } elseif {[incr stale] >= 8} {
+        } elseif {[incr stale] >= 10} {
             return [dict create ok 0 pass $pass net "" places $places]
         }
     }

@@ -196,19 +196,28 @@ test placement-corridor-1 {a net contacted in both rows at one junction gets an 
     lmap pad [dict get $placed pads] {expr {abs($pad - $middle) >= 70}}
 } -result {1 1}
 
-test placement-corridor-2 {NAND2: the output crosses the band beside jogged pads} -body {
+# The output of a NAND2 leaves the nfet row at its left end and crosses the
+# band at its pfet contact between the gates: both lines keep the corridor
+# of 0.35 um from every pad
+test placement-corridor-2 {NAND2: the output's exit and crossing keep clear of both pads} -body {
     set columns [list [dict create n [rowdev n1 Y N1 A] p [rowdev p1 VPWR Y A]] \
         [dict create n [rowdev n2 N1 VGND B] p [rowdev p2 Y VPWR B]]]
     set usage [dict create VGND 1 VPWR 2 Y 3 N1 2 A 2 B 2]
     set joins [loom::sharing::joins $columns $usage {Y}]
     set placed [loom::placement::place $::template $columns $joins \
         [dict create n1 126 p1 197 n2 126 p2 197] {VPWR VGND}]
-    set xs [dict get $placed xs]
-    lassign [dict get $placed pads] left right
-    set middle [expr {([lindex $xs 0] + [lindex $xs 1]) / 2}]
-    list [expr {$left < [lindex $xs 0]}] [expr {$right > [lindex $xs 1]}] \
-        [expr {$middle - $left >= 70 && $right - $middle >= 70}]
-} -result {1 1 1}
+    set lines {}
+    foreach contact [dict get $placed contacts] {
+        if {[dict get $contact net] eq "Y"} {lappend lines [dict get $contact x]}
+    }
+    set clear 1
+    foreach line $lines {
+        foreach pad [dict get $placed pads] {
+            if {abs($pad - $line) < 70} {set clear 0}
+        }
+    }
+    list [llength $lines] $clear
+} -result {2 1}
 
 test placement-width-1 {the cell width is whole sites} -body {
     set placed [place_two [dict create n [rowdev n2 VGND Z B] p [rowdev p2 VPWR Z B]] \
@@ -230,15 +239,31 @@ test placement-grid-1 {every column and pad lies on the 0.005 um grid} -body {
 # Routing and pins
 # ----------------------------------------------------------------------------
 
-# The NAND2 case finds no place for its output pin at the placed width, so
-# the cell grows at its right edge by whole sites until the pin fits
-test pins-growth-1 {a pin with no place grows the cell by whole sites} -body {
+# A port that finds no pin bar grows the cell at its right edge by whole
+# sites. The NAND2 case finds bars for every port at its placed width, so
+# the test replaces loom::pins::targets for its own run with one that finds
+# none for port Y below two added sites; the product code is not changed.
+test pins-growth-1 {a port with no pin bar grows the cell by whole sites} -setup {
+    rename loom::pins::targets loom::pins::targets_kept
+    proc loom::pins::targets {template width net rects} {
+        if {$net eq "Y" && $width < $::nand2Width + 2 * 92} {return {}}
+        loom::pins::targets_kept $template $width $net $rects
+    }
+    set ::nand2Width 460
+} -body {
     set layout [loom::synthesise $::template [file join $root tests cases routing case_nand2.spice]]
-    set grown [expr {[dict get $layout growth] * 92}]
-    list [expr {[dict get $layout growth] >= 1}] \
-        [expr {[dict get $layout width] - $grown - [dict get $layout widened]}] \
+    list [dict get $layout growth] \
+        [expr {[dict get $layout width] - [dict get $layout growth] * 92 - [dict get $layout widened]}] \
         [lsort [dict keys [dict get $layout pins]]]
-} -result {1 368 {A B Y}}
+} -cleanup {
+    rename loom::pins::targets {}
+    rename loom::pins::targets_kept loom::pins::targets
+} -result {2 460 {A B Y}}
+
+test pins-growth-2 {a port with a pin bar at the placed width adds no site} -body {
+    set layout [loom::synthesise $::template [file join $root tests cases routing case_nand2.spice]]
+    list [dict get $layout growth] [dict get $layout width]
+} -result {0 460}
 
 test routing-buffer-1 {a buffer routes at its placed width with pins on the grid} -body {
     set layout [loom::synthesise $::template [file join $root tests cases netlists layout_buffer.spice]]
@@ -303,11 +328,53 @@ test routing-corner-2 {the same via 0.06 um by 0.195 um away is drawn} -body {
     second_via 320 243
 } -result 1
 
+# A stacked via at x = 1.16, y = 1.30 um has its lower mcon at x = 1.075 to
+# 1.245 and y = 1.03 to 1.20 um. An mcon of its net 0.06 um to the left and
+# 0.18 um below that corner is 0.19 um away; 0.195 um below it is 0.20 um.
+proc stacked_via {y1} {
+    loom::routing::grid $::template 920 {232} {1.30}
+    set loom::routing::state(vias,N) [list [list 169 [expr {$y1 - 34}] 203 $y1]]
+    loom::routing::via_open 0 [lsearch $loom::routing::state(ys) 260] N v
+}
+
+test routing-corner-3 {a stacked via 0.06 um by 0.18 um from an mcon of its net is refused} -body {
+    stacked_via 170
+} -result 0
+
+test routing-corner-4 {the same stacked via 0.06 um by 0.195 um away is drawn} -body {
+    stacked_via 167
+} -result 1
+
 test routing-via-1 {a via carries two mcons 0.20 um apart along its track} -body {
     loom::routing::grid $::template 920 {200} {0.85}
     lassign [loom::routing::via_cuts 0 [lsearch $loom::routing::state(ys) 170]] a b
     list [expr {[lindex $b 0] - [lindex $a 2]}] [expr {[lindex $a 1] == [lindex $b 1]}]
 } -result {40 1}
+
+test routing-via-2 {a stacked via carries two mcons 0.20 um apart across its track} -body {
+    loom::routing::grid $::template 920 {200} {0.85}
+    lassign [loom::routing::via_cuts 0 [lsearch $loom::routing::state(ys) 170] v] a b
+    list [expr {[lindex $b 1] - [lindex $a 3]}] [expr {[lindex $a 0] == [lindex $b 0]}]
+} -result {40 1}
+
+test routing-via-3 {the met1 of a stacked via takes m1.5's end enclosure across the track} -body {
+    loom::routing::grid $::template 920 {200} {0.85}
+    lassign [loom::routing::via_pad 0 [lsearch $loom::routing::state(ys) 170] v] x0 y0 x1 y1
+    list [expr {$x1 - $x0}] [expr {$y1 - $y0}]
+} -result {58 120}
+
+# The price of a pin bar counts the other nets' nodes that it crowds, in
+# both orders of two bars
+test pins-price-1 {a bar over another net's wire costs more than a clear one, in both orders} -body {
+    loom::routing::grid $::template 920 {46 138 230 322 414} {0.85 1.19 1.53}
+    loom::routing::lay locali {129 160 147 320} Q
+    set ys $loom::routing::state(ys)
+    set crowded [list {129 221 147 323} {138 238} {126 226 150 250}]
+    set clear [list {405 221 423 323} {414 238} {402 226 426 250}]
+    set a [loom::routing::bar_price P $crowded]
+    set b [loom::routing::bar_price P $clear]
+    list [expr {$a > $b}] [expr {[loom::routing::bar_price P $clear] < [loom::routing::bar_price P $crowded]}] $b
+} -result {1 1 0.0}
 
 test routing-gap-1 {gap is Euclidean between corners and negative on overlap} -body {
     list [loom::geometry::gap {0 0 10 10} {13 14 20 20}] [loom::geometry::gap {0 0 10 10} {5 5 20 20}]
