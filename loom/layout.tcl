@@ -97,9 +97,15 @@ proc loom::route_with_pins {template placed classes growths passes} {
             if {[dict get $result net] ne ""} {
                 set failed "no route for net [dict get $result net]"
             } else {
-                set failed "nets still crowd each other after [dict get $result pass] passes"
+                set failed "nets [dict get $result conflict] still crowd each other after [dict get $result pass] passes"
             }
-            return [dict create ok 0 failed $failed places [dict get $result places]]
+            if {$growth == 0} {set places [dict get $result places]}
+            if {$growth < $growths} {
+                if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: $failed"}
+                incr growth
+                continue
+            }
+            return [dict create ok 0 failed $failed places $places]
         }
 
         set pins [dict create]
@@ -196,7 +202,7 @@ proc loom::route_late_pins {template placed classes growths passes} {
             if {[dict get $result net] ne ""} {
                 set failed "no route for net [dict get $result net]"
             } else {
-                set failed "nets still crowd each other after [dict get $result pass] passes"
+                set failed "nets [dict get $result conflict] still crowd each other after [dict get $result pass] passes"
             }
             return [dict create ok 0 failed $failed places [dict get $result places]]
         }
@@ -381,6 +387,9 @@ proc loom::synthesise {template path} {
         dict set widths [dict get $finger name] [du [dict get $finger w]]
     }
     set classes [loom::port_classes $netlist]
+
+    set loom::routing::effort 0
+    set loom::routing::last ""
 
     # a junction that the router cannot clear is widened by one site, a
     # counted number of times that grows with the columns

@@ -5,6 +5,10 @@
 namespace eval loom::routing {
     namespace import ::loom::geometry::du ::loom::geometry::tval ::loom::geometry::gap
     variable state
+    # node expansions of the search since the synthesis of the cell began,
+    # and the nets and place of the last conflict judged
+    variable effort 0
+    variable last ""
 }
 
 # ----------------------------------------------------------------------------
@@ -66,6 +70,7 @@ proc loom::routing::grid {template width xs {heights {}}} {
         incr pinY [tval $template pins dy]
     }
     set state(via_weight) 4
+    set state(effort_limit) [dict get $template routing_effort]
     set state(fixed) {}
     set state(reserve) {}
     set state(pressure) 0.5
@@ -369,9 +374,9 @@ proc loom::routing::heap_pop {heapName} {
 # A* from a set of nodes to any target. met1 runs only along its tracks,
 # costs twice li1, and a via of either kind costs 2 um of li1, so met1 is
 # taken only where li1 is blocked. A step costs its length and 0.05 um,
+# and 0.1 um times the pressure for each other net that it crowds, all
 # times 1 + the history of the node (the passes in which it was fought
-# over) and times 1 + the pressure for each other net that it crowds; the
-# pressure grows by half on every pass. A target with an arrival cost (a
+# over); the pressure grows by half on every pass. A target with an arrival cost (a
 # pin bar that crowds other nets) is entered once that cost is paid.
 proc loom::routing::search {sources targets net {arrival {}}} {
     variable state
@@ -403,7 +408,12 @@ proc loom::routing::search {sources targets net {arrival {}}} {
         set ty1 [expr {max($ty1, $y)}]
     }
     set penalty $state(pressure)
+    variable effort
     while {[llength $heap]} {
+        if {[incr effort] > $state(effort_limit)} {
+            variable last
+            error "routing effort spent: $state(effort_limit) node expansions, last conflict: [expr {$last eq "" ? "none" : $last}]"
+        }
         lassign [heap_pop heap] rank item
         # a target with an arrival cost is entered once that cost is paid
         if {[string index $item 0] eq "@"} {
@@ -457,7 +467,7 @@ proc loom::routing::search {sources targets net {arrival {}}} {
             }
             set key history,$toLayer,$jx,$jy
             set past [expr {[info exists state($key)] ? $state($key) : 0}]
-            set total [expr {$here + ($step + 10.0) * (1.0 + $past) * (1.0 + $penalty * $crowded)}]
+            set total [expr {$here + (1.0 + $past) * ($step + 10.0 + 20.0 * $penalty * $crowded)}]
             if {![info exists cost($next)] || $total < $cost($next)} {
                 set cost($next) $total
                 set from($next) $item
@@ -718,11 +728,22 @@ proc loom::routing::notches {nets} {
 # Conflicts between routes, and once there are none, notches whose fill
 # would crowd another net.
 proc loom::routing::judge {nets} {
+    variable last
     set found [conflicts $nets]
     if {[dict get $found count] == 0} {
         set found [notches $nets]
     }
+    if {[dict get $found count] > 0} {set last [describe $found]}
     return $found
+}
+
+# The nets of a conflict and the x of its first place, for a message.
+proc loom::routing::describe {found} {
+    set nets [dict get $found nets]
+    set x [lindex [dict get $found places] 0]
+    set text "[join $nets {, }]"
+    if {$x ne ""} {append text [format " at x = %.3f um" [expr {$x / 200.0}]]}
+    return $text
 }
 
 # Routes every net again on every pass, each pass raising the price of
@@ -763,10 +784,10 @@ proc loom::routing::negotiate {terminals passes} {
             set best [dict get $found count]
             set stale 0
         } elseif {[incr stale] >= 10} {
-            return [dict create ok 0 pass $pass net "" places $places]
+            return [dict create ok 0 pass $pass net "" places $places conflict [describe $found]]
         }
     }
-    return [dict create ok 0 pass $passes net "" places $places]
+    return [dict create ok 0 pass $passes net "" places $places conflict [describe $found]]
 }
 
 # Routes the nets one at a time, each kept off the nets before it wherever a
@@ -815,7 +836,9 @@ proc loom::routing::sequential {terminals tries} {
         if {$failed eq "" || [lindex $order 0] eq $failed} break
         set order [linsert [lsearch -all -inline -not -exact $order $failed] 0 $failed]
     }
-    return [dict create ok 0 pass $tries net "" places $places]
+    variable last
+    return [dict create ok 0 pass $tries net "" places $places \
+        conflict [expr {$last eq "" ? "of the cell" : $last}]]
 }
 
 proc loom::routing::shapes {nets} {

@@ -100,6 +100,11 @@ dict set ::template widenings {
     per_columns  4
     least        2
 }
+
+# The router's work on one cell is limited by a count of node expansions of
+# its search, over every pass, way, widening and added site; a cell that
+# spends it stops with that message and nothing is written.
+dict set ::template routing_effort 1500000
 dict set ::template largest_fingers 16
 dict set ::template device_limits {
     nfet_w_standardc  0.36

@@ -265,6 +265,19 @@ test pins-growth-2 {a port with a pin bar at the placed width adds no site} -bod
     list [dict get $layout growth] [dict get $layout width]
 } -result {0 460}
 
+# The router's effort limit: the inverter case spends a count of node
+# expansions; a limit of exactly that count routes it, one less stops it
+test routing-effort-1 {a cell routes at its own effort count and stops one expansion short} -body {
+    set inverter [file join $root tests cases routing case_inv.spice]
+    loom::synthesise $::template $inverter
+    set spent $loom::routing::effort
+    set at [dict replace $::template routing_effort $spent]
+    set short [dict replace $::template routing_effort [expr {$spent - 1}]]
+    set routed [dict get [loom::synthesise $at $inverter] name]
+    set stopped [catch {loom::synthesise $short $inverter} message]
+    list [expr {$spent > 0}] $routed $stopped [string match "routing effort spent: * node expansions, last conflict: *" $message]
+} -result {1 case_inv 1 1}
+
 test routing-buffer-1 {a buffer routes at its placed width with pins on the grid} -body {
     set layout [loom::synthesise $::template [file join $root tests cases netlists layout_buffer.spice]]
     set onGrid 1
