@@ -117,9 +117,11 @@ licon is covered by the drc runs of section 4, not by the probe.
 The routing cases in tests/cases/routing are sized at the finger limits and
 synthesised once each, with no retry. Their widths are listed in the table
 below against the kit cell of the same function, from the kit's LEF sizes.
-Widths and results come from ``make cases`` and ``make signoff-cases`` (the
-run of ``signoff run signoff/cases.toml --only drc,lvs,lef,logic``) in the
-CI run of commit 1f1aa82, on a fresh clone.
+Widths, results and times come from ``make cases JOBS=8`` and ``make
+cells JOBS=8`` at commit 3a0523d on the 8-core machine of the project, and
+from ``make signoff-cases`` (the run of ``signoff run signoff/cases.toml
+--only drc,lvs,lef,logic``) on that build: 6 of the 13 cases pass drc,
+lvs, lef and logic.
 
 .. list-table::
    :header-rows: 1
@@ -137,108 +139,129 @@ CI run of commit 1f1aa82, on a fresh clone.
      - passes drc, lvs, lef and logic at both corners
    * - case_nand2
      - 4
-     - 2.76
+     - 2.30
      - nand2_1, 1.38
-     - passes drc, lvs, lef and logic at both corners, with two sites
-       added for the output pin
+     - passes drc, lvs, lef and logic at both corners; the exits of
+       its output take two sites more than the kit
    * - case_nand3
      - 6
-     - 3.22
+     - 2.76
      - nand3_1, 1.84
-     - passes drc, lvs, lef and logic at both corners, with two junctions
-       widened
+     - passes drc, lvs, lef and logic at both corners
    * - case_nor3
      - 6
-     - 3.22
+     - 2.76
      - nor3_1, 1.84
-     - passes drc, lvs, lef and logic at both corners, with two junctions
-       widened
+     - passes drc, lvs, lef and logic at both corners
    * - case_aoi22
      - 8
-     - 3.68
+     - 4.14
      - a22oi_1, 2.76
-     - passes drc, lvs, lef and logic at both corners, with two junctions
-       widened
+     - passes drc, lvs, lef and logic at both corners, with two
+       junctions widened
    * - case_oai21
      - 6
-     - not drawn
+     - 3.68
      - o21ai_1, 1.84
-     - net Y finds no route after two widenings
+     - passes drc, lvs, lef and logic at both corners, with two
+       junctions widened and one site added for a pin
    * - case_xor2
      - 12
      - not drawn
      - xor2_1, 3.22
-     - net N1 finds no route after two widenings
+     - effort limit spent; last conflict among A, AN, B, BN, N1,
+       N2, P2 and X at x = 1.285 um
    * - case_maj3
      - 12
      - not drawn
      - maj3_1, 3.68
-     - the nets still crowd each other after the last pass
+     - after two widenings A, B, C, N2 and XN still crowd each
+       other at x = 0.83 um
    * - case_xnor2
      - 12
      - not drawn
      - xnor2_1, 3.22
-     - the nets still crowd each other after the last pass
+     - effort limit spent; last conflict among A, AN, B, BN, N1,
+       N2, P2 and Y at x = 0.515 um
    * - case_ha
      - 18
      - not drawn
      - ha_1, 4.60
-     - the nets still crowd each other after the last pass
+     - effort limit spent; last conflict among A, AN, B, BN, CN,
+       COUT, N1, N2, P2 and SUM at x = 3.91 um
    * - case_mux2t
      - 12
      - not drawn
      - mux2_1, 4.14
-     - the nets still crowd each other after the last pass
+     - effort limit spent; last conflict among A0, A0N, A1, A1N,
+       SN, X and XN at x = 0.23 um
    * - case_xorxnr2
      - 18
      - not drawn
      - xor2_1 plus xnor2_1, 6.44
-     - the nets still crowd each other after the last pass
+     - effort limit spent; last conflict among A, AN, B, BB, BN,
+       XNI, XOI and Y at x = 1.15 um
    * - case_fa28
      - 28
      - not drawn
      - fa_1, 7.36
-     - the nets still crowd each other after the last pass
+     - effort limit spent; last conflict among eleven nets at x =
+       1.495 um
    * - ex_mux2t_1
      - 12
      - not drawn
      - mux2_1, 4.14
-     - the nets still crowd each other after the last pass
+     - effort limit spent; last conflict among A0, A0N, A1, A1N,
+       SN, X and XN at x = 0.23 um
    * - ex_xorxnr2_1
      - 18
      - not drawn
      - xor2_1 plus xnor2_1, 6.44
-     - the nets still crowd each other after the last pass
+     - effort limit spent; last conflict among A, AN, B, BB, BN,
+       XNI, XOI and Y at x = 1.15 um
 
-Every via carries the cut rule's two mcons side by side along its met1
-track, so it takes 0.54 um of li1 and 0.66 um of met1. met1 runs only
-along the tracks at y = 0.17 + 0.34 j um. Where the router needs more room
-it widens the junction with the most conflicts by a site, at most once for
-every four columns and never fewer than twice, and a pin with no place
-grows the cell at its right edge. The widenings and the added sites are
-printed for each cell by ``make cells`` and ``make cases``.
+The router works on li1 and on met1 along the tracks at y = 0.17 + 0.34 j
+um. Every via carries the cut rule's two mcons, either side by side along
+its track (0.54 um of li1 and 0.66 um of met1 along the track) or stacked
+across it, along a strap or a vertical li1 wire (0.54 um of li1 and 0.60 um
+of met1 across the track). Each port's route ends in a pin bar over two
+access points of the pin grid; the first way negotiates the bars with the
+nets, and a second way routes the nets first and lays the pins over them.
+Where the router needs more room it widens the junction with the most
+conflicts by a site, at most once for every four columns and never fewer
+than twice, and adds sites at the right edge for pins. Its work on a cell
+is limited by a count of 1.5 million node expansions of its search
+(``routing_effort`` in the template), so a cell that does not route stops
+with the nets and place of its last conflict. The widenings and the added
+sites are printed for each cell by ``make cells`` and ``make cases``.
+
+The placement leaves an li1 exit beside every signal contact: the pads keep
+0.35 um from the contact's x, and a column whose pad cannot clear the
+contacts on both its sides keeps that distance only from the contacts
+between two gates. The exits cost width: case_nand2 is 2.30 um where the
+kit's nand2_1 is 1.38 um.
 
 The routing room of the row is small. A horizontal li1 track is left at
 0.73 um over the nfets and at 1.59 um (and 1.94 um under one-cut straps)
 over the pfets. An nfet of 0.60 um or more carries two cuts whose strap
 reaches 0.805 um and closes the nfet track there. A net contacted in both
 rows crosses the band in a corridor that closes every li1 track at its x,
-and a met1 via can land only where its 0.54 um of li1 keeps li.3, which in
-practice means on the net's own straps, pads and corridors.
+so each net that crosses another's corridor needs met1 and two vias.
 
 ex_mux2t_1 is re-sized for the row. Its output inverter is at the finger
 limits (nfet 0.63 um, pfet 0.985 um), the input and select inverters have
 0.42 um nfets and 0.63 um pfets, and the transmission gates are at the
 least finger, because they drive only the gate of the output inverter. With
-common-gate columns its large network keeps one break, and A0N, A1N, SN
-and XN each cross the gate band once. The router does not yet resolve
-those crossings.
+common-gate columns its large network keeps one break. XN is contacted in
+both rows at the junction of the two transmission gates, and A0N, A1N and
+SN must each cross its corridor. A negotiation of its nets alone, without
+pins, ended at pass 13 with conflicts left (a probe run with the
+negotiation of commit 3a0523d, not part of CI).
 
-Synthesis times from the same CI run, one cell at a time on one core, are
-1 to 3 s for the drawn cases. A case that fails spends longer in the
-negotiation: 12 s for case_xnor2, 36 s for case_mux2t, 109 s for case_ha,
-189 s for case_xorxnr2 (18 devices) and 199 s for case_fa28 (28 devices),
-against the 20 s and 2 min expected of an 18- and a 32-device cell.
+Synthesis times of that run, eight cells at a time on eight cores, are 1 to
+33 s for the drawn cases and 72 s for case_aoi22. A cell that does not route
+stops after 120 to 194 s, most of them at the effort limit, against the 20 s
+and 2 min expected of an 18- and a 32-device cell.
 
 Pictures of the drawn cells are in doc/cells, written from build/cases/gds
 by ``$PYTHON_EXE doc/cells/render.py build/cases/gds/NAME.gds

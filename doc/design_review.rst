@@ -171,8 +171,12 @@ review are listed in the table below.
      - Two-cut vias do not fit on nfet junctions.
      - medium
      - Vias land on pfet straps where the net allows.
-     - Not covered yet. The router draws one mcon per via
-       (brief:part:routing).
+     - Every via carries two mcons, side by side along its track or
+       stacked along a strap: tests routing-via-1 to routing-via-3 and
+       routing-corner-1 to routing-corner-4 in tests/tcl/test_layout.tcl.
+       An nfet-side via is not counted as a junction widening; the router
+       prices each via by the nets it crowds, and the open routing is in
+       brief:part:routing.
 
 3 Mutex bench cases
 ===================
