@@ -38,41 +38,48 @@ proc loom::port_classes {netlist} {
 # Routing
 # ----------------------------------------------------------------------------
 
-# The first way: nets are negotiated with their pins, each port's route ending in one of the
-# pin bars that fit near its terminals (loom::pins::targets). A port with no
-# bar at all grows the cell by one site at its right edge, a counted number
-# of times.
-proc loom::route_with_pins {template placed classes growths passes} {
+# The routing grid of a placed cell at a width, with the placement's li1,
+# met1 and mcons fixed and the supply rails stretched to the width. Returns
+# the signal terminals by net and the signal ports.
+proc loom::route_setup {template placed classes width} {
     set supplies {VPWR VGND}
+    loom::routing::grid $template $width [routing_lines $template $placed $width] \
+        [terminal_heights $placed]
+    foreach item [dict get $placed shapes] {
+        set layer [dict get $item layer]
+        if {$layer in {locali metal1 viali}} {
+            set rect [dict get $item rect]
+            if {[dict get $item net] in $supplies && [lindex $rect 2] == [dict get $placed width]} {
+                lset rect 2 $width
+            }
+            loom::routing::fix $layer $rect [dict get $item net]
+        }
+    }
+    set terminals [dict create]
+    dict for {net items} [dict get $placed terminals] {
+        if {$net in $supplies} continue
+        foreach item $items {dict lappend terminals $net [lindex $item 1]}
+    }
+    set ports {}
+    foreach port [dict keys $classes] {
+        if {[dict get $classes $port] ni {input output}} continue
+        if {![dict exists $terminals $port]} {error "port $port has no terminal in the layout"}
+        lappend ports $port
+    }
+    return [list $terminals $ports]
+}
+
+# The first way: nets are negotiated with their pins, each port's route
+# ending in one of the pin bars that fit (loom::pins::targets). A port with
+# no bar at all, or a negotiation that fails, grows the cell by one site at
+# its right edge, a counted number of times.
+proc loom::route_with_pins {template placed classes growths passes} {
     set site [tval $template site_width]
     set failed ""
     set growth 0
     while {$growth <= $growths} {
         set width [expr {[dict get $placed width] + $growth * $site}]
-        loom::routing::grid $template $width [routing_lines $template $placed $width] \
-            [terminal_heights $placed]
-        foreach item [dict get $placed shapes] {
-            set layer [dict get $item layer]
-            if {$layer in {locali metal1 viali}} {
-                set rect [dict get $item rect]
-                if {[dict get $item net] in $supplies && [lindex $rect 2] == [dict get $placed width]} {
-                    lset rect 2 $width
-                }
-                loom::routing::fix $layer $rect [dict get $item net]
-            }
-        }
-
-        set terminals [dict create]
-        dict for {net items} [dict get $placed terminals] {
-            if {$net in $supplies} continue
-            foreach item $items {dict lappend terminals $net [lindex $item 1]}
-        }
-        set ports {}
-        foreach port [dict keys $classes] {
-            if {[dict get $classes $port] ni {input output}} continue
-            if {![dict exists $terminals $port]} {error "port $port has no terminal in the layout"}
-            lappend ports $port
-        }
+        lassign [route_setup $template $placed $classes $width] terminals ports
 
         set failed ""
         foreach port $ports {
@@ -138,7 +145,6 @@ proc loom::route_placed {template placed classes growths passes} {
 # before routing in the next attempt, and a pin with no place at all grows
 # the cell by one site at its right edge, a counted number of times.
 proc loom::route_late_pins {template placed classes growths passes} {
-    set supplies {VPWR VGND}
     set site [tval $template site_width]
     set failed ""
     set early {}
@@ -146,30 +152,7 @@ proc loom::route_late_pins {template placed classes growths passes} {
     set growth 0
     while {$growth <= $growths} {
         set width [expr {[dict get $placed width] + $growth * $site}]
-        loom::routing::grid $template $width [routing_lines $template $placed $width] \
-            [terminal_heights $placed]
-        foreach item [dict get $placed shapes] {
-            set layer [dict get $item layer]
-            if {$layer in {locali metal1 viali}} {
-                set rect [dict get $item rect]
-                if {[dict get $item net] in $supplies && [lindex $rect 2] == [dict get $placed width]} {
-                    lset rect 2 $width
-                }
-                loom::routing::fix $layer $rect [dict get $item net]
-            }
-        }
-
-        set terminals [dict create]
-        dict for {net items} [dict get $placed terminals] {
-            if {$net in $supplies} continue
-            foreach item $items {dict lappend terminals $net [lindex $item 1]}
-        }
-        set ports {}
-        foreach port [dict keys $classes] {
-            if {[dict get $classes $port] ni {input output}} continue
-            if {![dict exists $terminals $port]} {error "port $port has no terminal in the layout"}
-            lappend ports $port
-        }
+        lassign [route_setup $template $placed $classes $width] terminals ports
 
         # pins fixed ahead of routing
         set pins [dict create]
