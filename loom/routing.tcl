@@ -136,6 +136,8 @@ proc loom::routing::via_li {ix iy {kind h}} {
 # each one overlaps it.
 proc loom::routing::near {layer rect} {
     variable state
+    set memo near,$layer,$rect
+    if {[info exists state($memo)]} {return $state($memo)}
     set reach [expr {$state(space,$layer) + $state(half,$layer)}]
     lassign $rect x0 y0 x1 y1
     set result {}
@@ -160,6 +162,7 @@ proc loom::routing::near {layer rect} {
             }
         }
     }
+    set state($memo) $result
     return $result
 }
 
@@ -179,6 +182,7 @@ proc loom::routing::span {lines low high} {
 # cost of the nodes that they crowd, until the nets agree.
 proc loom::routing::fix {layer rect net} {
     variable state
+    array unset state tnodes,*
     lappend state(fixed) [list $layer $rect $net]
     if {$layer ni {locali metal1}} return
     foreach item [near $layer $rect] {
@@ -191,6 +195,7 @@ proc loom::routing::fix {layer rect net} {
 # as for the met1 landing of a pin's access point.
 proc loom::routing::reserve {layer rect net} {
     variable state
+    array unset state tnodes,*
     lappend state(reserve) [list $layer $rect $net]
     foreach item [near $layer $rect] {
         lassign $item ix iy
@@ -285,8 +290,10 @@ proc loom::routing::via_blockers {ix iy {kind h}} {
         }
     }
     set state($key) [lsort -unique $nets]
-    set state(padnear,$kind,$ix,$iy) [near metal1 $pad]
-    set state(linear,$kind,$ix,$iy) [near locali $li]
+    set keys {}
+    foreach item [near metal1 $pad] {lappend keys soft,metal1,[lindex $item 0],[lindex $item 1]}
+    foreach item [near locali $li] {lappend keys soft,locali,[lindex $item 0],[lindex $item 1]}
+    set state(viakeys,$kind,$ix,$iy) $keys
     return $state($key)
 }
 
@@ -316,16 +323,13 @@ proc loom::routing::via_crowd {ix iy net {kind h}} {
     variable state
     via_blockers $ix $iy $kind
     set others {}
-    foreach layer {metal1 locali} near {padnear linear} {
-        foreach item $state($near,$kind,$ix,$iy) {
-            lassign $item jx jy
-            set key soft,$layer,$jx,$jy
-            if {![info exists state($key)]} continue
-            foreach other [dict keys $state($key)] {
-                if {$other ne $net} {lappend others $other}
-            }
+    foreach key $state(viakeys,$kind,$ix,$iy) {
+        if {![info exists state($key)]} continue
+        foreach other [dict keys $state($key)] {
+            if {$other ne $net} {lappend others $other}
         }
     }
+    if {$others eq ""} {return 0}
     return [expr {$state(via_weight) * [llength [lsort -unique $others]]}]
 }
 
@@ -490,6 +494,8 @@ proc loom::routing::search {sources targets net {arrival {}}} {
 # that a route never widens a terminal towards its neighbours.
 proc loom::routing::terminal_nodes {rect net} {
     variable state
+    set memo tnodes,$net,$rect
+    if {[info exists state($memo)]} {return $state($memo)}
     lassign $rect x0 y0 x1 y1
     set nodes {}
     foreach item [near locali $rect] {
@@ -499,6 +505,7 @@ proc loom::routing::terminal_nodes {rect net} {
             lappend nodes "locali,$ix,$iy"
         }
     }
+    set state($memo) $nodes
     return $nodes
 }
 
