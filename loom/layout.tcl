@@ -76,6 +76,7 @@ proc loom::route_setup {template placed classes width} {
 proc loom::route_with_pins {template placed classes growths passes} {
     set site [tval $template site_width]
     set failed ""
+    set places {}
     set growth 0
     while {$growth <= $growths} {
         set width [expr {[dict get $placed width] + $growth * $site}]
@@ -106,7 +107,8 @@ proc loom::route_with_pins {template placed classes growths passes} {
             } else {
                 set failed "nets [dict get $result conflict] still crowd each other after [dict get $result pass] passes"
             }
-            if {$growth == 0} {set places [dict get $result places]}
+            # the places of the first failure steer the widening
+            if {$places eq ""} {set places [dict get $result places]}
             if {$growth < $growths} {
                 if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: $failed"}
                 incr growth
@@ -123,7 +125,7 @@ proc loom::route_with_pins {template placed classes growths passes} {
             passes [dict get $result pass] \
             shapes [loom::routing::shapes [dict keys $terminals]]]
     }
-    return [dict create ok 0 failed $failed places {}]
+    return [dict create ok 0 failed $failed places $places]
 }
 
 # Routing tries two ways and keeps the first that routes: pins as targets
