@@ -115,10 +115,10 @@ proc loom::pins::choose {template width net rects} {
 # ----------------------------------------------------------------------------
 
 # Every bar that a port's route may end in: clear of other nets' fixed li1,
-# with an access point
-# whose mcon and met1 landing keep clear of the cell's fixed met1 and mcons.
-# Each is {rect access landing}, nearest first. The router lays the first
-# bar that the port's route enters.
+# with an access point whose mcon and met1 landing keep clear of the cell's
+# fixed met1 and mcons. Each is {rect access landing}, nearest to the port's
+# terminals first. The router lays the first bar that the port's route
+# enters.
 proc loom::pins::targets {template width net rects} {
     upvar #0 loom::routing::state state
     set cutHalf $state(cut)

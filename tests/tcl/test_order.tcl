@@ -553,6 +553,37 @@ test breaks-4 {two-state pass equals full flip enumeration} -body {
 
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Density of signal nets at the junctions
+# ----------------------------------------------------------------------------
+
+# Three columns, slots {d s name g}: X touches columns 0 and 2, Y columns 0
+# and 1. Read left to right the densest junction is the first (X and Y);
+# read right to left it is the last, so the greatest is found in both orders.
+set densityColumns [list \
+    [list {X Y n0 G0} {}] \
+    [list {Y VGND n1 G1} {}] \
+    [list {X VGND n2 G2} {}]]
+
+test density-1 {the densest junction is found when it comes first} -body {
+    loom::order::Density $densityColumns {0 1 2}
+} -result 2
+
+test density-2 {the densest junction is found when it comes last} -body {
+    loom::order::Density $densityColumns {2 1 0}
+} -result 2
+
+test density-3 {supplies do not count, and a net in one column passes no junction} -body {
+    loom::order::Density [list [list {VGND A n0 G} {}] [list {VPWR B n1 H} {}]] {0 1}
+} -result 0
+
+test density-4 {an order that keeps a net's columns together has the lower density} -body {
+    # P touches columns 0 and 2, Q columns 1 and 3; gates are on supplies
+    set columns [list [list {P VGND n0 VGND} {}] [list {Q VGND n1 VGND} {}] \
+        [list {P VGND n2 VGND} {}] [list {Q VGND n3 VGND} {}]]
+    list [loom::order::Density $columns {0 1 2 3}] [loom::order::Density $columns {0 2 1 3}]
+} -result {2 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
