@@ -2,20 +2,16 @@
 # fold.tcl                      Device folding into fingers
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
+
 namespace eval loom::fold {
     namespace export fold
 }
 
-# Widths print with no float residue and at least the given number of
-# decimals. Messages use two (0.70), finger widths one (0.5), so that a
-# caller's expr never falls into integer division.
+# Widths print with no float residue: messages with two decimals at least
+# (0.70), finger widths with one (0.5).
 proc loom::fold::Format {value {decimals 2}} {
-    set text [format %.3f $value]
-    while {[string index $text end] eq "0"
-            && [string length $text] - [string first . $text] - 1 > $decimals} {
-        set text [string range $text 0 end-1]
-    }
-    return $text
+    return [loom::geometry::decimals $value $decimals]
 }
 
 proc loom::fold::Words {count} {

@@ -3,7 +3,7 @@
 # ============================================================================
 
 namespace eval loom::geometry {
-    namespace export du um tval gap overlaps
+    namespace export du um tval gap overlaps decimals
 }
 
 # ----------------------------------------------------------------------------
@@ -14,6 +14,18 @@ namespace eval loom::geometry {
 # sums of template values never drift off grid.
 proc loom::geometry::du {value} {
     return [expr {int(round($value * 200.0))}]
+}
+
+# A value printed with no float residue and at least the given number of
+# decimals, so that a message reads 0.70 or 0.5 and a caller's expr never
+# falls into integer division.
+proc loom::geometry::decimals {value decimals} {
+    set text [format %.3f $value]
+    while {[string index $text end] eq "0"
+            && [string length $text] - [string first . $text] - 1 > $decimals} {
+        set text [string range $text 0 end-1]
+    }
+    return $text
 }
 
 proc loom::geometry::um {units} {

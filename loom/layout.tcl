@@ -69,6 +69,24 @@ proc loom::route_setup {template placed classes width} {
     return [list $terminals $ports]
 }
 
+# Negotiates the nets, and where the negotiation ends with conflicts and
+# no net left without a route, routes them one at a time in a counted
+# number of orders. The result carries the message of a failure.
+proc loom::route_nets {terminals passes} {
+    set result [loom::routing::negotiate $terminals $passes]
+    if {![dict get $result ok] && [dict get $result net] eq ""} {
+        set result [loom::routing::sequential $terminals [expr {3 * [dict size $terminals]}]]
+    }
+    if {![dict get $result ok]} {
+        if {[dict get $result net] ne ""} {
+            dict set result failed "no route for net [dict get $result net]"
+        } else {
+            dict set result failed "nets [dict get $result conflict] still crowd each other after [dict get $result pass] passes"
+        }
+    }
+    return $result
+}
+
 # The first way: nets are negotiated with their pins, each port's route
 # ending in one of the pin bars that fit (loom::pins::targets). A port with
 # no bar at all, or a negotiation that fails, grows the cell by one site at
@@ -97,16 +115,9 @@ proc loom::route_with_pins {template placed classes growths passes} {
             continue
         }
 
-        set result [loom::routing::negotiate $terminals $passes]
-        if {![dict get $result ok] && [dict get $result net] eq ""} {
-            set result [loom::routing::sequential $terminals [expr {3 * [dict size $terminals]}]]
-        }
+        set result [route_nets $terminals $passes]
         if {![dict get $result ok]} {
-            if {[dict get $result net] ne ""} {
-                set failed "no route for net [dict get $result net]"
-            } else {
-                set failed "nets [dict get $result conflict] still crowd each other after [dict get $result pass] passes"
-            }
+            set failed [dict get $result failed]
             # the places of the first failure steer the widening
             if {$places eq ""} {set places [dict get $result places]}
             if {$growth < $growths} {
@@ -174,21 +185,14 @@ proc loom::route_late_pins {template placed classes growths passes} {
             continue
         }
 
-        set result [loom::routing::negotiate $terminals $passes]
-        if {![dict get $result ok] && [dict get $result net] eq ""} {
-            set result [loom::routing::sequential $terminals [expr {3 * [dict size $terminals]}]]
-        }
+        set result [route_nets $terminals $passes]
         if {![dict get $result ok] && $early ne "" && $growth < $growths} {
             if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: no route with pins $early fixed"}
             incr growth
             continue
         }
         if {![dict get $result ok]} {
-            if {[dict get $result net] ne ""} {
-                set failed "no route for net [dict get $result net]"
-            } else {
-                set failed "nets [dict get $result conflict] still crowd each other after [dict get $result pass] passes"
-            }
+            set failed [dict get $result failed]
             return [dict create ok 0 failed $failed places [dict get $result places]]
         }
 

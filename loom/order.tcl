@@ -521,9 +521,9 @@ proc loom::order::Permutations {items} {
     return $result
 }
 
-# The most signal nets that pass one junction between columns: a net passes
-# every junction between the first and the last column that touches it.
-proc loom::order::Density {columns sequence} {
+# The first and last position in the sequence of every signal net's
+# columns, as {first last} dicts, and the count of columns.
+proc loom::order::Extents {columns sequence} {
     set first [dict create]
     set last [dict create]
     set position 0
@@ -538,13 +538,20 @@ proc loom::order::Density {columns sequence} {
         }
         incr position
     }
+    return [list $first $last $position]
+}
+
+# The most signal nets that pass one junction between columns: a net passes
+# every junction between the first and the last column that touches it.
+proc loom::order::Density {columns sequence} {
+    lassign [Extents $columns $sequence] first last count
     set most 0
-    for {set junction 0} {$junction < $position - 1} {incr junction} {
-        set count 0
+    for {set junction 0} {$junction < $count - 1} {incr junction} {
+        set passing 0
         dict for {net start} $first {
-            if {$start <= $junction && [dict get $last $net] > $junction} {incr count}
+            if {$start <= $junction && [dict get $last $net] > $junction} {incr passing}
         }
-        set most [expr {max($most, $count)}]
+        set most [expr {max($most, $passing)}]
     }
     return $most
 }
@@ -552,20 +559,7 @@ proc loom::order::Density {columns sequence} {
 # Sum over signal nets of the distance between the first and last column
 # that touches the net.
 proc loom::order::Span {columns sequence} {
-    set first [dict create]
-    set last [dict create]
-    set position 0
-    foreach index $sequence {
-        foreach slot [lindex $columns $index] {
-            if {$slot eq {}} continue
-            foreach net [list [lindex $slot 0] [lindex $slot 1] [lindex $slot 3]] {
-                if {$net in {VPWR VGND}} continue
-                if {![dict exists $first $net]} {dict set first $net $position}
-                dict set last $net $position
-            }
-        }
-        incr position
-    }
+    lassign [Extents $columns $sequence] first last
     set total 0
     dict for {net start} $first {
         incr total [expr {[dict get $last $net] - $start}]

@@ -17,13 +17,18 @@ proc loom::pins::candidates {template width rects} {
     set result {}
     foreach bar [bars $template $width vertical] {
         lassign $bar rect pointA pointB
-        set nearest 1e9
-        foreach other $rects {
-            set nearest [expr {min($nearest, [gap $rect $other])}]
-        }
-        lappend result [list $nearest $rect $pointA $pointB]
+        lappend result [list [nearest $rect $rects] $rect $pointA $pointB]
     }
     return [lsort -real -index 0 $result]
+}
+
+# The least gap from a rectangle to any of a list of rectangles.
+proc loom::pins::nearest {rect rects} {
+    set least 1e9
+    foreach other $rects {
+        set least [expr {min($least, [gap $rect $other])}]
+    }
+    return $least
 }
 
 # Every li1 bar over two adjacent access points that fits the cell, as
@@ -125,10 +130,7 @@ proc loom::pins::targets {template width net rects} {
     set result {}
     foreach bar [bars $template $width both] {
         lassign $bar rect pointA pointB
-        set nearest 1e9
-        foreach other $rects {
-            set nearest [expr {min($nearest, [gap $rect $other])}]
-        }
+        set nearest [nearest $rect $rects]
         set legal 1
         foreach item [concat $state(fixed) $state(reserve)] {
             lassign $item layer other otherNet

@@ -2,6 +2,8 @@
 # reader.tcl                    SPICE subcircuit reader
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
+
 namespace eval loom::reader {
     namespace export read_subckt
 }
@@ -87,12 +89,7 @@ proc loom::reader::Count {where device key text} {
 
 # Prints um with no float residue and at least the given number of decimals
 proc loom::reader::Fixed {value decimals} {
-    set text [format %.3f $value]
-    while {[string index $text end] eq "0"
-            && [string length $text] - [string first . $text] - 1 > $decimals} {
-        set text [string range $text 0 end-1]
-    }
-    return $text
+    return [loom::geometry::decimals $value $decimals]
 }
 
 # Prints grid units as um, keeping one decimal at least so that a caller's
