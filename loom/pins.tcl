@@ -119,18 +119,20 @@ proc loom::pins::choose {template width net rects} {
 # Pin bars as routing targets
 # ----------------------------------------------------------------------------
 
-# Every bar that a port's route may end in: clear of other nets' fixed li1,
-# with an access point whose mcon and met1 landing keep clear of the cell's
-# fixed met1 and mcons. Each is {rect access landing}, nearest to the port's
-# terminals first. The router lays the first bar that the port's route
-# enters.
+# Every bar that a port's route may end in: within the template's reach of
+# the port's own terminals, clear of other nets' fixed li1, with an access
+# point whose mcon and met1 landing keep clear of the cell's fixed met1 and
+# mcons. Each is {rect access landing}, nearest to the port's terminals
+# first. The router lays the first bar that the port's route enters.
 proc loom::pins::targets {template width net rects} {
     upvar #0 loom::routing::state state
+    set reach [expr {[dict get $template pins reach] * [tval $template pins dx]}]
     set cutHalf $state(cut)
     set result {}
     foreach bar [bars $template $width both] {
         lassign $bar rect pointA pointB
         set nearest [nearest $rect $rects]
+        if {$nearest > $reach} continue
         set legal 1
         foreach item [concat $state(fixed) $state(reserve)] {
             lassign $item layer other otherNet

@@ -35,6 +35,8 @@ dict set ::template double {
 # Pins
 # ----------------------------------------------------------------------------
 
+# A pin bar lies within reach pin pitches in x (1.84 um) of its port's own
+# terminals, so that a port never runs across the cell to a far bar.
 dict set ::template pins {
     layer        li1
     x0           0.23
@@ -42,6 +44,7 @@ dict set ::template pins {
     y0           0.17
     dy           0.34
     points       2
+    reach        4
 }
 
 # ----------------------------------------------------------------------------

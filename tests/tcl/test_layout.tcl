@@ -389,6 +389,23 @@ test pins-price-1 {a bar over another net's wire costs more than a clear one, in
     list [expr {$a > $b}] [expr {[loom::routing::bar_price P $clear] < [loom::routing::bar_price P $crowded]}] $b
 } -result {1 1 0.0}
 
+# A bar at x = 2.53 um starts at 2.445 um. A terminal that ends 1.84 um
+# (four pin pitches) to its left has it within reach; one 0.005 um further
+# does not.
+proc bar_in_reach {x1} {
+    loom::routing::grid $::template 920 {46 138 230 322 414 506 598}
+    set bars [loom::pins::targets $::template 920 P [list [list 40 221 $x1 323]]]
+    expr {[lsearch -index 0 -glob $bars {489 *}] >= 0}
+}
+
+test pins-reach-1 {a bar at the reach of its port's terminal is offered} -body {
+    bar_in_reach 121
+} -result 1
+
+test pins-reach-2 {a bar 0.005 um past the reach is not offered} -body {
+    bar_in_reach 120
+} -result 0
+
 test routing-gap-1 {gap is Euclidean between corners and negative on overlap} -body {
     list [loom::geometry::gap {0 0 10 10} {13 14 20 20}] [loom::geometry::gap {0 0 10 10} {5 5 20 20}]
 } -result {5.0 -5}
