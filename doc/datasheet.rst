@@ -118,7 +118,7 @@ The routing cases in tests/cases/routing are sized at the finger limits and
 synthesised once each, with no retry. Their widths are listed in the table
 below against the kit cell of the same function, from the kit's LEF sizes.
 Widths, results and times come from ``make cases JOBS=8`` and ``make
-cells JOBS=8`` at commit 3a0523d on the 8-core machine of the project, and
+cells JOBS=8`` at commit d3c6633 on the 8-core machine of the project, and
 from ``make signoff-cases`` (the run of ``signoff run signoff/cases.toml
 --only drc,lvs,lef,logic``) on that build: 6 of the 13 cases pass drc,
 lvs, lef and logic.
@@ -155,10 +155,10 @@ lvs, lef and logic.
      - passes drc, lvs, lef and logic at both corners
    * - case_aoi22
      - 8
-     - 4.14
+     - 3.68
      - a22oi_1, 2.76
-     - passes drc, lvs, lef and logic at both corners, with two
-       junctions widened
+     - passes drc, lvs, lef and logic at both corners, with one
+       junction widened
    * - case_oai21
      - 6
      - 3.68
@@ -169,14 +169,14 @@ lvs, lef and logic.
      - 12
      - not drawn
      - xor2_1, 3.22
-     - effort limit spent; last conflict among A, AN, B, BN, N1,
-       N2, P2 and X at x = 1.285 um
+     - effort limit spent; last conflict among A, AN, B, BN, N1, N2
+       and X at x = 0.23 um
    * - case_maj3
      - 12
      - not drawn
      - maj3_1, 3.68
      - after two widenings A, B, C, N2 and XN still crowd each
-       other at x = 0.83 um
+       other at x = 2.41 um
    * - case_xnor2
      - 12
      - not drawn
@@ -188,45 +188,46 @@ lvs, lef and logic.
      - not drawn
      - ha_1, 4.60
      - effort limit spent; last conflict among A, AN, B, BN, CN,
-       COUT, N1, N2, P2 and SUM at x = 3.91 um
+       COUT, N1, N2, P2 and SUM at x = 0.69 um
    * - case_mux2t
      - 12
      - not drawn
      - mux2_1, 4.14
-     - effort limit spent; last conflict among A0, A0N, A1, A1N,
-       SN, X and XN at x = 0.23 um
+     - effort limit spent; last conflict among A0N, A1, A1N, S, SN
+       and XN at x = 1.285 um
    * - case_xorxnr2
      - 18
      - not drawn
      - xor2_1 plus xnor2_1, 6.44
-     - effort limit spent; last conflict among A, AN, B, BB, BN,
-       XNI, XOI and Y at x = 1.15 um
+     - effort limit spent; last conflict among A, AN, B, BB, BN, X,
+       XNI, XOI and Y at x = 3.815 um
    * - case_fa28
      - 28
      - not drawn
      - fa_1, 7.36
-     - effort limit spent; last conflict among eleven nets at x =
-       1.495 um
+     - effort limit spent; last conflict among A, B, CIN, COUT,
+       COUTN, N2, N3, P3, SUM and SUMN at x = 0.655 um
    * - ex_mux2t_1
      - 12
      - not drawn
      - mux2_1, 4.14
-     - effort limit spent; last conflict among A0, A0N, A1, A1N,
-       SN, X and XN at x = 0.23 um
+     - effort limit spent; last conflict among A0N, A1, A1N, S, SN
+       and XN at x = 1.285 um
    * - ex_xorxnr2_1
      - 18
      - not drawn
      - xor2_1 plus xnor2_1, 6.44
-     - effort limit spent; last conflict among A, AN, B, BB, BN,
-       XNI, XOI and Y at x = 1.15 um
+     - effort limit spent; last conflict among A, AN, B, BB, BN, X,
+       XNI, XOI and Y at x = 3.815 um
 
 The router works on li1 and on met1 along the tracks at y = 0.17 + 0.34 j
 um. Every via carries the cut rule's two mcons, either side by side along
 its track (0.54 um of li1 and 0.66 um of met1 along the track) or stacked
 across it, along a strap or a vertical li1 wire (0.54 um of li1 and 0.60 um
 of met1 across the track). Each port's route ends in a pin bar over two
-access points of the pin grid; the first way negotiates the bars with the
-nets, and a second way routes the nets first and lays the pins over them.
+access points of the pin grid within four pin pitches of the port's
+terminals; the first way negotiates the bars with the nets, and a second
+way routes the nets first and lays the pins over them.
 Where the router needs more room it widens the junction with the most
 conflicts by a site, at most once for every four columns and never fewer
 than twice, and adds sites at the right edge for pins. Its work on a cell
@@ -259,9 +260,9 @@ pins, ended at pass 13 with conflicts left (a probe run with the
 negotiation of commit 3a0523d, not part of CI).
 
 Synthesis times of that run, eight cells at a time on eight cores, are 1 to
-33 s for the drawn cases and 72 s for case_aoi22. A cell that does not route
-stops after 120 to 194 s, most of them at the effort limit, against the 20 s
-and 2 min expected of an 18- and a 32-device cell.
+26 s for the drawn cases. A cell that does not route stops after 96 to
+155 s, most of them at the effort limit, against the 20 s and 2 min
+expected of an 18- and a 32-device cell.
 
 Pictures of the drawn cells are in doc/cells, written from build/cases/gds
 by ``$PYTHON_EXE doc/cells/render.py build/cases/gds/NAME.gds
