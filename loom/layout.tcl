@@ -153,8 +153,8 @@ proc loom::route_placed {template placed classes growths passes} {
     return $second
 }
 
-# The second way: nets are negotiated first and each pin is then laid over its own net's
-# li1 where a legal place exists. A port that finds none has its pin fixed
+# The second way: nets are negotiated first and each pin is then laid over
+# its own net's li1 where a legal place exists. A port that finds none has its pin fixed
 # before routing in the next attempt, and a pin with no place at all grows
 # the cell by one site at its right edge, a counted number of times.
 proc loom::route_late_pins {template placed classes growths passes} {

@@ -374,6 +374,42 @@ proc loom::placement::try_column {v columns widths plan crossings xs state index
     return [dict create gate $gate pad $pad padli $padLi straps $straps lines $lines]
 }
 
+# The place of column index at or right of low, for one rule of exits, as
+# {score x jog shapes}, or "" where no jog finds one within 2 um. Coarse
+# steps of 0.04 um find a place, then single grid steps back find the least
+# one. Before a corridor the pad that leaves the next column the least
+# distance wins.
+proc loom::placement::best_place {v columns widths plan crossings corridors xs state index low jogs exits} {
+    dict with v {}
+    set best ""
+    foreach jog $jogs {
+        set shapes ""
+        for {set x $low} {$x < $low + 400} {incr x 8} {
+            set shapes [try_column $v $columns $widths $plan $crossings $xs $state $index $x $jog $exits]
+            if {$shapes ne ""} break
+        }
+        if {$shapes eq ""} continue
+        for {set back [expr {max($low, $x - 7)}]} {$back < $x} {incr back} {
+            set trial [try_column $v $columns $widths $plan $crossings $xs $state $index $back $jog $exits]
+            if {$trial ne ""} {
+                set x $back
+                set shapes $trial
+                break
+            }
+        }
+        set score $x
+        if {[dict exists $corridors [expr {$index + 1}]]} {
+            set score [expr {max($x + $contacted, $x + 2 * ($jog + $corridor))}]
+        }
+        # a pad pushed right costs the next column as much
+        set score [expr {max($score, $x + $jog)}]
+        if {$best eq "" || $score < [lindex $best 0]} {
+            set best [list $score $x $jog $shapes]
+        }
+    }
+    return $best
+}
+
 # Left-to-right compaction on the 0.005 um grid. Each column takes the least
 # x that the rows, poly.2, li.3 and the corridors allow, trying pad jogs of
 # up to 0.2 um either way. Before a corridor the pad that leaves the next
@@ -409,36 +445,12 @@ proc loom::placement::compact {v columns joins widths extra} {
             set low [expr {$low + [dict get $extra $index]}]
         }
 
-        # coarse steps of 0.04 um find a place, then single grid steps
-        # back find the least one
-        set best ""
-        foreach exits {all middle} {
-        if {$best ne ""} break
-        foreach jog $jogs {
-            set shapes ""
-            for {set x $low} {$x < $low + 400} {incr x 8} {
-                set shapes [try_column $v $columns $widths $plan $crossings $xs $state $index $x $jog $exits]
-                if {$shapes ne ""} break
-            }
-            if {$shapes eq ""} continue
-            for {set back [expr {max($low, $x - 7)}]} {$back < $x} {incr back} {
-                set trial [try_column $v $columns $widths $plan $crossings $xs $state $index $back $jog $exits]
-                if {$trial ne ""} {
-                    set x $back
-                    set shapes $trial
-                    break
-                }
-            }
-            set score $x
-            if {[dict exists $corridors [expr {$index + 1}]]} {
-                set score [expr {max($x + $contacted, $x + 2 * ($jog + $corridor))}]
-            }
-            # a pad pushed right costs the next column as much
-            set score [expr {max($score, $x + $jog)}]
-            if {$best eq "" || $score < [lindex $best 0]} {
-                set best [list $score $x $jog $shapes]
-            }
-        }
+        # every signal contact keeps its exit where the column allows it
+        set best [best_place $v $columns $widths $plan $crossings $corridors \
+            $xs $state $index $low $jogs all]
+        if {$best eq ""} {
+            set best [best_place $v $columns $widths $plan $crossings $corridors \
+                $xs $state $index $low $jogs middle]
         }
         if {$best eq ""} {error "column $index finds no place within 2 um of its least position"}
         lassign $best - x jog shapes

@@ -380,8 +380,8 @@ proc loom::routing::heap_pop {heapName} {
 # taken only where li1 is blocked. A step costs its length and 0.05 um,
 # and 0.1 um times the pressure for each other net that it crowds, all
 # times 1 + the history of the node (the passes in which it was fought
-# over); the pressure grows by half on every pass. A target with an arrival cost (a
-# pin bar that crowds other nets) is entered once that cost is paid.
+# over); the pressure grows by half on every pass. A target with an arrival
+# cost (a pin bar that crowds other nets) is entered once that cost is paid.
 proc loom::routing::search {sources targets net {arrival {}}} {
     variable state
     set heap {}
@@ -423,7 +423,6 @@ proc loom::routing::search {sources targets net {arrival {}}} {
         if {[string index $item 0] eq "@"} {
             set item [string range $item 1 end]
             set goal($item) 0
-            set rank -1
         } elseif {[info exists done($item)]} {
             continue
         }
@@ -753,9 +752,10 @@ proc loom::routing::describe {found} {
     return $text
 }
 
-# Routes every net again on every pass, each pass raising the price of
-# crowding, until no two nets crowd each other. The count of
-# passes is the limit.
+# Routes every net, then on each pass routes again the nets in conflict,
+# each pass raising the price of crowding, until no two nets crowd each
+# other. The count of passes is the limit, and ten passes in a row that find
+# no fewer conflicts end the negotiation.
 proc loom::routing::negotiate {terminals passes} {
     variable state
     set nets [dict keys $terminals]
