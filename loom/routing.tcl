@@ -15,8 +15,9 @@ namespace eval loom::routing {
 # Grid
 # ----------------------------------------------------------------------------
 
-# Nodes lie on the vertical lines that placement gives and on a 0.05 um
-# ladder of heights, with the gate contact and pin heights added. A node
+# Nodes lie on the vertical lines that placement gives and on a ladder of
+# heights (routing_rung in the template), with the gate contact, track,
+# terminal and pin heights added. A node
 # stands for a wire square, and conflicts are judged on real rectangles, so
 # the grid may be uneven.
 proc loom::routing::grid {template width xs {heights {}}} {
@@ -28,7 +29,8 @@ proc loom::routing::grid {template width xs {heights {}}} {
     set low [expr {[tval $template rails li_width] / 2 + $liSpace + $liHalf}]
     set high [expr {[tval $template row_height] - $low}]
     set ys {}
-    for {set y $low} {$y <= $high} {incr y 10} {lappend ys $y}
+    set rung [tval $template routing_rung]
+    for {set y $low} {$y <= $high} {incr y $rung} {lappend ys $y}
     lassign [dict get $template rows gate_cut] a b
     lappend ys [expr {([du $a] + [du $b]) / 2}]
     foreach y [concat [dict get $template rows tracks] $heights] {
@@ -73,6 +75,7 @@ proc loom::routing::grid {template width xs {heights {}}} {
     set state(effort_limit) [dict get $template routing_effort]
     set state(fixed) {}
     set state(reserve) {}
+    set state(routed) {}
     set state(pressure) 0.5
     set state(template) $template
 }
@@ -211,6 +214,15 @@ proc loom::routing::lay {layer rect net} {
         set layer metal1
     } else {
         lappend state(route,$net) [list $layer $rect $net]
+        # the bounding box of the net's route, for shape_crowd
+        lassign $rect x0 y0 x1 y1
+        if {![info exists state(box,$net)] || $state(box,$net) eq ""} {
+            set state(box,$net) $rect
+        } else {
+            lassign $state(box,$net) a0 b0 a1 b1
+            set state(box,$net) [list [expr {min($a0, $x0)}] [expr {min($b0, $y0)}] \
+                [expr {max($a1, $x1)}] [expr {max($b1, $y1)}]]
+        }
     }
     if {$layer ni {locali metal1}} return
     foreach item [near $layer $rect] {
@@ -224,6 +236,7 @@ proc loom::routing::lay {layer rect net} {
 
 proc loom::routing::rip {net} {
     variable state
+    if {$net ni $state(routed)} {lappend state(routed) $net}
     if {[info exists state(marks,$net)]} {
         foreach key $state(marks,$net) {
             dict incr state($key) $net -1
@@ -232,6 +245,7 @@ proc loom::routing::rip {net} {
     }
     set state(marks,$net) {}
     set state(route,$net) {}
+    set state(box,$net) ""
     set state(nodes,$net) {}
     set state(vias,$net) {}
     set state(keeps,$net) {}
@@ -318,7 +332,9 @@ proc loom::routing::via_open {ix iy net {kind h}} {
 }
 
 # A via that crowds other nets costs as much as a short wire through each of
-# them: the count is of nets, not of the nodes that its pads cover.
+# them: the count is of nets, not of the nodes that its pads cover. Other
+# nets' met1, li1 and mcons are also compared with the via's own shapes, so
+# that two via pads with no node between them are seen.
 proc loom::routing::via_crowd {ix iy net {kind h}} {
     variable state
     via_blockers $ix $iy $kind
@@ -329,8 +345,45 @@ proc loom::routing::via_crowd {ix iy net {kind h}} {
             if {$other ne $net} {lappend others $other}
         }
     }
+    # pads and cuts of other nets that come too close between two grid
+    # nodes are found from the rectangles themselves
+    lappend others {*}[shape_crowd $net [list metal1 [via_pad $ix $iy $kind] \
+        locali [via_li $ix $iy $kind] viali [via_cuts $ix $iy $kind]]]
     if {$others eq ""} {return 0}
     return [expr {$state(via_weight) * [llength [lsort -unique $others]]}]
+}
+
+# Other nets whose routed shapes come closer than the spacing to any of the
+# shapes given as layer and rectangle (a list of rectangles for viali).
+proc loom::routing::shape_crowd {net shapes} {
+    variable state
+    set found {}
+    # the shapes given lie within the first one, a via's met1 pad, grown by
+    # the largest spacing
+    lassign [dict get $shapes metal1] p0 q0 p1 q1
+    set reach [expr {max($state(space,metal1), $state(space,locali), $state(space,viali))}]
+    foreach other $state(routed) {
+        if {$other eq $net || $state(box,$other) eq ""} continue
+        lassign $state(box,$other) a0 b0 a1 b1
+        if {$a0 >= $p1 + $reach || $p0 >= $a1 + $reach || $b0 >= $q1 + $reach || $q0 >= $b1 + $reach} continue
+        foreach item $state(route,$other) {
+            lassign $item layer rect
+            if {![dict exists $shapes $layer]} continue
+            set mine [dict get $shapes $layer]
+            if {$layer eq "viali"} {
+                foreach cut $mine {
+                    if {[gap $cut $rect] < $state(space,viali)} {
+                        lappend found $other
+                        break
+                    }
+                }
+            } elseif {[gap $mine $rect] < $state(space,$layer)} {
+                lappend found $other
+            }
+            if {[lindex $found end] eq $other} break
+        }
+    }
+    return $found
 }
 
 # ----------------------------------------------------------------------------
@@ -658,24 +711,8 @@ proc loom::routing::conflicts {nets} {
             }
         }
     }
-    # via pads reach further than the node squares
-    foreach net $nets {
-        foreach item $state(route,$net) {
-            lassign $item layer rect
-            if {$layer ne "metal1"} continue
-            foreach other $nets {
-                if {$other eq $net} continue
-                foreach theirs $state(route,$other) {
-                    lassign $theirs otherLayer otherRect
-                    if {$otherLayer eq "metal1" && [gap $rect $otherRect] < $state(space,metal1)} {
-                        incr count
-                        lappend involved $net $other
-                        lappend places [expr {([lindex $rect 0] + [lindex $rect 2]) / 2}]
-                    }
-                }
-            }
-        }
-    }
+    # via pads and cuts can crowd another net's with no node between them
+    set count [expr {$count + [rect_conflicts $nets involved places]}]
     # a pin's access landing stays clear of every met1 shape and mcon of the
     # cell, its own net's included
     foreach net $nets {
@@ -699,6 +736,45 @@ proc loom::routing::conflicts {nets} {
         }
     }
     return [dict create count $count nets [lsort -unique $involved] places $places]
+}
+
+# met1 and mcons of two nets judged as rectangles, each pair once. The
+# nodes around both met1 shapes of a pair get history; a pair of mcons gets
+# none, because the search prices other nets' cuts at every via. li1 is
+# judged node by node above: its wires are made of node squares, and the
+# search prices a via's li1 against other nets' shapes.
+proc loom::routing::rect_conflicts {nets involvedName placesName} {
+    variable state
+    upvar 1 $involvedName involved $placesName places
+    set count 0
+    set total [llength $nets]
+    for {set i 0} {$i < $total} {incr i} {
+        set net [lindex $nets $i]
+        foreach item $state(route,$net) {
+            lassign $item layer rect
+            for {set j [expr {$i + 1}]} {$j < $total} {incr j} {
+                set other [lindex $nets $j]
+                foreach theirs $state(route,$other) {
+                    lassign $theirs otherLayer otherRect
+                    if {$otherLayer ne $layer || $layer eq "locali"} continue
+                    if {[gap $rect $otherRect] >= $state(space,$layer)} continue
+                    incr count
+                    lappend involved $net $other
+                    lappend places [expr {([lindex $rect 0] + [lindex $rect 2]) / 2}]
+                    if {$layer eq "viali"} continue
+                    foreach area [list $rect $otherRect] {
+                        foreach node [near $layer $area] {
+                            lassign $node ix iy
+                            set key history,$layer,$ix,$iy
+                            if {![info exists state($key)]} {set state($key) 0}
+                            set state($key) [expr {$state($key) + 1}]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $count
 }
 
 # Two shapes of one net closer than the spacing leave a notch, which is

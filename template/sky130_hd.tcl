@@ -108,6 +108,12 @@ dict set ::template widenings {
 # its search, over every pass, way, widening and added site; a cell that
 # spends it stops with that message and nothing is written.
 dict set ::template routing_effort 1500000
+
+# The router's nodes stand on a ladder of heights this far apart, with the
+# heights of tracks, terminals, gate contacts and pins added. Half the li1
+# pitch of 0.34 um routes the drawn cases at the widths of a 0.05 um ladder
+# with about half the node expansions (probe runs of all routing cases).
+dict set ::template routing_rung 0.17
 dict set ::template largest_fingers 16
 dict set ::template device_limits {
     nfet_w_standardc  0.36

@@ -376,6 +376,55 @@ test routing-via-3 {the met1 of a stacked via takes m1.5's end enclosure across 
     list [expr {$x1 - $x0}] [expr {$y1 - $y0}]
 } -result {58 120}
 
+# The ladder of node heights: 0.17 um apart from the lowest li1 centre that
+# clears the VGND rail's li1 (0.085 + 0.18 + 0.085 = 0.35 um), with the pin
+# height 0.51 um, the gate contact centre (1.16 um) and the others added
+test routing-rung-1 {the node heights stand 0.17 um apart with the added heights between} -body {
+    loom::routing::grid $::template 920 {200}
+    set ys $loom::routing::state(ys)
+    list [lrange $ys 0 3] [expr {232 in $ys}] [expr {[lindex $ys end] <= 544 - 70}]
+} -result {{70 102 104 138} 1 1}
+
+# A via's met1 pad (x 134 to 266 at node x = 200) and another net's met1
+# with no grid node between them: m1.2 plus its margin is 0.15 um (30
+# units), so a gap of 29 units crowds and one of 30 does not.
+proc pad_crowd {gap} {
+    loom::routing::grid $::template 920 {200 600} {0.85}
+    set iy [lsearch $loom::routing::state(ys) 170]
+    lassign [loom::routing::via_pad 0 $iy h] x0 y0 x1 y1
+    loom::routing::rip Q
+    loom::routing::lay metal1 [list [expr {$x1 + $gap}] $y0 [expr {$x1 + $gap + 28}] $y1] Q
+    list [expr {$x1 - $x0}] [loom::routing::via_crowd 0 $iy P h]
+}
+
+test routing-crowd-1 {a via pad 0.145 um from another net's met1 crowds it} -body {
+    pad_crowd 29
+} -result {132 4}
+
+test routing-crowd-2 {a via pad 0.15 um from another net's met1 does not} -body {
+    pad_crowd 30
+} -result {132 0}
+
+# Two nets' met1 rectangles are judged as rectangles once no node lies
+# between them: 0.145 um apart is a conflict, 0.15 um is not.
+proc rect_conflict {gap} {
+    loom::routing::grid $::template 920 {200 600} {0.85}
+    foreach net {P Q} {loom::routing::rip $net}
+    loom::routing::lay metal1 {134 147 266 193} P
+    loom::routing::lay metal1 [list [expr {266 + $gap}] 147 [expr {294 + $gap}] 193] Q
+    set involved {}
+    set places {}
+    list [loom::routing::rect_conflicts {P Q} involved places] [lsort -unique $involved]
+}
+
+test routing-crowd-3 {met1 of two nets 0.145 um apart is one conflict} -body {
+    rect_conflict 29
+} -result {1 {P Q}}
+
+test routing-crowd-4 {met1 of two nets 0.15 um apart is none} -body {
+    rect_conflict 30
+} -result {0 {}}
+
 # The price of a pin bar counts the other nets' nodes that it crowds, in
 # both orders of two bars
 test pins-price-1 {a bar over another net's wire costs more than a clear one, in both orders} -body {
