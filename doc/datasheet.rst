@@ -118,7 +118,7 @@ The routing cases in tests/cases/routing are sized at the finger limits and
 synthesised once each, with no retry. Their widths are listed in the table
 below against the kit cell of the same function, from the kit's LEF sizes.
 Widths, results and times come from ``make cases JOBS=8`` and ``make
-cells JOBS=8`` at commit d3c6633 on the 8-core machine of the project, and
+cells JOBS=8`` at commit f99af28 on the 8-core machine of the project, and
 from ``make signoff-cases`` (the run of ``signoff run signoff/cases.toml
 --only drc,lvs,lef,logic``) on that build: 6 of the 13 cases pass drc,
 lvs, lef and logic.
@@ -169,26 +169,26 @@ lvs, lef and logic.
      - 12
      - not drawn
      - xor2_1, 3.22
-     - effort limit spent; last conflict among A, AN, B, BN, N1, N2
-       and X at x = 0.23 um
+     - after two widenings A, AN, B, BN, N1, N2 and X still crowd
+       each other at x = 0.23 um
    * - case_maj3
      - 12
      - not drawn
      - maj3_1, 3.68
-     - after two widenings A, B, C, N2 and XN still crowd each
-       other at x = 2.41 um
+     - after two widenings A, B, C, P2 and XN still crowd each
+       other at x = 0.83 um
    * - case_xnor2
      - 12
      - not drawn
      - xnor2_1, 3.22
-     - effort limit spent; last conflict among A, AN, B, BN, N1,
-       N2, P2 and Y at x = 0.515 um
+     - after two widenings A, AN, B, BN, N1, N2 and Y still crowd
+       each other at x = 0.23 um
    * - case_ha
      - 18
      - not drawn
      - ha_1, 4.60
      - effort limit spent; last conflict among A, AN, B, BN, CN,
-       COUT, N1, N2, P2 and SUM at x = 0.69 um
+       COUT, N1, N2, P2 and SUM at x = 3.91 um
    * - case_mux2t
      - 12
      - not drawn
@@ -199,14 +199,14 @@ lvs, lef and logic.
      - 18
      - not drawn
      - xor2_1 plus xnor2_1, 6.44
-     - effort limit spent; last conflict among A, AN, B, BB, BN, X,
-       XNI, XOI and Y at x = 3.815 um
+     - effort limit spent; last conflict among A, AN, B, BB, BN,
+       XNI, XOI and Y at x = 1.15 um
    * - case_fa28
      - 28
      - not drawn
      - fa_1, 7.36
      - effort limit spent; last conflict among A, B, CIN, COUT,
-       COUTN, N2, N3, P3, SUM and SUMN at x = 0.655 um
+       COUTN, N2, N3, P2, P3 and SUMN at x = 0.985 um
    * - ex_mux2t_1
      - 12
      - not drawn
@@ -217,8 +217,8 @@ lvs, lef and logic.
      - 18
      - not drawn
      - xor2_1 plus xnor2_1, 6.44
-     - effort limit spent; last conflict among A, AN, B, BB, BN, X,
-       XNI, XOI and Y at x = 3.815 um
+     - effort limit spent; last conflict among A, AN, B, BB, BN,
+       XNI, XOI and Y at x = 1.15 um
 
 The router works on li1 and on met1 along the tracks at y = 0.17 + 0.34 j
 um. Every via carries the cut rule's two mcons, either side by side along
@@ -227,7 +227,17 @@ across it, along a strap or a vertical li1 wire (0.54 um of li1 and 0.60 um
 of met1 across the track). Each port's route ends in a pin bar over two
 access points of the pin grid within four pin pitches of the port's
 terminals; the first way negotiates the bars with the nets, and a second
-way routes the nets first and lays the pins over them.
+way routes the nets first and lays the pins over them. The search prices
+each via's met1 pad, li1 and cuts against the other nets' routed shapes as
+rectangles, and each pass judges the met1 and mcons of two nets as
+rectangles too, so two via pads with no node between them count as a
+conflict (tests routing-crowd-1 to -4). The nodes stand on the placement's
+vertical lines and on a ladder of heights 0.17 um apart (``routing_rung``
+in the template), with the heights of the tracks, terminals, gate contacts
+and pins added (test routing-rung-1). On the drawn cases the 0.17 um ladder
+gives the widths of the 0.05 um ladder that it replaced with about half the
+node expansions (tclsh runs of ``loom::synthesise`` on all thirteen cases
+with each ladder, on the router of f99af28).
 Where the router needs more room it widens the junction with the most
 conflicts by a site, at most once for every four columns and never fewer
 than twice, and adds sites at the right edge for pins. Its work on a cell
@@ -248,6 +258,11 @@ over the pfets. An nfet of 0.60 um or more carries two cuts whose strap
 reaches 0.805 um and closes the nfet track there. A net contacted in both
 rows crosses the band in a corridor that closes every li1 track at its x,
 so each net that crosses another's corridor needs met1 and two vias.
+Worked from the template's rules and margins (arithmetic, not a run), a
+two-mcon via fits on a net's own pfet strap at y = 1.87 um, on its own
+gate pad at 1.19 um where the neighbouring nfet straps hold one cut, and in
+its own corridor; a stacked via blocks the met1 tracks on either side of
+its own, and a via on an nfet strap needs a widened junction (finding G5).
 
 ex_mux2t_1 is re-sized for the row. Its output inverter is at the finger
 limits (nfet 0.63 um, pfet 0.985 um), the input and select inverters have
@@ -255,9 +270,15 @@ limits (nfet 0.63 um, pfet 0.985 um), the input and select inverters have
 least finger, because they drive only the gate of the output inverter. With
 common-gate columns its large network keeps one break. XN is contacted in
 both rows at the junction of the two transmission gates, and A0N, A1N and
-SN must each cross its corridor. A negotiation of its nets alone, without
-pins, ended at pass 13 with conflicts left (a probe run with the
-negotiation of commit 3a0523d, not part of CI).
+SN must each cross its corridor. Probe runs on the router of f99af28, not
+part of CI, negotiated its nets alone, without pins, for up to 40 passes:
+with every junction widened by two sites (10.58 um) the nets route at pass
+12, and with one site (8.28 um) conflicts are left. With pins, neither way
+of routing finds a route at the two-site placement. Widened one site at a
+time at the junction with the most conflicts, the nets alone route at
+12.42 um after 16 widenings (three times the kit's mux2_1), and those of
+ex_xorxnr2_1 still conflict at 11.50 um after 7 widenings, where that probe
+was stopped.
 
 Synthesis times of that run, eight cells at a time on eight cores, are 1 to
 26 s for the drawn cases. A cell that does not route stops after 96 to
