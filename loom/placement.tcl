@@ -331,10 +331,17 @@ proc loom::placement::try_column {v columns widths plan crossings xs state index
     set li [concat [dict get $state padli] [list $padLi] [dict get $state strapli]]
     set straps {}
     set facing [dict create]
+    # a contact at a row end can move outward, so it is placed after the
+    # contacts of the column that cannot, and moves away from their straps
+    set mine {}
     set number -1
     foreach contact $plan {
         incr number
         if {[dict get $contact at] != $index} continue
+        lappend mine [list [dict exists $contact end] $number $contact]
+    }
+    foreach item [lsort -integer -index 0 $mine] {
+        lassign $item - number contact
         set side [dict get $contact side]
         set sign [expr {$side eq "left" ? -1 : 1}]
         set strap ""

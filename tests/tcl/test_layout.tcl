@@ -145,6 +145,21 @@ proc place_two {second widths} {
     loom::placement::place $::template $columns $joins $widths {VPWR VGND}
 }
 
+# A row-end signal contact with two cuts on the left of a supply contact
+# that a break follows: the supply strap is placed first and the end strap
+# moves outward from it. With the end strap placed first, the 0.63 um nfet
+# (a 0.33 um strap for two cuts) left no place for the VGND strap, and
+# column 0 found no place within 2 um (the re-sized ex_xorxnr2_1 stopped so).
+test placement-end-1 {a two-cut signal contact at the left row end leaves room for the supply strap} -body {
+    set placed [place_two [dict create n [rowdev n2 Z VGND B] p [rowdev p2 Z VPWR B]] \
+        [dict create n1 126 p1 197 n2 84 p2 126]]
+    set cuts 0
+    foreach item [dict get $placed shapes] {
+        if {[dict get $item layer] eq "ndiffc" && [dict get $item net] eq "Y"} {incr cuts}
+    }
+    list [expr {[dict get $placed width] % 92}] $cuts
+} -result {0 2}
+
 proc pitch {placed} {
     set xs [dict get $placed xs]
     expr {[lindex $xs 1] - [lindex $xs 0]}
