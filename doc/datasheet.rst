@@ -117,8 +117,8 @@ licon is covered by the drc runs of section 4, not by the probe.
 The routing cases in tests/cases/routing are sized at the finger limits and
 synthesised once each, with no retry. Their widths are listed in the table
 below against the kit cell of the same function, from the kit's LEF sizes.
-Widths, results and times come from ``make cases JOBS=8`` and ``make
-cells JOBS=8`` at commit f99af28 on the 8-core machine of the project, and
+Widths and results come from ``make cases JOBS=4`` and ``make
+cells JOBS=2`` at commit 94ce5dc on the 8-core machine of the project, and
 from ``make signoff-cases`` (the run of ``signoff run signoff/cases.toml
 --only drc,lvs,lef,logic``) on that build: 6 of the 13 cases pass drc,
 lvs, lef and logic.
@@ -199,7 +199,7 @@ lvs, lef and logic.
      - 18
      - not drawn
      - xor2_1 plus xnor2_1, 6.44
-     - effort limit spent; last conflict among A, AN, B, BB, BN,
+     - effort limit spent; last conflict among A, AN, B, BB, BN, X,
        XNI, XOI and Y at x = 1.15 um
    * - case_fa28
      - 28
@@ -264,6 +264,13 @@ gate pad at 1.19 um where the neighbouring nfet straps hold one cut, and in
 its own corridor; a stacked via blocks the met1 tracks on either side of
 its own, and a via on an nfet strap needs a widened junction (finding G5).
 
+ex_xorxnr2_1 is re-sized for the row in the same way: its output inverters
+are at the finger limits, the AN and BB inverters have 0.42 um nfets and
+0.63 um pfets, the BN inverter, which also drives the BB inverter, has
+0.55 um and 0.82 um, and the eight transmission-gate devices are at the
+least finger. The reason for each size stands beside it in
+cells/ex_xorxnr2_1.spice.
+
 ex_mux2t_1 is re-sized for the row. Its output inverter is at the finger
 limits (nfet 0.63 um, pfet 0.985 um), the input and select inverters have
 0.42 um nfets and 0.63 um pfets, and the transmission gates are at the
@@ -277,13 +284,15 @@ with every junction widened by two sites (10.58 um) the nets route at pass
 of routing finds a route at the two-site placement. Widened one site at a
 time at the junction with the most conflicts, the nets alone route at
 12.42 um after 16 widenings (three times the kit's mux2_1), and those of
-ex_xorxnr2_1 still conflict at 11.50 um after 7 widenings, where that probe
-was stopped.
+ex_xorxnr2_1, with the sizes of the previous row, still conflict at
+11.50 um after 7 widenings, where that probe was stopped.
 
-Synthesis times of that run, eight cells at a time on eight cores, are 1 to
-26 s for the drawn cases. A cell that does not route stops after 96 to
-155 s, most of them at the effort limit, against the 20 s and 2 min
-expected of an 18- and a 32-device cell.
+Synthesis times of the CI run of commit b58e969 on a fresh clone, two
+cells at a time (JOBS=2), are 1 to 16 s for the drawn cases. A cell that
+does not route stops after 63 to 234 s, most of them at the effort limit,
+against the 20 s and 2 min expected of an 18- and a 32-device cell. That
+commit has the router of this build; the placement of a row-end contact
+and the sizes of ex_xorxnr2_1 changed after it.
 
 Pictures of the drawn cells are in doc/cells, written from build/cases/gds
 by ``$PYTHON_EXE doc/cells/render.py build/cases/gds/NAME.gds
