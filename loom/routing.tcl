@@ -17,9 +17,8 @@ namespace eval loom::routing {
 
 # Nodes lie on the vertical lines that placement gives and on a ladder of
 # heights (routing_rung in the template), with the gate contact, track,
-# terminal and pin heights added. A node
-# stands for a wire square, and conflicts are judged on real rectangles, so
-# the grid may be uneven.
+# terminal and pin heights added. A node stands for a wire square, and
+# conflicts are judged on real rectangles, so the grid may be uneven.
 proc loom::routing::grid {template width xs {heights {}}} {
     variable state
     array unset state
@@ -358,8 +357,8 @@ proc loom::routing::via_crowd {ix iy net {kind h}} {
 proc loom::routing::shape_crowd {net shapes} {
     variable state
     set found {}
-    # the shapes given lie within the first one, a via's met1 pad, grown by
-    # the largest spacing
+    # a via's li1 and cuts lie within its met1 pad, so a net whose route
+    # lies further than the largest spacing from the pad is passed over
     lassign [dict get $shapes metal1] p0 q0 p1 q1
     set reach [expr {max($state(space,metal1), $state(space,locali), $state(space,viali))}]
     foreach other $state(routed) {

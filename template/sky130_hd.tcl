@@ -110,9 +110,10 @@ dict set ::template widenings {
 dict set ::template routing_effort 1500000
 
 # The router's nodes stand on a ladder of heights this far apart, with the
-# heights of tracks, terminals, gate contacts and pins added. Half the li1
-# pitch of 0.34 um routes the drawn cases at the widths of a 0.05 um ladder
-# with about half the node expansions (probe runs of all routing cases).
+# heights of tracks, terminals, gate contacts and pins added. Half the kit's
+# track pitch of 0.34 um routes the drawn cases at the widths of a 0.05 um
+# ladder with about half the node expansions (tclsh runs of
+# loom::synthesise on the thirteen routing cases with each ladder).
 dict set ::template routing_rung 0.17
 dict set ::template largest_fingers 16
 dict set ::template device_limits {
