@@ -287,6 +287,25 @@ time at the junction with the most conflicts, the nets alone route at
 ex_xorxnr2_1, with the sizes of the previous row, still conflict at
 11.50 um after 7 widenings, where that probe was stopped.
 
+A second probe, also outside the repository and CI, asks whether any legal
+routing of a cell's nets (without pins) exists on the router's own grid:
+the nodes, the via sites and the spacing of every node square, run and via
+shape of two nets, as the router judges them, written as a satisfiability
+problem for z3 4.13 with one path from each net's first terminal to each
+other terminal. It finds routings of case_aoi22 and case_nand2 at their
+placed widths in under a second. For ex_mux2t_1 it proves that none exists
+at the placed width of 5.98 um, nor at any of the 16 widened placements
+tried up to 7.36 um. It finds one at three placements of 7.82 um (two
+sites added at the first three junctions, at the second to fourth, or
+0.6 um at every junction) and at 9.20 um. It proves that none exists for
+case_xor2 at 5.98 and 6.90 um and finds one at 9.20 um, and that none
+exists for the re-sized ex_xorxnr2_1 at its placed width of 8.74 um. The
+negotiation of the nets alone, up to 40 passes, ends with conflicts at the
+three 7.82 um placements of the mux and at the 9.20 um placement of
+case_xor2, and routes the mux at 9.20 um. On this row, then, the XOR family
+needs widening before any router can route it, and the negotiation misses
+routings that exist.
+
 Synthesis times of the CI run of commit b58e969 on a fresh clone, two
 cells at a time (JOBS=2), are 1 to 16 s for the drawn cases. A cell that
 does not route stops after 63 to 234 s, most of them at the effort limit,
