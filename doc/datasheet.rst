@@ -279,8 +279,9 @@ common-gate columns its large network keeps one break. XN is contacted in
 both rows at the junction of the two transmission gates, and A0N, A1N and
 SN must each cross its corridor. Probe runs on the router of f99af28, not
 part of CI, negotiated its nets alone, without pins, for up to 40 passes:
-with every junction widened by two sites (10.58 um) the nets route at pass
-12, and with one site (8.28 um) conflicts are left. With pins, neither way
+with two sites added at every junction (a placement of 9.20 um, as
+compaction takes up part of them) the nets route at pass 12, and with one
+site (6.90 um) conflicts are left. With pins, neither way
 of routing finds a route at the two-site placement. Widened one site at a
 time at the junction with the most conflicts, the nets alone route at
 12.42 um after 16 widenings (three times the kit's mux2_1), and those of
