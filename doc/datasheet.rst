@@ -307,6 +307,19 @@ case_xor2, and routes the mux at 9.20 um. On this row, then, the XOR family
 needs widening before any router can route it, and the negotiation misses
 routings that exist.
 
+With pins added to that probe (each port's route ends in one of the bars
+that the router offers, with its access landing clear of every met1 and
+mcon), ex_mux2t_1 has no routing at 5.98 um or at the three 7.82 um
+placements, and has one at 8.28 um (one site added at the first and last
+junctions, two at the three between) and at 9.20 um, where both ways of the
+router fail. The 8.28 um routing of a second solve, in which six notch
+fills that crowded other nets in the first answer are ruled out, was
+painted by loom's own paint and views
+on a scratch copy: signoff passed drc, abutment (15 junctions in 8 rows),
+lvs (12 devices and 8 ports), pex, lef, original and logic at both corners
+for it. The probe's scripts are kept on the branch probe/sat-routing, not
+in the product.
+
 Synthesis times of the CI run of commit b58e969 on a fresh clone, two
 cells at a time (JOBS=2), are 1 to 16 s for the drawn cases. A cell that
 does not route stops after 63 to 234 s, most of them at the effort limit,
