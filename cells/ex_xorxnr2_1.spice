@@ -5,7 +5,7 @@
 * The transmission-gate pairs follow the simultaneous XOR-XNOR generation
 * of section III of "Ultra-Low Voltage 4-to-2 Compressors for Near-Vth
 * Computing", with buffered inputs and outputs. The hvt pfet of each
-* inverter is 1.5 times its nfet for a balanced edge, as in ex_mux2t_1.
+* inverter is about 1.5 times its nfet for a balanced edge, as in ex_mux2t_1.
 
 .subckt ex_xorxnr2_1 A B VGND VNB VPB VPWR X Y
 
@@ -14,7 +14,8 @@
 XM1  AN  A   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XM2  AN  A   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 * BN drives the BB inverter and, through one transmission gate at a time,
-* the input of an output inverter, so its inverter is 1.3 times the others
+* the input of an output inverter, so its inverter is 1.3 times the AN and
+* BB inverters
 XM3  BN  B   VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
 XM4  BN  B   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.82 l=0.15
 * BB drives, through one transmission gate at a time, the input of an
