@@ -69,165 +69,17 @@ proc loom::route_setup {template placed classes width} {
     return [list $terminals $ports]
 }
 
-# Negotiates the nets, and where the negotiation ends with conflicts and
-# no net left without a route, routes them one at a time in a counted
-# number of orders. The result carries the message of a failure.
-proc loom::route_nets {terminals passes} {
-    set result [loom::routing::negotiate $terminals $passes]
-    if {![dict get $result ok] && [dict get $result net] eq ""} {
-        set result [loom::routing::sequential $terminals [expr {3 * [dict size $terminals]}]]
-    }
-    if {![dict get $result ok]} {
-        if {[dict get $result net] ne ""} {
-            dict set result failed "no route for net [dict get $result net]"
-        } else {
-            dict set result failed "nets [dict get $result conflict] still crowd each other after [dict get $result pass] passes"
-        }
-    }
-    return $result
-}
-
-# The first way: nets are negotiated with their pins, each port's route
-# ending in one of the pin bars that fit (loom::pins::targets). A port with
-# no bar at all, or a negotiation that fails, grows the cell by one site at
-# its right edge, a counted number of times.
-proc loom::route_with_pins {template placed classes growths passes} {
-    set site [tval $template site_width]
-    set failed ""
-    set places {}
-    set growth 0
-    while {$growth <= $growths} {
-        set width [expr {[dict get $placed width] + $growth * $site}]
-        lassign [route_setup $template $placed $classes $width] terminals ports
-
-        set failed ""
-        foreach port $ports {
-            set bars [loom::pins::targets $template $width $port [dict get $terminals $port]]
-            if {$bars eq ""} {
-                set failed "no place for pin $port"
-                break
-            }
-            set loom::routing::state(bars,$port) $bars
-        }
-        if {$failed ne ""} {
-            if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: $failed"}
-            incr growth
-            continue
-        }
-
-        set result [route_nets $terminals $passes]
-        if {![dict get $result ok]} {
-            set failed [dict get $result failed]
-            # the places of the first failure steer the widening
-            if {$places eq ""} {set places [dict get $result places]}
-            if {$growth < $growths} {
-                if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: $failed"}
-                incr growth
-                continue
-            }
-            return [dict create ok 0 failed $failed places $places]
-        }
-
-        set pins [dict create]
-        foreach port $ports {
-            dict set pins $port $loom::routing::state(pin,$port)
-        }
-        return [dict create ok 1 pins $pins width $width growth $growth \
-            passes [dict get $result pass] \
-            shapes [loom::routing::shapes [dict keys $terminals]]]
-    }
-    return [dict create ok 0 failed $failed places $places]
-}
-
-# Routing tries two ways and keeps the first that routes: pins as targets
-# of the negotiation, then pins laid over the routed nets. Each way has its
-# own count of passes and of added sites.
-proc loom::route_placed {template placed classes growths passes} {
-    set first [route_with_pins $template $placed $classes $growths $passes]
-    if {[dict get $first ok]} {return $first}
-    if {[info exists ::env(LOOM_TRACE)]} {puts "pins as targets: [dict get $first failed]"}
-    set second [route_late_pins $template $placed $classes $growths $passes]
-    if {[dict get $second ok]} {return $second}
-    # the places of the first way's conflicts steer the widening
-    if {[dict get $first places] ne ""} {return $first}
-    return $second
-}
-
-# The second way: nets are negotiated first and each pin is then laid over
-# its own net's li1 where a legal place exists. A port that finds none has its pin fixed
-# before routing in the next attempt, and a pin with no place at all grows
-# the cell by one site at its right edge, a counted number of times.
-proc loom::route_late_pins {template placed classes growths passes} {
-    set site [tval $template site_width]
-    set failed ""
-    set early {}
-    set attempt 0
-    set growth 0
-    while {$growth <= $growths} {
-        set width [expr {[dict get $placed width] + $growth * $site}]
-        lassign [route_setup $template $placed $classes $width] terminals ports
-
-        # pins fixed ahead of routing
-        set pins [dict create]
-        set failed ""
-        foreach port $early {
-            set pin [loom::pins::choose $template $width $port [dict get $terminals $port]]
-            if {$pin eq ""} {
-                set failed "no place for pin $port"
-                break
-            }
-            dict set pins $port $pin
-            dict lappend terminals $port [dict get $pin rect]
-        }
-        if {$failed ne ""} {
-            if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: $failed"}
-            incr growth
-            continue
-        }
-
-        set result [route_nets $terminals $passes]
-        if {![dict get $result ok] && $early ne "" && $growth < $growths} {
-            if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: no route with pins $early fixed"}
-            incr growth
-            continue
-        }
-        if {![dict get $result ok]} {
-            set failed [dict get $result failed]
-            return [dict create ok 0 failed $failed places [dict get $result places]]
-        }
-
-        # pins over the routed nets
-        set late {}
-        foreach port $ports {
-            if {[dict exists $pins $port]} continue
-            set pin [loom::pins::over_route $template $width $port]
-            if {$pin eq ""} {
-                lappend late $port
-            } else {
-                dict set pins $port $pin
-            }
-        }
-        if {$late eq ""} {
-            return [dict create ok 1 pins $pins width $width growth $growth \
-                passes [dict get $result pass] \
-                shapes [concat [loom::routing::shapes [dict keys $terminals]] \
-                    [lmap port [dict keys $pins] {list locali [dict get $pins $port rect] $port}]]]
-        }
-        if {[info exists ::env(LOOM_TRACE)]} {puts "width [expr {$width / 200.0}]: pins $late fixed ahead"}
-        lappend early {*}$late
-        if {[incr attempt] > [llength $ports]} {incr growth}
-    }
-    return [dict create ok 0 failed $failed places {}]
-}
-
-# Vertical grid lines: gates, pads, contacts and the pin grid, with a line
-# between any two that leave room for an li1 wire between them.
+# Vertical grid lines: pads and contacts, then the pin grid and the gates,
+# with a line between any two that leave room for an li1 wire between them.
+# A line closer than the template's merge distance to one kept before it is
+# dropped, because no two nets can use both.
 proc loom::routing_lines {template placed width} {
-    set lines [concat [dict get $placed xs] [dict get $placed pads]]
-    foreach contact [dict get $placed contacts] {lappend lines [dict get $contact x]}
+    set terminals [dict get $placed pads]
+    foreach contact [dict get $placed contacts] {lappend terminals [dict get $contact x]}
+    set pins {}
     set pitch [tval $template pins dx]
-    for {set x [tval $template pins x0]} {$x < $width} {incr x $pitch} {lappend lines $x}
-    set lines [lsort -integer -unique $lines]
+    for {set x [tval $template pins x0]} {$x < $width} {incr x $pitch} {lappend pins $x}
+    set lines [thin [list $terminals $pins [dict get $placed xs]] [tval $template routing merge]]
     set room [expr {[tval $template widths li] + [loom::routing::space $template {li li}]}]
     set result {}
     set before ""
@@ -240,6 +92,24 @@ proc loom::routing_lines {template placed width} {
     }
     set edge [expr {[tval $template widths li] / 2 + [loom::routing::space $template {li li}] / 2 + 1}]
     return [lmap x $result {expr {$x >= $edge && $x <= $width - $edge ? $x : [continue]}}]
+}
+
+# Grid lines from groups in order of rank. Every line of the first group is
+# kept; a line of a later group is kept only where no kept line lies closer
+# than merge.
+proc loom::thin {groups merge} {
+    set kept [lsort -integer -unique [lindex $groups 0]]
+    foreach group [lrange $groups 1 end] {
+        foreach x [lsort -integer -unique $group] {
+            set near 0
+            foreach other $kept {
+                if {abs($other - $x) < $merge} {set near 1; break}
+            }
+            if {!$near} {lappend kept $x}
+        }
+        set kept [lsort -integer $kept]
+    }
+    return $kept
 }
 
 # Centre heights of the li1 terminals, in um, so that every strap has nodes
@@ -255,28 +125,178 @@ proc loom::terminal_heights {placed} {
     return [lsort -real -unique $heights]
 }
 
-# The junction between two columns where most conflicts lie.
-# Among junctions with as many conflicts, the one widened least so far wins,
-# so that a net stuck at two places gets room at both.
-proc loom::worst_junction {xs places {extra {}}} {
-    set tally [dict create]
-    foreach x $places {
-        set index 1
-        while {$index < [llength $xs] - 1 && $x > [lindex $xs $index]} {incr index}
-        if {$index < [llength $xs]} {dict incr tally $index}
+# ----------------------------------------------------------------------------
+# Width search
+# ----------------------------------------------------------------------------
+
+# Demand of each junction: one, and one more for every signal net whose
+# terminals lie on both sides of it. Position n, past the last column, adds
+# room at the right edge and has a demand of one.
+proc loom::junction_demand {placed} {
+    set xs [dict get $placed xs]
+    set spans {}
+    dict for {net items} [dict get $placed terminals] {
+        if {$net in {VPWR VGND}} continue
+        set low 1e9
+        set high -1e9
+        foreach item $items {
+            lassign [lindex $item 1] x0 y0 x1 y1
+            set low [expr {min($low, $x0)}]
+            set high [expr {max($high, $x1)}]
+        }
+        lappend spans [list $low $high]
     }
-    set widened {{extra index} {
-        expr {[dict exists $extra $index] ? [dict get $extra $index] : 0}
-    }}
+    set demand [dict create]
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set x [expr {([lindex $xs [expr {$index - 1}]] + [lindex $xs $index]) / 2.0}]
+        set count 1
+        foreach span $spans {
+            if {[lindex $span 0] < $x && [lindex $span 1] > $x} {incr count}
+        }
+        dict set demand $index $count
+    }
+    dict set demand [llength $xs] 1
+    return $demand
+}
+
+# The next site goes to the junction with the highest demand per site that
+# it holds plus one, the lowest index among equals.
+proc loom::next_site {demand sites} {
     set best ""
-    dict for {index count} $tally {
-        if {$best eq "" || $count > [dict get $tally $best]
-                || ($count == [dict get $tally $best]
-                    && [apply $widened $extra $index] < [apply $widened $extra $best])} {
-            set best $index
+    dict for {index count} $demand {
+        set held [expr {[dict exists $sites $index] ? [dict get $sites $index] : 0}]
+        set score [expr {double($count) / ($held + 1)}]
+        if {$best eq "" || $score > [lindex $best 0]} {set best [list $score $index]}
+    }
+    return [lindex $best 1]
+}
+
+# A placement with sites added: junction sites go to the placer, sites at
+# the right edge widen the cell.
+proc loom::place_with {placer sites site} {
+    set extra [dict create]
+    set edge 0
+    set placed [{*}$placer {}]
+    set last [llength [dict get $placed xs]]
+    dict for {index count} $sites {
+        if {$index == $last} {
+            set edge $count
+        } else {
+            dict set extra $index [expr {$count * $site}]
         }
     }
-    return $best
+    if {[dict size $extra]} {set placed [{*}$placer $extra]}
+    return [list $placed [expr {[dict get $placed width] + $edge * $site}]]
+}
+
+# Widths are tried in increasing order, the compacted placement first, each
+# wider placement adding one site where next_site puts it. Every call of
+# the solver counts against the template's calls for the cell. The
+# compacted width is reported proved unroutable when its placement is unsat
+# and every placement with one site added is wider; any other unsat answer
+# decides its single placement only. A placement whose call ends unknown at
+# the rlimit has failed and never counts as unsat. The search goes on, and
+# every unknown answer doubles the sites added for the next placement.
+proc loom::search {template placer classes folder name} {
+    set limits [dict get $template routing]
+    set site [tval $template site_width]
+    set callsLeft [dict get $limits calls]
+    set absorbed 0
+    set step 1
+    set sites [dict create]
+    set trials {}
+    set demand ""
+    set compacted ""
+    set tried [dict create]
+    while 1 {
+        lassign [place_with $placer $sites $site] placed width
+        if {$compacted eq ""} {
+            set compacted $width
+            set demand [junction_demand $placed]
+        }
+        # a site that compaction absorbs gives a placement already tried
+        set signature [list $width [dict get $placed xs] [dict get $placed pads]]
+        if {[dict exists $tried $signature]} {
+            if {[incr absorbed] > [dict get $limits sites]} {
+                error "routing: added sites give no new placement\n[join [lmap item $trials {trial_line $item}] \n]"
+            }
+            dict incr sites [next_site $demand $sites]
+            continue
+        }
+        dict set tried $signature 1
+        lassign [route_setup $template $placed $classes $width] terminals ports
+        set bars [dict create]
+        foreach port $ports {
+            dict set bars $port [lrange [loom::pins::targets $template $width $port \
+                [dict get $terminals $port]] 0 [dict get $template pins offered]-1]
+        }
+        set added [expr {[dict size $sites] ? [tcl::mathop::+ {*}[dict values $sites]] : 0}]
+        set result [loom::routing::route $terminals $bars $folder $name-$added $limits $callsLeft]
+        incr callsLeft -[llength [dict get $result answers]]
+
+        set trial [dict create width $width sites $sites outcome [dict get $result outcome] \
+            reason [dict get $result reason] answers [dict get $result answers] proved 0 \
+            limit [dict get $limits rlimit]]
+        if {[dict get $result outcome] eq "unsat" && $added == 0} {
+            dict set trial proved [proved_alone $placer $demand $site $width]
+        }
+        lappend trials $trial
+        if {[info exists ::env(LOOM_TRACE)]} {puts [trial_line $trial]}
+
+        switch -- [dict get $result outcome] {
+            sat {
+                return [dict create placed $placed width $width shapes [dict get $result shapes] \
+                    pins [dict get $result pins] sites $sites compacted $compacted trials $trials]
+            }
+            calls {
+                error "routing: [dict get $result reason] after every call of the cell\n[join [lmap item $trials {trial_line $item}] \n]"
+            }
+        }
+        if {$added >= [dict get $limits sites] || $callsLeft <= 0} {
+            error "routing: no routing within [dict get $limits sites] added sites and [dict get $limits calls] calls\n[join [lmap item $trials {trial_line $item}] \n]"
+        }
+        if {[dict get $result outcome] eq "unknown"} {set step [expr {2 * $step}]}
+        for {set count 0} {$count < $step && $added + $count < [dict get $limits sites]} {incr count} {
+            dict incr sites [next_site $demand $sites]
+        }
+    }
+}
+
+# The compacted placement is the only one of its width when every
+# placement with one site added is wider.
+proc loom::proved_alone {placer demand site width} {
+    foreach index [dict keys $demand] {
+        lassign [place_with $placer [dict create $index 1] $site] placed wider
+        if {$wider <= $width} {return 0}
+    }
+    return 1
+}
+
+# One line for each placement tried, for the log and the benchmark.
+proc loom::trial_line {trial} {
+    set calls [dict get $trial answers]
+    set rlimit 0
+    set seconds 0.0
+    set vars 0
+    set clauses 0
+    foreach answer $calls {
+        incr rlimit [dict get $answer rlimit]
+        set seconds [expr {$seconds + [dict get $answer seconds]}]
+        set vars [dict get $answer vars]
+        set clauses [dict get $answer clauses]
+    }
+    set outcome [dict get $trial outcome]
+    if {$outcome eq "unknown"} {
+        set outcome "unknown at the rlimit of [dict get $trial limit], this placement failed"
+    } elseif {$outcome eq "unsat"} {
+        set outcome [expr {[dict get $trial proved] ? "unsat, width proved unroutable"
+            : "unsat, this placement only"}]
+        if {[dict get $trial reason] ne "unsat"} {append outcome " ([dict get $trial reason])"}
+    }
+    set where [expr {[dict size [dict get $trial sites]] ? "sites [dict get $trial sites]" : "compacted"}]
+    return [format "route: width %.2f um (%s): %s; %d calls, %d vars, %d clauses, rlimit %d, %.1f s" \
+        [expr {[dict get $trial width] / 200.0}] $where $outcome [llength $calls] $vars $clauses \
+        $rlimit $seconds]
 }
 
 # ----------------------------------------------------------------------------
@@ -286,7 +306,8 @@ proc loom::worst_junction {xs places {extra {}}} {
 # Two shapes of one net closer than the spacing would leave a notch, so the
 # gap between them is filled where they face each other. A fill can open a
 # notch of its own against a third shape, so the filling repeats, a counted
-# number of rounds.
+# number of rounds. A shape may carry a fourth element, the solver variables
+# that drew it, and a fill carries those of both its shapes.
 proc loom::fill_notches {template shapes} {
     set fills {}
     for {set round 0} {$round < 6} {incr round} {
@@ -303,16 +324,16 @@ proc loom::fill_round {template shapes} {
     set fills {}
     set count [llength $shapes]
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $shapes $i] layer a net
+        lassign [lindex $shapes $i] layer a net literals
         if {![dict exists $space $layer]} continue
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $shapes $j] otherLayer b otherNet
+            lassign [lindex $shapes $j] otherLayer b otherNet otherLiterals
             if {$otherLayer ne $layer || $otherNet ne $net} continue
             set distance [gap $a $b]
             if {$distance <= 0 || $distance >= [dict get $space $layer]} continue
             set fill [gap_fill $a $b]
             if {![covered $fill $layer $net [concat $shapes $fills]]} {
-                lappend fills [list $layer $fill $net]
+                lappend fills [list $layer $fill $net [lsort -integer -unique [concat $literals $otherLiterals]]]
             }
         }
     }
@@ -352,7 +373,7 @@ proc loom::gap_fill {a b} {
 # Chain
 # ----------------------------------------------------------------------------
 
-proc loom::synthesise {template path} {
+proc loom::synthesise {template path folder} {
     set netlist [loom::reader::read_subckt $path [dict create \
         least [dict get $template least_finger] lmin [dict get $template device_limits l] \
         limits [dict get $template finger_limit] largest [dict get $template largest_fingers]]]
@@ -377,46 +398,37 @@ proc loom::synthesise {template path} {
     }
     set classes [loom::port_classes $netlist]
 
-    set loom::routing::effort 0
-    set loom::routing::last ""
+    set placer [list loom::placement::place $template $columns $joins $widths $supplies]
+    set routed [search $template $placer $classes $folder [dict get $netlist name]]
+    set placed [dict get $routed placed]
 
-    # a junction that the router cannot clear is widened by one site, a
-    # counted number of times that grows with the columns
-    set extra [dict create]
-    set widenings 0
-    set unwidened ""
-    set allowed [expr {max([dict get $template widenings least],
-        ([llength $columns] + [dict get $template widenings per_columns] - 1)
-        / [dict get $template widenings per_columns])}]
-    while 1 {
-        set placed [loom::placement::place $template $columns $joins $widths $supplies $extra]
-        if {$unwidened eq ""} {set unwidened [dict get $placed width]}
-        set routed [route_placed $template $placed $classes 2 20]
-        if {[dict get $routed ok]} break
-        set junction [worst_junction [dict get $placed xs] [dict get $routed places] $extra]
-        if {$junction eq "" || $widenings >= $allowed} {
-            error "routing failed after $widenings widenings: [dict get $routed failed]"
-        }
-        if {[info exists ::env(LOOM_TRACE)]} {puts "widening junction $junction: [dict get $routed failed]"}
-        dict incr extra $junction [tval $template site_width]
-        incr widenings
-    }
-
-    set shapes [dict get $routed shapes]
-    lappend shapes {*}[fill_notches $template $shapes]
     set drawn {}
     foreach item [dict get $placed shapes] {
         if {[dict get $item layer] ni {locali metal1 viali}} {lappend drawn $item}
     }
-    foreach item $shapes {
+    foreach item [dict get $routed shapes] {
         lassign $item layer rect net
         lappend drawn [dict create layer $layer rect $rect net $net]
     }
 
-    return [dict create name [dict get $netlist name] ports $ports classes $classes \
+    # diffusion contacts with one cut, each with its reason
+    set single {}
+    foreach contact [dict get $placed contacts] {
+        if {[dict get $contact cuts] > 1} continue
+        set w [expr {[dict get $contact w] / 200.0}]
+        set beside [dict get $template cut_rule beside_wide]
+        if {[loom::placement::cuts_asked $template $w $beside] > 1} {
+            set reason "two cuts do not fit the strap"
+        } else {
+            set reason [format "finger %.3f um, under %.2f um" $w [dict get $template cut_rule two_cuts_wide]]
+        }
+        lappend single [dict create row [dict get $contact row] x [dict get $contact x] \
+            net [dict get $contact net] reason $reason]
+    }
+
+    return [dict create name [dict get $netlist name] ports $ports classes $classes single $single \
         shapes $drawn pins [dict get $routed pins] width [dict get $routed width] \
         height [dict get $placed height] columns $columns orders $orders breaks $breaks \
-        passes [dict get $routed passes] growth [dict get $routed growth] widenings $widenings \
-        widened [expr {[dict get $routed width] - [dict get $routed growth] * [tval $template site_width] - $unwidened}] \
-        fingers $fingers]
+        sites [dict get $routed sites] compacted [dict get $routed compacted] \
+        trials [dict get $routed trials] fingers $fingers]
 }

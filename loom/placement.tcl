@@ -33,8 +33,7 @@ proc loom::placement::values {template} {
     dict set v rail_li    [expr {[tval $template rails li_width] / 2}]
     dict set v height     [tval $template row_height]
     dict set v site       [tval $template site_width]
-    dict set v two_cuts   [tval $template cut_rule diff_two_cuts]
-    dict set v two_fit    [tval $template cut_rule two_cuts_fit]
+    dict set v two_fit    [cuts_asked $template 0 [dict get $template cut_rule beside_wide] two]
     dict set v poly_end   [tval $template extensions poly_end]
     dict set v past       [tval $template extensions diff_past_gate]
     dict set v keep_poly  [expr {[dict get $v space_poly] / 2}]
@@ -49,7 +48,7 @@ proc loom::placement::values {template} {
 # Strap choices for one diffusion contact, best first. Each is {cuts li}:
 # the licon rectangles and the li1 rectangle, centred on x = 0. An nfet strap
 # on VGND and a pfet strap on VPWR run into the rail; any other strap keeps
-# li.3 from the rail's li1. Two cuts need the finger width that two_cuts_fit
+# li.3 from the rail's li1. Two cuts need the finger width that two_fit
 # gives, and a narrow strap needs li.5's end enclosure along the finger, so a
 # non-supply strap with two cuts is 0.33 um wide. Straps that stay short come
 # first, because they leave li1 tracks free over each row (0.73 um over the
@@ -103,6 +102,17 @@ proc loom::placement::strap_options {v row w supply} {
         }
     }
     return $options
+}
+
+# The cuts that the cut rule asks for on a diffusion contact of width w with
+# beside um of diffusion beside its cuts, or with "two" the least width
+# that takes two. Lengths in um, the result in cuts or grid units.
+proc loom::placement::cuts_asked {template w beside {what cuts}} {
+    set rule [dict get $template cut_rule]
+    set least [expr {[du $beside] >= [du [dict get $rule beside_wide]]
+        ? [dict get $rule two_cuts_wide] : [dict get $rule two_cuts_narrow]}]
+    if {$what eq "two"} {return [du $least]}
+    return [expr {[du $w] >= [du $least] ? 2 : 1}]
 }
 
 proc loom::placement::shift {rect dx} {

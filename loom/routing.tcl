@@ -1,24 +1,21 @@
 # ============================================================================
-# routing.tcl                   Negotiated grid router on li1 and met1
+# routing.tcl                   Exact routing of one placement by z3
 # ============================================================================
 
 namespace eval loom::routing {
     namespace import ::loom::geometry::du ::loom::geometry::tval ::loom::geometry::gap
     variable state
-    # node expansions of the search since the synthesis of the cell began,
-    # and the nets and place of the last conflict judged
-    variable effort 0
-    variable last ""
 }
 
 # ----------------------------------------------------------------------------
 # Grid
 # ----------------------------------------------------------------------------
 
-# Nodes lie on the vertical lines that placement gives and on a ladder of
-# heights (routing_rung in the template), with the gate contact, track,
-# terminal and pin heights added. A node stands for a wire square, and
-# conflicts are judged on real rectangles, so the grid may be uneven.
+# Nodes lie on the vertical lines that placement gives and on the gate
+# contact, track, terminal and pin heights, with a ladder of heights
+# (routing_rung in the template) between them. A node stands for a wire
+# square, and spacings are judged on the real rectangles, so the grid may be
+# uneven.
 proc loom::routing::grid {template width xs {heights {}}} {
     variable state
     array unset state
@@ -27,21 +24,23 @@ proc loom::routing::grid {template width xs {heights {}}} {
     set liSpace [space $template {li li}]
     set low [expr {[tval $template rails li_width] / 2 + $liSpace + $liHalf}]
     set high [expr {[tval $template row_height] - $low}]
-    set ys {}
-    set rung [tval $template routing_rung]
-    for {set y $low} {$y <= $high} {incr y $rung} {lappend ys $y}
+    set fixed {}
     lassign [dict get $template rows gate_cut] a b
-    lappend ys [expr {([du $a] + [du $b]) / 2}]
+    lappend fixed [expr {([du $a] + [du $b]) / 2}]
     foreach y [concat [dict get $template rows tracks] $heights] {
         set y [du $y]
-        if {$y >= $low && $y <= $high} {lappend ys $y}
+        if {$y >= $low && $y <= $high} {lappend fixed $y}
     }
+    set pins {}
     set pinY [tval $template pins y0]
     while {$pinY <= $high} {
-        if {$pinY >= $low} {lappend ys $pinY}
+        if {$pinY >= $low} {lappend pins $pinY}
         incr pinY [tval $template pins dy]
     }
-    set ys [lsort -integer -unique $ys]
+    set ladder {}
+    set rung [tval $template routing_rung]
+    for {set y $low} {$y <= $high} {incr y $rung} {lappend ladder $y}
+    set ys [loom::thin [list [concat $fixed $pins] $ladder] [tval $template routing merge]]
 
     set state(width) $width
     set state(edge) [expr {$liSpace / 2 + 1}]
@@ -70,12 +69,8 @@ proc loom::routing::grid {template width xs {heights {}}} {
         if {$pinY >= $railEdge} {set state(track,[lsearch $ys $pinY]) 1}
         incr pinY [tval $template pins dy]
     }
-    set state(via_weight) 4
-    set state(effort_limit) [dict get $template routing_effort]
     set state(fixed) {}
     set state(reserve) {}
-    set state(routed) {}
-    set state(pressure) 0.5
     set state(template) $template
 }
 
@@ -145,7 +140,6 @@ proc loom::routing::near {layer rect} {
     set result {}
     lassign [span $state(xs) [expr {$x0 - $reach}] [expr {$x1 + $reach}]] ix0 ix1
     lassign [span $state(ys) [expr {$y0 - $reach}] [expr {$y1 + $reach}]] iy0 iy1
-    # the gap of each node square, worked out in line for speed
     set h $state(half,$layer)
     set space $state(space,$layer)
     set limit [expr {$space * $space}]
@@ -177,14 +171,13 @@ proc loom::routing::span {lines low high} {
 }
 
 # ----------------------------------------------------------------------------
-# Fixed and routed shapes
+# Fixed shapes
 # ----------------------------------------------------------------------------
 
-# Fixed shapes block the other nets for good. Routed shapes only add to the
-# cost of the nodes that they crowd, until the nets agree.
+# Fixed shapes are drawn by placement and block the other nets for good. A
+# reserved shape blocks them the same way but is not drawn.
 proc loom::routing::fix {layer rect net} {
     variable state
-    array unset state tnodes,*
     lappend state(fixed) [list $layer $rect $net]
     if {$layer ni {locali metal1}} return
     foreach item [near $layer $rect] {
@@ -193,62 +186,13 @@ proc loom::routing::fix {layer rect net} {
     }
 }
 
-# A reserved shape blocks the other nets like a fixed one but is not drawn,
-# as for the met1 landing of a pin's access point.
 proc loom::routing::reserve {layer rect net} {
     variable state
-    array unset state tnodes,*
     lappend state(reserve) [list $layer $rect $net]
     foreach item [near $layer $rect] {
         lassign $item ix iy
         lappend state(hard,$layer,$ix,$iy) $net
     }
-}
-
-proc loom::routing::lay {layer rect net} {
-    variable state
-    if {$layer eq "keep"} {
-        # a pin's access landing: kept clear of other nets' met1, not drawn
-        lappend state(keeps,$net) $rect
-        set layer metal1
-    } else {
-        lappend state(route,$net) [list $layer $rect $net]
-        # the bounding box of the net's route, for shape_crowd
-        lassign $rect x0 y0 x1 y1
-        if {![info exists state(box,$net)] || $state(box,$net) eq ""} {
-            set state(box,$net) $rect
-        } else {
-            lassign $state(box,$net) a0 b0 a1 b1
-            set state(box,$net) [list [expr {min($a0, $x0)}] [expr {min($b0, $y0)}] \
-                [expr {max($a1, $x1)}] [expr {max($b1, $y1)}]]
-        }
-    }
-    if {$layer ni {locali metal1}} return
-    foreach item [near $layer $rect] {
-        lassign $item ix iy
-        set key soft,$layer,$ix,$iy
-        if {![info exists state($key)]} {set state($key) [dict create]}
-        dict incr state($key) $net
-        lappend state(marks,$net) $key
-    }
-}
-
-proc loom::routing::rip {net} {
-    variable state
-    if {$net ni $state(routed)} {lappend state(routed) $net}
-    if {[info exists state(marks,$net)]} {
-        foreach key $state(marks,$net) {
-            dict incr state($key) $net -1
-            if {[dict get $state($key) $net] == 0} {dict unset state($key) $net}
-        }
-    }
-    set state(marks,$net) {}
-    set state(route,$net) {}
-    set state(box,$net) ""
-    set state(nodes,$net) {}
-    set state(vias,$net) {}
-    set state(keeps,$net) {}
-    set state(pin,$net) {}
 }
 
 proc loom::routing::open_for {layer ix iy net} {
@@ -260,672 +204,831 @@ proc loom::routing::open_for {layer ix iy net} {
     return 1
 }
 
-proc loom::routing::crowd {layer ix iy net} {
-    variable state
-    set key soft,$layer,$ix,$iy
-    if {![info exists state($key)]} {return 0}
-    set count [dict size $state($key)]
-    if {[dict exists $state($key) $net]} {incr count -1}
-    return $count
-}
-
-# Fixed shapes that forbid a via at a node are listed once per node: the nets
-# of fixed met1 near its pad and of fixed li1 near its li1, or "*" for a
-# fixed mcon within cut spacing. Spacings are judged corner to corner.
-proc loom::routing::via_blockers {ix iy {kind h}} {
-    variable state
-    set key viablock,$kind,$ix,$iy
-    if {[info exists state($key)]} {return $state($key)}
-    set pad [via_pad $ix $iy $kind]
-    set li [via_li $ix $iy $kind]
-    set cuts [via_cuts $ix $iy $kind]
-    set nets {}
-    # the via's li1 and met1 keep half their spacing from the cell edges
-    if {[lindex $li 0] < $state(edge) || [lindex $li 2] > $state(width) - $state(edge)
-            || [lindex $pad 0] < $state(space,metal1) / 2
-            || [lindex $pad 2] > $state(width) - $state(space,metal1) / 2} {
-        lappend nets "*"
-    }
-    foreach item [concat $state(fixed) $state(reserve)] {
-        lassign $item layer rect other
-        switch -- $layer {
-            metal1 {
-                if {[gap $rect $pad] < $state(space,metal1)} {lappend nets $other}
-            }
-            locali {
-                if {[gap $rect $li] < $state(space,locali)} {lappend nets $other}
-            }
-            viali {
-                foreach cut $cuts {
-                    if {[gap $rect $cut] < $state(space,viali)} {lappend nets "*"}
-                }
-            }
-        }
-    }
-    set state($key) [lsort -unique $nets]
-    set keys {}
-    foreach item [near metal1 $pad] {lappend keys soft,metal1,[lindex $item 0],[lindex $item 1]}
-    foreach item [near locali $li] {lappend keys soft,locali,[lindex $item 0],[lindex $item 1]}
-    set state(viakeys,$kind,$ix,$iy) $keys
-    return $state($key)
-}
-
-# A via of the net's own keeps ct.2 from its other vias unless it is the
-# same via.
-proc loom::routing::via_open {ix iy net {kind h}} {
-    variable state
-    if {![open_for locali $ix $iy $net] || ![open_for metal1 $ix $iy $net]} {return 0}
-    foreach other [via_blockers $ix $iy $kind] {
-        if {$other ne $net} {return 0}
-    }
-    set cuts [via_cuts $ix $iy $kind]
-    if {[info exists state(vias,$net)]} {
-        foreach rect $state(vias,$net) {
-            foreach cut $cuts {
-                if {$rect eq $cut} continue
-                if {[gap $rect $cut] < $state(space,viali)} {return 0}
-            }
-        }
-    }
-    return 1
-}
-
-# A via that crowds other nets costs as much as a short wire through each of
-# them: the count is of nets, not of the nodes that its pads cover. Other
-# nets' met1, li1 and mcons are also compared with the via's own shapes, so
-# that two via pads with no node between them are seen.
-proc loom::routing::via_crowd {ix iy net {kind h}} {
-    variable state
-    via_blockers $ix $iy $kind
-    set others {}
-    foreach key $state(viakeys,$kind,$ix,$iy) {
-        if {![info exists state($key)]} continue
-        foreach other [dict keys $state($key)] {
-            if {$other ne $net} {lappend others $other}
-        }
-    }
-    # pads and cuts of other nets that come too close between two grid
-    # nodes are found from the rectangles themselves
-    lappend others {*}[shape_crowd $net [list metal1 [via_pad $ix $iy $kind] \
-        locali [via_li $ix $iy $kind] viali [via_cuts $ix $iy $kind]]]
-    if {$others eq ""} {return 0}
-    return [expr {$state(via_weight) * [llength [lsort -unique $others]]}]
-}
-
-# Other nets whose routed shapes come closer than the spacing to any of the
-# shapes given as layer and rectangle (a list of rectangles for viali).
-proc loom::routing::shape_crowd {net shapes} {
-    variable state
-    set found {}
-    # a via's li1 and cuts lie within its met1 pad, so a net whose route
-    # lies further than the largest spacing from the pad is passed over
-    lassign [dict get $shapes metal1] p0 q0 p1 q1
-    set reach [expr {max($state(space,metal1), $state(space,locali), $state(space,viali))}]
-    foreach other $state(routed) {
-        if {$other eq $net || $state(box,$other) eq ""} continue
-        lassign $state(box,$other) a0 b0 a1 b1
-        if {$a0 >= $p1 + $reach || $p0 >= $a1 + $reach || $b0 >= $q1 + $reach || $q0 >= $b1 + $reach} continue
-        foreach item $state(route,$other) {
-            lassign $item layer rect
-            if {![dict exists $shapes $layer]} continue
-            set mine [dict get $shapes $layer]
-            if {$layer eq "viali"} {
-                foreach cut $mine {
-                    if {[gap $cut $rect] < $state(space,viali)} {
-                        lappend found $other
-                        break
-                    }
-                }
-            } elseif {[gap $mine $rect] < $state(space,$layer)} {
-                lappend found $other
-            }
-            if {[lindex $found end] eq $other} break
-        }
-    }
-    return $found
-}
-
-# ----------------------------------------------------------------------------
-# Search
-# ----------------------------------------------------------------------------
-
-proc loom::routing::heap_push {heapName cost item} {
-    upvar 1 $heapName heap
-    lappend heap [list $cost $item]
-    set child [expr {[llength $heap] - 1}]
-    while {$child > 0} {
-        set parent [expr {($child - 1) / 2}]
-        if {[lindex $heap $parent 0] <= $cost} break
-        set swap [lindex $heap $parent]
-        lset heap $parent [lindex $heap $child]
-        lset heap $child $swap
-        set child $parent
-    }
-}
-
-proc loom::routing::heap_pop {heapName} {
-    upvar 1 $heapName heap
-    set top [lindex $heap 0]
-    set last [lindex $heap end]
-    set heap [lreplace $heap end end]
-    set size [llength $heap]
-    if {$size == 0} {return $top}
-    lset heap 0 $last
-    set parent 0
-    while 1 {
-        set left [expr {2 * $parent + 1}]
-        set right [expr {$left + 1}]
-        set least $parent
-        if {$left < $size && [lindex $heap $left 0] < [lindex $heap $least 0]} {set least $left}
-        if {$right < $size && [lindex $heap $right 0] < [lindex $heap $least 0]} {set least $right}
-        if {$least == $parent} break
-        set swap [lindex $heap $parent]
-        lset heap $parent [lindex $heap $least]
-        lset heap $least $swap
-        set parent $least
-    }
-    return $top
-}
-
-# A* from a set of nodes to any target. met1 runs only along its tracks,
-# costs twice li1, and a via of either kind costs 2 um of li1, so met1 is
-# taken only where li1 is blocked. A step costs its length and 0.05 um,
-# and 0.1 um times the pressure for each other net that it crowds, all
-# times 1 + the history of the node (the passes in which it was fought
-# over); the pressure grows by half on every pass. A target with an arrival
-# cost (a pin bar that crowds other nets) is entered once that cost is paid.
-proc loom::routing::search {sources targets net {arrival {}}} {
-    variable state
-    set heap {}
-    array set cost {}
-    array set from {}
-    array set via {}
-    array set goal {}
-    foreach item $targets {set goal($item) 0}
-    dict for {item extra} $arrival {
-        if {[info exists goal($item)]} {set goal($item) $extra}
-    }
-    foreach item $sources {
-        set cost($item) 0
-        set from($item) ""
-        heap_push heap 0 $item
-    }
-    set tx0 1e9
-    set ty0 1e9
-    set tx1 -1e9
-    set ty1 -1e9
-    foreach item $targets {
-        lassign [split $item ,] layer ix iy
-        set x [lindex $state(xs) $ix]
-        set y [lindex $state(ys) $iy]
-        set tx0 [expr {min($tx0, $x)}]
-        set tx1 [expr {max($tx1, $x)}]
-        set ty0 [expr {min($ty0, $y)}]
-        set ty1 [expr {max($ty1, $y)}]
-    }
-    set penalty $state(pressure)
-    variable effort
-    while {[llength $heap]} {
-        if {[incr effort] > $state(effort_limit)} {
-            variable last
-            error "routing effort spent: $state(effort_limit) node expansions, last conflict: [expr {$last eq "" ? "none" : $last}]"
-        }
-        lassign [heap_pop heap] rank item
-        # a target with an arrival cost is entered once that cost is paid
-        if {[string index $item 0] eq "@"} {
-            set item [string range $item 1 end]
-            set goal($item) 0
-        } elseif {[info exists done($item)]} {
-            continue
-        }
-        set done($item) 1
-        set here $cost($item)
-        if {[info exists goal($item)] && $goal($item) > 0} {
-            heap_push heap [expr {$here + $goal($item)}] "@$item"
-        } elseif {[info exists goal($item)]} {
-            set path {}
-            set state(kinds) [dict create]
-            while {$item ne ""} {
-                lappend path $item
-                if {[info exists via($item)] && $via($item) ne ""} {
-                    dict set state(kinds) $item $via($item)
-                }
-                set item $from($item)
-            }
-            return [lreverse $path]
-        }
-        lassign [split $item ,] layer ix iy
-        set factor [expr {$layer eq "locali" ? 1.0 : 2.0}]
-        set moves {}
-        set directions [expr {$layer eq "locali" ? {1 0 -1 0 0 1 0 -1} : {1 0 -1 0}}]
-        foreach {dx dy} $directions {
-            set jx [expr {$ix + $dx}]
-            set jy [expr {$iy + $dy}]
-            if {$jx < 0 || $jy < 0 || $jx >= $state(nx) || $jy >= $state(ny)} continue
-            set step [expr {abs([lindex $state(xs) $jx] - [lindex $state(xs) $ix]) + \
-                abs([lindex $state(ys) $jy] - [lindex $state(ys) $iy])}]
-            lappend moves [list $layer $jx $jy [expr {$step * $factor}] ""]
-        }
-        if {[info exists state(track,$iy)]} {
-            set other [expr {$layer eq "locali" ? "metal1" : "locali"}]
-            lappend moves [list $other $ix $iy 400.0 h] [list $other $ix $iy 400.0 v]
-        }
-        foreach move $moves {
-            lassign $move toLayer jx jy step kind
-            set next "$toLayer,$jx,$jy"
-            if {![open_for $toLayer $jx $jy $net]} continue
-            if {$kind ne ""} {
-                if {![via_open $ix $iy $net $kind]} continue
-                set crowded [expr {[via_crowd $ix $iy $net $kind] + [crowd $toLayer $jx $jy $net]}]
-            } else {
-                set crowded [crowd $toLayer $jx $jy $net]
-            }
-            set key history,$toLayer,$jx,$jy
-            set past [expr {[info exists state($key)] ? $state($key) : 0}]
-            set total [expr {$here + (1.0 + $past) * ($step + 10.0 + 20.0 * $penalty * $crowded)}]
-            if {![info exists cost($next)] || $total < $cost($next)} {
-                set cost($next) $total
-                set from($next) $item
-                set via($next) $kind
-                set x [lindex $state(xs) $jx]
-                set y [lindex $state(ys) $jy]
-                set bound [expr {max(0, $tx0 - $x, $x - $tx1) + max(0, $ty0 - $y, $y - $ty1)}]
-                heap_push heap [expr {$total + $bound}] $next
-            }
-        }
-    }
-    return {}
-}
-
-# ----------------------------------------------------------------------------
-# Nets
-# ----------------------------------------------------------------------------
-
 # A terminal is entered only at nodes whose square lies wholly inside it, so
 # that a route never widens a terminal towards its neighbours.
 proc loom::routing::terminal_nodes {rect net} {
     variable state
-    set memo tnodes,$net,$rect
-    if {[info exists state($memo)]} {return $state($memo)}
     lassign $rect x0 y0 x1 y1
     set nodes {}
     foreach item [near locali $rect] {
         lassign $item ix iy inside
         lassign [square locali $ix $iy] a0 b0 a1 b1
         if {$a0 >= $x0 && $b0 >= $y0 && $a1 <= $x1 && $b1 <= $y1 && [open_for locali $ix $iy $net]} {
-            lappend nodes "locali,$ix,$iy"
+            lappend nodes "l,$ix,$iy"
         }
     }
-    set state($memo) $nodes
     return $nodes
 }
 
-# A path is laid as one rectangle for each straight run of a layer, with a
-# via where it changes layer.
-proc loom::routing::lay_path {path net} {
+# Nets of the fixed and reserved shapes that come within the spacing of any
+# of the shapes given as {layer rect}, and "*" for a shape that leaves the
+# cell's routing area or meets a fixed mcon, which blocks every net.
+proc loom::routing::blockers {shapes} {
     variable state
-    set run {}
-    set previous ""
-    foreach item $path {
-        lappend state(nodes,$net) $item
-        lassign [split $item ,] layer ix iy
-        if {$previous ne ""} {
-            lassign [split $previous ,] lastLayer lx ly
-            if {$lastLayer ne $layer} {
-                lay_run $run $net
-                set run {}
-                set kind [dict get $state(kinds) $item]
-                foreach cut [via_cuts $ix $iy $kind] {
-                    lappend state(vias,$net) $cut
-                    lay viali $cut $net
-                }
-                lay metal1 [via_pad $ix $iy $kind] $net
-                lay locali [via_li $ix $iy $kind] $net
-            } elseif {[llength $run] >= 2} {
-                lassign [split [lindex $run 0] ,] - fx fy
-                if {($fx == $ix && $lx == $ix) || ($fy == $iy && $ly == $iy)} {
-                    # the run goes on straight
-                } else {
-                    lay_run $run $net
-                    set run [list $previous]
+    set nets {}
+    foreach shape $shapes {
+        lassign $shape layer rect
+        lassign $rect x0 y0 x1 y1
+        if {$layer eq "locali" && ($x0 < $state(edge) || $x1 > $state(width) - $state(edge))} {
+            lappend nets "*"
+        }
+        if {$layer eq "metal1" && ($x0 < $state(space,metal1) / 2
+                || $x1 > $state(width) - $state(space,metal1) / 2)} {
+            lappend nets "*"
+        }
+        set space $state(space,$layer)
+        foreach bin [bins $x0 $x1 $space] {
+            if {![info exists state(fixbin,$layer,$bin)]} continue
+            foreach item $state(fixbin,$layer,$bin) {
+                lassign $item other otherNet
+                if {[gap $rect $other] < $space} {
+                    lappend nets [expr {$layer eq "viali" ? "*" : $otherNet}]
                 }
             }
         }
-        lappend run $item
-        set previous $item
     }
-    lay_run $run $net
+    return [lsort -unique $nets]
 }
 
-proc loom::routing::lay_run {run net} {
-    if {$run eq ""} return
-    lassign [split [lindex $run 0] ,] layer ax ay
-    lassign [split [lindex $run end] ,] - bx by
+# Shapes are found through bins of 0.5 um in x.
+proc loom::routing::bins {x0 x1 reach} {
+    set first [expr {($x0 - $reach) / 100}]
+    set last [expr {($x1 + $reach) / 100}]
+    set result {}
+    for {set bin $first} {$bin <= $last} {incr bin} {lappend result $bin}
+    return $result
+}
+
+proc loom::routing::bin_fixed {} {
+    variable state
+    array unset state fixbin,*
+    foreach item [concat $state(fixed) $state(reserve)] {
+        lassign $item layer rect net
+        lassign $rect x0 y0 x1 y1
+        for {set bin [expr {$x0 / 100}]} {$bin <= $x1 / 100} {incr bin} {
+            lappend state(fixbin,$layer,$bin) [list $rect $net]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Items
+# ----------------------------------------------------------------------------
+
+# An item is a piece of wire that one net may own: an li1 step between two
+# neighbouring nodes in either direction, a met1 step along a track, or a
+# via of either kind at a track node. Each has its drawn shapes, the two
+# nodes that it joins, and the nets of fixed shapes that forbid it.
+proc loom::routing::items {} {
+    variable state
+    bin_fixed
+    set state(items) 0
+    for {set ix 0} {$ix < $state(nx)} {incr ix} {
+        for {set iy 0} {$iy < $state(ny)} {incr iy} {
+            if {$ix + 1 < $state(nx)} {
+                add_item locali l,$ix,$iy l,[expr {$ix + 1}],$iy \
+                    [list [list locali [step_rect locali $ix $iy [expr {$ix + 1}] $iy]]]
+            }
+            if {$iy + 1 < $state(ny)} {
+                add_item locali l,$ix,$iy l,$ix,[expr {$iy + 1}] \
+                    [list [list locali [step_rect locali $ix $iy $ix [expr {$iy + 1}]]]]
+            }
+            if {![info exists state(track,$iy)]} continue
+            if {$ix + 1 < $state(nx)} {
+                add_item metal1 m,$ix,$iy m,[expr {$ix + 1}],$iy \
+                    [list [list metal1 [step_rect metal1 $ix $iy [expr {$ix + 1}] $iy]]]
+            }
+            foreach kind {h v} {
+                set shapes [list [list metal1 [via_pad $ix $iy $kind]] \
+                    [list locali [via_li $ix $iy $kind]]]
+                foreach cut [via_cuts $ix $iy $kind] {lappend shapes [list viali $cut]}
+                add_item via$kind l,$ix,$iy m,$ix,$iy $shapes
+            }
+        }
+    }
+}
+
+# The x-span of an item's shapes.
+proc loom::routing::item_span {id} {
+    variable state
+    if {[info exists state(span,$id)]} {return $state(span,$id)}
+    set x0 1e9
+    set x1 -1e9
+    foreach shape [lindex $state(item,$id) 3] {
+        lassign $shape layer rect
+        set x0 [expr {min($x0, [lindex $rect 0])}]
+        set x1 [expr {max($x1, [lindex $rect 2])}]
+    }
+    set state(span,$id) [list $x0 $x1]
+    return $state(span,$id)
+}
+
+proc loom::routing::step_rect {layer ax ay bx by} {
     lassign [square $layer $ax $ay] a0 b0 a1 b1
     lassign [square $layer $bx $by] c0 d0 c1 d1
-    lay $layer [list [expr {min($a0, $c0)}] [expr {min($b0, $d0)}] \
-        [expr {max($a1, $c1)}] [expr {max($b1, $d1)}]] $net
+    return [list [expr {min($a0, $c0)}] [expr {min($b0, $d0)}] \
+        [expr {max($a1, $c1)}] [expr {max($b1, $d1)}]]
 }
 
-# The price of ending a port's route in a pin bar: the nodes of other
-# nets' routes that the bar and its access landing would crowd, priced like
-# wire through them, and the history of those nodes.
-proc loom::routing::bar_price {net bar} {
+proc loom::routing::add_item {kind a b shapes} {
     variable state
-    lassign $bar rect access landing
-    set count 0
-    set past 0
-    foreach layer {locali metal1} area [list $rect $landing] {
-        foreach item [near $layer $area] {
-            lassign $item ix iy
-            if {[crowd $layer $ix $iy $net] > 0} {incr count}
-            set key history,$layer,$ix,$iy
-            if {[info exists state($key)]} {incr past $state($key)}
+    set id [incr state(items)]
+    set state(item,$id) [list $kind $a $b $shapes [blockers $shapes]]
+    lappend state(at,$a) $id
+    lappend state(at,$b) $id
+}
+
+# ----------------------------------------------------------------------------
+# Problem
+# ----------------------------------------------------------------------------
+
+# Boolean variables are numbered from 1 and named by a key.
+proc loom::routing::var {key} {
+    variable state
+    if {![info exists state(var,$key)]} {
+        set state(var,$key) [incr state(vars)]
+        set state(name,$state(vars)) $key
+    }
+    return $state(var,$key)
+}
+
+proc loom::routing::clause {literals} {
+    variable state
+    lappend state(clauses) $literals
+}
+
+# At most one literal of a list is true.
+proc loom::routing::at_most_one {literals} {
+    set count [llength $literals]
+    if {$count <= 6} {
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                clause [list [expr {-[lindex $literals $i]}] [expr {-[lindex $literals $j]}]]
+            }
         }
+        return
     }
-    return [expr {20.0 * (1.0 + $past) * (1.0 + $state(pressure) * $count) - 20.0}]
+    # sequential counter for long lists
+    set previous ""
+    foreach literal $literals {
+        set sum [var "amo,[incr ::loom::routing::state(counters)]"]
+        clause [list [expr {-$literal}] $sum]
+        if {$previous ne ""} {
+            clause [list [expr {-$previous}] $sum]
+            clause [list [expr {-$previous}] [expr {-$literal}]]
+        }
+        set previous $sum
+    }
 }
 
-# Connects the terminals of one net, nearest first from the first terminal.
-# A port also reaches one of its pin bars: the first bar that the route
-# enters is laid whole, with its access landing kept clear of met1.
-proc loom::routing::route_net {net rects} {
-    variable state
-    rip $net
-    set groups {}
-    foreach rect $rects {
-        set nodes [terminal_nodes $rect $net]
-        if {$nodes eq ""} {return 0}
-        lappend groups $nodes
+# The literals of a node in one commodity sum to 0 or 2: a path passes
+# through the node or leaves it alone.
+proc loom::routing::through {literals} {
+    set count [llength $literals]
+    if {$count == 0} return
+    if {$count == 1} {
+        clause [list [expr {-[lindex $literals 0]}]]
+        return
     }
-    set bars [expr {[info exists state(bars,$net)] ? $state(bars,$net) : {}}]
-    set barOf [dict create]
-    set arrival [dict create]
-    if {$bars ne ""} {
-        set nodes {}
-        set index 0
-        foreach bar $bars {
-            set price [bar_price $net $bar]
-            foreach node [terminal_nodes [lindex $bar 0] $net] {
-                if {![dict exists $barOf $node] || $price < [dict get $arrival $node]} {
-                    if {![dict exists $barOf $node]} {lappend nodes $node}
-                    dict set barOf $node $index
-                    dict set arrival $node $price
+    foreach literal $literals {
+        set others [lsearch -all -inline -not -exact $literals $literal]
+        clause [concat [list [expr {-$literal}]] $others]
+    }
+    if {$count <= 7} {
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                for {set k [expr {$j + 1}]} {$k < $count} {incr k} {
+                    clause [list [expr {-[lindex $literals $i]}] [expr {-[lindex $literals $j]}] \
+                        [expr {-[lindex $literals $k]}]]
                 }
             }
-            incr index
         }
-        if {$nodes eq ""} {return 0}
-        lappend groups $nodes
+        return
     }
-    set tree [lindex $groups 0]
-    set rest [lrange $groups 1 end]
-    while {[llength $rest]} {
-        set targets {}
-        foreach group $rest {lappend targets {*}$group}
-        set path [search $tree $targets $net $arrival]
-        if {$path eq ""} {return 0}
-        lay_path $path $net
-        set reached [lindex $path end]
-        if {[dict exists $barOf $reached]} {
-            lassign [lindex $bars [dict get $barOf $reached]] rect access landing
-            lay locali $rect $net
-            lay keep $landing $net
-            set state(pin,$net) [dict create rect $rect access $access]
-            set barNodes [terminal_nodes $rect $net]
-            lappend state(nodes,$net) {*}$barNodes
-            lappend tree {*}$barNodes
+    # at most two by a sequential counter of two bits
+    set one ""
+    set two ""
+    foreach literal $literals {
+        set id [incr ::loom::routing::state(counters)]
+        set nextOne [var "one,$id"]
+        set nextTwo [var "two,$id"]
+        clause [list [expr {-$literal}] $nextOne]
+        if {$one ne ""} {
+            clause [list [expr {-$one}] $nextOne]
+            clause [list [expr {-$two}] $nextTwo]
+            clause [list [expr {-$literal}] [expr {-$one}] $nextTwo]
+            clause [list [expr {-$literal}] [expr {-$two}]]
         }
-        set remaining {}
-        foreach group $rest {
-            if {$reached in $group} {
-                if {![dict exists $barOf $reached]} {lappend tree {*}$group}
-            } else {
-                lappend remaining $group
-            }
-        }
-        set rest $remaining
-        lappend tree {*}$path
+        set one $nextOne
+        set two $nextTwo
     }
-    return 1
 }
 
-# Nodes of a net's route that another net crowds, each given more history.
-# Returns the count, the nets involved and the x of every conflict.
-proc loom::routing::conflicts {nets} {
+proc loom::routing::exactly_one {literals} {
+    clause $literals
+    at_most_one $literals
+}
+
+# Writes the routing of the current grid as clauses. terminals holds the
+# li1 rectangles of each signal net, bars the pin bars offered to each port
+# as {rect access landing}. Returns "" or the reason why no routing can
+# exist before the solver is asked (a terminal with no node inside it).
+proc loom::routing::problem {terminals bars} {
     variable state
-    set count 0
-    set involved {}
-    set places {}
+    array unset state var,*
+    array unset state name,*
+    array unset state window*
+    array unset state span,*
+    set state(vars) 0
+    set state(counters) 0
+    set state(clauses) {}
+    set state(window) [tval $state(template) routing window]
+    items
+
+    # nets that need a route: two terminals or more, or a terminal and a pin
+    set nets {}
+    dict for {net rects} $terminals {
+        set ends [expr {[llength $rects] + ([dict exists $bars $net] ? 1 : 0)}]
+        if {$ends >= 2} {lappend nets $net}
+    }
+    set state(nets) $nets
+
+    # each commodity keeps within the x-span of its two ends widened by the
+    # window margin, and a net within the union of its commodities' windows
+    set margin $state(window)
     foreach net $nets {
-        foreach item $state(nodes,$net) {
-            lassign [split $item ,] layer ix iy
-            if {[crowd $layer $ix $iy $net] > 0} {
-                incr count
-                lappend involved $net {*}[dict keys $state(soft,$layer,$ix,$iy)]
-                lappend places [lindex $state(xs) $ix]
-                set key history,$layer,$ix,$iy
-                if {![info exists state($key)]} {set state($key) 0}
-                set state($key) [expr {$state($key) + 1}]
+        set rects [dict get $terminals $net]
+        set ends {}
+        foreach rect [lrange $rects 1 end] {lappend ends [list $rect]}
+        if {[dict exists $bars $net]} {lappend ends [lmap bar [dict get $bars $net] {lindex $bar 0}]}
+        set low 1e9
+        set high -1e9
+        foreach end $ends {
+            set x0 [lindex $rects 0 0]
+            set x1 [lindex $rects 0 2]
+            foreach rect $end {
+                set x0 [expr {min($x0, [lindex $rect 0])}]
+                set x1 [expr {max($x1, [lindex $rect 2])}]
+            }
+            lappend state(windows,$net) [list [expr {$x0 - $margin}] [expr {$x1 + $margin}]]
+            set low [expr {min($low, $x0 - $margin)}]
+            set high [expr {max($high, $x1 + $margin)}]
+        }
+        set state(window,$net) [list $low $high]
+    }
+
+    # ownership of each item by the nets that it does not crowd, within
+    # their windows
+    for {set id 1} {$id <= $state(items)} {incr id} {
+        set block [lindex $state(item,$id) 4]
+        if {"*" in $block} {
+            set state(owners,$id) {}
+            continue
+        }
+        set owners {}
+        lassign [item_span $id] x0 x1
+        foreach net $nets {
+            lassign $state(window,$net) low high
+            if {$x0 < $low || $x1 > $high} continue
+            if {[llength $block] == 0 || ([llength $block] == 1 && [lindex $block 0] eq $net)} {
+                lappend owners $net
+            }
+        }
+        set state(owners,$id) $owners
+        if {$owners eq ""} continue
+        set literals [lmap net $owners {var x,$id,$net}]
+        if {[llength $literals] == 1} {
+            set state(used,$id) [lindex $literals 0]
+        } else {
+            set state(used,$id) [var u,$id]
+            foreach literal $literals {clause [list [expr {-$literal}] $state(used,$id)]}
+            at_most_one $literals
+        }
+    }
+
+    # pin bars: one for each port
+    set state(ports) [dict keys $bars]
+    dict for {port list} $bars {
+        set literals {}
+        set index 0
+        foreach bar $list {
+            set state(bar,$port,$index) $bar
+            lappend literals [var s,$port,$index]
+            incr index
+        }
+        set state(barcount,$port) $index
+        if {$literals eq ""} {return "port $port has no pin bar"}
+        exactly_one $literals
+    }
+
+    spacing_clauses
+    bar_clauses
+    foreach net $nets {
+        set reason [connect $net [dict get $terminals $net]]
+        if {$reason ne ""} {return $reason}
+    }
+    return ""
+}
+
+# Items of two nets that come closer than a spacing, corner to corner, are
+# never owned by two nets: where one is owned by net A, the other is owned
+# by A or by no net. Two vias whose cuts come closer than ct.2 plus its
+# margin are excluded outright, whichever nets own them, so two vias of one
+# net on neighbouring tracks keep the cut spacing too.
+proc loom::routing::spacing_clauses {} {
+    variable state
+    array unset state shapebin,*
+    for {set id 1} {$id <= $state(items)} {incr id} {
+        if {$state(owners,$id) eq ""} continue
+        foreach shape [lindex $state(item,$id) 3] {
+            lassign $shape layer rect
+            lassign $rect x0 y0 x1 y1
+            for {set bin [expr {$x0 / 100}]} {$bin <= $x1 / 100} {incr bin} {
+                lappend state(shapebin,$layer,$bin) [list $id $rect]
             }
         }
     }
-    # via pads and cuts can crowd another net's with no node between them
-    set count [expr {$count + [rect_conflicts $nets involved places]}]
-    # a pin's access landing stays clear of every met1 shape and mcon of the
-    # cell, its own net's included
-    foreach net $nets {
-        if {![info exists state(keeps,$net)]} continue
-        foreach keep $state(keeps,$net) {
-            lassign $state(pin,$net) - rect - access
+    set state(pairs) 0
+    for {set id 1} {$id <= $state(items)} {incr id} {
+        if {$state(owners,$id) eq ""} continue
+        set seen [dict create]
+        foreach shape [lindex $state(item,$id) 3] {
+            lassign $shape layer rect
+            lassign $rect x0 y0 x1 y1
+            set space $state(space,$layer)
+            foreach bin [bins $x0 $x1 $space] {
+                if {![info exists state(shapebin,$layer,$bin)]} continue
+                foreach entry $state(shapebin,$layer,$bin) {
+                    lassign $entry other otherRect
+                    if {$other <= $id || [dict exists $seen $other]} continue
+                    if {[gap $rect $otherRect] >= $space} continue
+                    dict set seen $other $layer
+                }
+            }
+        }
+        dict for {other layer} $seen {
+            incr state(pairs)
+            if {$layer eq "viali" || ([dict exists $seen $other] && [cuts_crowd $id $other])} {
+                clause [list [expr {-$state(used,$id)}] [expr {-$state(used,$other)}]]
+                continue
+            }
+            foreach net $state(owners,$id) {
+                set literal [var x,$id,$net]
+                if {$net in $state(owners,$other)} {
+                    clause [list [expr {-$literal}] [expr {-$state(used,$other)}] [var x,$other,$net]]
+                } else {
+                    clause [list [expr {-$literal}] [expr {-$state(used,$other)}]]
+                }
+            }
+            foreach net $state(owners,$other) {
+                if {$net in $state(owners,$id)} continue
+                clause [list [expr {-[var x,$other,$net]}] [expr {-$state(used,$id)}]]
+            }
+        }
+    }
+}
+
+proc loom::routing::cuts_crowd {a b} {
+    variable state
+    foreach shape [lindex $state(item,$a) 3] {
+        lassign $shape layer rect
+        if {$layer ne "viali"} continue
+        foreach other [lindex $state(item,$b) 3] {
+            lassign $other otherLayer otherRect
+            if {$otherLayer eq "viali" && [gap $rect $otherRect] < $state(space,viali)} {return 1}
+        }
+    }
+    return 0
+}
+
+# A chosen bar is drawn on li1 and keeps li.3 from other nets. Its access
+# landing keeps m1.2 from every met1 of the cell and its mcon keeps ct.2
+# from every via, its own net's included, so that a router can land there.
+proc loom::routing::bar_clauses {} {
+    variable state
+    set shapes {}
+    foreach port $state(ports) {
+        for {set index 0} {$index < $state(barcount,$port)} {incr index} {
+            lassign $state(bar,$port,$index) rect access landing
             lassign $access px py
             set h $state(cut)
             set cut [list [expr {$px - $h}] [expr {$py - $h}] [expr {$px + $h}] [expr {$py + $h}]]
-            foreach other $nets {
-                foreach theirs $state(route,$other) {
-                    lassign $theirs otherLayer otherRect
-                    if {($otherLayer eq "metal1" && [gap $keep $otherRect] < $state(space,metal1))
-                            || ($otherLayer eq "viali" && [gap $cut $otherRect] < $state(space,viali))} {
-                        incr count
-                        lappend involved $net $other
-                        lappend places $px
-                    }
-                }
-            }
-        }
-    }
-    return [dict create count $count nets [lsort -unique $involved] places $places]
-}
-
-# met1 and mcons of two nets judged as rectangles, each pair once. The
-# nodes around both met1 shapes of a pair get history; a pair of mcons gets
-# none, because the search prices other nets' cuts at every via. li1 is
-# judged node by node above: its wires are made of node squares, and the
-# search prices a via's li1 against other nets' shapes.
-proc loom::routing::rect_conflicts {nets involvedName placesName} {
-    variable state
-    upvar 1 $involvedName involved $placesName places
-    set count 0
-    set total [llength $nets]
-    for {set i 0} {$i < $total} {incr i} {
-        set net [lindex $nets $i]
-        foreach item $state(route,$net) {
-            lassign $item layer rect
-            for {set j [expr {$i + 1}]} {$j < $total} {incr j} {
-                set other [lindex $nets $j]
-                foreach theirs $state(route,$other) {
-                    lassign $theirs otherLayer otherRect
-                    if {$otherLayer ne $layer || $layer eq "locali"} continue
-                    if {[gap $rect $otherRect] >= $state(space,$layer)} continue
-                    incr count
-                    lappend involved $net $other
-                    lappend places [expr {([lindex $rect 0] + [lindex $rect 2]) / 2}]
-                    if {$layer eq "viali"} continue
-                    foreach area [list $rect $otherRect] {
-                        foreach node [near $layer $area] {
-                            lassign $node ix iy
-                            set key history,$layer,$ix,$iy
-                            if {![info exists state($key)]} {set state($key) 0}
-                            set state($key) [expr {$state($key) + 1}]
+            set select [var s,$port,$index]
+            lappend shapes [list $port $select $rect $landing $cut]
+            foreach {layer area own} [list locali $rect 1 metal1 $landing 0 viali $cut 0] {
+                set space $state(space,$layer)
+                lassign $area x0 y0 x1 y1
+                set seen [dict create]
+                foreach bin [bins $x0 $x1 $space] {
+                    if {![info exists state(shapebin,$layer,$bin)]} continue
+                    foreach entry $state(shapebin,$layer,$bin) {
+                        lassign $entry id itemRect
+                        if {[dict exists $seen $id] || [gap $area $itemRect] >= $space} continue
+                        dict set seen $id 1
+                        if {$own && $port in $state(owners,$id)} {
+                            clause [list [expr {-$select}] [expr {-$state(used,$id)}] [var x,$id,$port]]
+                        } else {
+                            clause [list [expr {-$select}] [expr {-$state(used,$id)}]]
                         }
                     }
                 }
             }
         }
     }
-    return $count
+    # bars of two ports
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $shapes $i] port select rect landing cut
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $shapes $j] otherPort otherSelect otherRect otherLanding otherCut
+            if {$otherPort eq $port} continue
+            if {[gap $rect $otherRect] < $state(space,locali)
+                    || [gap $landing $otherLanding] < $state(space,metal1)
+                    || [gap $cut $otherCut] < $state(space,viali)} {
+                clause [list [expr {-$select}] [expr {-$otherSelect}]]
+            }
+        }
+    }
 }
 
-# Two shapes of one net closer than the spacing leave a notch, which is
-# filled when the cell is painted. A fill that would crowd another net counts
-# as a conflict of that net's route, and the nodes around it get history.
-proc loom::routing::notches {nets} {
+# One commodity for each terminal but the first, and one for the pin: a
+# path of items from that terminal to the first. Every node of the grid
+# takes 0 or 2 of a commodity's items, each terminal end 1, so the items of
+# a commodity hold a path between its ends. An item is owned by the net
+# exactly when some commodity of the net uses it.
+proc loom::routing::connect {net rects} {
     variable state
-    set shapes [shapes $nets]
-    set count 0
-    set involved {}
-    set places {}
-    foreach fill [loom::fill_notches $state(template) $shapes] {
-        lassign $fill layer rect net
-        foreach item $shapes {
-            lassign $item otherLayer otherRect otherNet
+    set ends {}
+    set index 0
+    foreach rect $rects {
+        set nodes [terminal_nodes $rect $net]
+        if {$nodes eq ""} {
+            return [format "terminal %d of net %s has no grid node inside it" $index $net]
+        }
+        lappend ends [list t$index $nodes]
+        incr index
+    }
+    set pin {}
+    if {$net in $state(ports)} {
+        for {set bar 0} {$bar < $state(barcount,$net)} {incr bar} {
+            lassign $state(bar,$net,$bar) rect
+            set barNodes [terminal_nodes $rect $net]
+            # a bar laid over one of its net's terminals is joined to it
+            foreach other $rects {
+                if {[gap $rect $other] <= 0} {lappend barNodes {*}[terminal_nodes $other $net]}
+            }
+            foreach node [lsort -unique $barNodes] {
+                lappend pin [list $bar $node]
+            }
+        }
+        if {$pin eq ""} {return "no pin bar of port $net has a grid node inside it"}
+    }
+
+    # items that the net may own
+    set mine {}
+    for {set id 1} {$id <= $state(items)} {incr id} {
+        if {$net in $state(owners,$id)} {lappend mine $id}
+    }
+
+    set commodities [lrange $ends 1 end]
+    if {$pin ne ""} {lappend commodities [list pin {}]}
+    set users [dict create]
+    foreach commodity $commodities window $state(windows,$net) {
+        lassign $commodity source
+        lassign $window low high
+        set key "$net,$source"
+        set inside [dict create]
+        foreach id $mine {
+            lassign [item_span $id] x0 x1
+            if {$x0 < $low || $x1 > $high} continue
+            set flow [var f,$key,$id]
+            clause [list [expr {-$flow}] [var x,$id,$net]]
+            dict lappend users $id $flow
+            lassign $state(item,$id) kind a b
+            dict lappend inside $a $id
+            dict lappend inside $b $id
+        }
+        # terminal ends: one item at the source and at the first terminal,
+        # 0 or 2 at the others
+        set extra [dict create]
+        foreach end $ends {
+            lassign $end name endNodes
+            set literals {}
+            foreach node $endNodes {
+                set literal [var f,$key,$name,$node]
+                lappend literals $literal
+                dict lappend extra $node $literal
+            }
+            if {$name eq $source || $name eq "t0"} {
+                exactly_one $literals
+            } else {
+                through $literals
+            }
+        }
+        if {$source eq "pin"} {
+            set literals {}
+            foreach entry $pin {
+                lassign $entry bar node
+                set literal [var f,$key,pin,$bar,$node]
+                clause [list [expr {-$literal}] [var s,$net,$bar]]
+                lappend literals $literal
+                dict lappend extra $node $literal
+            }
+            exactly_one $literals
+        }
+        dict for {node ids} $inside {
+            set literals [lmap id $ids {var f,$key,$id}]
+            if {[dict exists $extra $node]} {lappend literals {*}[dict get $extra $node]}
+            through $literals
+        }
+        # a terminal node reached by no item of the commodity
+        dict for {node literals} $extra {
+            if {![dict exists $inside $node]} {through $literals}
+        }
+    }
+    foreach id $mine {
+        set flows [expr {[dict exists $users $id] ? [dict get $users $id] : {}}]
+        clause [concat [list [expr {-[var x,$id,$net]}]] $flows]
+    }
+    return ""
+}
+
+# ----------------------------------------------------------------------------
+# Solver
+# ----------------------------------------------------------------------------
+
+# Writes the problem as SMT-LIB into the run folder and asks z3 with one
+# thread, a fixed seed and a resource limit. Returns a dict with the
+# outcome (sat, unsat or unknown at the limit), the true variables, the
+# rlimit used and the seconds. A missing z3, a crash or an answer that
+# cannot be read stop with an error that names it.
+proc loom::routing::solve {folder name limits} {
+    variable state
+    set z3 [auto_execok z3]
+    if {$z3 eq ""} {error "routing: z3 is not installed (Debian's package z3)"}
+    file mkdir $folder
+    set path [file join $folder $name.smt2]
+    set channel [open $path w]
+    for {set v 1} {$v <= $state(vars)} {incr v} {
+        puts $channel "(declare-const v$v Bool)"
+    }
+    foreach literals $state(clauses) {
+        set terms [lmap literal $literals {
+            expr {$literal > 0 ? "v$literal" : "(not v[expr {-$literal}])"}
+        }]
+        if {[llength $terms] == 1} {
+            puts $channel "(assert [lindex $terms 0])"
+        } else {
+            puts $channel "(assert (or [join $terms]))"
+        }
+    }
+    puts $channel "(check-sat)\n(get-model)"
+    close $channel
+
+    set rlimit [dict get $limits rlimit]
+    set seed [dict get $limits seed]
+    # Magic's interpreter has no clock command, so the call is timed by time
+    set micro [lindex [time {
+        set status [catch {
+            exec {*}$z3 -st rlimit=$rlimit smt.random_seed=$seed sat.random_seed=$seed \
+                smt.threads=1 sat.threads=1 $path 2>@1
+        } answer]
+    }] 0]
+    set seconds [expr {$micro / 1e6}]
+    set result [read_answer $answer $rlimit]
+    dict set result seconds $seconds
+    dict set result vars $state(vars)
+    dict set result clauses [llength $state(clauses)]
+    return $result
+}
+
+# The answer of z3: its first line, the model's true variables and the
+# rlimit-count of its statistics.
+proc loom::routing::read_answer {answer rlimit} {
+    set lines [split [string trim $answer] \n]
+    set outcome [string trim [lindex $lines 0]]
+    if {![regexp {:rlimit-count\s+(\d+)} $answer -> used]} {
+        error "routing: the solver's answer cannot be read (no rlimit count): [string range $answer 0 200]"
+    }
+    switch -- $outcome {
+        sat {
+            set true [regexp -all -inline {define-fun v(\d+) \(\) Bool\s+true} $answer]
+            set true [lmap {- v} $true {set v}]
+            if {![regexp {define-fun v\d+ \(\) Bool} $answer]} {
+                error "routing: the solver's answer cannot be read (sat without a model)"
+            }
+            return [dict create outcome sat true $true rlimit $used]
+        }
+        unsat {
+            return [dict create outcome unsat true {} rlimit $used]
+        }
+        unknown {
+            return [dict create outcome unknown true {} rlimit $used]
+        }
+        default {
+            error "routing: the solver's answer cannot be read: [string range $answer 0 200]"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Reading back
+# ----------------------------------------------------------------------------
+
+# Shapes of a model: the items owned by each net, joined into straight runs,
+# each with the variables that drew it, and the chosen pin bars. Items that
+# a model owns apart from their net's terminals are dropped.
+proc loom::routing::read_model {true terminals} {
+    variable state
+    set truth [dict create]
+    foreach v $true {dict set truth $v 1}
+
+    set pins [dict create]
+    foreach port $state(ports) {
+        for {set index 0} {$index < $state(barcount,$port)} {incr index} {
+            if {[dict exists $truth [var s,$port,$index]]} {
+                lassign $state(bar,$port,$index) rect access
+                dict set pins $port [dict create rect $rect access $access var [var s,$port,$index]]
+            }
+        }
+        if {![dict exists $pins $port]} {error "routing: the model chose no pin bar for port $port"}
+    }
+
+    set owned [dict create]
+    for {set id 1} {$id <= $state(items)} {incr id} {
+        foreach net $state(owners,$id) {
+            if {[dict exists $truth [var x,$id,$net]]} {dict lappend owned $net $id}
+        }
+    }
+
+    set shapes {}
+    foreach net $state(nets) {
+        if {![dict exists $owned $net]} continue
+        set ids [reached $net [dict get $owned $net] [dict get $terminals $net] $pins]
+        lappend shapes {*}[runs $net $ids]
+    }
+    dict for {port pin} $pins {
+        lappend shapes [list locali [dict get $pin rect] $port [list [dict get $pin var]]]
+    }
+    return [list $shapes $pins]
+}
+
+# Items of a net joined to its terminals or pin.
+proc loom::routing::reached {net ids rects pins} {
+    variable state
+    set next [dict create]
+    foreach id $ids {
+        lassign $state(item,$id) kind a b
+        dict lappend next $a [list $id $b]
+        dict lappend next $b [list $id $a]
+    }
+    set queue {}
+    if {[dict exists $pins $net]} {lappend rects [dict get $pins $net rect]}
+    foreach rect $rects {
+        lappend queue {*}[terminal_nodes $rect $net]
+    }
+    set seen [dict create]
+    set kept [dict create]
+    while {[llength $queue]} {
+        set node [lindex $queue end]
+        set queue [lrange $queue 0 end-1]
+        if {[dict exists $seen $node]} continue
+        dict set seen $node 1
+        if {![dict exists $next $node]} continue
+        foreach pair [dict get $next $node] {
+            lassign $pair id other
+            dict set kept $id 1
+            if {![dict exists $seen $other]} {lappend queue $other}
+        }
+    }
+    return [lsort -integer [dict keys $kept]]
+}
+
+# Steps of one layer in one line are joined into one rectangle; vias keep
+# their own shapes. Each shape is {layer rect net variables}.
+proc loom::routing::runs {net ids} {
+    variable state
+    set lines [dict create]
+    set shapes {}
+    foreach id $ids {
+        lassign $state(item,$id) kind a b itemShapes
+        set literal [var x,$id,$net]
+        if {[string match via* $kind]} {
+            foreach shape $itemShapes {
+                lappend shapes [list {*}$shape $net [list $literal]]
+            }
+            continue
+        }
+        lassign [split $a ,] - ax ay
+        lassign [split $b ,] - bx by
+        if {$ay == $by} {
+            dict lappend lines [list $kind h $ay] [list $ax $bx $literal]
+        } else {
+            dict lappend lines [list $kind v $ax] [list $ay $by $literal]
+        }
+    }
+    dict for {key steps} $lines {
+        lassign $key layer direction at
+        set steps [lsort -integer -index 0 $steps]
+        set run ""
+        foreach step $steps {
+            lassign $step from to literal
+            if {$run ne "" && $from == [lindex $run 1]} {
+                lset run 1 $to
+                lset run 2 [concat [lindex $run 2] $literal]
+                continue
+            }
+            if {$run ne ""} {lappend shapes [run_shape $layer $direction $at $run $net]}
+            set run [list $from $to [list $literal]]
+        }
+        lappend shapes [run_shape $layer $direction $at $run $net]
+    }
+    return $shapes
+}
+
+proc loom::routing::run_shape {layer direction at run net} {
+    lassign $run from to literals
+    if {$direction eq "h"} {
+        set rect [step_rect $layer $from $at $to $at]
+    } else {
+        set rect [step_rect $layer $at $from $at $to]
+    }
+    return [list $layer $rect $net $literals]
+}
+
+# ----------------------------------------------------------------------------
+# Notches
+# ----------------------------------------------------------------------------
+
+# Two shapes of one net closer than the spacing leave a notch that is filled
+# when the cell is painted. A fill that crowds another net's shape, or a
+# pin's access landing, is returned as a clause over the variables that
+# drew them, so that the next call rules that combination out.
+proc loom::routing::notch_clauses {shapes pins} {
+    variable state
+    set fills [loom::fill_notches $state(template) $shapes]
+    set all [concat $shapes $fills]
+    set clauses {}
+    foreach fill $fills {
+        lassign $fill layer rect net literals
+        foreach item $all {
+            lassign $item otherLayer otherRect otherNet otherLiterals
             if {$otherLayer ne $layer || $otherNet eq $net} continue
             if {[gap $rect $otherRect] >= $state(space,$layer)} continue
-            incr count
-            lappend involved $net
-            if {[string index $otherNet 0] ne "#"} {lappend involved $otherNet}
-            lappend places [expr {([lindex $rect 0] + [lindex $rect 2]) / 2}]
-            foreach node [near $layer $rect] {
-                lassign $node ix iy
-                set key history,$layer,$ix,$iy
-                if {![info exists state($key)]} {set state($key) 0}
-                set state($key) [expr {$state($key) + 2}]
+            lappend clauses [notch_clause $literals $otherLiterals $rect]
+        }
+        if {$layer ne "metal1"} continue
+        dict for {port pin} $pins {
+            lassign [dict get $pin access] px py
+            set h $state(land)
+            set landing [list [expr {$px - $h}] [expr {$py - $h}] [expr {$px + $h}] [expr {$py + $h}]]
+            if {[gap $rect $landing] < $state(space,metal1)} {
+                lappend clauses [notch_clause $literals [list [dict get $pin var]] $rect]
             }
         }
     }
-    return [dict create count $count nets [lsort -unique $involved] places $places]
+    return [lsort -unique $clauses]
 }
 
-# Conflicts between routes, and once there are none, notches whose fill
-# would crowd another net.
-proc loom::routing::judge {nets} {
-    variable last
-    set found [conflicts $nets]
-    if {[dict get $found count] == 0} {
-        set found [notches $nets]
+proc loom::routing::notch_clause {literals otherLiterals rect} {
+    set clause [lsort -integer -unique [lmap literal [concat $literals $otherLiterals] {expr {-$literal}}]]
+    if {$clause eq ""} {
+        error [format "routing: a notch fill of fixed shapes crowds another net at x = %.3f um" \
+            [expr {[lindex $rect 0] / 200.0}]]
     }
-    if {[dict get $found count] > 0} {set last [describe $found]}
-    return $found
+    return $clause
 }
 
-# The nets of a conflict and the x of its first place, for a message.
-proc loom::routing::describe {found} {
-    set nets [dict get $found nets]
-    set x [lindex [dict get $found places] 0]
-    set text "[join $nets {, }]"
-    if {$x ne ""} {append text [format " at x = %.3f um" [expr {$x / 200.0}]]}
-    return $text
-}
-
-# Routes every net, then on each pass routes again the nets in conflict,
-# each pass raising the price of crowding, until no two nets crowd each
-# other. The count of passes is the limit, and ten passes in a row that find
-# no fewer conflicts end the negotiation.
-proc loom::routing::negotiate {terminals passes} {
+# Routes the current grid: writes the problem, asks the solver, reads the
+# routing back and repeats while notch fills crowd other nets. Each call
+# counts against the calls left. Returns outcome sat, unsat, unknown or
+# calls (the calls ran out), with shapes and pins on sat, and the answers of
+# every call.
+proc loom::routing::route {terminals bars folder name limits callsLeft} {
     variable state
-    set nets [dict keys $terminals]
-    foreach net $nets {rip $net}
-    set pending $nets
-    set places {}
-    set best ""
-    set stale 0
-    for {set pass 1} {$pass <= $passes} {incr pass} {
-        foreach net $pending {
-            if {![route_net $net [dict get $terminals $net]]} {
-                set centres [lmap rect [dict get $terminals $net] {
-                    expr {([lindex $rect 0] + [lindex $rect 2]) / 2}
-                }]
-                return [dict create ok 0 pass $pass net $net places $centres]
-            }
-        }
-        set found [judge $nets]
-        if {[info exists ::env(LOOM_TRACE)]} {puts "  pass $pass: [dict get $found count] conflicts"}
-        if {[dict get $found count] == 0} {
-            return [dict create ok 1 pass $pass]
-        }
-        # the nets in conflict are routed again, the others keep their routes
-        set pending {}
-        foreach net [dict get $found nets] {
-            if {[dict exists $terminals $net]} {lappend pending $net}
-        }
-        set places [dict get $found places]
-        set state(pressure) [expr {$state(pressure) * 1.5}]
-
-        # a run of passes that finds no fewer conflicts ends the negotiation
-        if {$best eq "" || [dict get $found count] < $best} {
-            set best [dict get $found count]
-            set stale 0
-        } elseif {[incr stale] >= 10} {
-            return [dict create ok 0 pass $pass net "" places $places conflict [describe $found]]
-        }
+    set answers {}
+    set reason [problem $terminals $bars]
+    if {$reason ne ""} {
+        return [dict create outcome unsat reason $reason answers {} shapes {} pins {}]
     }
-    return [dict create ok 0 pass $passes net "" places $places conflict [describe $found]]
-}
-
-# Routes the nets one at a time, each kept off the nets before it wherever a
-# path exists. A net that still conflicts is moved to the front of the order
-# and everything is routed again, a counted number of times. Nets start in
-# order of their terminals' spread, short ones first.
-proc loom::routing::sequential {terminals tries} {
-    variable state
-    set spread {}
-    dict for {net rects} $terminals {
-        set x0 1e9
-        set x1 -1e9
-        foreach rect $rects {
-            set x0 [expr {min($x0, [lindex $rect 0])}]
-            set x1 [expr {max($x1, [lindex $rect 2])}]
+    set fixed [lmap item $state(fixed) {list {*}$item {}}]
+    while {$callsLeft > 0} {
+        incr callsLeft -1
+        set answer [solve $folder $name-[llength $answers] $limits]
+        lappend answers $answer
+        if {[dict get $answer outcome] ne "sat"} {
+            return [dict create outcome [dict get $answer outcome] reason [dict get $answer outcome] \
+                answers $answers shapes {} pins {}]
         }
-        lappend spread [list [expr {$x1 - $x0}] $net]
+        lassign [read_model [dict get $answer true] $terminals] shapes pins
+        set clauses [notch_clauses [concat $fixed $shapes] $pins]
+        if {$clauses eq ""} {
+            set drawn [concat $fixed $shapes [loom::fill_notches $state(template) [concat $fixed $shapes]]]
+            return [dict create outcome sat reason "" answers $answers \
+                shapes [lmap item $drawn {lrange $item 0 2}] \
+                pins [dict map {port pin} $pins {dict remove $pin var}]]
+        }
+        lappend state(clauses) {*}$clauses
     }
-    set order [lmap item [lsort -integer -index 0 $spread] {lindex $item 1}]
-    set nets [dict keys $terminals]
-    set places {}
-    for {set try 1} {$try <= $tries} {incr try} {
-        foreach key [array names state history,*] {unset state($key)}
-        foreach net $nets {rip $net}
-        set state(pressure) 1e6
-        set failed ""
-        foreach net $order {
-            if {![route_net $net [dict get $terminals $net]]} {
-                set failed $net
-                break
-            }
-        }
-        if {$failed eq ""} {
-            set found [judge $nets]
-            if {[info exists ::env(LOOM_TRACE)]} {puts "  order $try: [dict get $found count] conflicts"}
-            if {[dict get $found count] == 0} {
-                return [dict create ok 1 pass $try]
-            }
-            set places [dict get $found places]
-            # the last net of the order that takes part is the one that gave way
-            set failed ""
-            foreach net $order {
-                if {$net in [dict get $found nets]} {set failed $net}
-            }
-        }
-        if {$failed eq "" || [lindex $order 0] eq $failed} break
-        set order [linsert [lsearch -all -inline -not -exact $order $failed] 0 $failed]
-    }
-    variable last
-    return [dict create ok 0 pass $tries net "" places $places \
-        conflict [expr {$last eq "" ? "of the cell" : $last}]]
-}
-
-proc loom::routing::shapes {nets} {
-    variable state
-    set result $state(fixed)
-    foreach net $nets {lappend result {*}$state(route,$net)}
-    return $result
+    return [dict create outcome calls reason "notch fills still crowd other nets" answers $answers shapes {} pins {}]
 }

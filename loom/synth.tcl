@@ -14,17 +14,35 @@ source loom/layout.tcl
 source loom/paint.tcl
 source loom/views.tcl
 
-if {[catch {loom::synthesise $::template $source/$cell.spice} layout]} {
+if {[catch {loom::synthesise $::template $source/$cell.spice [file join $build run $cell]} layout]} {
     puts stderr "loom: $cell: $layout"
     exit 1
+}
+foreach trial [dict get $layout trials] {
+    puts [loom::trial_line $trial]
+}
+foreach site [dict get $layout single] {
+    puts [format "cuts: %s one cut on the %s row at x = %.3f um (%s): %s" $cell \
+        [dict get $site row] [expr {[dict get $site x] / 200.0}] [dict get $site net] [dict get $site reason]]
 }
 loom::paint::cell $::template $cell [dict get $layout ports] [dict get $layout classes] \
     [dict get $layout shapes] [dict get $layout pins] [dict get $layout width] \
     [dict get $layout height]
 loom::views::write $cell $build
 
-puts [format "loom: %-14s width %.2f um, %d fingers, %d breaks, %d routing passes, %d widenings (%.2f um), %d added sites" \
-    $cell [expr {[dict get $layout width] / 200.0}] [llength [dict get $layout fingers]] \
-    [dict get $layout breaks] [dict get $layout passes] [dict get $layout widenings] \
-    [expr {[dict get $layout widened] / 200.0}] [dict get $layout growth]]
+set calls 0
+set rlimit 0
+set seconds 0.0
+foreach trial [dict get $layout trials] {
+    foreach answer [dict get $trial answers] {
+        incr calls
+        incr rlimit [dict get $answer rlimit]
+        set seconds [expr {$seconds + [dict get $answer seconds]}]
+    }
+}
+set sites [dict values [dict get $layout sites]]
+puts [format "loom: %-14s width %.2f um (compacted %.2f um, %d sites added), %d fingers, %d breaks, %d single-cut contacts, %d solver calls, rlimit %d, solver %.1f s" \
+    $cell [expr {[dict get $layout width] / 200.0}] [expr {[dict get $layout compacted] / 200.0}] \
+    [expr {[llength $sites] ? [tcl::mathop::+ {*}$sites] : 0}] [llength [dict get $layout fingers]] \
+    [dict get $layout breaks] [llength [dict get $layout single]] $calls $rlimit $seconds]
 exit 0

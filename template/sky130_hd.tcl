@@ -45,6 +45,7 @@ dict set ::template pins {
     dy           0.34
     points       2
     reach        4
+    offered      12
 }
 
 # ----------------------------------------------------------------------------
@@ -97,24 +98,24 @@ dict set ::template extensions {
 
 dict set ::template least_finger 0.42
 
-# A junction that the router cannot clear is widened by a site, at most once
-# for every four columns of the cell and never fewer than twice.
-dict set ::template widenings {
-    per_columns  4
-    least        2
+# Routing is solved exactly by z3 with one thread and a fixed seed. rlimit
+# is z3's resource count for one call, calls the number of calls for one
+# cell over every placement tried, and sites the most sites that the width
+# search adds to the compacted placement.
+dict set ::template routing {
+    rlimit       100000000
+    seed         1
+    calls        12
+    sites        16
+    merge        0.05
+    window       0.92
 }
 
-# The router's work on one cell is limited by a count of node expansions of
-# its search, over every pass, way, widening and added site; a cell that
-# spends it stops with that message and nothing is written.
-dict set ::template routing_effort 1500000
-
-# The router's nodes stand on a ladder of heights this far apart, with the
-# heights of tracks, terminals, gate contacts and pins added. Half the kit's
-# track pitch of 0.34 um routes the drawn cases at the widths of a 0.05 um
-# ladder with about half the node expansions (tclsh runs of
-# loom::synthesise on the thirteen routing cases with each ladder).
-dict set ::template routing_rung 0.17
+# Between the heights of tracks, terminals, gate contacts and pins the
+# router's nodes stand on a ladder of heights this far apart. Two li1 wires
+# of different nets two rungs apart keep li.3 plus its margin (0.35 um
+# between centres), where a 0.17 um ladder needs three rungs.
+dict set ::template routing_rung 0.175
 dict set ::template largest_fingers 16
 dict set ::template device_limits {
     nfet_w_standardc  0.36
@@ -212,14 +213,17 @@ apply {{} {
         nfet [apply $r [expr {$n_top - $n_bottom}]] \
         pfet [apply $r [expr {$p_top - $p_bottom}]]]
 
-    # Two licons stacked along W need both end enclosures, two cuts and
-    # licon.2 with its margin: 0.60 um. The cut rule asks for two from
-    # 0.59 um, which is licon.2 without the margin, so a finger of 0.59 or
-    # 0.595 um keeps one cut and stands in the pending list.
+    # Two licons stacked along W need two end enclosures, two cuts and
+    # licon.2 with its margin. Where 0.06 um of diffusion lies beside the
+    # cuts, licon.5a's 0.04 um serves along W (0.60 um); where only 0.04 um
+    # lies beside them, licon.5c asks 0.06 um along W (0.64 um). Every
+    # diffusion contact of the row has 0.06 um or more beside its cuts: a
+    # row end keeps diff_licon_end and a shared contact runs under its gates.
+    set pair [expr {2 * $licon + [apply $gap {licon licon}]}]
     dict set template cut_rule [dict create \
-        diff_two_cuts     0.59 \
-        diff_two_cuts_end 0.63 \
-        two_cuts_fit      [apply $r [expr {2 * [dict get $template enclosures diff_licon] + 2 * $licon + [apply $gap {licon licon}]}]] \
+        beside_wide       [dict get $template enclosures diff_licon_end] \
+        two_cuts_wide     [apply $r [expr {2 * [dict get $template enclosures diff_licon] + $pair}]] \
+        two_cuts_narrow   [apply $r [expr {2 * [dict get $template enclosures diff_licon_end] + $pair}]] \
         gate_cuts         1 \
         gate_reason       "poly.2 at one-site pitch" \
         mcon_cuts         2 \
