@@ -114,6 +114,14 @@ test strap-3 {a 0.60 um nfet on VGND takes two cuts} -body {
     lindex [strap n 120 1] 0
 } -result 2
 
+# The cut rule asks for two cuts from 0.60 um where 0.06 um of diffusion
+# lies beside the cuts and from 0.64 um where 0.04 um does
+test cuts-rule-1 {two cuts are asked from 0.60 um with 0.06 um beside and from 0.64 um with 0.04 um} -body {
+    lmap w {0.595 0.60 0.635 0.64} {
+        list [loom::placement::cuts_asked $::template $w 0.06] [loom::placement::cuts_asked $::template $w 0.04]
+    }
+} -result {{1 1} {2 1} {2 1} {2 2}}
+
 test strap-4 {a 0.985 um pfet off the rail takes two cuts} -body {
     lindex [strap p 197 0] 0
 } -result 2
@@ -254,54 +262,27 @@ test placement-grid-1 {every column and pad lies on the 0.005 um grid} -body {
 # Routing and pins
 # ----------------------------------------------------------------------------
 
-# A port that finds no pin bar grows the cell at its right edge by whole
-# sites. The NAND2 case finds bars for every port at its placed width, so
-# the test replaces loom::pins::targets for its own run with one that finds
-# none for port Y below two added sites; the product code is not changed.
-test pins-growth-1 {a port with no pin bar grows the cell by whole sites} -setup {
-    rename loom::pins::targets loom::pins::targets_kept
-    proc loom::pins::targets {template width net rects} {
-        if {$net eq "Y" && $width < $::nand2Width + 2 * 92} {return {}}
-        loom::pins::targets_kept $template $width $net $rects
-    }
-    set ::nand2Width 460
-} -body {
-    set layout [loom::synthesise $::template [file join $root tests cases routing case_nand2.spice]]
-    list [dict get $layout growth] \
-        [expr {[dict get $layout width] - [dict get $layout growth] * 92 - [dict get $layout widened]}] \
-        [lsort [dict keys [dict get $layout pins]]]
-} -cleanup {
-    rename loom::pins::targets {}
-    rename loom::pins::targets_kept loom::pins::targets
-} -result {2 460 {A B Y}}
+# Solver runs of the tests go to a scratch folder of their own
+set ::run [file join [tcltest::temporaryDirectory] loom-run-[pid]]
 
-test pins-growth-2 {a port with a pin bar at the placed width adds no site} -body {
-    set layout [loom::synthesise $::template [file join $root tests cases routing case_nand2.spice]]
-    list [dict get $layout growth] [dict get $layout width]
-} -result {0 460}
-
-# The router's effort limit: the inverter case spends a count of node
-# expansions; a limit of exactly that count routes it, one less stops it
-test routing-effort-1 {a cell routes at its own effort count and stops one expansion short} -body {
-    set inverter [file join $root tests cases routing case_inv.spice]
-    loom::synthesise $::template $inverter
-    set spent $loom::routing::effort
-    set at [dict replace $::template routing_effort $spent]
-    set short [dict replace $::template routing_effort [expr {$spent - 1}]]
-    set routed [dict get [loom::synthesise $at $inverter] name]
-    set stopped [catch {loom::synthesise $short $inverter} message]
-    list [expr {$spent > 0}] $routed $stopped [string match "routing effort spent: * node expansions, last conflict: *" $message]
-} -result {1 case_inv 1 1}
+# A cell whose rlimit is too small ends every call unknown, and its message
+# gives the limit and the count that each call reached
+test routing-rlimit-1 {a cell with too small an rlimit fails with the count in its message} -body {
+    set small [dict replace $::template routing [dict merge [dict get $::template routing] {rlimit 1000 sites 1}]]
+    set stopped [catch {loom::synthesise $small [file join $root tests cases routing case_inv.spice] $::run} message]
+    list $stopped [regexp {unknown at the rlimit of 1000, this placement failed; 1 calls, \d+ vars, \d+ clauses, rlimit (\d+)} $message -> count] \
+        [expr {$count >= 1000}]
+} -result {1 1 1}
 
 test routing-buffer-1 {a buffer routes at its placed width with pins on the grid} -body {
-    set layout [loom::synthesise $::template [file join $root tests cases netlists layout_buffer.spice]]
+    set layout [loom::synthesise $::template [file join $root tests cases netlists layout_buffer.spice] $::run]
     set onGrid 1
     dict for {port pin} [dict get $layout pins] {
         lassign [dict get $pin access] x y
         if {($x - 46) % 92 != 0 || ($y - 34) % 68 != 0} {set onGrid 0}
     }
-    list [lsort [dict keys [dict get $layout pins]]] $onGrid
-} -result {{A X} 1}
+    list [lsort [dict keys [dict get $layout pins]]] $onGrid [dict get $layout sites]
+} -result {{A X} 1 {}}
 
 test notches-fill-1 {facing shapes of one net are joined across their common span} -body {
     loom::gap_fill {0 0 34 100} {50 20 84 60}
@@ -321,58 +302,6 @@ test notches-fill-4 {shapes of two nets are never joined} -body {
     loom::fill_notches $::template [list {locali {0 0 34 100} N} {locali {50 0 84 100} M}]
 } -result {}
 
-test widening-1 {the junction with most conflicts is widened} -body {
-    loom::worst_junction {100 200 300 400} {250 260 350 150}
-} -result 2
-
-test widening-2 {of two junctions with as many conflicts the one widened less wins, in both orders} -body {
-    list [loom::worst_junction {100 200 300 400} {150 350} {1 92}] \
-        [loom::worst_junction {100 200 300 400} {150 350} {3 92}]
-} -result {3 1}
-
-test routing-reserve-1 {a reserved landing blocks other nets and not its own} -body {
-    loom::routing::grid $::template 920 {46 138 230 322 414 460 506 598 690 782 874}
-    loom::routing::reserve metal1 {437 215 483 261} P
-    set ix [lsearch $loom::routing::state(xs) 460]
-    set iy [lsearch $loom::routing::state(ys) 238]
-    list [loom::routing::open_for metal1 $ix $iy P] [loom::routing::open_for metal1 $ix $iy Q] \
-        [llength [loom::routing::shapes {}]]
-} -result {1 0 0}
-
-# Two vias of one net whose nearest mcons are 0.06 um apart in x and
-# 0.18 um in y are 0.19 um apart corner to corner, under ct.2 plus its margin
-proc second_via {x y} {
-    loom::routing::grid $::template 920 [list 200 $x] [list 0.85 [expr {$y / 200.0}]]
-    set ys $loom::routing::state(ys)
-    set loom::routing::state(vias,N) [loom::routing::via_cuts 0 [lsearch $ys 170]]
-    loom::routing::via_open 1 [lsearch $ys $y] N
-}
-
-test routing-corner-1 {a via 0.06 um by 0.18 um from another of its net is refused} -body {
-    second_via 320 240
-} -result 0
-
-test routing-corner-2 {the same via 0.06 um by 0.195 um away is drawn} -body {
-    second_via 320 243
-} -result 1
-
-# A stacked via at x = 1.16, y = 1.30 um has its lower mcon at x = 1.075 to
-# 1.245 and y = 1.03 to 1.20 um. An mcon of its net 0.06 um to the left and
-# 0.18 um below that corner is 0.19 um away; 0.195 um below it is 0.20 um.
-proc stacked_via {y1} {
-    loom::routing::grid $::template 920 {232} {1.30}
-    set loom::routing::state(vias,N) [list [list 169 [expr {$y1 - 34}] 203 $y1]]
-    loom::routing::via_open 0 [lsearch $loom::routing::state(ys) 260] N v
-}
-
-test routing-corner-3 {a stacked via 0.06 um by 0.18 um from an mcon of its net is refused} -body {
-    stacked_via 170
-} -result 0
-
-test routing-corner-4 {the same stacked via 0.06 um by 0.195 um away is drawn} -body {
-    stacked_via 167
-} -result 1
-
 test routing-via-1 {a via carries two mcons 0.20 um apart along its track} -body {
     loom::routing::grid $::template 920 {200} {0.85}
     lassign [loom::routing::via_cuts 0 [lsearch $loom::routing::state(ys) 170]] a b
@@ -391,67 +320,166 @@ test routing-via-3 {the met1 of a stacked via takes m1.5's end enclosure across 
     list [expr {$x1 - $x0}] [expr {$y1 - $y0}]
 } -result {58 120}
 
-# The ladder of node heights: 0.17 um apart from the lowest li1 centre that
-# clears the VGND rail's li1 (0.085 + 0.18 + 0.085 = 0.35 um), with the pin
-# height 0.51 um, the gate contact centre (1.16 um) and the others added
-test routing-rung-1 {the node heights stand 0.17 um apart with the added heights between} -body {
+# The ladder of node heights: 0.175 um apart from the lowest li1 centre
+# that clears the VGND rail's li1 (0.085 + 0.18 + 0.085 = 0.35 um), with
+# the pin heights 0.51 and 0.85 um, the track height 0.73 um and the gate
+# contact centre (1.16 um) added. A ladder height within 0.05 um of an
+# added one is dropped (0.525, 0.70 and 0.875 um here).
+test routing-rung-1 {the node heights stand 0.175 um apart with the added heights between} -body {
     loom::routing::grid $::template 920 {200}
     set ys $loom::routing::state(ys)
-    list [lrange $ys 0 3] [expr {232 in $ys}] [expr {[lindex $ys end] <= 544 - 70}]
-} -result {{70 102 104 138} 1 1}
+    list [lrange $ys 0 4] [expr {232 in $ys}] [expr {[lindex $ys end] <= 544 - 70}]
+} -result {{70 102 146 170 210} 1 1}
 
-# A via's met1 pad (x 134 to 266 at node x = 200) and another net's met1
-# with no grid node between them: m1.2 plus its margin is 0.15 um (30
-# units), so a gap of 29 units crowds and one of 30 does not.
-proc pad_crowd {gap} {
-    loom::routing::grid $::template 920 {200 600} {0.85}
-    set iy [lsearch $loom::routing::state(ys) 170]
-    lassign [loom::routing::via_pad 0 $iy h] x0 y0 x1 y1
-    loom::routing::rip Q
-    loom::routing::lay metal1 [list [expr {$x1 + $gap}] $y0 [expr {$x1 + $gap + 28}] $y1] Q
-    list [expr {$x1 - $x0}] [loom::routing::via_crowd 0 $iy P h]
+test routing-thin-1 {a line within the merge distance of a kept one is dropped, in both orders of the groups} -body {
+    list [loom::thin {{100 200} {109 110 150}} 10] [loom::thin {{109 110 150} {100 200}} 10]
+} -result {{100 110 150 200} {109 110 150 200}}
+
+# ----------------------------------------------------------------------------
+# Satisfiability problem
+# ----------------------------------------------------------------------------
+
+# The item of a via of one kind at a node, found by its shapes
+proc via_item {kind x y} {
+    upvar #0 loom::routing::state state
+    set ix [lsearch $state(xs) $x]
+    set iy [lsearch $state(ys) $y]
+    for {set id 1} {$id <= $state(items)} {incr id} {
+        lassign $state(item,$id) itemKind a
+        if {$itemKind eq "via$kind" && $a eq "l,$ix,$iy"} {return $id}
+    }
+    error "no via$kind item at $x $y"
 }
 
-test routing-crowd-1 {a via pad 0.145 um from another net's met1 crowds it} -body {
-    pad_crowd 29
-} -result {132 4}
-
-test routing-crowd-2 {a via pad 0.15 um from another net's met1 does not} -body {
-    pad_crowd 30
-} -result {132 0}
-
-# Two nets' met1 rectangles are judged as rectangles once no node lies
-# between them: 0.145 um apart is a conflict, 0.15 um is not.
-proc rect_conflict {gap} {
-    loom::routing::grid $::template 920 {200 600} {0.85}
-    foreach net {P Q} {loom::routing::rip $net}
-    loom::routing::lay metal1 {134 147 266 193} P
-    loom::routing::lay metal1 [list [expr {266 + $gap}] 147 [expr {294 + $gap}] 193] Q
-    set involved {}
-    set places {}
-    list [loom::routing::rect_conflicts {P Q} involved places] [lsort -unique $involved]
+# Whether the problem holds a clause that excludes two items whichever nets
+# own them
+proc excluded {a b} {
+    upvar #0 loom::routing::state state
+    set pair [lsort -integer [list [expr {-$state(used,$a)}] [expr {-$state(used,$b)}]]]
+    foreach clause $state(clauses) {
+        if {[lsort -integer $clause] eq $pair} {return 1}
+    }
+    return 0
 }
 
-test routing-crowd-3 {met1 of two nets 0.145 um apart is one conflict} -body {
-    rect_conflict 29
-} -result {1 {P Q}}
+# Two nets P and Q with terminals at both ends of a wide cell, so that both
+# may own every via of the grid
+proc two_nets {xs heights} {
+    loom::routing::grid $::template 2760 $xs $heights
+    loom::routing::problem [dict create P {{40 150 74 190} {2660 150 2694 190}} \
+        Q {{40 300 74 340} {2660 300 2694 340}}] {}
+}
 
-test routing-crowd-4 {met1 of two nets 0.15 um apart is none} -body {
-    rect_conflict 30
-} -result {0 {}}
+# Two vias along neighbouring tracks (y = 0.85 and 1.19 um): the right mcon
+# of the lower one ends at x = 1.27 um and y = 0.935 um, the left mcon of the
+# upper one starts at y = 1.105 um, 0.17 um higher. 0.06 um apart in x they
+# are 0.180 um apart corner to corner, under ct.2 plus its margin (0.20 um);
+# 0.105 um apart they are 0.199 um and 0.11 um apart 0.2015 um.
+proc mcons_apart {dx} {
+    set x2 [expr {254 + 54 + $dx}]
+    two_nets [list 200 $x2] {0.85 1.19}
+    excluded [via_item h 200 170] [via_item h $x2 238]
+}
 
-# The price of a pin bar counts the other nets' nodes that it crowds, in
-# both orders of two bars
-test pins-price-1 {a bar over another net's wire costs more than a clear one, in both orders} -body {
-    loom::routing::grid $::template 920 {46 138 230 322 414} {0.85 1.19 1.53}
-    loom::routing::lay locali {129 160 147 320} Q
-    set ys $loom::routing::state(ys)
-    set crowded [list {129 221 147 323} {138 238} {126 226 150 250}]
-    set clear [list {405 221 423 323} {414 238} {402 226 426 250}]
-    set a [loom::routing::bar_price P $crowded]
-    set b [loom::routing::bar_price P $clear]
-    list [expr {$a > $b}] [expr {[loom::routing::bar_price P $clear] < [loom::routing::bar_price P $crowded]}] $b
-} -result {1 1 0.0}
+test routing-mcon-1 {two vias whose mcons are 0.06 um apart in x and 0.17 um in y are excluded} -body {
+    mcons_apart 12
+} -result 1
+
+test routing-mcon-2 {mcons 0.105 um apart in x are excluded, 0.11 um apart are not} -body {
+    list [mcons_apart 21] [mcons_apart 22]
+} -result {1 0}
+
+test routing-mcon-3 {two vias of one net on neighbouring tracks at one x are excluded} -body {
+    two_nets {200} {0.85 1.19}
+    excluded [via_item h 200 170] [via_item h 200 238]
+} -result 1
+
+# The answer of the solver
+test routing-answer-1 {a garbled answer fails} -body {
+    list [catch {loom::routing::read_answer "sta\n(:rlimit-count 10)" 100} message] $message
+} -result {1 {routing: the solver's answer cannot be read: sta
+(:rlimit-count 10)}}
+
+test routing-answer-2 {an answer without statistics fails} -body {
+    list [catch {loom::routing::read_answer "sat\n(model (define-fun v1 () Bool true))" 100} message] $message
+} -result {1 {routing: the solver's answer cannot be read (no rlimit count): sat
+(model (define-fun v1 () Bool true))}}
+
+test routing-answer-3 {sat without a model fails} -body {
+    list [catch {loom::routing::read_answer "sat\n(:rlimit-count 10)" 100} message] $message
+} -result {1 {routing: the solver's answer cannot be read (sat without a model)}}
+
+test routing-answer-4 {unknown is its own outcome, never unsat} -body {
+    dict get [loom::routing::read_answer "unknown\n(:rlimit-count 101)" 100] outcome
+} -result unknown
+
+test routing-answer-5 {sat gives the true variables} -body {
+    dict get [loom::routing::read_answer "sat\n(model (define-fun v2 () Bool\n  true) (define-fun v1 () Bool\n  false) (define-fun v7 () Bool\n  true))\n(:rlimit-count 5)" 100] true
+} -result {2 7}
+
+test routing-answer-6 {a missing z3 fails} -setup {
+    set path $::env(PATH)
+    set ::env(PATH) /nonexistent
+    array unset ::auto_execs
+} -body {
+    two_nets {200} {0.85}
+    list [catch {loom::routing::solve $::run missing [dict get $::template routing]} message] $message
+} -cleanup {
+    set ::env(PATH) $path
+    array unset ::auto_execs
+} -result {1 {routing: z3 is not installed (Debian's package z3)}}
+
+# ----------------------------------------------------------------------------
+# Width search
+# ----------------------------------------------------------------------------
+
+test search-site-1 {the next site goes to the highest demand per site held, in both orders} -body {
+    list [loom::next_site {1 3 2 5 3 1} {}] [loom::next_site {1 5 2 3 3 1} {}] \
+        [loom::next_site {1 3 2 5 3 1} {2 2}] [loom::next_site {1 4 2 4} {}]
+} -result {2 1 1 1}
+
+# A hand-made placement 0.92 um wide: nets P and Q must cross between the
+# corners of the cell, and a met1 sheet of a third net covers every track,
+# so li1 alone cannot route them. The placer widens the cell by the sites
+# at the right edge, and a site at junction 1 leaves the width as it is
+# when absorb is set (another placement of the same width) or adds a site.
+proc crossing_placer {absorb extra} {
+    set add 0
+    if {[dict exists $extra 1] && !$absorb} {set add [dict get $extra 1]}
+    set width [expr {184 + $add}]
+    set right [expr {$width - 60}]
+    set shapes {}
+    foreach {layer rect net} [list \
+            locali [list 40 80 74 160] P locali [list $right 380 [expr {$right + 34}] 460] P \
+            locali [list 40 380 74 460] Q locali [list $right 80 [expr {$right + 34}] 160] Q \
+            metal1 [list 0 70 $width 474] B] {
+        lappend shapes [dict create layer $layer rect $rect net $net]
+    }
+    set terminals [dict create \
+        P [list [list locali {40 80 74 160}] [list locali [list $right 380 [expr {$right + 34}] 460]]] \
+        Q [list [list locali {40 380 74 460}] [list locali [list $right 80 [expr {$right + 34}] 160]]]]
+    return [dict create xs [list 57 [expr {$right + 17}]] pads {} width $width height 544 \
+        shapes $shapes terminals $terminals \
+        contacts [list [dict create x 57] [dict create x [expr {$right + 17}]]]]
+}
+
+proc crossing_search {absorb} {
+    set limits [dict merge [dict get $::template routing] {sites 0}]
+    set template [dict replace $::template routing $limits]
+    set classes {VGND ground VPWR power}
+    catch {loom::search $template [list crossing_placer $absorb] $classes $::run crossing} message
+    set message
+}
+
+test search-proof-1 {a placement too narrow for two crossing nets is unsat as a placement, not as a width} -body {
+    set message [crossing_search 1]
+    list [string match "*width 0.92 um (compacted): unsat, this placement only;*" $message] \
+        [string match "*proved*" $message]
+} -result {1 0}
+
+test search-proof-2 {the same placement is a proved width once every wider placement is wider} -body {
+    string match "*width 0.92 um (compacted): unsat, width proved unroutable*" [crossing_search 0]
+} -result 1
 
 # A bar at x = 2.53 um starts at 2.445 um. A terminal that ends 1.84 um
 # (four pin pitches) to its left has it within reach; one 0.005 um further
@@ -474,5 +502,6 @@ test routing-gap-1 {gap is Euclidean between corners and negative on overlap} -b
     list [loom::geometry::gap {0 0 10 10} {13 14 20 20}] [loom::geometry::gap {0 0 10 10} {5 5 20 20}]
 } -result {5.0 -5}
 
+file delete -force $::run
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} {exit 1}
