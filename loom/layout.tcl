@@ -130,8 +130,10 @@ proc loom::terminal_heights {placed} {
 # ----------------------------------------------------------------------------
 
 # Demand of each junction: one, and one more for every signal net whose
-# terminals lie on both sides of it. Position n, past the last column, adds
-# room at the right edge and has a demand of one.
+# terminals lie on both sides of it. Position 0, before the first column,
+# and position n, past the last, add room at the cell's edges, and their
+# demand is one and one more for every signal net with a terminal beyond
+# that column.
 proc loom::junction_demand {placed} {
     set xs [dict get $placed xs]
     set spans {}
@@ -146,16 +148,26 @@ proc loom::junction_demand {placed} {
         }
         lappend spans [list $low $high]
     }
-    set demand [dict create]
+    set cuts [list [lindex $xs 0]]
     for {set index 1} {$index < [llength $xs]} {incr index} {
-        set x [expr {([lindex $xs [expr {$index - 1}]] + [lindex $xs $index]) / 2.0}]
+        lappend cuts [expr {([lindex $xs [expr {$index - 1}]] + [lindex $xs $index]) / 2.0}]
+    }
+    lappend cuts [lindex $xs end]
+    set demand [dict create]
+    set last [llength $xs]
+    set index 0
+    foreach x $cuts {
         set count 1
         foreach span $spans {
-            if {[lindex $span 0] < $x && [lindex $span 1] > $x} {incr count}
+            lassign $span low high
+            if {($index == 0 && $low < $x) || ($index == $last && $high > $x)
+                    || ($index > 0 && $index < $last && $low < $x && $high > $x)} {
+                incr count
+            }
         }
         dict set demand $index $count
+        incr index
     }
-    dict set demand [llength $xs] 1
     return $demand
 }
 
@@ -172,12 +184,10 @@ proc loom::next_site {demand sites} {
 }
 
 # A placement with sites added: junction sites go to the placer, sites at
-# the right edge widen the cell.
-proc loom::place_with {placer sites site} {
+# position last (past the last column) widen the cell.
+proc loom::place_with {placer sites site last} {
     set extra [dict create]
     set edge 0
-    set placed [{*}$placer {}]
-    set last [llength [dict get $placed xs]]
     dict for {index count} $sites {
         if {$index == $last} {
             set edge $count
@@ -185,7 +195,7 @@ proc loom::place_with {placer sites site} {
             dict set extra $index [expr {$count * $site}]
         }
     }
-    if {[dict size $extra]} {set placed [{*}$placer $extra]}
+    set placed [{*}$placer $extra]
     return [list $placed [expr {[dict get $placed width] + $edge * $site}]]
 }
 
@@ -205,14 +215,17 @@ proc loom::search {template placer classes folder name} {
     set step 1
     set sites [dict create]
     set trials {}
-    set demand ""
-    set compacted ""
     set tried [dict create]
+    set first [{*}$placer {}]
+    set last [llength [dict get $first xs]]
+    set demand [junction_demand $first]
+    set compacted [dict get $first width]
     while 1 {
-        lassign [place_with $placer $sites $site] placed width
-        if {$compacted eq ""} {
-            set compacted $width
-            set demand [junction_demand $placed]
+        if {[dict size $sites]} {
+            lassign [place_with $placer $sites $site $last] placed width
+        } else {
+            set placed $first
+            set width $compacted
         }
         # a site that compaction absorbs gives a placement already tried
         set signature [list $width [dict get $placed xs] [dict get $placed pads]]
@@ -238,7 +251,7 @@ proc loom::search {template placer classes folder name} {
             reason [dict get $result reason] answers [dict get $result answers] proved 0 \
             limit [dict get $limits rlimit]]
         if {[dict get $result outcome] eq "unsat" && $added == 0} {
-            dict set trial proved [proved_alone $placer $demand $site $width]
+            dict set trial proved [proved_alone $placer $demand $site $width $last]
         }
         lappend trials $trial
         if {[info exists ::env(LOOM_TRACE)]} {puts [trial_line $trial]}
@@ -263,10 +276,12 @@ proc loom::search {template placer classes folder name} {
 }
 
 # The compacted placement is the only one of its width when every
-# placement with one site added is wider.
-proc loom::proved_alone {placer demand site width} {
+# placement with one site added is wider. A site past the last column
+# always is.
+proc loom::proved_alone {placer demand site width last} {
     foreach index [dict keys $demand] {
-        lassign [place_with $placer [dict create $index 1] $site] placed wider
+        if {$index == $last} continue
+        lassign [place_with $placer [dict create $index 1] $site $last] placed wider
         if {$wider <= $width} {return 0}
     }
     return 1

@@ -439,6 +439,7 @@ proc loom::routing::problem {terminals bars} {
     array unset state name,*
     array unset state window*
     array unset state span,*
+    array unset state lits,*
     set state(vars) 0
     set state(counters) 0
     set state(clauses) {}
@@ -497,6 +498,8 @@ proc loom::routing::problem {terminals bars} {
         set state(owners,$id) $owners
         if {$owners eq ""} continue
         set literals [lmap net $owners {var x,$id,$net}]
+        set state(lits,$id) [dict create]
+        foreach net $owners literal $literals {dict set state(lits,$id) $net $literal}
         if {[llength $literals] == 1} {
             set state(used,$id) [lindex $literals 0]
         } else {
@@ -561,28 +564,38 @@ proc loom::routing::spacing_clauses {} {
                 foreach entry $state(shapebin,$layer,$bin) {
                     lassign $entry other otherRect
                     if {$other <= $id || [dict exists $seen $other]} continue
-                    if {[gap $rect $otherRect] >= $space} continue
+                    # gap of the two rectangles, in line for speed
+                    lassign $otherRect b0 c0 b1 c1
+                    set dx [expr {max($b0 - $x1, $x0 - $b1)}]
+                    set dy [expr {max($c0 - $y1, $y0 - $c1)}]
+                    if {$dx >= $space || $dy >= $space
+                            || ($dx > 0 && $dy > 0 && $dx * $dx + $dy * $dy >= $space * $space)} continue
                     dict set seen $other $layer
                 }
             }
         }
+        set mine $state(lits,$id)
+        set used $state(used,$id)
+        set via [string match via* [lindex $state(item,$id) 0]]
         dict for {other layer} $seen {
             incr state(pairs)
-            if {$layer eq "viali" || ([dict exists $seen $other] && [cuts_crowd $id $other])} {
-                clause [list [expr {-$state(used,$id)}] [expr {-$state(used,$other)}]]
+            set theirs $state(lits,$other)
+            set otherUsed $state(used,$other)
+            if {$via && [string match via* [lindex $state(item,$other) 0]] && [cuts_crowd $id $other]} {
+                lappend state(clauses) [list -$used -$otherUsed]
                 continue
             }
-            foreach net $state(owners,$id) {
-                set literal [var x,$id,$net]
-                if {$net in $state(owners,$other)} {
-                    clause [list [expr {-$literal}] [expr {-$state(used,$other)}] [var x,$other,$net]]
+            dict for {net literal} $mine {
+                if {[dict exists $theirs $net]} {
+                    lappend state(clauses) [list -$literal -$otherUsed [dict get $theirs $net]]
                 } else {
-                    clause [list [expr {-$literal}] [expr {-$state(used,$other)}]]
+                    lappend state(clauses) [list -$literal -$otherUsed]
                 }
             }
-            foreach net $state(owners,$other) {
-                if {$net in $state(owners,$id)} continue
-                clause [list [expr {-[var x,$other,$net]}] [expr {-$state(used,$id)}]]
+            dict for {net literal} $theirs {
+                if {![dict exists $mine $net]} {
+                    lappend state(clauses) [list -$literal -$used]
+                }
             }
         }
     }
