@@ -154,7 +154,8 @@ review are listed in the table below.
      - Signal-net nfet straps with two cuts are 0.33 um wide, and
        compaction keeps li.3 between straps one gate apart.
      - tests/tcl/test_layout.tcl (strap tests at 0.595, 0.60 and
-       0.63 um). The cut check is not built yet (brief:check:cuts).
+       0.63 um, and test cuts-rule-1 at 0.595, 0.60, 0.635 and 0.64 um).
+       The cut check is not built yet (brief:check:cuts).
    * - G3
      - A split transmission-gate column does not fit the row.
      - high
@@ -173,12 +174,77 @@ review are listed in the table below.
      - Vias land on pfet straps where the net allows.
      - Every via carries two mcons, side by side along its track or
        stacked along a strap: tests routing-via-1 to routing-via-3 and
-       routing-corner-1 to routing-corner-4 in tests/tcl/test_layout.tcl.
-       An nfet-side via is not counted as a junction widening; the router
-       prices each via by the nets it crowds, and the open routing is in
-       brief:part:routing.
+       routing-mcon-1 to routing-mcon-3 in tests/tcl/test_layout.tcl.
+       Partly. An nfet-side via is not counted as a junction widening,
+       because the exact router places vias wherever the problem allows
+       and the width search adds whole sites (brief:part:routing).
 
-3 Mutex bench cases
+3 Review of the routing resources and the exact router
+======================================================
+
+The router became exact after a satisfiability probe showed that the
+negotiated router missed routings that exist. The findings of the review
+of the routing resources and of the exact router are listed in the table
+below. H1 concerns the gate contacts at several heights, which are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 33 27
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A psdm notch can leave a strip narrower than psd.1, and two vias of
+       one net on neighbouring tracks have mcons closer than ct.2.
+     - high
+     - Notches keep 0.39 um of psdm to the cell edge and to any other
+       notch. Rules that tie two choices of one net are clauses too.
+     - Partly. Two vias whose mcons come closer than ct.2 plus its margin
+       are excluded whichever nets own them (tests routing-mcon-1 to
+       routing-mcon-3). Notches come with the gate contacts at several
+       heights, which are not built yet (brief:part:contact_heights).
+   * - H2
+     - Splitting a cell turns an incomplete search into a proof.
+     - high
+     - Only a whole problem that ends unknown is split, and a split search
+       that ends without a routing ends unknown.
+     - Not covered yet. No cell is split: a placement whose call ends
+       unknown at the rlimit has failed, and the search goes on to the
+       next wider placement (brief:part:split).
+   * - H3
+     - The synthesis stage did not fit its budget.
+     - high
+     - Per-cell solver counts in the template, and problem sizes measured
+       before the compressor is drawn.
+     - Partly. Problem sizes, rlimit counts and times of case_mux2t,
+       case_xorxnr2 and case_fa28 are in section 4 of the datasheet, from
+       the runs named there. case_xorxnr2 and case_fa28 find no routing
+       within their counts (brief:part:routing).
+   * - H4
+     - One unsat placement was to be reported as a proved width.
+     - medium
+     - A width is proved unroutable only when every placement of that
+       width was decided unsat. Otherwise the single placement is
+       reported.
+     - tests search-proof-1 (a placement too narrow for two crossing nets
+       beside another placement of its width is reported unsat as a
+       placement) and search-proof-2 (the same placement is a proved
+       width once every placement with one site more is wider).
+   * - H5
+     - The cut threshold of 0.59 um leaves out licon.2's margin.
+     - medium
+     - Two cuts are asked for wherever they fit with the margins: from
+       0.60 um with 0.06 um of diffusion beside the cuts and from 0.64 um
+       with 0.04 um.
+     - tests cuts-rule-1 (0.595, 0.60, 0.635 and 0.64 um with 0.06 and
+       0.04 um beside) and strap-2 and strap-3. Each cell's single-cut
+       contacts are printed with their reason by make cells.
+
+4 Mutex bench cases
 ===================
 
 Two more cases concern the mutex bench. They are listed in the table below

@@ -204,15 +204,14 @@ proc loom::place_with {placer sites site last} {
 # the solver counts against the template's calls for the cell. The
 # compacted width is reported proved unroutable when its placement is unsat
 # and every placement with one site added is wider; any other unsat answer
-# decides its single placement only. A placement whose call ends unknown at
-# the rlimit has failed and never counts as unsat. The search goes on, and
-# every unknown answer doubles the sites added for the next placement.
+# decides its single placement only. A call that ends unknown at the rlimit
+# fails the cell and never counts as unsat, because no split of the cell
+# into sub-networks is built.
 proc loom::search {template placer classes folder name} {
     set limits [dict get $template routing]
     set site [tval $template site_width]
     set callsLeft [dict get $limits calls]
     set absorbed 0
-    set step 1
     set sites [dict create]
     set trials {}
     set tried [dict create]
@@ -264,14 +263,17 @@ proc loom::search {template placer classes folder name} {
             calls {
                 error "routing: [dict get $result reason] after every call of the cell\n[join [lmap item $trials {trial_line $item}] \n]"
             }
+            unknown {
+                set answer [lindex [dict get $result answers] end]
+                error [format "routing: the solver ended unknown at its rlimit of %d (count %d) at width %.2f um, so the cell fails\n%s" \
+                    [dict get $limits rlimit] [dict get $answer rlimit] [expr {$width / 200.0}] \
+                    [join [lmap item $trials {trial_line $item}] \n]]
+            }
         }
         if {$added >= [dict get $limits sites] || $callsLeft <= 0} {
             error "routing: no routing within [dict get $limits sites] added sites and [dict get $limits calls] calls\n[join [lmap item $trials {trial_line $item}] \n]"
         }
-        if {[dict get $result outcome] eq "unknown"} {set step [expr {2 * $step}]}
-        for {set count 0} {$count < $step && $added + $count < [dict get $limits sites]} {incr count} {
-            dict incr sites [next_site $demand $sites]
-        }
+        dict incr sites [next_site $demand $sites]
     }
 }
 
@@ -302,7 +304,7 @@ proc loom::trial_line {trial} {
     }
     set outcome [dict get $trial outcome]
     if {$outcome eq "unknown"} {
-        set outcome "unknown at the rlimit of [dict get $trial limit], this placement failed"
+        set outcome "unknown at the rlimit of [dict get $trial limit]"
     } elseif {$outcome eq "unsat"} {
         set outcome [expr {[dict get $trial proved] ? "unsat, width proved unroutable"
             : "unsat, this placement only"}]

@@ -265,14 +265,14 @@ test placement-grid-1 {every column and pad lies on the 0.005 um grid} -body {
 # Solver runs of the tests go to a scratch folder of their own
 set ::run [file join [tcltest::temporaryDirectory] loom-run-[pid]]
 
-# A cell whose rlimit is too small ends every call unknown, and its message
-# gives the limit and the count that each call reached
+# A cell whose rlimit is too small ends its first call unknown, and the
+# cell fails with the limit and the count that the call reached
 test routing-rlimit-1 {a cell with too small an rlimit fails with the count in its message} -body {
     set small [dict replace $::template routing [dict merge [dict get $::template routing] {rlimit 1000 sites 1}]]
     set stopped [catch {loom::synthesise $small [file join $root tests cases routing case_inv.spice] $::run} message]
-    list $stopped [regexp {unknown at the rlimit of 1000, this placement failed; 1 calls, \d+ vars, \d+ clauses, rlimit (\d+)} $message -> count] \
-        [expr {$count >= 1000}]
-} -result {1 1 1}
+    list $stopped [regexp {^routing: the solver ended unknown at its rlimit of 1000 \(count (\d+)\) at width 1.38 um, so the cell fails} $message -> count] \
+        [expr {$count >= 1000}] [string match "*(compacted): unknown at the rlimit of 1000; 1 calls*" $message]
+} -result {1 1 1 1}
 
 test routing-buffer-1 {a buffer routes at its placed width with pins on the grid} -body {
     set layout [loom::synthesise $::template [file join $root tests cases netlists layout_buffer.spice] $::run]
@@ -440,12 +440,14 @@ test search-site-1 {the next site goes to the highest demand per site held, in b
 
 # A hand-made placement 0.92 um wide: nets P and Q must cross between the
 # corners of the cell, and a met1 sheet of a third net covers every track,
-# so li1 alone cannot route them. The placer widens the cell by the sites
-# at the right edge, and a site at junction 1 leaves the width as it is
-# when absorb is set (another placement of the same width) or adds a site.
+# so li1 alone cannot route them. The placer widens the cell by every site
+# added, except that a site at junction 1 leaves the width as it is when
+# absorb is set (another placement of the same width).
 proc crossing_placer {absorb extra} {
     set add 0
-    if {[dict exists $extra 1] && !$absorb} {set add [dict get $extra 1]}
+    dict for {index sites} $extra {
+        if {$index != 1 || !$absorb} {incr add $sites}
+    }
     set width [expr {184 + $add}]
     set right [expr {$width - 60}]
     set shapes {}
