@@ -87,12 +87,15 @@ device with its name and the hole. Every pfet width of 0.42 um or more can
 be drawn. A device that needs more than 16 fingers (10.08 um of nfet or
 15.76 um of pfet) is refused by the reader.
 
-Two licons stacked along a finger need 0.60 um of diffusion (two end
-enclosures of 0.04 um, two cuts and licon.2 with its margin). Fingers of
-0.59 and 0.595 um therefore keep one cut where the cut rule asks for two,
-and that shortfall stands in signoff/pending. An nfet strap on a signal
-net is 0.33 um wide when it carries two cuts, because a narrow strap needs
-li.5's end enclosure and would reach the VGND rail's li1.
+Two licons stacked along a finger need 0.60 um of diffusion where 0.06 um
+of diffusion lies beside the cuts (two end enclosures of 0.04 um, two cuts
+and licon.2 with its margin), and 0.64 um where only 0.04 um lies beside
+them (licon.5c then asks 0.06 um along the finger). Every diffusion contact
+of the row has 0.06 um or more beside its cuts, so the cut rule asks for
+two cuts from 0.60 um. An nfet strap on a signal net is 0.33 um wide when
+it carries two cuts, because a narrow strap needs li.5's end enclosure and
+would reach the VGND rail's li1. ``make cells`` and ``make cases`` print
+every contact that keeps one cut, with its reason.
 
 3 Implant step at a kit neighbour
 =================================

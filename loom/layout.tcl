@@ -131,9 +131,10 @@ proc loom::terminal_heights {placed} {
 
 # Demand of each junction: one, and one more for every signal net whose
 # terminals lie on both sides of it. Position 0, before the first column,
-# and position n, past the last, add room at the cell's edges, and their
-# demand is one and one more for every signal net with a terminal beyond
-# that column.
+# and position n, past the last, add room at the cell's edges. A site there
+# always widens the cell, where one at a junction may be taken up by
+# compaction, so their demand is only the count of signal nets with a
+# terminal beyond that column.
 proc loom::junction_demand {placed} {
     set xs [dict get $placed xs]
     set spans {}
@@ -157,7 +158,7 @@ proc loom::junction_demand {placed} {
     set last [llength $xs]
     set index 0
     foreach x $cuts {
-        set count 1
+        set count [expr {$index > 0 && $index < $last ? 1 : 0}]
         foreach span $spans {
             lassign $span low high
             if {($index == 0 && $low < $x) || ($index == $last && $high > $x)

@@ -438,6 +438,16 @@ test search-site-1 {the next site goes to the highest demand per site held, in b
         [loom::next_site {1 3 2 5 3 1} {2 2}] [loom::next_site {1 4 2 4} {}]
 } -result {2 1 1 1}
 
+# Columns at x = 100, 200 and 300: P reaches past the first column and
+# across junction 1, Q across junction 2 and past the last column, and the
+# supplies count nowhere
+test search-demand-1 {junctions count the nets across them, the edges only the nets beyond} -body {
+    loom::junction_demand [dict create xs {100 200 300} terminals [dict create \
+        P {{locali {50 0 80 10}} {locali {160 0 190 10}}} \
+        Q {{locali {210 0 240 10}} {locali {310 0 340 10}}} \
+        VGND {{locali {0 0 400 10}}}]]
+} -result {0 1 1 2 2 2 3 1}
+
 # A hand-made placement 0.92 um wide: nets P and Q must cross between the
 # corners of the cell, and a met1 sheet of a third net covers every track,
 # so li1 alone cannot route them. The placer widens the cell by every site
