@@ -4,9 +4,9 @@
 # ============================================================================
 
 # Run as: bash loom/synth.sh SOURCE BUILD CELL, from the project's root.
-# Writes BUILD/log/CELL.synth.log and one result line to
-# BUILD/log/CELL.result: the synthesiser's line and the seconds it took, or
-# the failure. A cell counts as built only when its .mag has been written
+# Writes BUILD/log/CELL.synth.log and BUILD/log/CELL.result: the
+# synthesiser's line and the seconds it took, or the failure, then a line
+# for every placement tried and every single-cut contact. A cell counts as built only when its .mag has been written
 # anew, because Magic exits 0 after an error in the script.
 
 set -uo pipefail
@@ -30,3 +30,5 @@ if [ $status -eq 0 ] && [ -s "$build/mag/$cell.mag" ]; then
 else
     { echo "synth: $cell failed after $seconds s (see $log)"; grep '^loom: ' "$log" || true; } >"$result"
 fi
+# every placement tried, with its solver counts, and the single-cut contacts
+grep -E '^(route|cuts): ' "$log" | sed "s/^/    $cell /" >>"$result" || true
