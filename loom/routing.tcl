@@ -809,6 +809,8 @@ proc loom::routing::solve {folder name limits} {
     }] 0]
     set seconds [expr {$micro / 1e6}]
     set result [read_answer $answer $rlimit]
+    # a decided problem is dropped; an unknown one stays to be looked at
+    if {[dict get $result outcome] ne "unknown"} {file delete $path}
     dict set result seconds $seconds
     dict set result vars $state(vars)
     dict set result clauses [llength $state(clauses)]

@@ -8,7 +8,7 @@ The cells abut sky130_fd_sc_hd in its 2.72 um rows and rely on the kit's tap cel
 
 ## 1 Set-up
 
-The following tools must be installed on the machine and are not part of the repository: Magic 8.3, the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), tclsh, Python 3 with pytest, GNU make and the sign-off command `signoff`. On a fresh machine the two commands below are all that is needed.
+The following tools must be installed on the machine and are not part of the repository: Magic 8.3, the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), tclsh, the solver z3 (Debian's package z3), Python 3 with pytest, GNU make and the sign-off command `signoff`. .ci/run installs tclsh, make, z3 and pytest where they are missing. On a fresh machine the two commands below are all that is needed.
 
 | Command | Runs |
 |---|---|
@@ -17,7 +17,7 @@ The following tools must be installed on the machine and are not part of the rep
 
 Only a last line of `SIGNOFF PASS` from signoff means that the library is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which holds one row with its reason for each open item. `make signoff` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`. The routing cases are judged by `make signoff-cases` with `--only drc,lvs,lef,logic`, whose verdict is `SIGNOFF PARTIAL` because the other checks are left out on purpose.
 
-A cell whose synthesis fails is reported and does not stop the other cells, and its log is build/log/NAME.synth.log. Built views stay in build/. `make release-views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and no other target writes there. Signoff compares the committed views with the rebuilt ones.
+Each cell is routed exactly: every placement tried is written as a satisfiability problem into build/run/NAME/ and solved by z3 with one thread, a fixed seed and the rlimit of the template. A cell whose synthesis fails is reported and does not stop the other cells, and its log is build/log/NAME.synth.log. Built views stay in build/. `make release-views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and no other target writes there. Signoff compares the committed views with the rebuilt ones.
 
 ## 2 Folders
 
