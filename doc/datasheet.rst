@@ -114,222 +114,297 @@ of the mux in both of its flips. The GDS of the second run holds psdm from
 1.365 um. The probe ran on the previous row, so licon.9 at the new gate
 licon is covered by the drc runs of section 4, not by the probe.
 
-4 Cells and routing cases
-=========================
+4 Routing
+=========
 
-The routing cases in tests/cases/routing are sized at the finger limits and
-synthesised once each, with no retry. Their widths are listed in the table
-below against the kit cell of the same function, from the kit's LEF sizes.
-Widths and results come from ``make cases JOBS=4`` and ``make
-cells JOBS=2`` at commit 94ce5dc on the 8-core machine of the project, and
-from ``make signoff-cases`` (the run of ``signoff run signoff/cases.toml
---only drc,lvs,lef,logic``) on that build: 6 of the 13 cases pass drc,
-lvs, lef and logic.
+Each cell is routed exactly on a grid of li1 and met1 by the solver z3
+(Debian's package z3, 4.13.3 on this machine). A placement's routing is
+written as a satisfiability problem into the cell's run folder
+(build/run/NAME, or build/cases/run/NAME for a routing case) and solved
+with one thread, a fixed seed and z3's resource limit (rlimit). The values
+of the solver and the grid are listed in the table below, from the routing
+entries of template/sky130_hd.tcl.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 10 14 20 38
+   :widths: 30 20 50
+
+   * - Value
+     - Setting
+     - Meaning
+   * - rlimit
+     - 250,000,000
+     - z3's resource count for one call
+   * - calls
+     - 12
+     - calls of the solver for one cell, over every placement tried
+   * - sites
+     - 16
+     - the most sites that the width search adds to the compacted placement
+   * - seed
+     - 1
+     - z3's random seed (smt.random_seed and sat.random_seed)
+   * - window
+     - 0.92 um
+     - how far a net's path may run beyond the x-span of its two ends
+   * - pins offered
+     - 12
+     - pin bars offered to each port, nearest to its terminals first
+   * - ladder
+     - 0.175 um
+     - node heights between the track, terminal, gate contact and pin
+       heights
+   * - merge
+     - 0.05 um
+     - a grid line closer than this to a kept line is dropped
+
+4.1 Grid and problem
+--------------------
+
+The vertical grid lines are the pads and contacts, then the pin grid and
+the gates, with a line midway between two lines that leave room for an li1
+wire between them. The node heights are the met1 tracks (y = 0.17 + 0.34 j
+um between the rails), the terminal centres, the gate contact centre and
+the pin heights, with a ladder of 0.175 um between them, so that two li1
+wires of different nets two rungs apart keep li.3 plus its margin. A line
+or height closer than 0.05 um to one kept before it is dropped, because no
+two nets can use both.
+
+An item is a piece of wire that one net may own: an li1 step between two
+neighbouring nodes, a met1 step along a track, or a via at a track node.
+Every via carries the cut rule's two mcons, side by side along its track or
+stacked across it. An item that comes within a spacing of another net's
+fixed shape (straps, pads, rails and their mcons) is closed to that net.
+The problem holds the following clauses.
+
+* An item is owned by at most one net.
+* Two items that come closer than a spacing of the table plus its margin,
+  judged corner to corner on every layer that they draw, are never owned by
+  two nets.
+* Two vias whose mcons come closer than ct.2 plus its margin are never both
+  drawn, whichever nets own them, so two vias of one net on neighbouring
+  tracks are excluded too.
+* Each net has one commodity for each terminal but the first: a set of
+  items in which every node has 0 or 2 items and the two terminals 1 each,
+  so it holds a path between them. An item is owned by a net exactly when
+  one of the net's commodities uses it.
+* Each commodity stays within its window, the x-span of its two ends
+  widened by 0.92 um. Unsat therefore means that no routing exists on this
+  grid within the windows.
+* Each signal port ends on exactly one of its 12 nearest pin bars (an li1
+  bar over two access points of the pin grid, within four pin pitches of
+  the port's terminals), reached by a commodity of its own. A chosen bar
+  keeps li.3 from other nets, its access landing keeps m1.2 from every met1
+  of the cell, its own net's included, and its mcon keeps ct.2 from every
+  via.
+
+A sat answer is read back into shapes, and items that a commodity left
+apart from the net's terminals are dropped. Two shapes of one net closer
+than the spacing are joined by a fill. A fill that crowds another net's
+shape or a pin's access landing is ruled out by a clause over the items
+that drew it, and the solver is called again. An unknown answer at the
+rlimit fails the cell. A cell is not split into sub-networks.
+
+4.2 Width search
+----------------
+
+Widths are tried in increasing order, the compacted placement first. Each
+wider placement adds one site, at the position with the highest demand per
+site that it already holds. The demand of a junction between two columns
+is one and one more for every signal net whose terminals lie on both sides
+of it. The cell's left and right edges are positions too, with a demand of
+the nets that have a terminal beyond the end column, because a site there
+always widens the cell where compaction may take up one at a junction. A
+placement equal to one already tried is passed over. The compacted width is
+reported proved unroutable when its placement is unsat and every placement
+with one site more at a junction is wider. Any other unsat answer decides
+its single placement only. ``make cells`` and ``make cases`` print a line
+for every placement tried, with its width, the sites added by position, the
+outcome, the calls, the variables and clauses of the problem, the rlimit
+count and the solver's seconds.
+
+4.3 Widths
+----------
+
+The widths of the library cells and the routing cases are listed in the
+table below against the kit cell of the same function, from the kit's LEF
+sizes. They come from ``make cells JOBS=2`` and ``make cases JOBS=4`` at
+commit d17f1ac on the 8-core machine of the project, one Magic process and
+one z3 thread a cell, and the time is the whole synthesis of the cell with
+its views. ``signoff run signoff/cases.toml --only drc,lvs,lef,logic`` on
+that build (``make signoff-cases``) passed drc, lvs, lef and logic at both
+corners for every drawn case, and ``signoff run signoff/exor-loom.toml``
+passed drc, abutment, lvs, pex, lef, original and logic for ex_mux2t_1. No
+compacted width was proved unroutable, because each has a placement with
+one site more at a junction that compaction takes up. The routing cases
+are sized at the finger limits and synthesised once each, with no retry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 13 12 20 30
 
    * - Cell
      - Devices
-     - Width (um)
+     - Compacted (um)
+     - Drawn (um)
      - Kit cell, width (um)
-     - Status
+     - Search
    * - case_inv
      - 2
      - 1.38
+     - 1.38
      - inv_1, 1.38
-     - passes drc, lvs, lef and logic at both corners
+     - routed, 1 call, 1 s
    * - case_nand2
      - 4
      - 2.30
+     - 2.30
      - nand2_1, 1.38
-     - passes drc, lvs, lef and logic at both corners; the exits of
-       its output take two sites more than the kit
+     - routed, 1 call, 2 s
    * - case_nand3
      - 6
      - 2.76
+     - 2.76
      - nand3_1, 1.84
-     - passes drc, lvs, lef and logic at both corners
+     - routed, 2 calls, 3 s
    * - case_nor3
      - 6
      - 2.76
+     - 2.76
      - nor3_1, 1.84
-     - passes drc, lvs, lef and logic at both corners
+     - routed with one site taken up by compaction, 2 calls, 6 s
    * - case_aoi22
      - 8
      - 3.68
+     - 3.68
      - a22oi_1, 2.76
-     - passes drc, lvs, lef and logic at both corners, with one
-       junction widened
+     - routed with one site taken up by compaction, 2 calls, 7 s
    * - case_oai21
      - 6
+     - 2.76
      - 3.68
      - o21ai_1, 1.84
-     - passes drc, lvs, lef and logic at both corners, with two
-       junctions widened and one site added for a pin
-   * - case_xor2
-     - 12
-     - not drawn
-     - xor2_1, 3.22
-     - after two widenings A, AN, B, BN, N1, N2 and X still crowd
-       each other at x = 0.23 um
+     - routed, 3 calls, 13 s
    * - case_maj3
      - 12
-     - not drawn
+     - 4.60
+     - 6.44
      - maj3_1, 3.68
-     - after two widenings A, B, C, P2 and XN still crowd each
-       other at x = 0.83 um
+     - routed, 6 calls, 42 s
+   * - case_xor2
+     - 12
+     - 5.98
+     - not drawn
+     - xor2_1, 3.22
+     - every placement from 5.98 to 10.12 um unsat, calls spent after 105 s
    * - case_xnor2
      - 12
+     - 5.98
      - not drawn
      - xnor2_1, 3.22
-     - after two widenings A, AN, B, BN, N1, N2 and Y still crowd
-       each other at x = 0.23 um
+     - every placement from 5.98 to 10.12 um unsat, calls spent after 145 s
    * - case_ha
      - 18
+     - 8.28
      - not drawn
      - ha_1, 4.60
-     - effort limit spent; last conflict among A, AN, B, BN, CN,
-       COUT, N1, N2, P2 and SUM at x = 3.91 um
+     - unsat up to 11.96 um, unknown at 12.42 um after 305 s
    * - case_mux2t
      - 12
-     - not drawn
+     - 5.98
+     - 8.74
      - mux2_1, 4.14
-     - effort limit spent; last conflict among A0N, A1, A1N, S, SN
-       and XN at x = 1.285 um
+     - routed, 8.28 um placement unsat, 11 calls, 172 s
    * - case_xorxnr2
      - 18
+     - 8.74
      - not drawn
      - xor2_1 plus xnor2_1, 6.44
-     - effort limit spent; last conflict among A, AN, B, BB, BN, X,
-       XNI, XOI and Y at x = 1.15 um
+     - unsat up to 10.58 um, unknown at 11.04 um after 185 s
    * - case_fa28
      - 28
+     - 9.66
      - not drawn
      - fa_1, 7.36
-     - effort limit spent; last conflict among A, B, CIN, COUT,
-       COUTN, N2, N3, P2, P3 and SUMN at x = 0.985 um
+     - every placement from 9.66 to 12.88 um unsat, calls spent after 201 s
    * - ex_mux2t_1
      - 12
-     - not drawn
+     - 5.98
+     - 8.74
      - mux2_1, 4.14
-     - effort limit spent; last conflict among A0N, A1, A1N, S, SN
-       and XN at x = 1.285 um
+     - routed, 8.28 um placement unsat, 11 calls, 177 s
    * - ex_xorxnr2_1
      - 18
+     - 8.74
      - not drawn
      - xor2_1 plus xnor2_1, 6.44
-     - effort limit spent; last conflict among A, AN, B, BB, BN,
-       XNI, XOI and Y at x = 1.15 um
+     - unsat up to 11.04 um, unknown at 11.50 um after 249 s
 
-The router works on li1 and on met1 along the tracks at y = 0.17 + 0.34 j
-um. Every via carries the cut rule's two mcons, either side by side along
-its track (0.54 um of li1 and 0.66 um of met1 along the track) or stacked
-across it, along a strap or a vertical li1 wire (0.54 um of li1 and 0.60 um
-of met1 across the track). Each port's route ends in a pin bar over two
-access points of the pin grid within four pin pitches of the port's
-terminals; the first way negotiates the bars with the nets, and a second
-way routes the nets first and lays the pins over them. The search prices
-each via's met1 pad, li1 and cuts against the other nets' routed shapes as
-rectangles, and each pass judges the met1 and mcons of two nets as
-rectangles too, so two via pads with no node between them count as a
-conflict (tests routing-crowd-1 to -4). The nodes stand on the placement's
-vertical lines and on a ladder of heights 0.17 um apart (``routing_rung``
-in the template), with the heights of the tracks, terminals, gate contacts
-and pins added (test routing-rung-1). On the drawn cases the 0.17 um ladder
-gives the widths of the 0.05 um ladder that it replaced with about half the
-node expansions (tclsh runs of ``loom::synthesise`` on all thirteen cases
-with each ladder, on the router of f99af28).
-Where the router needs more room it widens the junction with the most
-conflicts by a site, at most once for every four columns and never fewer
-than twice, and adds sites at the right edge for pins. Its work on a cell
-is limited by a count of 1.5 million node expansions of its search
-(``routing_effort`` in the template), so a cell that does not route stops
-with the nets and place of its last conflict. The widenings and the added
-sites are printed for each cell by ``make cells`` and ``make cases``.
+The drawn routing cases are 1.00 to 1.75 times the width of the kit cell
+(median 1.50 over the eight drawn cases), and ex_mux2t_1 is 2.11 times
+mux2_1. The grid has li1 and met1 only, with every gate contact at one
+height. The kit's mux2_1 and xor2_1 also use gate contacts at three
+heights, poly between columns of one gate net and li1 over the diffusions,
+which this router does not have yet.
 
-The placement leaves an li1 exit beside every signal contact: the pads keep
-0.35 um from the contact's x, and a column whose pad cannot clear the
-contacts on both its sides keeps that distance only from the contacts
-between two gates. The exits cost width: case_nand2 is 2.30 um where the
-kit's nand2_1 is 1.38 um.
+4.4 Problem sizes
+-----------------
 
-The routing room of the row is small. A horizontal li1 track is left at
-0.73 um over the nfets and at 1.59 um (and 1.94 um under one-cut straps)
-over the pfets. An nfet of 0.60 um or more carries two cuts whose strap
-reaches 0.805 um and closes the nfet track there. A net contacted in both
-rows crosses the band in a corridor that closes every li1 track at its x,
-so each net that crosses another's corridor needs met1 and two vias.
-Worked from the template's rules and margins (arithmetic, not a run), a
-two-mcon via fits on a net's own pfet strap at y = 1.87 um, on its own
-gate pad at 1.19 um where the neighbouring nfet straps hold one cut, and in
-its own corridor; a stacked via blocks the met1 tracks on either side of
-its own, and a via on an nfet strap needs a widened junction (finding G5).
+The problems of the three largest routing cases are listed in the table
+below, from the ``route:`` lines of the same run of ``make cases JOBS=4``
+at d17f1ac (build/cases/log/NAME.result). The rlimit and the seconds are
+z3's, on one core.
 
-ex_xorxnr2_1 is re-sized for the row in the same way: its output inverters
-are at the finger limits, the AN and BB inverters have 0.42 um nfets and
-0.63 um pfets, the BN inverter, which also drives the BB inverter, has
-0.55 um and 0.82 um, and the eight transmission-gate devices are at the
-least finger. The reason for each size stands beside it in
-cells/ex_xorxnr2_1.spice.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 14 34
 
-ex_mux2t_1 is re-sized for the row. Its output inverter is at the finger
-limits (nfet 0.63 um, pfet 0.985 um), the input and select inverters have
-0.42 um nfets and 0.63 um pfets, and the transmission gates are at the
-least finger, because they drive only the gate of the output inverter. With
-common-gate columns its large network keeps one break. XN is contacted in
-both rows at the junction of the two transmission gates, and A0N, A1N and
-SN must each cross its corridor. Probe runs on the router of f99af28, not
-part of CI, negotiated its nets alone, without pins, for up to 40 passes:
-with two sites added at every junction (a placement of 9.20 um, as
-compaction takes up part of them) the nets route at pass 12, and with one
-site (6.90 um) conflicts are left. With pins, neither way
-of routing finds a route at the two-site placement. Widened one site at a
-time at the junction with the most conflicts, the nets alone route at
-12.42 um after 16 widenings (three times the kit's mux2_1), and those of
-ex_xorxnr2_1, with the sizes of the previous row, still conflict at
-11.50 um after 7 widenings, where that probe was stopped.
+   * - Case
+     - Answer
+     - Variables
+     - Clauses
+     - rlimit, time
+   * - case_mux2t
+     - unsat at the compacted 5.98 um
+     - 9,958
+     - 150,830
+     - 3.7 million, 2.1 s
+   * - case_mux2t
+     - first sat, at 8.74 um
+     - 12,614
+     - 192,762
+     - 29.7 million, 13.9 s over 3 calls (two more calls rule out notch
+       fills that crowded other nets)
+   * - case_xorxnr2
+     - unsat at the compacted 8.74 um
+     - 16,745
+     - 233,617
+     - 7.5 million, 2.7 s
+   * - case_xorxnr2
+     - no sat; unknown at 11.04 um
+     - 20,463
+     - 290,668
+     - 251 million, 50.5 s
+   * - case_fa28
+     - unsat at the compacted 9.66 um
+     - 22,309
+     - 260,731
+     - 6.7 million, 3.0 s
+   * - case_fa28
+     - no sat; the last placement, 12.88 um, unsat
+     - 23,280
+     - 248,980
+     - 14.2 million, 5.0 s
 
-A second probe, also outside the repository and CI, asks whether any legal
-routing of a cell's nets (without pins) exists on the router's own grid:
-the nodes, the via sites and the spacing of every node square, run and via
-shape of two nets, as the router judges them, written as a satisfiability
-problem for z3 4.13 with one path from each net's first terminal to each
-other terminal. It finds routings of case_aoi22 and case_nand2 at their
-placed widths in under a second. For ex_mux2t_1 it proves that none exists
-at the placed width of 5.98 um, nor at any of the 16 widened placements
-tried up to 7.36 um. It finds one at three placements of 7.82 um (two
-sites added at the first three junctions, at the second to fourth, or
-0.6 um at every junction) and at 9.20 um. It proves that none exists for
-case_xor2 at 5.98 and 6.90 um and finds one at 9.20 um, and that none
-exists for the re-sized ex_xorxnr2_1 at its placed width of 8.74 um. The
-negotiation of the nets alone, up to 40 passes, ends with conflicts at the
-three 7.82 um placements of the mux and at the 9.20 um placement of
-case_xor2, and routes the mux at 9.20 um. On this row, then, the XOR family
-needs widening before any router can route it, and the negotiation misses
-routings that exist.
+The unsat answers far from a routable width take 2 to 8 s, and the calls
+near it take 30 to 55 s. A routing of the mux at 8.28 um was not found,
+and the probe of the earlier router's grid that found one there used the
+0.17 um ladder and no windows. The expected 20 s for an 18-device cell and
+2 min for a 28-device one are not met (brief:part:routing).
 
-With pins added to that probe (each port's route ends in one of the bars
-that the router offers, with its access landing clear of every met1 and
-mcon), ex_mux2t_1 has no routing at 5.98 um or at the three 7.82 um
-placements, and has one at 8.28 um (one site added at the first and last
-junctions, two at the three between) and at 9.20 um, where both ways of the
-router fail. The 8.28 um routing of a second solve, in which six notch
-fills that crowded other nets in the first answer are ruled out, was
-painted by loom's own paint and views
-on a scratch copy: signoff passed drc, abutment (15 junctions in 8 rows),
-lvs (12 devices and 8 ports), pex, lef, original and logic at both corners
-for it. The probe's scripts are kept on the branch probe/sat-routing, not
-in the product.
+Pictures of the drawn cells are in doc/cells, written from the GDS of the
+same build by ``$PYTHON_EXE doc/cells/render.py build/gds/NAME.gds
+doc/cells/NAME.png`` (build/cases/gds for a routing case).
 
-Synthesis times of the CI run of commit b58e969 on a fresh clone, two
-cells at a time (JOBS=2), are 1 to 16 s for the drawn cases. A cell that
-does not route stops after 63 to 234 s, most of them at the effort limit,
-against the 20 s and 2 min expected of an 18- and a 32-device cell. That
-commit has the router of this build; the placement of a row-end contact
-and the sizes of ex_xorxnr2_1 changed after it.
-
-Pictures of the drawn cells are in doc/cells, written from build/cases/gds
-by ``$PYTHON_EXE doc/cells/render.py build/cases/gds/NAME.gds
-doc/cells/NAME.png``.
+.. image:: cells/ex_mux2t_1.png
+   :alt: ex_mux2t_1, 8.74 um wide

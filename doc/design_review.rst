@@ -206,15 +206,16 @@ built yet.
      - Partly. Two vias whose mcons come closer than ct.2 plus its margin
        are excluded whichever nets own them (tests routing-mcon-1 to
        routing-mcon-3). Notches come with the gate contacts at several
-       heights, which are not built yet (brief:part:contact_heights).
+       heights, which are not built yet (brief:part:routing).
    * - H2
      - Splitting a cell turns an incomplete search into a proof.
      - high
      - Only a whole problem that ends unknown is split, and a split search
        that ends without a routing ends unknown.
-     - Not covered yet. No cell is split: a placement whose call ends
-       unknown at the rlimit has failed, and the search goes on to the
-       next wider placement (brief:part:split).
+     - Not covered yet. No cell is split: a call that ends unknown at the
+       rlimit fails its cell and never counts as unsat (test
+       routing-rlimit-1), and the split is not built
+       (brief:part:routing).
    * - H3
      - The synthesis stage did not fit its budget.
      - high

@@ -22,7 +22,7 @@ foreach trial [dict get $layout trials] {
     puts [loom::trial_line $trial]
 }
 foreach site [dict get $layout single] {
-    puts [format "cuts: %s one cut on the %s row at x = %.3f um (%s): %s" $cell \
+    puts [format "cuts: one cut on the %s row at x = %.3f um (%s): %s" \
         [dict get $site row] [expr {[dict get $site x] / 200.0}] [dict get $site net] [dict get $site reason]]
 }
 loom::paint::cell $::template $cell [dict get $layout ports] [dict get $layout classes] \
