@@ -80,7 +80,7 @@ signoff-cases:
 verdict:
 	@mkdir -p build
 	@set -o pipefail; status=0; \
-	signoff run $(CONFIG) $(ONLY) 2>&1 | tee $(LOG) || status=$$?; \
+	signoff run $(CONFIG) -v $(ONLY) 2>&1 | tee $(LOG) || status=$$?; \
 	verdict=$$(tail -n 1 $(LOG)); \
 	case "$$verdict" in \
 	    "SIGNOFF PASS"* | "SIGNOFF OPEN"* | "SIGNOFF PARTIAL"*) exit $$status ;; \
