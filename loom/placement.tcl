@@ -4,6 +4,7 @@
 
 namespace eval loom::placement {
     namespace import ::loom::geometry::du ::loom::geometry::tval ::loom::geometry::gap
+    variable places
 }
 
 # ----------------------------------------------------------------------------
@@ -399,7 +400,15 @@ proc loom::placement::try_column {v columns widths plan crossings xs state index
 proc loom::placement::best_place {v columns widths plan crossings corridors xs state index low jogs exits} {
     dict with v {}
     set best ""
+    set corridor_next [dict exists $corridors [expr {$index + 1}]]
     foreach jog $jogs {
+        # the least score that this jog could reach, with x at low
+        set bound [expr {max($low, $low + $jog)}]
+        if {$corridor_next} {
+            set bound [expr {max($bound, $low + $contacted, $low + 2 * ($jog + $corridor))}]
+        }
+        if {$best ne "" && $bound >= [lindex $best 0]} continue
+
         set shapes ""
         for {set x $low} {$x < $low + 400} {incr x 8} {
             set shapes [try_column $v $columns $widths $plan $crossings $xs $state $index $x $jog $exits]
@@ -445,11 +454,25 @@ proc loom::placement::compact {v columns joins widths extra} {
     set jogs {0}
     for {set step 4} {$step <= 40} {incr step 4} {lappend jogs $step -$step}
 
+    # A column's place depends only on the columns and the sites added up to
+    # it, so the width search, which adds one site at a time, reuses the
+    # places of every column before the first junction that changed.
+    variable places
+    set base [list $v $columns $joins $widths]
+    set prefix {}
+
     set state [dict create poly {} padli {} strapli {} pads {} lines {}]
     set xs {}
     set placed {}
     set count [llength $columns]
     for {set index 0} {$index < $count} {incr index} {
+        if {[dict exists $extra $index]} {lappend prefix $index [dict get $extra $index]}
+        set key [list $base $index $prefix]
+        if {[info exists places($key)]} {
+            lassign $places($key) xs state placed
+            continue
+        }
+
         set low $first_gate
         if {$index > 0} {
             set low [expr {[lindex $xs end] + $space_poly + 2 * $half_gate}]
@@ -482,6 +505,7 @@ proc loom::placement::compact {v columns joins widths extra} {
             dict lappend state lines $line
         }
         lappend placed [dict merge $shapes [dict create x $x jog $jog]]
+        set places($key) [list $xs $state $placed]
     }
     return $placed
 }
