@@ -259,6 +259,18 @@ proc loom::routing::bins {x0 x1 reach} {
     return $result
 }
 
+# Item shapes are found through cells of 0.5 by 0.5 um.
+proc loom::routing::cells {rect reach} {
+    lassign $rect x0 y0 x1 y1
+    set result {}
+    for {set bx [expr {($x0 - $reach) / 100}]} {$bx <= ($x1 + $reach) / 100} {incr bx} {
+        for {set by [expr {($y0 - $reach) / 100}]} {$by <= ($y1 + $reach) / 100} {incr by} {
+            lappend result $bx,$by
+        }
+    }
+    return $result
+}
+
 proc loom::routing::bin_fixed {} {
     variable state
     array unset state fixbin,*
@@ -545,8 +557,7 @@ proc loom::routing::spacing_clauses {} {
         if {$state(owners,$id) eq ""} continue
         foreach shape [lindex $state(item,$id) 3] {
             lassign $shape layer rect
-            lassign $rect x0 y0 x1 y1
-            for {set bin [expr {$x0 / 100}]} {$bin <= $x1 / 100} {incr bin} {
+            foreach bin [cells $rect 0] {
                 lappend state(shapebin,$layer,$bin) [list $id $rect]
             }
         }
@@ -559,7 +570,7 @@ proc loom::routing::spacing_clauses {} {
             lassign $shape layer rect
             lassign $rect x0 y0 x1 y1
             set space $state(space,$layer)
-            foreach bin [bins $x0 $x1 $space] {
+            foreach bin [cells $rect $space] {
                 if {![info exists state(shapebin,$layer,$bin)]} continue
                 foreach entry $state(shapebin,$layer,$bin) {
                     lassign $entry other otherRect
@@ -632,7 +643,7 @@ proc loom::routing::bar_clauses {} {
                 set space $state(space,$layer)
                 lassign $area x0 y0 x1 y1
                 set seen [dict create]
-                foreach bin [bins $x0 $x1 $space] {
+                foreach bin [cells $area $space] {
                     if {![info exists state(shapebin,$layer,$bin)]} continue
                     foreach entry $state(shapebin,$layer,$bin) {
                         lassign $entry id itemRect
