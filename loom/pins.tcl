@@ -52,8 +52,9 @@ proc loom::pins::bars {template width kinds} {
 proc loom::pins::landing {point} {
     upvar #0 loom::routing::state state
     lassign $point x y
-    set h $state(land)
-    return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+    set hx $state(land,x)
+    set hy $state(land,y)
+    return [list [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]]
 }
 
 # ----------------------------------------------------------------------------

@@ -45,7 +45,7 @@ dict set ::template pins {
     dy           0.34
     points       2
     reach        4
-    offered      12
+    offered      40
 }
 
 # ----------------------------------------------------------------------------
@@ -105,7 +105,7 @@ dict set ::template least_finger 0.42
 dict set ::template routing {
     rlimit       250000000
     seed         1
-    calls        12
+    calls        16
     sites        16
     merge        0.05
     window       0.92

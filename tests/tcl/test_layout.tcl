@@ -298,6 +298,26 @@ test notches-fill-3 {a notch is filled once and a fill opens no second notch} -b
     list [llength $fills] [lindex $fills 0 1]
 } -result {1 {34 0 50 100}}
 
+# Two li1 shapes 0.05 um apart in y that share only 0.105 um in x, as in a
+# drawn case that failed li.1, leave a neck of 0.105 um; shapes that share
+# 0.17 um leave one at li.1, and a corner box its narrower side
+test notches-neck-1 {the neck of a fill is the common span or the corner box's narrower side} -body {
+    list [loom::neck {0 0 100 40} {79 50 200 90}] [loom::neck {0 0 100 40} {66 50 200 90}] \
+        [loom::neck {0 0 34 34} {44 50 84 84}] [loom::neck {0 0 34 34} {50 44 84 84}]
+} -result {21 34 10 10}
+
+# A hand-made routing of net P: two li1 runs that share 0.105 um in x with
+# a gap of 0.05 um between them leave a neck under li.1, and the clause
+# rules out the pair of variables that drew them
+test notches-neck-2 {a fill with a neck under the layer width is ruled out, one at the width is not} -body {
+    loom::routing::grid $::template 920 {46}
+    set narrow [loom::routing::notch_clauses [list {locali {0 100 100 134} P {11}} \
+        {locali {79 144 200 178} P {12}}] {}]
+    set wide [loom::routing::notch_clauses [list {locali {0 100 100 134} P {11}} \
+        {locali {66 144 200 178} P {12}}] {}]
+    list $narrow $wide
+} -result {{{-12 -11}} {}}
+
 test notches-fill-4 {shapes of two nets are never joined} -body {
     loom::fill_notches $::template [list {locali {0 0 34 100} N} {locali {50 0 84 100} M}]
 } -result {}
@@ -492,6 +512,18 @@ test search-proof-1 {a placement too narrow for two crossing nets is unsat as a 
 test search-proof-2 {the same placement is a proved width once every wider placement is wider} -body {
     string match "*width 0.92 um (compacted): unsat, width proved unroutable*" [crossing_search 0]
 } -result 1
+
+# The access landing is the met1 of the kit's L1M1_PR via, 0.29 by
+# 0.23 um. A met1 wire 0.14 um wide on the next track, 0.34 um above, is
+# 0.155 um from it, clear of m1.2 plus its margin (0.15 um).
+test pins-landing-1 {the access landing blocks its own track and not the next one} -body {
+    loom::routing::grid $::template 920 {46}
+    set landing [loom::pins::landing {230 170}]
+    set next [list 0 [expr {238 - 14}] 920 [expr {238 + 14}]]
+    set own [list 0 [expr {170 - 14}] 920 [expr {170 + 14}]]
+    list $landing [expr {[loom::geometry::gap $landing $next] >= 30}] \
+        [expr {[loom::geometry::gap $landing $own] >= 30}]
+} -result {{201 147 259 193} 1 0}
 
 # A bar at x = 2.53 um starts at 2.445 um. A terminal that ends 1.84 um
 # (four pin pitches) to its left has it within reach; one 0.005 um further
