@@ -136,7 +136,7 @@ entries of template/sky130_hd.tcl.
      - 250,000,000
      - z3's resource count for one call
    * - calls
-     - 12
+     - 16
      - calls of the solver for one cell, over every placement tried
    * - sites
      - 16
@@ -148,7 +148,7 @@ entries of template/sky130_hd.tcl.
      - 0.92 um
      - how far a net's path may run beyond the x-span of its two ends
    * - pins offered
-     - 12
+     - 40
      - pin bars offered to each port, nearest to its terminals first
    * - ladder
      - 0.175 um
@@ -191,18 +191,23 @@ The problem holds the following clauses.
 * Each commodity stays within its window, the x-span of its two ends
   widened by 0.92 um. Unsat therefore means that no routing exists on this
   grid within the windows.
-* Each signal port ends on exactly one of its 12 nearest pin bars (an li1
+* Each signal port ends on exactly one of its 40 nearest pin bars (an li1
   bar over two access points of the pin grid, within four pin pitches of
   the port's terminals), reached by a commodity of its own. A chosen bar
-  keeps li.3 from other nets, its access landing keeps m1.2 from every met1
-  of the cell, its own net's included, and its mcon keeps ct.2 from every
-  via.
+  keeps li.3 from other nets. Its access landing, the met1 of the kit's
+  L1M1_PR via on a horizontal track (0.29 by 0.23 um), keeps m1.2 from
+  every met1 of the cell, its own net's included, because LEF writes the
+  cell's own met1 as obstruction, and its mcon keeps ct.2 from every via.
+  A landing of that shape blocks only its own track.
 
 A sat answer is read back into shapes, and items that a commodity left
 apart from the net's terminals are dropped. Two shapes of one net closer
 than the spacing are joined by a fill. A fill that crowds another net's
 shape or a pin's access landing is ruled out by a clause over the items
-that drew it, and the solver is called again. An unknown answer at the
+that drew it, and the solver is called again. A fill whose common span is
+narrower than the layer's width leaves a neck that breaks li.1 or m1.1. No
+clause rules that out yet, and the drawn cells are held to it by signoff's
+drc only. An unknown answer at the
 rlimit fails the cell. A cell is not split into sub-networks.
 
 4.2 Width search

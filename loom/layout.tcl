@@ -325,8 +325,7 @@ proc loom::trial_line {trial} {
 # gap between them is filled where they face each other. A fill can open a
 # notch of its own against a third shape, so the filling repeats, a counted
 # number of rounds. A shape may carry a fourth element, the solver variables
-# that drew it, and a fill carries those of both its shapes and the width of
-# the neck that it leaves.
+# that drew it, and a fill carries those of both its shapes.
 proc loom::fill_notches {template shapes} {
     set fills {}
     for {set round 0} {$round < 6} {incr round} {
@@ -352,8 +351,7 @@ proc loom::fill_round {template shapes} {
             if {$distance <= 0 || $distance >= [dict get $space $layer]} continue
             set fill [gap_fill $a $b]
             if {![covered $fill $layer $net [concat $shapes $fills]]} {
-                lappend fills [list $layer $fill $net [lsort -integer -unique [concat $literals $otherLiterals]] \
-                    [neck $a $b]]
+                lappend fills [list $layer $fill $net [lsort -integer -unique [concat $literals $otherLiterals]]]
             }
         }
     }
@@ -387,19 +385,6 @@ proc loom::gap_fill {a b} {
     }
     return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
         [expr {max($ax0, $bx0)}] [expr {max($ay0, $by0)}]]
-}
-
-# The width of the neck that a fill leaves between two rectangles: their
-# common span where they face each other, and the narrower side of the
-# corner box where they meet diagonally.
-proc loom::neck {a b} {
-    lassign $a ax0 ay0 ax1 ay1
-    lassign $b bx0 by0 bx1 by1
-    set sx [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
-    set sy [expr {min($ay1, $by1) - max($ay0, $by0)}]
-    if {$sx > 0} {return $sx}
-    if {$sy > 0} {return $sy}
-    return [expr {min(-$sx, -$sy)}]
 }
 
 # ----------------------------------------------------------------------------

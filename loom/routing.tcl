@@ -53,7 +53,6 @@ proc loom::routing::grid {template width xs {heights {}}} {
     set state(space,locali) $liSpace
     set state(space,metal1) [space $template {met1 met1}]
     set state(space,viali) [space $template {mcon mcon}]
-    set state(least) [dict create locali [tval $template widths li] metal1 [tval $template widths met1]]
     set state(cut) [expr {[tval $template widths mcon] / 2}]
     # A via carries the cut rule's two mcons, side by side along its met1
     # track (kind h) or stacked across it (kind v, along a strap or a
@@ -992,22 +991,16 @@ proc loom::routing::run_shape {layer direction at run net} {
 # ----------------------------------------------------------------------------
 
 # Two shapes of one net closer than the spacing leave a notch that is filled
-# when the cell is painted. A fill that crowds another net's shape or a
-# pin's access landing, or that leaves a neck narrower than the layer's
-# width, is returned as a clause over the variables that drew them, so that
-# the next call rules that combination out.
+# when the cell is painted. A fill that crowds another net's shape, or a
+# pin's access landing, is returned as a clause over the variables that
+# drew them, so that the next call rules that combination out.
 proc loom::routing::notch_clauses {shapes pins} {
     variable state
     set fills [loom::fill_notches $state(template) $shapes]
     set all [concat $shapes $fills]
     set clauses {}
     foreach fill $fills {
-        lassign $fill layer rect net literals neck
-        # a neck under the layer's width (li.1, m1.1) is ruled out too
-        if {$neck < [dict get $state(least) $layer]} {
-            lappend clauses [notch_clause $literals {} $rect]
-            continue
-        }
+        lassign $fill layer rect net literals
         foreach item $all {
             lassign $item otherLayer otherRect otherNet otherLiterals
             if {$otherLayer ne $layer || $otherNet eq $net} continue
@@ -1028,7 +1021,7 @@ proc loom::routing::notch_clauses {shapes pins} {
 proc loom::routing::notch_clause {literals otherLiterals rect} {
     set clause [lsort -integer -unique [lmap literal [concat $literals $otherLiterals] {expr {-$literal}}]]
     if {$clause eq ""} {
-        error [format "routing: a notch fill of fixed shapes crowds another net or leaves a narrow neck at x = %.3f um" \
+        error [format "routing: a notch fill of fixed shapes crowds another net at x = %.3f um" \
             [expr {[lindex $rect 0] / 200.0}]]
     }
     return $clause

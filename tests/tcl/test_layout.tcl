@@ -298,26 +298,6 @@ test notches-fill-3 {a notch is filled once and a fill opens no second notch} -b
     list [llength $fills] [lindex $fills 0 1]
 } -result {1 {34 0 50 100}}
 
-# Two li1 shapes 0.05 um apart in y that share only 0.105 um in x, as in a
-# drawn case that failed li.1, leave a neck of 0.105 um; shapes that share
-# 0.17 um leave one at li.1, and a corner box its narrower side
-test notches-neck-1 {the neck of a fill is the common span or the corner box's narrower side} -body {
-    list [loom::neck {0 0 100 40} {79 50 200 90}] [loom::neck {0 0 100 40} {66 50 200 90}] \
-        [loom::neck {0 0 34 34} {44 50 84 84}] [loom::neck {0 0 34 34} {50 44 84 84}]
-} -result {21 34 10 10}
-
-# A hand-made routing of net P: two li1 runs that share 0.105 um in x with
-# a gap of 0.05 um between them leave a neck under li.1, and the clause
-# rules out the pair of variables that drew them
-test notches-neck-2 {a fill with a neck under the layer width is ruled out, one at the width is not} -body {
-    loom::routing::grid $::template 920 {46}
-    set narrow [loom::routing::notch_clauses [list {locali {0 100 100 134} P {11}} \
-        {locali {79 144 200 178} P {12}}] {}]
-    set wide [loom::routing::notch_clauses [list {locali {0 100 100 134} P {11}} \
-        {locali {66 144 200 178} P {12}}] {}]
-    list $narrow $wide
-} -result {{{-12 -11}} {}}
-
 test notches-fill-4 {shapes of two nets are never joined} -body {
     loom::fill_notches $::template [list {locali {0 0 34 100} N} {locali {50 0 84 100} M}]
 } -result {}
