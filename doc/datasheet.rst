@@ -233,16 +233,16 @@ count and the solver's seconds.
 
 The widths of the library cells and the routing cases are listed in the
 table below against the kit cell of the same function, from the kit's LEF
-sizes. They come from ``make cells JOBS=2`` and ``make cases JOBS=4`` at
-commit d17f1ac on the 8-core machine of the project, one Magic process and
+sizes. They come from ``make cells JOBS=2`` and ``make cases JOBS=6`` at
+commit 640e1d4 on the 8-core machine of the project, one Magic process and
 one z3 thread a cell, and the time is the whole synthesis of the cell with
-its views. ``signoff run signoff/cases.toml --only drc,lvs,lef,logic`` on
-that build (``make signoff-cases``) passed drc, lvs, lef and logic at both
-corners for every drawn case, and ``signoff run signoff/exor-loom.toml``
-passed drc, abutment, lvs, pex, lef, original and logic for ex_mux2t_1. No
-compacted width was proved unroutable, because each has a placement with
-one site more at a junction that compaction takes up. The routing cases
-are sized at the finger limits and synthesised once each, with no retry.
+its views. ``make signoff-cases`` (``signoff run signoff/cases.toml --only
+drc,lvs,lef,logic``) on that build passed drc, lvs, lef and logic at both
+corners for every drawn case, and ``make signoff`` passed drc, abutment,
+lvs, pex, lef, original and logic for ex_mux2t_1. No compacted width was
+proved unroutable, because each has a placement with one site more at a
+junction that compaction takes up. The routing cases are sized at the
+finger limits and synthesised once each, with no retry.
 
 .. list-table::
    :header-rows: 1
@@ -259,94 +259,94 @@ are sized at the finger limits and synthesised once each, with no retry.
      - 1.38
      - 1.38
      - inv_1, 1.38
-     - routed, 1 call, 1 s
+     - routed, 1 call, 2 s
    * - case_nand2
      - 4
      - 2.30
      - 2.30
      - nand2_1, 1.38
-     - routed, 1 call, 2 s
+     - routed, 1 call, 1 s
    * - case_nand3
      - 6
      - 2.76
      - 2.76
      - nand3_1, 1.84
-     - routed, 2 calls, 3 s
+     - routed, 1 call, 2 s
    * - case_nor3
      - 6
      - 2.76
      - 2.76
      - nor3_1, 1.84
-     - routed with one site taken up by compaction, 2 calls, 6 s
+     - routed, 1 call, 2 s
    * - case_aoi22
      - 8
      - 3.68
      - 3.68
      - a22oi_1, 2.76
-     - routed with one site taken up by compaction, 2 calls, 7 s
+     - routed with one site taken up by compaction, 2 calls, 8 s
    * - case_oai21
      - 6
      - 2.76
      - 3.68
      - o21ai_1, 1.84
-     - routed, 3 calls, 13 s
+     - routed, 3 calls, 9 s
    * - case_maj3
      - 12
      - 4.60
      - 6.44
      - maj3_1, 3.68
-     - routed, 6 calls, 42 s
+     - routed, 7 calls, 34 s
    * - case_xor2
      - 12
      - 5.98
-     - not drawn
+     - 9.66
      - xor2_1, 3.22
-     - every placement from 5.98 to 10.12 um unsat, calls spent after 105 s
+     - routed, 9.20 um placement unsat, 12 calls, 149 s
    * - case_xnor2
      - 12
      - 5.98
-     - not drawn
+     - 9.66
      - xnor2_1, 3.22
-     - every placement from 5.98 to 10.12 um unsat, calls spent after 145 s
+     - routed, 12 calls, 192 s
    * - case_ha
      - 18
      - 8.28
      - not drawn
      - ha_1, 4.60
-     - unsat up to 11.96 um, unknown at 12.42 um after 305 s
+     - unsat up to 11.04 um, unknown at 11.50 um after 197 s
    * - case_mux2t
      - 12
      - 5.98
-     - 8.74
+     - 7.82
      - mux2_1, 4.14
-     - routed, 8.28 um placement unsat, 11 calls, 172 s
+     - routed, 7.36 um placement unsat, 6 calls, 47 s
    * - case_xorxnr2
      - 18
      - 8.74
      - not drawn
      - xor2_1 plus xnor2_1, 6.44
-     - unsat up to 10.58 um, unknown at 11.04 um after 185 s
+     - unsat up to 10.58 um, unknown at 11.04 um after 178 s
    * - case_fa28
      - 28
      - 9.66
      - not drawn
      - fa_1, 7.36
-     - every placement from 9.66 to 12.88 um unsat, calls spent after 201 s
+     - unsat up to 13.80 um, unknown at 14.26 um after 200 s
    * - ex_mux2t_1
      - 12
      - 5.98
-     - 8.74
+     - 7.82
      - mux2_1, 4.14
-     - routed, 8.28 um placement unsat, 11 calls, 177 s
+     - routed, 7.36 um placement unsat, 6 calls, 55 s
    * - ex_xorxnr2_1
      - 18
      - 8.74
      - not drawn
      - xor2_1 plus xnor2_1, 6.44
-     - unsat up to 11.04 um, unknown at 11.50 um after 249 s
+     - unsat up to 11.04 um, unknown at 11.50 um after 187 s
 
-The drawn routing cases are 1.00 to 1.75 times the width of the kit cell
-(median 1.50 over the eight drawn cases), and ex_mux2t_1 is 2.11 times
+The drawn routing cases are 1.00 to 3.00 times the width of the kit cell
+(median 1.71 over the ten drawn cases), and ex_mux2t_1 is 1.89 times
 mux2_1. The grid has li1 and met1 only, with every gate contact at one
 height. The kit's mux2_1 and xor2_1 also use gate contacts at three
 heights, poly between columns of one gate net and li1 over the diffusions,
@@ -356,8 +356,8 @@ which this router does not have yet.
 -----------------
 
 The problems of the three largest routing cases are listed in the table
-below, from the ``route:`` lines of the same run of ``make cases JOBS=4``
-at d17f1ac (build/cases/log/NAME.result). The rlimit and the seconds are
+below, from the ``route:`` lines of the same run of ``make cases JOBS=6``
+at 640e1d4 (build/cases/log/NAME.result). The rlimit and the seconds are
 z3's, on one core.
 
 .. list-table::
@@ -371,45 +371,42 @@ z3's, on one core.
      - rlimit, time
    * - case_mux2t
      - unsat at the compacted 5.98 um
-     - 9,958
-     - 150,830
-     - 3.7 million, 2.1 s
+     - 13,104
+     - 190,393
+     - 4.8 million, 1.7 s
    * - case_mux2t
-     - first sat, at 8.74 um
-     - 12,614
-     - 192,762
-     - 29.7 million, 13.9 s over 3 calls (two more calls rule out notch
-       fills that crowded other nets)
+     - first sat, at 7.82 um
+     - 15,657
+     - 224,687
+     - 11.2 million, 4.1 s
    * - case_xorxnr2
      - unsat at the compacted 8.74 um
-     - 16,745
-     - 233,617
-     - 7.5 million, 2.7 s
+     - 18,300
+     - 259,177
+     - 7.7 million, 3.0 s
    * - case_xorxnr2
      - no sat; unknown at 11.04 um
-     - 20,463
-     - 290,668
-     - 251 million, 50.5 s
+     - 21,903
+     - 312,080
+     - 251 million, 45.8 s
    * - case_fa28
      - unsat at the compacted 9.66 um
-     - 22,309
-     - 260,731
-     - 6.7 million, 3.0 s
+     - 24,625
+     - 288,716
+     - 7.4 million, 2.9 s
    * - case_fa28
-     - no sat; the last placement, 12.88 um, unsat
-     - 23,280
-     - 248,980
-     - 14.2 million, 5.0 s
+     - no sat; unknown at 14.26 um
+     - 29,985
+     - 340,659
+     - 251 million, 44.2 s
 
 The unsat answers far from a routable width take 2 to 8 s, and the calls
-near it take 30 to 55 s. A routing of the mux at 8.28 um was not found,
-and the probe of the earlier router's grid that found one there used the
-0.17 um ladder and no windows. The expected 20 s for an 18-device cell and
-2 min for a 28-device one are not met (brief:part:routing).
+near it take up to 50 s. The expected 20 s for an 18-device cell and 2 min
+for a 28-device one are not met (brief:part:routing).
 
 Pictures of the drawn cells are in doc/cells, written from the GDS of the
 same build by ``$PYTHON_EXE doc/cells/render.py build/gds/NAME.gds
 doc/cells/NAME.png`` (build/cases/gds for a routing case).
 
 .. image:: cells/ex_mux2t_1.png
-   :alt: ex_mux2t_1, 8.74 um wide
+   :alt: ex_mux2t_1, 7.82 um wide

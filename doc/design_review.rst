@@ -222,8 +222,8 @@ built yet.
      - Per-cell solver counts in the template, and problem sizes measured
        before the compressor is drawn.
      - Partly. Problem sizes, rlimit counts and times of case_mux2t,
-       case_xorxnr2 and case_fa28 are in section 4 of the datasheet, from
-       the runs named there. case_xorxnr2 and case_fa28 find no routing
+       case_xorxnr2 and case_fa28 are in section 4.4 of the datasheet, from
+       the run named there. case_xorxnr2 and case_fa28 find no routing
        within their counts (brief:part:routing).
    * - H4
      - One unsat placement was to be reported as a proved width.
