@@ -76,7 +76,7 @@ proc loom::pins::targets {template width net rects} {
         set nearest [nearest $rect $rects]
         if {$nearest > $reach} continue
         set legal 1
-        foreach item [concat $state(fixed) $state(reserve)] {
+        foreach item $state(fixed) {
             lassign $item layer other otherNet
             if {$layer eq "locali" && $otherNet ne $net && [gap $rect $other] < $state(space,locali)} {
                 set legal 0
@@ -90,7 +90,7 @@ proc loom::pins::targets {template width net rects} {
             set cut [list [expr {$px - $cutHalf}] [expr {$py - $cutHalf}] \
                 [expr {$px + $cutHalf}] [expr {$py + $cutHalf}]]
             set open 1
-            foreach item [concat $state(fixed) $state(reserve)] {
+            foreach item $state(fixed) {
                 lassign $item layer other
                 if {($layer eq "metal1" && [gap $landing $other] < $state(space,metal1))
                         || ($layer eq "viali" && [gap $cut $other] < $state(space,viali))} {

@@ -74,7 +74,6 @@ proc loom::routing::grid {template width xs {heights {}}} {
         incr pinY [tval $template pins dy]
     }
     set state(fixed) {}
-    set state(reserve) {}
     set state(template) $template
 }
 
@@ -178,21 +177,11 @@ proc loom::routing::span {lines low high} {
 # Fixed shapes
 # ----------------------------------------------------------------------------
 
-# Fixed shapes are drawn by placement and block the other nets for good. A
-# reserved shape blocks them the same way but is not drawn.
+# Fixed shapes are drawn by placement and block the other nets for good.
 proc loom::routing::fix {layer rect net} {
     variable state
     lappend state(fixed) [list $layer $rect $net]
     if {$layer ni {locali metal1}} return
-    foreach item [near $layer $rect] {
-        lassign $item ix iy
-        lappend state(hard,$layer,$ix,$iy) $net
-    }
-}
-
-proc loom::routing::reserve {layer rect net} {
-    variable state
-    lappend state(reserve) [list $layer $rect $net]
     foreach item [near $layer $rect] {
         lassign $item ix iy
         lappend state(hard,$layer,$ix,$iy) $net
@@ -224,7 +213,7 @@ proc loom::routing::terminal_nodes {rect net} {
     return $nodes
 }
 
-# Nets of the fixed and reserved shapes that come within the spacing of any
+# Nets of the fixed shapes that come within the spacing of any
 # of the shapes given as {layer rect}, and "*" for a shape that leaves the
 # cell's routing area or meets a fixed mcon, which blocks every net.
 proc loom::routing::blockers {shapes} {
@@ -278,7 +267,7 @@ proc loom::routing::cells {rect reach} {
 proc loom::routing::bin_fixed {} {
     variable state
     array unset state fixbin,*
-    foreach item [concat $state(fixed) $state(reserve)] {
+    foreach item $state(fixed) {
         lassign $item layer rect net
         lassign $rect x0 y0 x1 y1
         for {set bin [expr {$x0 / 100}]} {$bin <= $x1 / 100} {incr bin} {
