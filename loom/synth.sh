@@ -6,8 +6,9 @@
 # Run as: bash loom/synth.sh SOURCE BUILD CELL, from the project's root.
 # Writes BUILD/log/CELL.synth.log and BUILD/log/CELL.result: the
 # synthesiser's line and the seconds it took, or the failure, then a line
-# for every placement tried and every single-cut contact. A cell counts as built only when its .mag has been written
-# anew, because Magic exits 0 after an error in the script.
+# for every placement tried and every single-cut contact. A cell counts as
+# built only when its .mag has been written anew, because Magic exits 0
+# after an error in the script.
 
 set -uo pipefail
 source_dir=$1
