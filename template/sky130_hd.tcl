@@ -103,7 +103,7 @@ dict set ::template least_finger 0.42
 # cell over every placement tried, and sites the most sites that the width
 # search adds to the compacted placement.
 dict set ::template routing {
-    rlimit       250000000
+    rlimit       600000000
     seed         1
     calls        16
     sites        16
