@@ -133,7 +133,7 @@ entries of template/sky130_hd.tcl.
      - Setting
      - Meaning
    * - rlimit
-     - 250,000,000
+     - 600,000,000
      - z3's resource count for one call
    * - calls
      - 16
@@ -234,12 +234,13 @@ count and the solver's seconds.
 The widths of the library cells and the routing cases are listed in the
 table below against the kit cell of the same function, from the kit's LEF
 sizes. They come from ``make cells JOBS=2`` and ``make cases JOBS=6`` at
-commit 640e1d4 on the 8-core machine of the project, one Magic process and
-one z3 thread a cell, and the time is the whole synthesis of the cell with
-its views. ``make signoff-cases`` (``signoff run signoff/cases.toml --only
+commit 508bbf3 on the 8-core machine of the project, one Magic process and
+one z3 thread a cell. The last column gives the widest placement decided
+unsat, the calls and the whole synthesis time of the cell with its views.
+``make signoff-cases`` (``signoff run signoff/cases.toml --only
 drc,lvs,lef,logic``) on that build passed drc, lvs, lef and logic at both
-corners for every drawn case, and ``make signoff`` passed drc, abutment,
-lvs, pex, lef, original and logic for ex_mux2t_1. No compacted width was
+corners for every case, and ``make signoff`` passed drc, abutment, lvs,
+pex, lef, original and logic for both library cells. No compacted width was
 proved unroutable, because each has a placement with one site more at a
 junction that compaction takes up. The routing cases are sized at the
 finger limits and synthesised once each, with no retry.
@@ -259,105 +260,105 @@ finger limits and synthesised once each, with no retry.
      - 1.38
      - 1.38
      - inv_1, 1.38
-     - routed, 1 call, 2 s
+     - 1 call, 2 s
    * - case_nand2
      - 4
      - 2.30
      - 2.30
      - nand2_1, 1.38
-     - routed, 1 call, 1 s
+     - 1 call, 1 s
    * - case_nand3
      - 6
      - 2.76
      - 2.76
      - nand3_1, 1.84
-     - routed, 1 call, 2 s
+     - 1 call, 1 s
    * - case_nor3
      - 6
      - 2.76
      - 2.76
      - nor3_1, 1.84
-     - routed, 1 call, 2 s
+     - 1 call, 2 s
    * - case_aoi22
      - 8
      - 3.68
      - 3.68
      - a22oi_1, 2.76
-     - routed with one site taken up by compaction, 2 calls, 8 s
+     - one site taken up by compaction, 2 calls, 5 s
    * - case_oai21
      - 6
      - 2.76
      - 3.68
      - o21ai_1, 1.84
-     - routed, 3 calls, 9 s
+     - 3.22 um unsat, 3 calls, 5 s
    * - case_maj3
      - 12
      - 4.60
      - 6.44
      - maj3_1, 3.68
-     - routed, 7 calls, 34 s
+     - 5.98 um unsat, 7 calls, 26 s
    * - case_xor2
      - 12
      - 5.98
      - 9.66
      - xor2_1, 3.22
-     - routed, 9.20 um placement unsat, 12 calls, 149 s
+     - 9.20 um unsat, 12 calls, 140 s
    * - case_xnor2
      - 12
      - 5.98
      - 9.66
      - xnor2_1, 3.22
-     - routed, 12 calls, 192 s
+     - 9.20 um unsat, 12 calls, 192 s
    * - case_ha
      - 18
      - 8.28
-     - not drawn
+     - 11.50
      - ha_1, 4.60
-     - unsat up to 11.04 um, unknown at 11.50 um after 197 s
+     - 11.04 um unsat, 10 calls, 198 s
    * - case_mux2t
      - 12
      - 5.98
      - 7.82
      - mux2_1, 4.14
-     - routed, 7.36 um placement unsat, 6 calls, 47 s
+     - 7.36 um unsat, 6 calls, 48 s
    * - case_xorxnr2
      - 18
      - 8.74
-     - not drawn
+     - 11.50
      - xor2_1 plus xnor2_1, 6.44
-     - unsat up to 10.58 um, unknown at 11.04 um after 178 s
+     - 11.04 um unsat, 9 calls, 272 s
    * - case_fa28
      - 28
      - 9.66
-     - not drawn
+     - 14.26
      - fa_1, 7.36
-     - unsat up to 13.80 um, unknown at 14.26 um after 200 s
+     - 13.80 um unsat, 15 calls, 266 s
    * - ex_mux2t_1
      - 12
      - 5.98
      - 7.82
      - mux2_1, 4.14
-     - routed, 7.36 um placement unsat, 6 calls, 55 s
+     - 7.36 um unsat, 6 calls, 46 s
    * - ex_xorxnr2_1
      - 18
      - 8.74
-     - not drawn
+     - 11.50
      - xor2_1 plus xnor2_1, 6.44
-     - unsat up to 11.04 um, unknown at 11.50 um after 187 s
+     - 11.04 um unsat, 9 calls, 274 s
 
-The drawn routing cases are 1.00 to 3.00 times the width of the kit cell
-(median 1.71 over the ten drawn cases), and ex_mux2t_1 is 1.89 times
-mux2_1. The grid has li1 and met1 only, with every gate contact at one
-height. The kit's mux2_1 and xor2_1 also use gate contacts at three
-heights, poly between columns of one gate net and li1 over the diffusions,
-which this router does not have yet.
+The routing cases are 1.00 to 3.00 times the width of the kit cell (median
+1.79 over the thirteen), ex_mux2t_1 is 1.89 times mux2_1, and ex_xorxnr2_1
+is 1.79 times xor2_1 and xnor2_1 side by side. The grid has li1 and met1
+only, with every gate contact at one height. The kit's mux2_1 and xor2_1
+also use gate contacts at three heights, poly between columns of one gate
+net and li1 over the diffusions, which this router does not have yet.
 
 4.4 Problem sizes
 -----------------
 
 The problems of the three largest routing cases are listed in the table
 below, from the ``route:`` lines of the same run of ``make cases JOBS=6``
-at 640e1d4 (build/cases/log/NAME.result). The rlimit and the seconds are
+at 508bbf3 (build/cases/log/NAME.result). The rlimit and the seconds are
 z3's, on one core.
 
 .. list-table::
@@ -373,35 +374,35 @@ z3's, on one core.
      - unsat at the compacted 5.98 um
      - 13,104
      - 190,393
-     - 4.8 million, 1.7 s
+     - 4.8 million, 2.1 s
    * - case_mux2t
      - first sat, at 7.82 um
      - 15,657
      - 224,687
-     - 11.2 million, 4.1 s
+     - 11.2 million, 4.0 s
    * - case_xorxnr2
      - unsat at the compacted 8.74 um
      - 18,300
      - 259,177
-     - 7.7 million, 3.0 s
+     - 7.7 million, 3.1 s
    * - case_xorxnr2
-     - no sat; unknown at 11.04 um
-     - 21,903
-     - 312,080
-     - 251 million, 45.8 s
+     - first sat, at 11.50 um
+     - 22,360
+     - 314,866
+     - 175 million, 34.8 s
    * - case_fa28
      - unsat at the compacted 9.66 um
      - 24,625
      - 288,716
-     - 7.4 million, 2.9 s
+     - 7.4 million, 3.0 s
    * - case_fa28
-     - no sat; unknown at 14.26 um
+     - first sat, at 14.26 um
      - 29,985
      - 340,659
-     - 251 million, 44.2 s
+     - 560 million, 113.7 s
 
 The unsat answers far from a routable width take 2 to 8 s, and the calls
-near it take up to 50 s. The expected 20 s for an 18-device cell and 2 min
+near it take up to 2 min. The expected 20 s for an 18-device cell and 2 min
 for a 28-device one are not met (brief:part:routing).
 
 Pictures of the drawn cells are in doc/cells, written from the GDS of the
@@ -410,3 +411,6 @@ doc/cells/NAME.png`` (build/cases/gds for a routing case).
 
 .. image:: cells/ex_mux2t_1.png
    :alt: ex_mux2t_1, 7.82 um wide
+
+.. image:: cells/ex_xorxnr2_1.png
+   :alt: ex_xorxnr2_1, 11.50 um wide

@@ -223,8 +223,8 @@ built yet.
        before the compressor is drawn.
      - Partly. Problem sizes, rlimit counts and times of case_mux2t,
        case_xorxnr2 and case_fa28 are in section 4.4 of the datasheet, from
-       the run named there. case_xorxnr2 and case_fa28 find no routing
-       within their counts (brief:part:routing).
+       the run named there. The synthesis times exceed the expectations
+       (brief:part:routing).
    * - H4
      - One unsat placement was to be reported as a proved width.
      - medium
