@@ -262,8 +262,9 @@ test placement-grid-1 {every column and pad lies on the 0.005 um grid} -body {
 # Routing and pins
 # ----------------------------------------------------------------------------
 
-# Solver runs of the tests go to a scratch folder of their own
-set ::run [file join [tcltest::temporaryDirectory] loom-run-[pid]]
+# Solver runs of the tests go to a scratch folder of their own, outside
+# the work tree, so that an interrupted run leaves nothing to commit
+set ::run [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] loom-run-[pid]]
 
 # A cell whose rlimit is too small ends its first call unknown, and the
 # cell fails with the limit and the count that the call reached
