@@ -980,12 +980,12 @@ proc loom::routing::run_shape {layer direction at run net} {
 # ----------------------------------------------------------------------------
 
 # Two shapes of one net closer than the spacing leave a notch that is filled
-# when the cell is painted. A fill that crowds another net's shape, or a
-# pin's access landing, is returned as a clause over the variables that
-# drew them, so that the next call rules that combination out.
-proc loom::routing::notch_clauses {shapes pins} {
+# when the cell is painted (fills, from loom::fill_notches). A fill that
+# crowds another net's shape, or a pin's access landing, is returned as a
+# clause over the variables that drew them, so that the next call rules
+# that combination out.
+proc loom::routing::notch_clauses {shapes fills pins} {
     variable state
-    set fills [loom::fill_notches $state(template) $shapes]
     set all [concat $shapes $fills]
     set clauses {}
     foreach fill $fills {
@@ -1038,9 +1038,10 @@ proc loom::routing::route {terminals bars folder name limits callsLeft} {
                 answers $answers shapes {} pins {}]
         }
         lassign [read_model [dict get $answer true] $terminals] shapes pins
-        set clauses [notch_clauses [concat $fixed $shapes] $pins]
+        set fills [loom::fill_notches $state(template) [concat $fixed $shapes]]
+        set clauses [notch_clauses [concat $fixed $shapes] $fills $pins]
         if {$clauses eq ""} {
-            set drawn [concat $fixed $shapes [loom::fill_notches $state(template) [concat $fixed $shapes]]]
+            set drawn [concat $fixed $shapes $fills]
             return [dict create outcome sat reason "" answers $answers \
                 shapes [lmap item $drawn {lrange $item 0 2}] \
                 pins [dict map {port pin} $pins {dict remove $pin var}]]

@@ -40,4 +40,4 @@ The folders of the repository are listed in the table below.
 
 ## 3 Status
 
-The row geometry follows the kit's own cells: one gate-contact height, finger limits of 0.63 um (nfet) and 0.985 um (pfet), and columns compacted on the 0.005 um grid. Routing is exact, by z3, on a grid of li1 and met1. ex_mux2t_1 (7.82 um) and ex_xorxnr2_1 (11.50 um) are drawn and pass drc, abutment, lvs, pex, lef, original and logic of signoff at both corners, and their LEFs are released. They miss the area goals of the specification, which the kit's routing resources are to bring within reach. All thirteen routing cases in tests/cases/routing route and pass drc, lvs, lef and logic at both corners. The widths, the solver's counts and the synthesis times are given in doc/datasheet.rst. Every open item stands in signoff/pending with its reason, beside the parts, cells, benches and faults that are not built yet.
+The row geometry follows the kit's own cells: one gate-contact height, finger limits of 0.63 um (nfet) and 0.985 um (pfet), and columns compacted on the 0.005 um grid. Routing is exact, by z3, on a grid of li1 and met1. ex_mux2t_1 (7.82 um) and ex_xorxnr2_1 (11.50 um, both from `make cells` at 508bbf3) are drawn and pass drc, abutment, lvs, pex, lef, original and logic of signoff at both corners, and their LEFs are released. They miss the area goals of the specification, which the kit's routing resources are to bring within reach. All thirteen routing cases in tests/cases/routing route and pass drc, lvs, lef and logic at both corners. The widths, the solver's counts and the synthesis times are given in doc/datasheet.rst. Every open item stands in signoff/pending with its reason, beside the parts, cells, benches and faults that are not built yet.
