@@ -11,7 +11,7 @@ JOBS          ?= $(shell nproc)
 
 export PDK_ROOT
 
-.PHONY: all cells cases labels release-views signoff signoff-cases unit test clean
+.PHONY: all cells cases labels release-views signoff signoff-cases signoff-h1 unit test clean
 .NOTPARALLEL:
 
 all: cells labels signoff
@@ -77,6 +77,13 @@ signoff-cases:
 	@$(MAKE) --no-print-directory verdict CONFIG=signoff/cases.toml LOG=build/signoff-cases.log \
 	    ONLY="--only drc,lvs,lef,logic"
 
+# The routing case with a gate contact above the kit's height on its end
+# column, beside the kit's tap cell, inv_1 and nand2_1 in every flip
+signoff-h1:
+	tclsh tests/tcl/end_contact.tcl build/cases/mag/case_nand2hc.mag
+	@$(MAKE) --no-print-directory verdict CONFIG=signoff/h1.toml LOG=build/signoff-h1.log \
+	    ONLY="--only drc,abutment"
+
 verdict:
 	@mkdir -p build
 	@set -o pipefail; status=0; \
@@ -95,7 +102,7 @@ unit:
 	python3 -m pytest -q tests
 
 test:
-	@for stage in unit cells labels signoff cases signoff-cases; do \
+	@for stage in unit cells labels signoff cases signoff-cases signoff-h1; do \
 	    begin=$$(date +%s); \
 	    if ! $(MAKE) --no-print-directory $$stage; then \
 	        echo "test: $$stage failed after $$(( $$(date +%s) - begin )) s"; \

@@ -41,20 +41,23 @@ proc loom::port_classes {netlist} {
 # The routing grid of a placed cell at a width, with the placement's li1,
 # met1 and mcons fixed and the supply rails stretched to the width. Returns
 # the signal terminals by net and the signal ports.
-proc loom::route_setup {template placed classes width} {
+proc loom::route_setup {template placed classes width {pinLines thin}} {
     set supplies {VPWR VGND}
-    loom::routing::grid $template $width [routing_lines $template $placed $width] \
+    loom::routing::grid $template $width [routing_lines $template $placed $width $pinLines] \
         [terminal_heights $placed]
     foreach item [dict get $placed shapes] {
         set layer [dict get $item layer]
+        set rect [dict get $item rect]
         if {$layer in {locali metal1 viali}} {
-            set rect [dict get $item rect]
             if {[dict get $item net] in $supplies && [lindex $rect 2] == [dict get $placed width]} {
                 lset rect 2 $width
             }
             loom::routing::fix $layer $rect [dict get $item net]
+        } else {
+            loom::routing::solid $layer $rect [dict get $item net]
         }
     }
+    loom::routing::gates [dict get $placed gates] [dict get $placed pads]
     set terminals [dict create]
     dict for {net items} [dict get $placed terminals] {
         if {$net in $supplies} continue
@@ -69,17 +72,22 @@ proc loom::route_setup {template placed classes width} {
     return [list $terminals $ports]
 }
 
-# Vertical grid lines: pads and contacts, then the pin grid and the gates,
+# Vertical grid lines: gates, reserved pads, contacts and the pin grid,
 # with a line between any two that leave room for an li1 wire between them.
-# A line closer than the template's merge distance to one kept before it is
-# dropped, because no two nets can use both.
-proc loom::routing_lines {template placed width} {
-    set terminals [dict get $placed pads]
+# With pinLines thin a pin grid line closer than the template's merge
+# distance to one of the others is dropped; with all every one is kept,
+# which gives every pin bar its own nodes at the cost of a larger problem.
+proc loom::routing_lines {template placed width {pinLines thin}} {
+    set terminals [concat [dict get $placed xs] [dict get $placed pads]]
     foreach contact [dict get $placed contacts] {lappend terminals [dict get $contact x]}
     set pins {}
     set pitch [tval $template pins dx]
     for {set x [tval $template pins x0]} {$x < $width} {incr x $pitch} {lappend pins $x}
-    set lines [thin [list $terminals $pins [dict get $placed xs]] [tval $template routing merge]]
+    if {$pinLines eq "all"} {
+        set lines [thin [list [concat $terminals $pins]] [tval $template routing merge]]
+    } else {
+        set lines [thin [list $terminals $pins] [tval $template routing merge]]
+    }
     set room [expr {[tval $template widths li] + [loom::routing::space $template {li li}]}]
     set result {}
     set before ""
@@ -118,6 +126,7 @@ proc loom::terminal_heights {placed} {
     set heights {}
     dict for {net items} [dict get $placed terminals] {
         foreach item $items {
+            if {[lindex $item 0] ne "locali"} continue
             lassign [lindex $item 1] x0 y0 x1 y1
             lappend heights [expr {($y0 + $y1) / 2 / 200.0}]
         }
@@ -200,82 +209,182 @@ proc loom::place_with {placer sites site last} {
     return [list $placed [expr {[dict get $placed width] + $edge * $site}]]
 }
 
-# Widths are tried in increasing order, the compacted placement first, each
-# wider placement adding one site where next_site puts it. Every call of
-# the solver counts against the template's calls for the cell. The
-# compacted width is reported proved unroutable when its placement is unsat
-# and every placement with one site added is wider; any other unsat answer
-# decides its single placement only. A call that ends unknown at the rlimit
-# fails the cell and never counts as unsat, because no split of the cell
-# into sub-networks is built.
-proc loom::search {template placer classes folder name} {
+# The compacted placement of every placer but the last is tried alone, and
+# the last placer's placements grow from its compacted one, one site at a
+# time where next_site puts it, with a gate contact on each column at its
+# reserved pad. Once a placement routes, each of its added sites is taken
+# away again in turn, lowest demand first, and a narrower placement that
+# routes with contacts on the pads or, failing that, with every contact
+# site is kept, so that a site put at the wrong junction does not stay.
+# These calls and the lone placements have the narrow rlimit, and the
+# narrower placements the narrow_calls count. Every call of the solver
+# counts against the template's calls for the cell. A compacted width is
+# reported proved unroutable when its placement is unsat and every
+# placement with one site added is wider; any other unsat answer decides
+# its single placement on its grid only. A growing call that ends unknown
+# at the rlimit fails the cell and never counts as unsat, because no split
+# of the cell into sub-networks is built; a lone or narrower placement that
+# ends unknown is reported and left.
+proc loom::search {template placers classes folder name} {
     set limits [dict get $template routing]
     set site [tval $template site_width]
-    set callsLeft [dict get $limits calls]
-    set absorbed 0
-    set sites [dict create]
-    set trials {}
-    set tried [dict create]
+    set state [dict create calls [dict get $limits calls] trials {} tried {}]
+
+    # the compacted placements of every placer but the last, alone
+    foreach placer [lrange $placers 0 end-1] {
+        set first [{*}$placer {}]
+        set last [llength [dict get $first xs]]
+        set attempt [attempt $template $placer $classes $folder $name {} $site $last state narrow]
+        if {$attempt eq "tried"} continue
+        lassign $attempt outcome width result
+        if {$outcome eq "unsat"} {
+            set trials [dict get $state trials]
+            lset trials end [dict replace [lindex $trials end] proved \
+                [proved_alone $placer [junction_demand $first] $site $width $last]]
+            dict set state trials $trials
+        }
+        switch -- $outcome {
+            sat {
+                return [dict create placed $first width $width shapes [dict get $result shapes] \
+                    pins [dict get $result pins] sites {} compacted [dict get $first width] \
+                    trials [dict get $state trials]]
+            }
+        }
+    }
+
+    set placer [lindex $placers end]
     set first [{*}$placer {}]
     set last [llength [dict get $first xs]]
     set demand [junction_demand $first]
     set compacted [dict get $first width]
+    set absorbed 0
+    set sites [dict create]
+    set routed ""
     while 1 {
-        if {[dict size $sites]} {
-            lassign [place_with $placer $sites $site $last] placed width
-        } else {
-            set placed $first
-            set width $compacted
-        }
-        # a site that compaction absorbs gives a placement already tried
-        set signature [list $width [dict get $placed xs] [dict get $placed pads]]
-        if {[dict exists $tried $signature]} {
+        set attempt [attempt $template $placer $classes $folder $name $sites $site $last state growth]
+        if {$attempt eq "tried"} {
+            # a site that compaction absorbs gives a placement already tried
             if {[incr absorbed] > [dict get $limits sites]} {
-                error "routing: added sites give no new placement\n[join [lmap item $trials {trial_line $item}] \n]"
+                error "routing: added sites give no new placement\n[trial_lines $state]"
             }
             dict incr sites [next_site $demand $sites]
             continue
         }
-        dict set tried $signature 1
-        lassign [route_setup $template $placed $classes $width] terminals ports
-        set bars [dict create]
-        foreach port $ports {
-            dict set bars $port [lrange [loom::pins::targets $template $width $port \
-                [dict get $terminals $port]] 0 [dict get $template pins offered]-1]
+        lassign $attempt outcome width result
+        if {$outcome eq "unsat" && ![dict size $sites]} {
+            set trials [dict get $state trials]
+            lset trials end [dict replace [lindex $trials end] proved \
+                [proved_alone $placer $demand $site $width $last]]
+            dict set state trials $trials
         }
-        set added [expr {[dict size $sites] ? [tcl::mathop::+ {*}[dict values $sites]] : 0}]
-        set result [loom::routing::route $terminals $bars $folder $name-$added $limits $callsLeft]
-        incr callsLeft -[llength [dict get $result answers]]
-
-        set trial [dict create width $width sites $sites outcome [dict get $result outcome] \
-            reason [dict get $result reason] answers [dict get $result answers] proved 0 \
-            limit [dict get $limits rlimit]]
-        if {[dict get $result outcome] eq "unsat" && $added == 0} {
-            dict set trial proved [proved_alone $placer $demand $site $width $last]
-        }
-        lappend trials $trial
-        if {[info exists ::env(LOOM_TRACE)]} {puts [trial_line $trial]}
-
-        switch -- [dict get $result outcome] {
+        switch -- $outcome {
             sat {
-                return [dict create placed $placed width $width shapes [dict get $result shapes] \
-                    pins [dict get $result pins] sites $sites compacted $compacted trials $trials]
+                set routed [list $sites $width $result]
+                break
             }
             calls {
-                error "routing: [dict get $result reason] after every call of the cell\n[join [lmap item $trials {trial_line $item}] \n]"
+                error "routing: [dict get $result reason] after every call of the cell\n[trial_lines $state]"
             }
             unknown {
                 set answer [lindex [dict get $result answers] end]
                 error [format "routing: the solver ended unknown at its rlimit of %d (count %d) at width %.2f um, so the cell fails\n%s" \
                     [dict get $limits rlimit] [dict get $answer rlimit] [expr {$width / 200.0}] \
-                    [join [lmap item $trials {trial_line $item}] \n]]
+                    [trial_lines $state]]
             }
         }
-        if {$added >= [dict get $limits sites] || $callsLeft <= 0} {
-            error "routing: no routing within [dict get $limits sites] added sites and [dict get $limits calls] calls\n[join [lmap item $trials {trial_line $item}] \n]"
+        set added [tcl::mathop::+ 0 {*}[dict values $sites]]
+        if {$added >= [dict get $limits sites] || [dict get $state calls] <= 0} {
+            error "routing: no routing within [dict get $limits sites] added sites and [dict get $limits calls] calls\n[trial_lines $state]"
         }
         dict incr sites [next_site $demand $sites]
     }
+
+    # take sites away while the narrower placement routes
+    set again 1
+    set narrowLeft [dict get $limits narrow_calls]
+    while {$again && [dict get $state calls] > 0 && $narrowLeft > 0} {
+        set again 0
+        lassign $routed sites width
+        set order [lsort -real -index 1 [lmap {index count} $sites {
+            list $index [expr {double([dict get $demand $index]) / $count}]
+        }]]
+        foreach pair $order {
+            if {[dict get $state calls] <= 0 || $narrowLeft <= 0} break
+            set index [lindex $pair 0]
+            set fewer $sites
+            if {[dict get $fewer $index] == 1} {dict unset fewer $index} else {dict incr fewer $index -1}
+            lassign [place_with $placer $fewer $site $last] - narrower
+            if {$narrower >= $width} continue
+            # contacts on the pads first, which is quick to decide, then
+            # every site
+            foreach mode {shrink narrow} {
+                if {$narrowLeft <= 0 || [dict get $state calls] <= 0} break
+                set attempt [attempt $template $placer $classes $folder $name $fewer $site $last state $mode]
+                if {$attempt eq "tried"} continue
+                incr narrowLeft -1
+                lassign $attempt outcome narrower result
+                if {$outcome eq "sat"} {
+                    set routed [list $fewer $narrower $result]
+                    set again 1
+                    break
+                }
+            }
+            if {$again} break
+        }
+    }
+
+    lassign $routed sites width result
+    lassign [place_with $placer $sites $site $last] placed
+    return [dict create placed $placed width $width shapes [dict get $result shapes] \
+        pins [dict get $result pins] sites $sites compacted $compacted \
+        trials [dict get $state trials]]
+}
+
+# Routes the placement with the given sites added, once, and records the
+# trial. Returns "tried" for a placement already tried, or {outcome width
+# result}.
+proc loom::attempt {template placer classes folder name sites site last stateName mode} {
+    upvar 1 $stateName state
+    set limits [dict get $template routing]
+    switch -- $mode {
+        growth {dict set limits contacts [dict get $limits growth_contacts]}
+        shrink {
+            dict set limits contacts [dict get $limits growth_contacts]
+            dict set limits rlimit [dict get $limits narrow_rlimit]
+        }
+        narrow {
+            dict set limits contacts [dict get $limits narrow_contacts]
+            dict set limits rlimit [dict get $limits narrow_rlimit]
+        }
+    }
+    lassign [place_with $placer $sites $site $last] placed width
+    set signature [list $width [dict get $placed xs] [dict get $limits contacts]]
+    if {[dict exists $state tried $signature]} {return tried}
+    dict set state tried $signature 1
+
+    lassign [route_setup $template $placed $classes $width \
+        [expr {[dict get $limits contacts] eq "pads" ? "thin" : "all"}]] terminals ports
+    set bars [dict create]
+    foreach port $ports {
+        dict set bars $port [lrange [loom::pins::targets $template $width $port \
+            [dict get $terminals $port]] 0 [dict get $template pins offered]-1]
+    }
+    set tag [join [lmap {index count} $sites {string cat $index x $count}] -]
+    if {$tag eq ""} {set tag compacted}
+    set result [loom::routing::route $terminals $bars $folder $name-$tag $limits \
+        [dict get $state calls]]
+    dict incr state calls -[llength [dict get $result answers]]
+
+    set trial [dict create width $width sites $sites outcome [dict get $result outcome] \
+        reason [dict get $result reason] answers [dict get $result answers] proved 0 \
+        limit [dict get $limits rlimit] style [lindex $placer end] contacts [dict get $limits contacts]]
+    dict lappend state trials $trial
+    if {[info exists ::env(LOOM_TRACE)]} {puts [trial_line $trial]}
+    return [list [dict get $result outcome] $width $result]
+}
+
+proc loom::trial_lines {state} {
+    join [lmap item [dict get $state trials] {trial_line $item}] \n
 }
 
 # The compacted placement is the only one of its width when every
@@ -312,6 +421,12 @@ proc loom::trial_line {trial} {
         if {[dict get $trial reason] ne "unsat"} {append outcome " ([dict get $trial reason])"}
     }
     set where [expr {[dict size [dict get $trial sites]] ? "sites [dict get $trial sites]" : "compacted"}]
+    if {[dict exists $trial style] && [dict get $trial style] in {tight reserved}} {
+        set where "[dict get $trial style], $where"
+    }
+    if {[dict exists $trial contacts]} {
+        append where [expr {[dict get $trial contacts] eq "pads" ? ", contacts on pads" : ", contact ladder"}]
+    }
     return [format "route: width %.2f um (%s): %s; %d calls, %d vars, %d clauses, rlimit %d, %.1f s" \
         [expr {[dict get $trial width] / 200.0}] $where $outcome [llength $calls] $vars $clauses \
         $rlimit $seconds]
@@ -416,8 +531,11 @@ proc loom::synthesise {template path folder} {
     }
     set classes [loom::port_classes $netlist]
 
-    set placer [list loom::placement::place $template $columns $joins $widths $supplies]
-    set routed [search $template $placer $classes $folder [dict get $netlist name]]
+    set placers {}
+    foreach style {tight reserved} {
+        lappend placers [list loom::placement::place $template $columns $joins $widths $supplies $style]
+    }
+    set routed [search $template $placers $classes $folder [dict get $netlist name]]
     set placed [dict get $routed placed]
 
     set drawn {}

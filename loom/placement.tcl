@@ -131,27 +131,20 @@ proc loom::placement::row_extent {v row w} {
     return [list [expr {$p_top - $w}] $p_top]
 }
 
-# Poly of one column: the gate from end cap to end cap, or from the pad where
-# a row is empty, and the pad joined to the gate.
-proc loom::placement::column_poly {v column widths x jog} {
+# Poly of one column: the gate from end cap to end cap. A column with one
+# row ends its poly at that row's end cap, and the router extends it to the
+# gate contact that it chooses.
+proc loom::placement::column_poly {v column widths x} {
     dict with v {}
-    lassign $pad_poly pad0 pad1
-    set y0 $pad0
-    set y1 $pad1
-    if {[dict get $column n] ne ""} {set y0 $poly_low}
-    if {[dict get $column p] ne ""} {set y1 $poly_high}
-    set q [expr {$x + $jog}]
-    set gate [list [expr {$x - $half_gate}] $y0 [expr {$x + $half_gate}] $y1]
-    set pad [list [expr {min($q - $pad_half_x, $x - $half_gate)}] $pad0 \
-        [expr {max($q + $pad_half_x, $x + $half_gate)}] $pad1]
-    return [list $gate $pad]
-}
-
-proc loom::placement::pad_li {v x jog} {
-    dict with v {}
-    set q [expr {$x + $jog}]
-    lassign $pad_li y0 y1
-    return [list [expr {$q - $li / 2}] $y0 [expr {$q + $li / 2}] $y1]
+    set y0 $poly_low
+    set y1 $poly_high
+    if {[dict get $column p] eq ""} {
+        set y1 [expr {$n_bottom + [dict get $widths [dict get $column n dev]] + $poly_end}]
+    }
+    if {[dict get $column n] eq ""} {
+        set y0 [expr {$p_top - [dict get $widths [dict get $column p dev]] - $poly_end}]
+    }
+    return [list [expr {$x - $half_gate}] $y0 [expr {$x + $half_gate}] $y1]
 }
 
 # ----------------------------------------------------------------------------
@@ -199,6 +192,199 @@ proc loom::placement::contact_plan {columns joins widths} {
             w [apply $width $columns $widths $row $last] end 1]
     }
     return $plan
+}
+
+# Least distance from column from to column to that the rows ask for.
+proc loom::placement::row_pitch {v columns joins widths to} {
+    dict with v {}
+    set need {}
+    foreach row {n p} {
+        foreach join [dict get $joins $row] {
+            if {[dict get $join to] != $to} continue
+            set from [dict get $join from]
+            if {[dict get $join kind] eq "break"} {
+                set distance $broken
+            } else {
+                set a [dict get $widths [dict get [lindex $columns $from] $row dev]]
+                set b [dict get $widths [dict get [lindex $columns $to] $row dev]]
+                set distance [expr {[dict get $join contact] ? $contacted : $series}]
+                if {$a != $b} {set distance [expr {max($distance, $step)}]}
+            }
+            lappend need [list $from $distance]
+        }
+    }
+    return $need
+}
+
+# Contact x from the columns' positions.
+proc loom::placement::contact_x {v contact xs x} {
+    dict with v {}
+    set from [dict get $contact from]
+    set to [dict get $contact to]
+    switch -- [dict get $contact side] {
+        left    {return [expr {$x - $contact_off}]}
+        right   {return [expr {$x + $contact_off}]}
+        middle  {return [expr {([lindex $xs $from] + $x) / 2}]}
+    }
+}
+
+# Picks the first strap with the most cuts that keeps li.3 from every li1
+# shape placed so far. Where none fits, the column moves instead of the
+# contact losing a cut.
+proc loom::placement::pick_strap {v contact cx liShapes} {
+    set supply [expr {[dict get $contact net] in {VPWR VGND}}]
+    set options [strap_options $v [dict get $contact row] [dict get $contact w] $supply]
+    set most [llength [lindex $options 0 0]]
+    set space [dict get $v space_li]
+    foreach option $options {
+        if {[llength [lindex $option 0]] < $most} break
+        lassign $option cuts li
+        set rect [shift $li $cx]
+        set clear 1
+        foreach other $liShapes {
+            if {[gap $rect $other] < $space} {set clear 0; break}
+        }
+        if {$clear} {return [list [lmap cut $cuts {shift $cut $cx}] $rect]}
+    }
+    return ""
+}
+
+# Tries column index at x against everything placed to its left. Returns
+# the column's gate and straps, or "" where a rule fails.
+proc loom::placement::try_column {v columns widths plan state index x} {
+    dict with v {}
+    set column [lindex $columns $index]
+    set gate [column_poly $v $column $widths $x]
+    foreach other [dict get $state poly] {
+        if {[gap $gate $other] < $space_poly} {return ""}
+    }
+
+    # straps of the contacts that this column fixes; a contact at a row
+    # end can move outward, so it is placed after the contacts of the
+    # column that cannot, and moves away from their straps
+    set li [dict get $state strapli]
+    set straps {}
+    set mine {}
+    set number -1
+    foreach contact $plan {
+        incr number
+        if {[dict get $contact at] != $index} continue
+        lappend mine [list [dict exists $contact end] $number $contact]
+    }
+    set xs [dict get $state xs]
+    foreach item [lsort -integer -index 0 $mine] {
+        lassign $item - number contact
+        set side [dict get $contact side]
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        set strap ""
+        # only a contact at a row end may move outward, because a break
+        # keeps difftap.3 at its fixed pitch
+        foreach extra [expr {[dict exists $contact end] ? {0 4 8 12 16 20 24 28 32} : {0}}] {
+            set cx [expr {[contact_x $v $contact $xs $x] + $sign * $extra}]
+            if {$side eq "left" && $x - $diff_end - $extra < $edge_keep} break
+            set strap [pick_strap $v $contact $cx $li]
+            if {$strap ne ""} break
+        }
+        if {$strap eq ""} {return ""}
+        lappend straps [list $contact $cx {*}$strap $extra]
+        lappend li [lindex $strap 1]
+    }
+    return [dict create gate $gate straps $straps]
+}
+
+# The least x of column index at or right of low. Coarse steps of 0.04 um
+# find a place, then single grid steps back find the least one.
+proc loom::placement::best_place {v columns widths plan state index low} {
+    set shapes ""
+    for {set x $low} {$x < $low + 400} {incr x 8} {
+        set shapes [try_column $v $columns $widths $plan $state $index $x]
+        if {$shapes ne ""} break
+    }
+    if {$shapes eq ""} {return ""}
+    for {set back [expr {max($low, $x - 7)}]} {$back < $x} {incr back} {
+        set trial [try_column $v $columns $widths $plan $state $index $back]
+        if {$trial ne ""} {return [list $back $trial]}
+    }
+    return [list $x $shapes]
+}
+
+# Left-to-right compaction on the 0.005 um grid. Each column takes the least
+# x that the rows, poly.2 and li.3 between straps allow. Gate contacts are
+# left to the router.
+proc loom::placement::compact {v columns joins widths extra} {
+    dict with v {}
+    set plan [contact_plan $columns $joins $widths]
+
+    # A column's place depends only on the columns and the sites added up to
+    # it, so the width search, which adds one site at a time, reuses the
+    # places of every column before the first junction that changed.
+    variable places
+    set base [list $v $columns $joins $widths]
+    set prefix {}
+
+    set state [dict create poly {} strapli {} xs {}]
+    set placed {}
+    set count [llength $columns]
+    for {set index 0} {$index < $count} {incr index} {
+        if {[dict exists $extra $index]} {lappend prefix $index [dict get $extra $index]}
+        set key [list $base $index $prefix]
+        if {[info exists places($key)]} {
+            lassign $places($key) state placed
+            continue
+        }
+        set xs [dict get $state xs]
+
+        set low $first_gate
+        if {$index > 0} {
+            set low [expr {[lindex $xs end] + $space_poly + 2 * $half_gate}]
+        }
+        foreach pair [row_pitch $v $columns $joins $widths $index] {
+            lassign $pair from distance
+            set low [expr {max($low, [lindex $xs $from] + $distance)}]
+        }
+        if {[dict exists $extra $index]} {
+            set low [expr {$low + [dict get $extra $index]}]
+        }
+
+        set best [best_place $v $columns $widths $plan $state $index $low]
+        if {$best eq ""} {error "column $index finds no place within 2 um of its least position"}
+        lassign $best x shapes
+        dict lappend state xs $x
+        dict lappend state poly [dict get $shapes gate]
+        foreach strap [dict get $shapes straps] {
+            dict lappend state strapli [lindex $strap 3]
+        }
+        lappend placed [dict merge $shapes [dict create x $x]]
+        set places($key) [list $state $placed]
+    }
+    return $placed
+}
+
+# ----------------------------------------------------------------------------
+# Compaction with room for gate contacts
+# ----------------------------------------------------------------------------
+
+# Gate and pad poly of a column in the reserving compaction, with the pad
+# at the kit's height.
+proc loom::placement::pad_poly {v column widths x jog} {
+    dict with v {}
+    lassign $pad_poly pad0 pad1
+    set y0 $pad0
+    set y1 $pad1
+    if {[dict get $column n] ne ""} {set y0 $poly_low}
+    if {[dict get $column p] ne ""} {set y1 $poly_high}
+    set q [expr {$x + $jog}]
+    set gate [list [expr {$x - $half_gate}] $y0 [expr {$x + $half_gate}] $y1]
+    set pad [list [expr {min($q - $pad_half_x, $x - $half_gate)}] $pad0 \
+        [expr {max($q + $pad_half_x, $x + $half_gate)}] $pad1]
+    return [list $gate $pad]
+}
+
+proc loom::placement::pad_li {v x jog} {
+    dict with v {}
+    set q [expr {$x + $jog}]
+    lassign $pad_li y0 y1
+    return [list [expr {$q - $li / 2}] $y0 [expr {$q + $li / 2}] $y1]
 }
 
 # Junctions whose net is contacted in both rows, as a set of right columns.
@@ -260,67 +446,12 @@ proc loom::placement::crossings {plan} {
     return $chosen
 }
 
-# Least distance from column from to column to that the rows ask for.
-proc loom::placement::row_pitch {v columns joins widths to} {
-    dict with v {}
-    set need {}
-    foreach row {n p} {
-        foreach join [dict get $joins $row] {
-            if {[dict get $join to] != $to} continue
-            set from [dict get $join from]
-            if {[dict get $join kind] eq "break"} {
-                set distance $broken
-            } else {
-                set a [dict get $widths [dict get [lindex $columns $from] $row dev]]
-                set b [dict get $widths [dict get [lindex $columns $to] $row dev]]
-                set distance [expr {[dict get $join contact] ? $contacted : $series}]
-                if {$a != $b} {set distance [expr {max($distance, $step)}]}
-            }
-            lappend need [list $from $distance]
-        }
-    }
-    return $need
-}
-
-# Contact x from the columns' positions.
-proc loom::placement::contact_x {v contact xs x} {
-    dict with v {}
-    set from [dict get $contact from]
-    set to [dict get $contact to]
-    switch -- [dict get $contact side] {
-        left    {return [expr {$x - $contact_off}]}
-        right   {return [expr {$x + $contact_off}]}
-        middle  {return [expr {([lindex $xs $from] + $x) / 2}]}
-    }
-}
-
-# Picks the first strap with the most cuts that keeps li.3 from every li1
-# shape placed so far. Where none fits, the column moves instead of the
-# contact losing a cut.
-proc loom::placement::pick_strap {v contact cx liShapes} {
-    set supply [expr {[dict get $contact net] in {VPWR VGND}}]
-    set options [strap_options $v [dict get $contact row] [dict get $contact w] $supply]
-    set most [llength [lindex $options 0 0]]
-    set space [dict get $v space_li]
-    foreach option $options {
-        if {[llength [lindex $option 0]] < $most} break
-        lassign $option cuts li
-        set rect [shift $li $cx]
-        set clear 1
-        foreach other $liShapes {
-            if {[gap $rect $other] < $space} {set clear 0; break}
-        }
-        if {$clear} {return [list [lmap cut $cuts {shift $cut $cx}] $rect]}
-    }
-    return ""
-}
-
 # Tries column index at x with its pad jogged by jog against everything
 # placed to its left. Returns the column's shapes, or "" where a rule fails.
-proc loom::placement::try_column {v columns widths plan crossings xs state index x jog {exits all}} {
+proc loom::placement::try_reserved {v columns widths plan crossings xs state index x jog {exits all}} {
     dict with v {}
     set column [lindex $columns $index]
-    lassign [column_poly $v $column $widths $x $jog] gate pad
+    lassign [pad_poly $v $column $widths $x $jog] gate pad
     set padLi [pad_li $v $x $jog]
 
     # poly and pad li1 against the columns on the left
@@ -397,7 +528,7 @@ proc loom::placement::try_column {v columns widths plan crossings xs state index
 # steps of 0.04 um find a place, then single grid steps back find the least
 # one. Before a corridor the pad that leaves the next column the least
 # distance wins.
-proc loom::placement::best_place {v columns widths plan crossings corridors xs state index low jogs exits} {
+proc loom::placement::best_reserved {v columns widths plan crossings corridors xs state index low jogs exits} {
     dict with v {}
     set best ""
     set corridor_next [dict exists $corridors [expr {$index + 1}]]
@@ -411,12 +542,12 @@ proc loom::placement::best_place {v columns widths plan crossings corridors xs s
 
         set shapes ""
         for {set x $low} {$x < $low + 400} {incr x 8} {
-            set shapes [try_column $v $columns $widths $plan $crossings $xs $state $index $x $jog $exits]
+            set shapes [try_reserved $v $columns $widths $plan $crossings $xs $state $index $x $jog $exits]
             if {$shapes ne ""} break
         }
         if {$shapes eq ""} continue
         for {set back [expr {max($low, $x - 7)}]} {$back < $x} {incr back} {
-            set trial [try_column $v $columns $widths $plan $crossings $xs $state $index $back $jog $exits]
+            set trial [try_reserved $v $columns $widths $plan $crossings $xs $state $index $back $jog $exits]
             if {$trial ne ""} {
                 set x $back
                 set shapes $trial
@@ -436,11 +567,13 @@ proc loom::placement::best_place {v columns widths plan crossings corridors xs s
     return $best
 }
 
-# Left-to-right compaction on the 0.005 um grid. Each column takes the least
-# x that the rows, poly.2, li.3 and the corridors allow, trying pad jogs of
-# up to 0.2 um either way. Before a corridor the pad that leaves the next
-# column the least distance wins.
-proc loom::placement::compact {v columns joins widths extra} {
+# Left-to-right compaction that reserves room for a gate pad at the kit's
+# height on every column, jogged by up to 0.2 um either way, and for an li1
+# exit at every signal contact and a corridor for every net that crosses
+# the band. The pads are not drawn: the router chooses the contacts, and
+# the room serves it where the tight compaction leaves too little. Before a
+# corridor the pad that leaves the next column the least distance wins.
+proc loom::placement::compact_reserved {v columns joins widths extra} {
     dict with v {}
     set plan [contact_plan $columns $joins $widths]
     set corridors [corridors $joins]
@@ -458,7 +591,7 @@ proc loom::placement::compact {v columns joins widths extra} {
     # it, so the width search, which adds one site at a time, reuses the
     # places of every column before the first junction that changed.
     variable places
-    set base [list $v $columns $joins $widths]
+    set base [list reserved $v $columns $joins $widths]
     set prefix {}
 
     set state [dict create poly {} padli {} strapli {} pads {} lines {}]
@@ -486,10 +619,10 @@ proc loom::placement::compact {v columns joins widths extra} {
         }
 
         # every signal contact keeps its exit where the column allows it
-        set best [best_place $v $columns $widths $plan $crossings $corridors \
+        set best [best_reserved $v $columns $widths $plan $crossings $corridors \
             $xs $state $index $low $jogs all]
         if {$best eq ""} {
-            set best [best_place $v $columns $widths $plan $crossings $corridors \
+            set best [best_reserved $v $columns $widths $plan $crossings $corridors \
                 $xs $state $index $low $jogs middle]
         }
         if {$best eq ""} {error "column $index finds no place within 2 um of its least position"}
@@ -518,12 +651,44 @@ proc loom::placement::shape {layer rect {net ""}} {
     return [dict create layer $layer rect $rect net $net]
 }
 
-# Builds every drawn shape but the routing: diffusion, gates, contacts, pads,
-# rails and the li1 terminals of each net.
-proc loom::placement::place {template columns joins widths supplies {extra {}}} {
+# Builds every drawn shape but the routing. In the tight compaction the
+# room that the rounding to whole sites leaves is spread over the
+# junctions, half a share at each cell edge, so that gate contacts find
+# room between the columns at no cost in width. A site added at a junction
+# stays at that junction, because the room left by rounding is the same
+# with it. The reserving compaction keeps that room at the right edge,
+# because spread there it left ex_xorxnr2_1 unsat at a placement that
+# routes unspread.
+proc loom::placement::place {template columns joins widths supplies style {extra {}}} {
+    set packed [build $template $columns $joins $widths $supplies $style $extra]
+    if {$style eq "reserved"} {return $packed}
+    set count [llength $columns]
+    set slack [expr {[dict get $packed width] - [dict get $packed extent]}]
+    if {$slack < 2 * $count} {return $packed}
+    set spread $extra
+    set share [expr {$slack / $count}]
+    dict incr spread 0 [expr {$share / 2}]
+    for {set index 1} {$index < $count} {incr index} {dict incr spread $index $share}
+    set spaced [build $template $columns $joins $widths $supplies $style $spread]
+    if {[dict get $spaced width] != [dict get $packed width]} {return $packed}
+    return $spaced
+}
+
+# Every drawn shape but the routing: diffusion, gates, diffusion contacts,
+# rails and the terminals of each net.
+proc loom::placement::build {template columns joins widths supplies style extra} {
     set v [values $template]
     dict with v {}
-    set placed [compact $v $columns $joins $widths $extra]
+    set pads {}
+    if {$style eq "reserved"} {
+        set placed {}
+        foreach item [compact_reserved $v $columns $joins $widths $extra] column $columns {
+            lappend placed [dict replace $item gate [column_poly $v $column $widths [dict get $item x]]]
+            lappend pads [expr {[dict get $item x] + [dict get $item jog]}]
+        }
+    } else {
+        set placed [compact $v $columns $joins $widths $extra]
+    }
     set xs [lmap item $placed {dict get $item x}]
 
     # an end contact moved outward takes its diffusion with it
@@ -582,18 +747,29 @@ proc loom::placement::place {template columns joins widths supplies {extra {}}} 
         }
     }
 
-    # gates, pads and their contacts
-    lassign $gate_cut c0 c1
+    # gates and the diffusion contacts with their straps
+    set gates {}
     set index 0
     foreach column $columns item $placed {
         set net [expr {[dict get $column n] ne "" ? [dict get $column n gate] : [dict get $column p gate]}]
-        set q [expr {[dict get $item x] + [dict get $item jog]}]
-        lappend shapes [shape poly [dict get $item gate]] [shape poly [dict get $item pad]]
-        lappend shapes [shape polycont [list [expr {$q - $licon / 2}] $c0 [expr {$q + $licon / 2}] $c1] $net]
-        lappend shapes [shape locali [dict get $item padli] $net]
-        dict lappend terminals $net [list locali [dict get $item padli]]
+        set x [dict get $item x]
+        set gate [dict get $item gate]
+        lappend shapes [shape poly $gate $net]
+        lappend gates [dict create x $x net $net poly $gate]
+        # A gate is reached through the band, where the router contacts it.
+        # Where the reserving compaction kept room for a pad, the gate's
+        # terminal spans that pad's li1, so that pin bars, windows and the
+        # demand of the junctions are judged from the pad.
+        if {$style eq "reserved"} {
+            set q [lindex $pads $index]
+            set half [expr {[dict get $v li] / 2}]
+            lassign [dict get $v pad_li] l0 l1
+            set area [list [expr {$q - $half}] $l0 [expr {$q + $half}] $l1]
+        } else {
+            set area [list [expr {$x - $half_gate}] $n_top [expr {$x + $half_gate}] $p_bottom]
+        }
+        dict lappend terminals $net [list poly [list {*}$area $index]]
 
-        # diffusion contacts and their straps
         foreach strap [dict get $item straps] {
             lassign $strap contact cx cuts li moved
             set net [dict get $contact net]
@@ -632,8 +808,7 @@ proc loom::placement::place {template columns joins widths supplies {extra {}}} 
         }
     }
 
-    set pads [lmap item $placed {expr {[dict get $item x] + [dict get $item jog]}}]
-    return [dict create xs $xs pads $pads width $width height $height shapes $shapes \
+    return [dict create xs $xs gates $gates pads $pads width $width extent $extent height $height shapes $shapes \
         terminals $terminals contacts $contacts]
 }
 

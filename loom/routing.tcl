@@ -75,6 +75,17 @@ proc loom::routing::grid {template width xs {heights {}}} {
     }
     set state(fixed) {}
     set state(template) $template
+    set state(gates) {}
+    set state(contacts) ladder
+    set state(pads) {}
+    foreach layer {poly ndiff pdiff nmos pmoshvt ndiffc pdiffc} {set state(solid,$layer) {}}
+    dict for {key value} [dict get $template contact_rules] {
+        set state(rule,$key) [du $value]
+    }
+    set state(space,poly) $state(rule,poly_space)
+    set state(space,polycont) $state(rule,licon_space)
+    set state(space,npc) $state(rule,npc_space)
+    set state(space,notch) $state(rule,notch_least)
 }
 
 proc loom::routing::space {template pair} {
@@ -197,10 +208,41 @@ proc loom::routing::open_for {layer ix iy net} {
     return 1
 }
 
-# A terminal is entered only at nodes whose square lies wholly inside it, so
+# Shapes of the placement that no routing layer holds (gate poly,
+# diffusion, transistors and diffusion licons) rule out gate contact sites
+# and poly joins that come too near them.
+proc loom::routing::solid {layer rect net} {
+    variable state
+    lappend state(solid,$layer) [list $rect $net]
+}
+
+# The gates of the placement, each {x net poly}, in column order, and the
+# x of the pad that the reserving compaction keeps room for on each, or an
+# empty list.
+proc loom::routing::gates {gates pads} {
+    variable state
+    set state(gates) $gates
+    set state(pads) $pads
+}
+
+proc loom::routing::nearest_solid {rect layers} {
+    variable state
+    set least 1e9
+    foreach layer $layers {
+        if {![info exists state(solid,$layer)]} continue
+        foreach item $state(solid,$layer) {
+            set least [expr {min($least, [gap $rect [lindex $item 0]])}]
+        }
+    }
+    return $least
+}
+
+# A gate is entered at its poly node. Every other terminal is entered only
+# at nodes whose square lies wholly inside it, so
 # that a route never widens a terminal towards its neighbours.
 proc loom::routing::terminal_nodes {rect net} {
     variable state
+    if {[llength $rect] == 5} {return [list p,[lindex $rect 4]]}
     lassign $rect x0 y0 x1 y1
     set nodes {}
     foreach item [near locali $rect] {
@@ -311,6 +353,265 @@ proc loom::routing::items {} {
             }
         }
     }
+    contact_items
+}
+
+# ----------------------------------------------------------------------------
+# Gate contacts and poly joins
+# ----------------------------------------------------------------------------
+
+# Licon centre heights offered to every column: the kit's height alone for
+# the placement's pads, or with a ladder of the template's step above and
+# below it between the lowest and highest licons that a least finger
+# allows.
+proc loom::routing::contact_heights {} {
+    variable state
+    set template $state(template)
+    lassign [dict get $template rows gate_cut] a b
+    set kit [expr {([du $a] + [du $b]) / 2}]
+    set half [expr {[tval $template widths licon] / 2}]
+    set step [tval $template gate_contacts step]
+    set low [expr {$state(rule,lowest) + $half}]
+    set high [expr {$state(rule,highest) - $half}]
+    if {$state(contacts) eq "pads"} {return [list $kit]}
+    set heights {}
+    for {set y $kit} {$y >= $low} {incr y -$step} {lappend heights $y}
+    for {set y [expr {$kit + $step}]} {$y <= $high} {incr y $step} {lappend heights $y}
+    return [lsort -integer $heights]
+}
+
+# The li1 pads of a site at each height, as {yc {kind pad iy ...}} with the
+# pad relative to the site's x and the row of the node inside it. A pad
+# runs along the gate (kind v), 0.17 um wide, or across it (kind h), the
+# li.5 end enclosure taken along its length either way. A pad across the
+# gate needs a node row at its own height.
+proc loom::routing::site_heights {heights liY} {
+    variable state
+    set liX $state(half,locali)
+    set result {}
+    set all [lsort -integer -unique [concat $heights [lmap y $state(ys) {
+        expr {$y >= [lindex $heights 0] && $y <= [lindex $heights end] ? $y : [continue]}
+    }]]]
+    foreach yc $all {
+        set pads {}
+        if {$yc in $heights} {
+            set iy ""
+            set best ""
+            for {set k 0} {$k < $state(ny)} {incr k} {
+                set offset [expr {abs([lindex $state(ys) $k] - $yc)}]
+                if {$offset + $liX > $liY} continue
+                if {$best eq "" || $offset < $best} {set best $offset; set iy $k}
+            }
+            if {$iy ne ""} {
+                lappend pads v [list -$liX [expr {$yc - $liY}] $liX [expr {$yc + $liY}]] $iy
+            }
+        }
+        set iy [lsearch -exact -integer $state(ys) $yc]
+        if {$iy >= 0} {
+            lappend pads h [list -$liY [expr {$yc - $liX}] $liY [expr {$yc + $liX}]] $iy
+        }
+        if {$pads ne ""} {lappend result $yc $pads}
+    }
+    return $result
+}
+
+# Licon centres x of the sites of a gate at x, as {q ix ...} with the
+# column of the node inside the pad: every grid line within reach, and for
+# a pad across the gate also every jog step within reach that has a grid
+# line under its pad.
+proc loom::routing::site_columns {x kind reach jog liY} {
+    variable state
+    set liX $state(half,locali)
+    set result [dict create]
+    for {set ix 0} {$ix < $state(nx)} {incr ix} {
+        set q [lindex $state(xs) $ix]
+        if {abs($q - $x) <= $reach} {dict set result $q $ix}
+    }
+    if {$kind eq "h"} {
+        for {set q [expr {$x - ($reach / $jog) * $jog}]} {$q <= $x + $reach} {incr q $jog} {
+            if {[dict exists $result $q]} continue
+            set best ""
+            for {set ix 0} {$ix < $state(nx)} {incr ix} {
+                set offset [expr {abs([lindex $state(xs) $ix] - $q)}]
+                if {$offset + $liX > $liY} continue
+                if {$best eq "" || $offset < [lindex $best 0]} {set best [list $offset $ix]}
+            }
+            if {$best ne ""} {dict set result $q [lindex $best 1]}
+        }
+    }
+    return $result
+}
+
+# Poly that joins the gate of a column to a shape spanning y0 to y1 in the
+# band, where the gate's own poly ends short of it.
+proc loom::routing::gate_stub {gate y0 y1} {
+    lassign [dict get $gate poly] g0 gy0 g1 gy1
+    if {$y0 > $gy1} {return [list [list poly [list $g0 $gy1 $g1 $y1]]]}
+    if {$y1 < $gy0} {return [list [list poly [list $g0 $y0 $g1 $gy0]]]}
+    return {}
+}
+
+# Poly of a site or join clears every diffusion by poly.4, other nets' gates
+# by poly.2 and its own gate's poly by poly.2 or touches it, and half of
+# poly.2 plus the margin from the cell edges.
+proc loom::routing::poly_clear {rect net} {
+    variable state
+    lassign $rect x0 y0 x1 y1
+    set keep [expr {$state(rule,poly_space) / 2}]
+    if {$x0 < $keep || $x1 > $state(width) - $keep} {return 0}
+    if {[nearest_solid $rect {ndiff pdiff}] < $state(rule,poly_diff)} {return 0}
+    foreach item $state(solid,poly) {
+        lassign $item other otherNet
+        set distance [gap $rect $other]
+        if {$otherNet ne $net && $distance < $state(rule,poly_space)} {return 0}
+        if {$otherNet eq $net && $distance > 0 && $distance < $state(rule,poly_space)} {return 0}
+    }
+    return 1
+}
+
+# Every legal gate contact site of every column, as an item from the
+# column's poly node to the li1 node inside its pad, and every legal poly
+# join between neighbouring columns of one gate net. A site is its licon,
+# pad poly, the poly that joins it to its gate, its li1 pad, the npc that
+# its licon needs beyond the template's strip and, above the psdm edge less
+# licon.9, its psdm notch.
+proc loom::routing::contact_items {} {
+    variable state
+    # contacts fixed on the pads need no sites, and joins would leave their
+    # pads floating
+    if {$state(contacts) eq "pads"} return
+    set template $state(template)
+    set reach [tval $template gate_contacts stub_reach]
+    set jog [tval $template gate_contacts jog]
+    set joinLength [tval $template gate_contacts join_length]
+    set joinHalf [expr {[tval $template widths poly] / 2}]
+    set heights [contact_heights]
+    set liY [expr {[tval $template widths licon] / 2 + [tval $template enclosures li_licon_end]}]
+    set offered [site_heights $heights $liY]
+    array unset state column_sites,*
+
+    set column 0
+    foreach gate $state(gates) {
+        set x [dict get $gate x]
+        foreach {yc pads} $offered {
+            foreach {kind liPad iy} $pads {
+                dict for {q ix} [site_columns $x $kind $reach $jog $liY] {
+                    set shapes [site $gate $q $yc $liPad]
+                    if {$shapes eq ""} continue
+                    set id [add_item pcon p,$column l,$ix,$iy $shapes]
+                    set state(only,$id) [dict get $gate net]
+                    lappend state(column_sites,$column) $id
+                }
+            }
+        }
+        incr column
+    }
+
+    # poly joins of neighbouring columns of one gate net
+    set count [llength $state(gates)]
+    for {set column 0} {$column + 1 < $count} {incr column} {
+        set a [lindex $state(gates) $column]
+        set b [lindex $state(gates) [expr {$column + 1}]]
+        set net [dict get $a net]
+        if {[dict get $b net] ne $net} continue
+        if {[dict get $b x] - [dict get $a x] > $joinLength} continue
+        foreach yc $heights {
+            set y0 [expr {$yc - $joinHalf}]
+            set y1 [expr {$yc + $joinHalf}]
+            set shapes [list [list poly [list [lindex [dict get $a poly] 0] $y0 [lindex [dict get $b poly] 2] $y1]]]
+            lappend shapes {*}[gate_stub $a $y0 $y1] {*}[gate_stub $b $y0 $y1]
+            set clear 1
+            foreach shape $shapes {
+                if {![poly_clear [lindex $shape 1] $net]} {set clear 0; break}
+            }
+            if {!$clear} continue
+            set id [add_item join p,$column p,[expr {$column + 1}] $shapes]
+            set state(only,$id) $net
+        }
+    }
+}
+
+# The shapes of a gate contact site of a gate with its licon centred at q
+# and yc and the given li1 pad (x relative to q), or "" where a fixed rule
+# rules it out.
+proc loom::routing::site {gate q yc liPad} {
+    lassign [site_parts $gate $q $yc $liPad] shapes licon poly npc notch
+    if {![site_clear $licon $poly $npc $notch [dict get $gate net]]} {return ""}
+    return $shapes
+}
+
+proc loom::routing::site_shapes {gate q yc liPad} {
+    lindex [site_parts $gate $q $yc $liPad] 0
+}
+
+# The shapes of a site and its licon, poly, npc and notch apart.
+proc loom::routing::site_parts {gate q yc liPad} {
+    variable state
+    set template $state(template)
+    set half [expr {[tval $template widths licon] / 2}]
+    set padX [expr {$half + [tval $template enclosures poly_licon]}]
+    set padY [expr {$half + [tval $template enclosures poly_licon_end]}]
+    lassign [lmap y [dict get $template edge npc] {du $y}] strip0 strip1
+    set psdmEdge [tval $template rows psdm_edge]
+    set npcAround $state(rule,npc_around)
+    set notchAround $state(rule,notch_around)
+    set x [dict get $gate x]
+    lassign [dict get $gate poly] g0 - g1
+    set halfGate [expr {($g1 - $g0) / 2}]
+
+    set licon [list [expr {$q - $half}] [expr {$yc - $half}] [expr {$q + $half}] [expr {$yc + $half}]]
+    set pad [list [expr {min($q - $padX, $x - $halfGate)}] [expr {$yc - $padY}] \
+        [expr {max($q + $padX, $x + $halfGate)}] [expr {$yc + $padY}]]
+    set poly [concat [list [list poly $pad]] [gate_stub $gate [expr {$yc - $padY}] [expr {$yc + $padY}]]]
+    lassign $liPad l0 l1 l2 l3
+    set shapes $poly
+    lappend shapes [list polycont $licon] \
+        [list locali [list [expr {$q + $l0}] $l1 [expr {$q + $l2}] $l3]]
+
+    # npc beyond the template's strip, from the strip's edge
+    set npc ""
+    set n0 [expr {$q - $half - $npcAround}]
+    set n1 [expr {$q + $half + $npcAround}]
+    if {$yc - $half - $npcAround < $strip0} {
+        set npc [list $n0 [expr {$yc - $half - $npcAround}] $n1 $strip0]
+    } elseif {$yc + $half + $npcAround > $strip1} {
+        set npc [list $n0 $strip1 $n1 [expr {$yc + $half + $npcAround}]]
+    }
+    if {$npc ne ""} {lappend shapes [list npc $npc]}
+
+    set notch ""
+    if {$yc + $half + $notchAround > $psdmEdge} {
+        set notch [list [expr {$q - $half - $notchAround}] $psdmEdge \
+            [expr {$q + $half + $notchAround}] [expr {$yc + $half + $notchAround}]]
+        lappend shapes [list notch $notch]
+    }
+    return [list $shapes $licon $poly $npc $notch]
+}
+
+# The fixed rules of one gate contact site: licon.14 and licon.9 to
+# diffusion, licon.2 to diffusion licons, poly.4 and poly.2 for its poly,
+# npc.4, licon.4 and half of npc.2 to the cell edge for its npc, and for a
+# notch psd.1 to the cell edge and psd.5a to pfet diffusion.
+proc loom::routing::site_clear {licon poly npc notch net} {
+    variable state
+    if {[nearest_solid $licon {ndiff pdiff}] < $state(rule,keep_diff)} {return 0}
+    if {[nearest_solid $licon {pdiff}] < $state(rule,keep_pdiff)} {return 0}
+    if {[nearest_solid $licon {ndiffc pdiffc}] < $state(rule,licon_space)} {return 0}
+    foreach shape $poly {
+        if {![poly_clear [lindex $shape 1] $net]} {return 0}
+    }
+    if {$npc ne ""} {
+        lassign $npc x0 - x1
+        if {$x0 < $state(rule,npc_edge) || $x1 > $state(width) - $state(rule,npc_edge)} {return 0}
+        if {[nearest_solid $npc {nmos pmoshvt}] < $state(rule,npc_gate)} {return 0}
+        if {[nearest_solid $npc {ndiffc pdiffc}] < $state(rule,npc_dcon)} {return 0}
+    }
+    if {$notch ne ""} {
+        lassign $notch x0 - x1
+        if {$x0 < $state(rule,strip) || $x1 > $state(width) - $state(rule,strip)} {return 0}
+        if {[nearest_solid $notch {pdiff}] < $state(rule,notch_pdiff)} {return 0}
+    }
+    return 1
 }
 
 # The x-span of an item's shapes.
@@ -341,6 +642,7 @@ proc loom::routing::add_item {kind a b shapes} {
     set state(item,$id) [list $kind $a $b $shapes [blockers $shapes]]
     lappend state(at,$a) $id
     lappend state(at,$b) $id
+    return $id
 }
 
 # ----------------------------------------------------------------------------
@@ -493,7 +795,8 @@ proc loom::routing::problem {terminals bars} {
         }
         set owners {}
         lassign [item_span $id] x0 x1
-        foreach net $nets {
+        foreach net [expr {[info exists state(only,$id)] ? [list $state(only,$id)] : $nets}] {
+            if {$net ni $nets} continue
             lassign $state(window,$net) low high
             if {$x0 < $low || $x1 > $high} continue
             if {[llength $block] == 0 || ([llength $block] == 1 && [lindex $block 0] eq $net)} {
@@ -529,6 +832,15 @@ proc loom::routing::problem {terminals bars} {
         exactly_one $literals
     }
 
+    # one gate contact at most on a column
+    foreach key [array names state column_sites,*] {
+        set literals {}
+        foreach id $state($key) {
+            if {$state(owners,$id) ne ""} {lappend literals $state(used,$id)}
+        }
+        at_most_one $literals
+    }
+
     spacing_clauses
     bar_clauses
     foreach net $nets {
@@ -540,9 +852,13 @@ proc loom::routing::problem {terminals bars} {
 
 # Items of two nets that come closer than a spacing, corner to corner, are
 # never owned by two nets: where one is owned by net A, the other is owned
-# by A or by no net. Two vias whose cuts come closer than ct.2 plus its
-# margin are excluded outright, whichever nets own them, so two vias of one
-# net on neighbouring tracks keep the cut spacing too.
+# by A or by no net. Some pairs are excluded outright, whichever nets own
+# them: two vias whose cuts come closer than ct.2 plus its margin (so two
+# vias of one net on neighbouring tracks keep the cut spacing too), two
+# gate licons closer than licon.2, poly of one net that leaves a gap under
+# poly.2, psdm notches that leave a strip under psd.1, and npc that leaves
+# a gap under npc.2 whose fill would come too near a gate or a diffusion
+# licon.
 proc loom::routing::spacing_clauses {} {
     variable state
     array unset state shapebin,*
@@ -567,25 +883,31 @@ proc loom::routing::spacing_clauses {} {
                 if {![info exists state(shapebin,$layer,$bin)]} continue
                 foreach entry $state(shapebin,$layer,$bin) {
                     lassign $entry other otherRect
-                    if {$other <= $id || [dict exists $seen $other]} continue
+                    if {$other <= $id} continue
+                    if {[dict exists $seen $other] && [dict get $seen $other] eq "any"} continue
                     # gap of the two rectangles, in line for speed
                     lassign $otherRect b0 c0 b1 c1
                     set dx [expr {max($b0 - $x1, $x0 - $b1)}]
                     set dy [expr {max($c0 - $y1, $y0 - $c1)}]
                     if {$dx >= $space || $dy >= $space
                             || ($dx > 0 && $dy > 0 && $dx * $dx + $dy * $dy >= $space * $space)} continue
-                    dict set seen $other $layer
+                    if {$layer in {locali metal1}} {
+                        set kind net
+                    } else {
+                        set kind [pair_kind $layer $rect $otherRect]
+                        if {$kind eq ""} continue
+                    }
+                    if {$kind eq "any" || ![dict exists $seen $other]} {dict set seen $other $kind}
                 }
             }
         }
         set mine $state(lits,$id)
         set used $state(used,$id)
-        set via [string match via* [lindex $state(item,$id) 0]]
-        dict for {other layer} $seen {
+        dict for {other kind} $seen {
             incr state(pairs)
             set theirs $state(lits,$other)
             set otherUsed $state(used,$other)
-            if {$via && [string match via* [lindex $state(item,$other) 0]] && [cuts_crowd $id $other]} {
+            if {$kind eq "any"} {
                 lappend state(clauses) [list -$used -$otherUsed]
                 continue
             }
@@ -605,17 +927,29 @@ proc loom::routing::spacing_clauses {} {
     }
 }
 
-proc loom::routing::cuts_crowd {a b} {
-    variable state
-    foreach shape [lindex $state(item,$a) 3] {
-        lassign $shape layer rect
-        if {$layer ne "viali"} continue
-        foreach other [lindex $state(item,$b) 3] {
-            lassign $other otherLayer otherRect
-            if {$otherLayer eq "viali" && [gap $rect $otherRect] < $state(space,viali)} {return 1}
-        }
+# How two shapes of one layer of two items within the layer's spacing rule
+# each other out: net where only two nets may not own both, any where no
+# owners may, "" where they may stand together.
+proc loom::routing::pair_kind {layer rect otherRect} {
+    set apart [expr {[gap $rect $otherRect] > 0}]
+    switch -- $layer {
+        locali - metal1 {return net}
+        viali - polycont {return any}
+        poly {return [expr {$apart ? "any" : "net"}]}
+        notch {return [expr {$apart ? "any" : ""}]}
+        npc {return [expr {$apart && ![npc_fill_clear $rect $otherRect] ? "any" : ""}]}
     }
-    return 0
+    error "routing: no spacing rule for layer $layer"
+}
+
+# The fill between two npc shapes closer than npc.2 keeps npc.4 from every
+# gate and licon.4 from every diffusion licon.
+proc loom::routing::npc_fill_clear {a b} {
+    variable state
+    set fill [loom::gap_fill $a $b]
+    if {[nearest_solid $fill {nmos pmoshvt}] < $state(rule,npc_gate)} {return 0}
+    if {[nearest_solid $fill {ndiffc pdiffc}] < $state(rule,npc_dcon)} {return 0}
+    return 1
 }
 
 # A chosen bar is drawn on li1 and keeps li.3 from other nets. Its access
@@ -632,6 +966,14 @@ proc loom::routing::bar_clauses {} {
             set cut [list [expr {$px - $h}] [expr {$py - $h}] [expr {$px + $h}] [expr {$py + $h}]]
             set select [var s,$port,$index]
             lappend shapes [list $port $select $rect $landing $cut]
+            # fixed shapes added after the bars were offered, such as
+            # gate pads, rule a bar out as the offer would have
+            foreach other [blockers [list [list locali $rect] [list metal1 $landing] [list viali $cut]]] {
+                if {$other ne $port} {
+                    clause [list [expr {-$select}]]
+                    break
+                }
+            }
             foreach {layer area own} [list locali $rect 1 metal1 $landing 0 viali $cut 0] {
                 set space $state(space,$layer)
                 lassign $area x0 y0 x1 y1
@@ -692,7 +1034,7 @@ proc loom::routing::connect {net rects} {
             set barNodes [terminal_nodes $rect $net]
             # a bar laid over one of its net's terminals is joined to it
             foreach other $rects {
-                if {[gap $rect $other] <= 0} {lappend barNodes {*}[terminal_nodes $other $net]}
+                if {[llength $other] == 4 && [gap $rect $other] <= 0} {lappend barNodes {*}[terminal_nodes $other $net]}
             }
             foreach node [lsort -unique $barNodes] {
                 lappend pin [list $bar $node]
@@ -932,7 +1274,7 @@ proc loom::routing::runs {net ids} {
     foreach id $ids {
         lassign $state(item,$id) kind a b itemShapes
         set literal [var x,$id,$net]
-        if {[string match via* $kind]} {
+        if {[string match via* $kind] || $kind in {pcon join}} {
             foreach shape $itemShapes {
                 lappend shapes [list {*}$shape $net [list $literal]]
             }
@@ -1016,6 +1358,44 @@ proc loom::routing::notch_clause {literals otherLiterals rect} {
     return $clause
 }
 
+# Gate contacts fixed on the pads that the reserving compaction kept room
+# for, at the kit's height, as that compaction placed them: each pad's li1
+# becomes a fixed shape and its gate's terminal, in place of the gate's
+# poly node. Returns the terminals and the pad's poly and licon shapes.
+proc loom::routing::fix_pads {terminals} {
+    variable state
+    if {[llength $state(pads)] != [llength $state(gates)]} {
+        error "routing: gate contacts on pads need a pad on every column"
+    }
+    set template $state(template)
+    lassign [dict get $template rows gate_cut] a b
+    set yc [expr {([du $a] + [du $b]) / 2}]
+    set liX $state(half,locali)
+    set liY [expr {[tval $template widths licon] / 2 + [tval $template enclosures li_licon_end]}]
+    set byColumn [dict create]
+    set shapes {}
+    foreach gate $state(gates) q $state(pads) {
+        set net [dict get $gate net]
+        set liPad [list -$liX [expr {$yc - $liY}] $liX [expr {$yc + $liY}]]
+        foreach shape [site_shapes $gate $q $yc $liPad] {
+            lassign $shape layer rect
+            if {$layer eq "locali"} {
+                fix locali $rect $net
+                dict set byColumn [dict size $byColumn] $rect
+            } else {
+                lappend shapes [list $layer $rect $net {}]
+            }
+        }
+    }
+    set result [dict create]
+    dict for {net rects} $terminals {
+        dict set result $net [lmap rect $rects {
+            expr {[llength $rect] == 5 ? [dict get $byColumn [lindex $rect 4]] : $rect}
+        }]
+    }
+    return [list $result $shapes]
+}
+
 # Routes the current grid: writes the problem, asks the solver, reads the
 # routing back and repeats while notch fills crowd other nets. Each call
 # counts against the calls left. Returns outcome sat, unsat, unknown or
@@ -1024,6 +1404,11 @@ proc loom::routing::notch_clause {literals otherLiterals rect} {
 proc loom::routing::route {terminals bars folder name limits callsLeft} {
     variable state
     set answers {}
+    if {[dict exists $limits contacts]} {set state(contacts) [dict get $limits contacts]}
+    set padShapes {}
+    if {$state(contacts) eq "pads"} {
+        lassign [fix_pads $terminals] terminals padShapes
+    }
     set reason [problem $terminals $bars]
     if {$reason ne ""} {
         return [dict create outcome unsat reason $reason answers {} shapes {} pins {}]
@@ -1041,7 +1426,7 @@ proc loom::routing::route {terminals bars folder name limits callsLeft} {
         set fills [loom::fill_notches $state(template) [concat $fixed $shapes]]
         set clauses [notch_clauses [concat $fixed $shapes] $fills $pins]
         if {$clauses eq ""} {
-            set drawn [concat $fixed $shapes $fills]
+            set drawn [concat $fixed $padShapes $shapes $fills]
             return [dict create outcome sat reason "" answers $answers \
                 shapes [lmap item $drawn {lrange $item 0 2}] \
                 pins [dict map {port pin} $pins {dict remove $pin var}]]

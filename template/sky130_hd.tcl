@@ -66,6 +66,15 @@ dict set ::template spacing {
     {li li}           {li.3       0.17  0.01}
     {mcon mcon}       {ct.2       0.19  0.01}
     {met1 met1}       {m1.2       0.14  0.01}
+    {psdm psdm}       {psd.2      0.38  0.01}
+    {npc npc}         {npc.2      0.27  0.01}
+    {npc gate}        {npc.4      0.09  0.01}
+    {npc dcon}        {licon.4    0.09  0.01}
+}
+
+# Implant widths that a gate contact's psdm notch leaves, with their margin
+dict set ::template implant_widths {
+    psdm              {psd.1      0.38  0.01}
 }
 
 # Widths, enclosures and extensions are drawn at the rule, with no margin
@@ -75,6 +84,7 @@ dict set ::template widths {
     mcon         0.17
     licon        0.17
     gate_length  0.15
+    poly         0.15
 }
 dict set ::template enclosures {
     li_licon_end     0.08
@@ -101,14 +111,39 @@ dict set ::template least_finger 0.42
 # Routing is solved exactly by z3 with one thread and a fixed seed. rlimit
 # is z3's resource count for one call, calls the number of calls for one
 # cell over every placement tried, and sites the most sites that the width
-# search adds to the compacted placement.
+# search adds. The width search grows a placement with one gate contact on
+# each column, at the pad that the reserving compaction keeps room for
+# (growth_contacts), because with every site offered the unsat answers next
+# to a routable width ended unknown at the rlimit. The tight placement is
+# tried with every contact site (narrow_contacts), and placements narrower
+# than one already routed with contacts on the pads and then with every
+# site, in at most narrow_calls calls; these calls have the smaller
+# narrow_rlimit.
 dict set ::template routing {
-    rlimit       600000000
-    seed         1
-    calls        16
-    sites        16
-    merge        0.05
-    window       0.92
+    rlimit           600000000
+    narrow_rlimit    30000000
+    narrow_calls     6
+    growth_contacts  pads
+    narrow_contacts  ladder
+    seed             1
+    calls            40
+    sites            16
+    merge            0.05
+    window           0.92
+}
+
+# Gate contacts are offered on a ladder of licon heights step um apart
+# around the kit's height, and beside their column within stub_reach, on
+# the grid lines and, where the li1 pad runs across the gate, every jog
+# um between them. Poly
+# joins two neighbouring columns of one gate net no longer than join_length:
+# at about 48 ohm per square a 1.0 um join of 0.15 um poly adds some 320 ohm,
+# a few ps against the gate load of a column.
+dict set ::template gate_contacts {
+    step         0.09
+    stub_reach   0.25
+    jog          0.04
+    join_length  1.0
 }
 
 # Between the heights of tracks, terminals, gate contacts and pins the
@@ -207,6 +242,39 @@ apply {{} {
         tracks       [list [apply $r [expr {[lindex $pad_li 0] - [apply $gap {li li}] - [dict get $template widths li] / 2}]] \
                            [apply $r [expr {[lindex $pad_li 1] + [apply $gap {li li}] + [dict get $template widths li] / 2}]] \
                            [apply $r [expr {[lindex $pad_li 1] + 2 * [apply $gap {li li}] + 1.5 * [dict get $template widths li]}]]] \
+    ]
+
+    # Gate contact sites. A licon keeps licon.14 from every diffusion and
+    # licon.9 from pfet diffusion. Above the kit's height psdm is notched
+    # around the licon by licon.9; the notch is psd.2 wide at least, pfet
+    # diffusion keeps psd.5a inside psdm beside it, and psdm keeps psd.1 to
+    # the cell edge, so no notch stands nearer the edge than strip. npc
+    # encloses the licon and keeps npc.4 from gates, licon.4 from diffusion
+    # licons and half of npc.2 from the cell edge. The lowest and highest
+    # licons are those that a least finger allows.
+    set least [dict get $template least_finger]
+    lassign [dict get $template implant_widths psdm] - strip_rule strip_margin
+    set notch_around [apply $gap {pcon psdm}]
+    set lowest  [apply $r [expr {$n_bottom + $least + [apply $gap {pcon diff}]}]]
+    set highest [apply $r [expr {$p_top - $least - [dict get $template enclosures psdm_pdiff] - $notch_around}]]
+    dict set template contact_rules [dict create \
+        keep_diff     [apply $r [apply $gap {pcon diff}]] \
+        keep_pdiff    [apply $r [apply $gap {pcon pdiff}]] \
+        notch_around  $notch_around \
+        notch_least   [apply $r [apply $gap {psdm psdm}]] \
+        strip         [apply $r [expr {$strip_rule + $strip_margin}]] \
+        notch_pdiff   [dict get $template enclosures psdm_pdiff] \
+        high_edge     [apply $r [expr {$strip_rule + $strip_margin + $notch_around + $licon / 2}]] \
+        npc_around    [dict get $template enclosures npc_licon] \
+        npc_space     [apply $r [apply $gap {npc npc}]] \
+        npc_gate      [apply $r [apply $gap {npc gate}]] \
+        npc_dcon      [apply $r [apply $gap {npc dcon}]] \
+        npc_edge      [apply $r [expr {[apply $rule {npc npc}] / 2 + [apply $margin {npc npc}]}]] \
+        poly_diff     [apply $r [apply $gap {poly diff}]] \
+        poly_space    [apply $r [apply $gap {poly poly}]] \
+        licon_space   [apply $r [apply $gap {licon licon}]] \
+        lowest        $lowest \
+        highest       $highest \
     ]
 
     dict set template finger_limit [dict create \

@@ -27,9 +27,12 @@ DRAWN = {
     "met1":   (68, 20),
 }
 # Texts, on the label and pin purposes of each layer and of pwell
+# Implant and npc outlines, so that psdm notches and npc around high and
+# low gate contacts show
+OUTLINED = {"psdm": (94, 20), "npc": (95, 20)}
 LABELS = {(64, 5), (64, 59), (65, 6), (66, 5), (67, 5), (68, 5)}
 PINS = {(64, 16), (122, 16), (65, 16), (66, 16), (67, 16), (68, 16)}
-SHOWN = set(DRAWN.values()) | LABELS | PINS
+SHOWN = set(DRAWN.values()) | set(OUTLINED.values()) | LABELS | PINS
 HOLLOW = 1
 
 
@@ -98,11 +101,11 @@ def main(arguments):
     for layer in view.each_layer():
         source = (layer.source_layer, layer.source_datatype)
         layer.visible = source in SHOWN
-        if source in PINS:
+        if source in PINS or source in OUTLINED.values():
             layer.dither_pattern = HOLLOW
-        if source in DRAWN.values():
+        if source in DRAWN.values() or source in OUTLINED.values():
             found.add(source)
-    missing = [name for name, source in DRAWN.items() if source not in found]
+    missing = [name for name, source in {**DRAWN, **OUTLINED}.items() if source not in found]
     if missing:
         fail(f"the layer properties name no {', '.join(missing)}")
 

@@ -150,7 +150,7 @@ proc place_two {second widths} {
     set columns [list [dict create n [rowdev n1 Y VGND A] p [rowdev p1 Y VPWR A]] $second]
     set usage [dict create VGND 3 VPWR 3 Y 4 Z 4 Q 2 A 2 B 2]
     set joins [loom::sharing::joins $columns $usage {Y Z}]
-    loom::placement::place $::template $columns $joins $widths {VPWR VGND}
+    loom::placement::place $::template $columns $joins $widths {VPWR VGND} tight
 }
 
 # A row-end signal contact with two cuts on the left of a supply contact
@@ -207,13 +207,13 @@ test placement-pitch-3 {unequal widths on shared diffusion take the step pitch o
     expr {[pitch $placed] >= 97}
 } -result 1
 
-test placement-corridor-1 {a net contacted in both rows at one junction gets an li1 corridor} -body {
+test placement-corridor-1 {the reserving compaction keeps an li1 corridor for a net contacted in both rows at one junction} -body {
     set columns [list [dict create n [rowdev n1 VGND Y A] p [rowdev p1 VPWR Y A]] \
         [dict create n [rowdev n2 Y VGND B] p [rowdev p2 Y VPWR B]]]
     set usage [dict create VGND 2 VPWR 2 Y 4 A 2 B 2]
     set joins [loom::sharing::joins $columns $usage {Y}]
     set placed [loom::placement::place $::template $columns $joins \
-        [dict create n1 84 p1 126 n2 84 p2 126] {VPWR VGND}]
+        [dict create n1 84 p1 126 n2 84 p2 126] {VPWR VGND} reserved]
     set xs [dict get $placed xs]
     set middle [expr {([lindex $xs 0] + [lindex $xs 1]) / 2}]
     lmap pad [dict get $placed pads] {expr {abs($pad - $middle) >= 70}}
@@ -222,13 +222,13 @@ test placement-corridor-1 {a net contacted in both rows at one junction gets an 
 # The output of a NAND2 leaves the nfet row at its left end and crosses the
 # band at its pfet contact between the gates: both lines keep the corridor
 # of 0.35 um from every pad
-test placement-corridor-2 {NAND2: the output's exit and crossing keep clear of both pads} -body {
+test placement-corridor-2 {NAND2: the reserving compaction keeps the output's exit and crossing clear of both pads} -body {
     set columns [list [dict create n [rowdev n1 Y N1 A] p [rowdev p1 VPWR Y A]] \
         [dict create n [rowdev n2 N1 VGND B] p [rowdev p2 Y VPWR B]]]
     set usage [dict create VGND 1 VPWR 2 Y 3 N1 2 A 2 B 2]
     set joins [loom::sharing::joins $columns $usage {Y}]
     set placed [loom::placement::place $::template $columns $joins \
-        [dict create n1 126 p1 197 n2 126 p2 197] {VPWR VGND}]
+        [dict create n1 126 p1 197 n2 126 p2 197] {VPWR VGND} reserved]
     set lines {}
     foreach contact [dict get $placed contacts] {
         if {[dict get $contact net] eq "Y"} {lappend lines [dict get $contact x]}
@@ -248,11 +248,11 @@ test placement-width-1 {the cell width is whole sites} -body {
     expr {[dict get $placed width] % 92}
 } -result 0
 
-test placement-grid-1 {every column and pad lies on the 0.005 um grid} -body {
+test placement-grid-1 {every column lies on the 0.005 um grid} -body {
     set placed [place_two [dict create n [rowdev n2 VGND Z B] p [rowdev p2 VPWR Z B]] \
         [dict create n1 84 p1 126 n2 84 p2 126]]
     set ok 1
-    foreach x [concat [dict get $placed xs] [dict get $placed pads]] {
+    foreach x [dict get $placed xs] {
         if {![string is integer -strict $x]} {set ok 0}
     }
     set ok
@@ -266,14 +266,16 @@ test placement-grid-1 {every column and pad lies on the 0.005 um grid} -body {
 # the work tree, so that an interrupted run leaves nothing to commit
 set ::run [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] loom-run-[pid]]
 
-# A cell whose rlimit is too small ends its first call unknown, and the
-# cell fails with the limit and the count that the call reached
+# A cell whose rlimits are too small ends its lone tight call unknown,
+# which leaves that placement, and then its first growing call unknown,
+# which fails the cell with the limit and the count that the call reached
 test routing-rlimit-1 {a cell with too small an rlimit fails with the count in its message} -body {
-    set small [dict replace $::template routing [dict merge [dict get $::template routing] {rlimit 1000 sites 1}]]
+    set small [dict replace $::template routing [dict merge [dict get $::template routing] {rlimit 1000 narrow_rlimit 1000 sites 1}]]
     set stopped [catch {loom::synthesise $small [file join $root tests cases routing case_inv.spice] $::run} message]
     list $stopped [regexp {^routing: the solver ended unknown at its rlimit of 1000 \(count (\d+)\) at width 1.38 um, so the cell fails} $message -> count] \
-        [expr {$count >= 1000}] [string match "*(compacted): unknown at the rlimit of 1000; 1 calls*" $message]
-} -result {1 1 1 1}
+        [expr {$count >= 1000}] [string match "*(tight, compacted, contact ladder): unknown at the rlimit of 1000; 1 calls*" $message] \
+        [string match "*(reserved, compacted, contacts on pads): unknown at the rlimit of 1000; 1 calls*" $message]
+} -result {1 1 1 1 1}
 
 test routing-buffer-1 {a buffer routes at its placed width with pins on the grid} -body {
     set layout [loom::synthesise $::template [file join $root tests cases netlists layout_buffer.spice] $::run]
@@ -471,7 +473,7 @@ proc crossing_placer {absorb extra} {
     set terminals [dict create \
         P [list [list locali {40 80 74 160}] [list locali [list $right 380 [expr {$right + 34}] 460]]] \
         Q [list [list locali {40 380 74 460}] [list locali [list $right 80 [expr {$right + 34}] 160]]]]
-    return [dict create xs [list 57 [expr {$right + 17}]] pads {} width $width height 544 \
+    return [dict create xs [list 57 [expr {$right + 17}]] gates {} pads {} width $width height 544 \
         shapes $shapes terminals $terminals \
         contacts [list [dict create x 57] [dict create x [expr {$right + 17}]]]]
 }
@@ -480,18 +482,18 @@ proc crossing_search {absorb} {
     set limits [dict merge [dict get $::template routing] {sites 0}]
     set template [dict replace $::template routing $limits]
     set classes {VGND ground VPWR power}
-    catch {loom::search $template [list crossing_placer $absorb] $classes $::run crossing} message
+    catch {loom::search $template [list [list crossing_placer $absorb]] $classes $::run crossing} message
     set message
 }
 
 test search-proof-1 {a placement too narrow for two crossing nets is unsat as a placement, not as a width} -body {
     set message [crossing_search 1]
-    list [string match "*width 0.92 um (compacted): unsat, this placement only;*" $message] \
+    list [string match "*width 0.92 um (compacted, contacts on pads): unsat, this placement only;*" $message] \
         [string match "*proved*" $message]
 } -result {1 0}
 
 test search-proof-2 {the same placement is a proved width once every wider placement is wider} -body {
-    string match "*width 0.92 um (compacted): unsat, width proved unroutable*" [crossing_search 0]
+    string match "*width 0.92 um (compacted, contacts on pads): unsat, width proved unroutable*" [crossing_search 0]
 } -result 1
 
 # The access landing is the met1 of the kit's L1M1_PR via, 0.29 by
