@@ -5,10 +5,11 @@ exor-loom cell library
 exor-loom cells sit in the 2.72 um rows of sky130_fd_sc_hd and are drawn by
 the synthesiser in loom/ from the subcircuits in cells/. The row is drawn
 like the kit's own cells. The nfets stand on the bottom of their row and the
-pfets hang from the top of theirs, every gate contact sits at one height in
-the band between them, and columns are compacted on the 0.005 um grid with
-only the cell width rounded to whole sites. Gate pads jog away from a net
-that must cross the band on li1 between two gates.
+pfets hang from the top of theirs, and columns are compacted on the 0.005 um
+grid with only the cell width rounded to whole sites. The router places the
+gate contacts in the band between the rows, at the kit's height or above or
+below it where the fingers beside it are narrow, and may join two
+neighbouring columns of one gate net by poly.
 
 1 Row geometry
 ==============
@@ -35,12 +36,12 @@ checks that the row check names that rule.
    * - nfet diffusion top
      - 0.875
      - licon.14 (0.19 um plus margin) below the gate licon
-   * - gate licon
+   * - gate licon at the kit's height
      - 1.075 to 1.245
-     - the kit's height, npc 0.975 to 1.345 um
+     - npc 0.975 to 1.345 um as in the kit, other heights in section 4.1
    * - gate pad poly and li1
      - 0.995 to 1.325
-     - licon.8a and li.5 end enclosures of 0.08 um along the gate
+     - licon.8a and li.5 end enclosures of 0.08 um
    * - psdm edge
      - 1.365
      - licon.9 (0.11 um plus margin) above the gate licon
@@ -57,8 +58,8 @@ are 0.45 um across a contacted junction (licon.11 on both sides), 0.40 um
 across an uncontacted series node (poly.7's 0.25 um of diffusion past a
 gate), 0.485 um where two fingers of unequal width share diffusion, and
 1.02 um across a break. Two gate pads at one height need 0.49 um between
-their centres for poly.2, so a long run of columns settles near that pitch
-unless pads jog.
+their centres for poly.2, so the contacts of two neighbouring columns at
+0.45 um take different heights, or one of them stands beside its column.
 
 2 Finger limits and the width hole
 ==================================
@@ -117,7 +118,7 @@ licon is covered by the drc runs of section 4, not by the probe.
 4 Routing
 =========
 
-Each cell is routed exactly on a grid of li1 and met1 by the solver z3
+Each cell is routed exactly on a grid of li1, met1 and poly by the solver z3
 (Debian's package z3, 4.13.3 on this machine). A placement's routing is
 written as a satisfiability problem into the cell's run folder
 (build/run/NAME, or build/cases/run/NAME for a routing case) and solved
@@ -135,8 +136,23 @@ entries of template/sky130_hd.tcl.
    * - rlimit
      - 600,000,000
      - z3's resource count for one call
+   * - narrow rlimit
+     - 30,000,000
+     - z3's resource count for a call on the tight placement or on a
+       placement narrower than one already routed
+   * - narrow calls
+     - 6
+     - the most calls on placements narrower than one already routed
+   * - growth contacts
+     - pads
+     - one gate contact on each column of a growing placement, at the pad
+       that the reserving compaction keeps room for
+   * - narrow contacts
+     - ladder
+     - every gate contact site of section 4.1, on the tight placement and
+       on narrower placements where the pads do not route
    * - calls
-     - 16
+     - 40
      - calls of the solver for one cell, over every placement tried
    * - sites
      - 16
@@ -156,34 +172,154 @@ entries of template/sky130_hd.tcl.
        heights
    * - merge
      - 0.05 um
-     - a grid line closer than this to a kept line is dropped
+     - a node height closer than this to a kept one is dropped
+   * - contact step
+     - 0.09 um
+     - licon heights offered above and below the kit's height
+   * - stub reach
+     - 0.25 um
+     - how far beside its gate a gate contact may stand
+   * - jog
+     - 0.04 um
+     - steps of a contact beside its gate between grid lines
+   * - join length
+     - 1.0 um
+     - the longest poly join of two columns (about 320 ohm at 48 ohm per
+       square and 0.15 um wide)
 
-4.1 Grid and problem
+4.1 Gate contacts, poly and li1
+-------------------------------
+
+The router chooses every gate contact. A column's contact may stand at the
+kit's height, on a ladder of licon heights 0.09 um apart above and below it,
+and beside its gate within 0.25 um on a poly stub, at every grid line and
+every 0.04 um step between them. Its li1 pad runs along the gate (0.17 by
+0.33 um) or across it (0.33 by 0.17 um), with li.5's end enclosure either
+way. The ladder ends at the lowest and highest licons that a least finger of
+0.42 um allows. A column takes at most one contact, and two neighbouring
+columns of one gate net may be joined by a poly strap 0.15 um wide across
+the band at any height of the ladder, so that one contact serves both. Poly
+in the band carries gate nets only and never crosses another column. li1
+runs over the diffusions wherever the straps leave room, and every strap
+spans only its cuts, except that a supply strap runs into its rail.
+
+A contact above the kit's height gets a psdm notch that reaches licon.9
+plus its margin past the licon on three sides (0.41 um wide). npc encloses
+every gate licon by 0.10 um, and beyond the kit's npc strip a contact's npc
+is drawn from the strip to the enclosure. The limits that a site must keep
+from the fixed shapes of the placement are listed in the table below, each
+derived in template/sky130_hd.tcl from its rule and margin. A site that
+breaks one is not offered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - Limit
+     - Value (um)
+     - Rule
+   * - gate licon to any diffusion
+     - 0.20
+     - licon.14 (0.19) plus margin
+   * - gate licon to pfet diffusion
+     - 0.245
+     - licon.9 (0.235) plus margin
+   * - gate licon to diffusion licon
+     - 0.18
+     - licon.2 (0.17) plus margin
+   * - pad poly to diffusion
+     - 0.085
+     - poly.4 (0.075) plus margin
+   * - pad poly to another net's gate
+     - 0.22
+     - poly.2 (0.21) plus margin
+   * - pad poly to the cell edge
+     - 0.11
+     - half of poly.2 plus margin
+   * - npc to a gate
+     - 0.10
+     - npc.4 (0.09) plus margin
+   * - npc to a diffusion licon
+     - 0.10
+     - licon.4 (0.09) plus margin
+   * - npc to the cell edge
+     - 0.145
+     - half of npc.2 plus margin
+   * - psdm notch to the cell edge
+     - 0.39
+     - psd.1 (0.38) plus margin, so no notched licon centre stands within
+       0.595 um of the edge
+   * - pfet diffusion to a notch
+     - 0.125
+     - psd.5a
+   * - lowest gate licon
+     - 0.865
+     - licon.14 above a least nfet finger
+   * - highest gate licon
+     - 1.81
+     - psd.5a and licon.9 below a least pfet finger
+
+Two sites are never drawn together, whichever nets own them, where their
+licons come closer than 0.18 um (licon.2), their notches leave psdm
+narrower than 0.39 um between them without merging (psd.2), their npc
+leaves a gap under 0.28 um (npc.2) whose fill would come within 0.10 um of
+a gate or a diffusion licon, or poly of one net leaves a gap under 0.22 um
+without touching. ``tests/tcl/test_contacts.tcl`` judges every limit of
+the table and each of these pairs 0.005 um past its rule and at it, except
+the lowest and highest licon, whose derivation it checks with least
+fingers of 0.42 and 0.50 um. Notches
+are written into the psdm mask hints as the strip less the notches, and
+the npc of the contacts with its fills into the npc mask hints.
+
+The routing case case_nand2hc (a NAND2 with least pfets) draws a contact
+above the kit's height on its end column. ``make signoff-h1`` checks that
+the end licon stands above the kit's licon with ``tests/tcl/end_contact.tcl``
+and runs ``signoff run signoff/h1.toml --only drc,abutment``, which sets
+``library.abuts`` to sky130_fd_sc_hd__tapvpwrvgnd_1,
+sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1, so that the notch
+meets each of them in every flip. On the build of commit 2b1097a the end
+licon stands at x = 0.69 um and y = 1.59 um, 0.69 um from the cell edge,
+and drc and abutment passed, the latter on 15 junctions in 8 rows.
+
+4.2 Grid and problem
 --------------------
 
-The vertical grid lines are the pads and contacts, then the pin grid and
-the gates, with a line midway between two lines that leave room for an li1
-wire between them. The node heights are the met1 tracks (y = 0.17 + 0.34 j
-um between the rails), the terminal centres, the gate contact centre and
+The vertical grid lines are the gates, the pads that the reserving
+compaction kept room for, the diffusion contacts and the pin grid, with a
+line midway between two lines that leave room for an li1 wire between them.
+Where gate contacts are fixed on the pads, a pin grid line closer than
+0.05 um to another line is dropped, as in the router before this one,
+because every line kept makes the unsat answers slower. Where every contact
+site is offered, every pin grid line is kept, so that every pin bar has
+nodes of its own. The node heights are the met1 tracks (y = 0.17 + 0.34 j um
+between the rails), the terminal centres, the kit's gate contact centre and
 the pin heights, with a ladder of 0.175 um between them, so that two li1
-wires of different nets two rungs apart keep li.3 plus its margin. A line
-or height closer than 0.05 um to one kept before it is dropped, because no
-two nets can use both.
+wires of different nets two rungs apart keep li.3 plus its margin. A height
+closer than 0.05 um to one kept before it is dropped, because no two nets
+can use both.
 
 An item is a piece of wire that one net may own: an li1 step between two
-neighbouring nodes, a met1 step along a track, or a via at a track node.
-Every via carries the cut rule's two mcons, side by side along its track or
-stacked across it. An item that comes within a spacing of another net's
-fixed shape (straps, pads, rails and their mcons) is closed to that net.
-The problem holds the following clauses.
+neighbouring nodes, a met1 step along a track, a via at a track node, a
+gate contact site from its gate's poly node to the li1 node inside its pad,
+or a poly join between two gates' poly nodes. Where the contacts are fixed
+on the pads, each pad's li1 is a fixed shape and its gate's terminal, and
+no sites or joins are offered. Every via carries the cut
+rule's two mcons, side by side along its track or stacked across it. A gate
+net's terminals are the poly nodes of its gates, and its other terminals
+are li1 straps. An item that comes within a spacing of another net's fixed
+shape (straps, rails and their mcons) is closed to that net. The problem
+holds the following clauses.
 
-* An item is owned by at most one net.
+* An item is owned by at most one net, and a site or join only by its
+  gate's net.
+* A column takes at most one gate contact.
 * Two items that come closer than a spacing of the table plus its margin,
   judged corner to corner on every layer that they draw, are never owned by
   two nets.
 * Two vias whose mcons come closer than ct.2 plus its margin are never both
   drawn, whichever nets own them, so two vias of one net on neighbouring
-  tracks are excluded too.
+  tracks are excluded too. The pairs of sites of section 4.1 are excluded
+  the same way.
 * Each net has one commodity for each terminal but the first: a set of
   items in which every node has 0 or 2 items and the two terminals 1 each,
   so it holds a path between them. An item is owned by a net exactly when
@@ -191,6 +327,7 @@ The problem holds the following clauses.
 * Each commodity stays within its window, the x-span of its two ends
   widened by 0.92 um. Unsat therefore means that no routing exists on this
   grid within the windows.
+* A pin bar that crowds a fixed shape of another net is never chosen.
 * Each signal port ends on exactly one of its 40 nearest pin bars (an li1
   bar over two access points of the pin grid, within four pin pitches of
   the port's terminals), reached by a commodity of its own. A chosen bar
@@ -207,47 +344,81 @@ shape or a pin's access landing is ruled out by a clause over the items
 that drew it, and the solver is called again. A fill whose common span is
 narrower than the layer's width leaves a neck that breaks li.1 or m1.1. No
 clause rules that out yet, and the drawn cells are held to it by signoff's
-drc only. An unknown answer at the
-rlimit fails the cell. A cell is not split into sub-networks.
+drc only. A cell is not split into sub-networks.
 
-4.2 Width search
+4.3 Width search
 ----------------
 
-Widths are tried in increasing order, the compacted placement first. Each
-wider placement adds one site, at the position with the highest demand per
-site that it already holds. The demand of a junction between two columns
-is one and one more for every signal net whose terminals lie on both sides
-of it. The cell's left and right edges are positions too, with a demand of
-the nets that have a terminal beyond the end column, because a site there
-always widens the cell where compaction may take up one at a junction. A
-placement equal to one already tried is passed over. The compacted width is
+Two compactions place the columns. The tight one keeps only the row
+pitches, poly.2 between gates and li.3 between straps, and leaves the gate
+contacts wholly to the router. The reserving one also keeps room for a gate
+pad at the kit's height on every column, jogged by up to 0.2 um, and for an
+li1 exit at every signal contact and a corridor for every net that crosses
+the band. Its pads are not drawn, and the router chooses the contacts as it
+does on the tight one. The tight compaction spreads the room that the
+rounding to whole sites leaves over the junctions, half a share at each
+cell edge, at no cost in width. The reserving one leaves it at the right
+edge, because spread, it left ex_xorxnr2_1 unsat with contacts on the pads
+at 11.50 um, where the unspread placement routes (probe runs on this
+machine, not kept in the repository).
+
+The tight compacted placement is tried first, alone. Widths are then tried
+in increasing order from the reserving compacted placement. Each wider
+placement adds one site at the position with the highest demand per site
+that it already holds.
+The demand of a junction between two columns is one and one more for every
+signal net whose terminals lie on both sides of it. The cell's left and
+right edges are positions too, with a demand of the nets that have a
+terminal beyond the end column, because a site there always widens the cell
+where compaction may take up one at a junction. A placement equal to one
+already tried is passed over.
+
+A growing placement offers one gate contact on each column, at the kit's
+height on the pad that the reserving compaction kept room for, as the
+router before this one had its pads. With more sites offered, the unsat
+answers next to a routable width took minutes and ended unknown at the
+rlimit. In probe runs on this machine, not kept in the repository,
+case_xorxnr2 at its reserving compacted width of 8.74 um was unsat in 22 s
+with every site at the kit's height and unknown after 189 s with the
+ladder, and with every site at the kit's height the growth of
+case_xorxnr2, ex_xorxnr2_1 and case_fa28 ended unknown at the rlimit of
+600 million.
+
+Once a placement routes, each of its added sites is taken away in turn,
+lowest demand per site first, and the narrower placement is kept where it
+routes with contacts on its pads or, failing that, with every site of
+section 4.1, until no site can go or six such calls are spent. These
+calls and the lone tight one, which offers every site, have the smaller
+rlimit of 30 million, and one that ends unknown leaves its placement as it
+is. A growing call that ends unknown fails the cell. The compacted width is
 reported proved unroutable when its placement is unsat and every placement
 with one site more at a junction is wider. Any other unsat answer decides
-its single placement only. ``make cells`` and ``make cases`` print a line
-for every placement tried, with its width, the sites added by position, the
-outcome, the calls, the variables and clauses of the problem, the rlimit
-count and the solver's seconds.
+its single placement on its grid only. ``make cells`` and ``make cases``
+print a line for every placement tried, with its width, the compaction, the
+sites added by position, the contacts offered, the outcome, the calls, the
+variables and clauses of the problem, the rlimit count and the solver's
+seconds.
 
-4.3 Widths
+4.4 Widths
 ----------
 
 The widths of the library cells and the routing cases are listed in the
 table below against the kit cell of the same function, from the kit's LEF
 sizes. They come from ``make cells JOBS=2`` and ``make cases JOBS=6`` at
-commit 508bbf3 on the 8-core machine of the project, one Magic process and
-one z3 thread a cell. The last column gives the widest placement decided
-unsat, the calls and the whole synthesis time of the cell with its views.
-``make signoff-cases`` (``signoff run signoff/cases.toml --only
-drc,lvs,lef,logic``) on that build passed drc, lvs, lef and logic at both
-corners for every case, and ``make signoff`` passed drc, abutment, lvs,
-pex, lef, original and logic for both library cells. No compacted width was
-proved unroutable, because each has a placement with one site more at a
-junction that compaction takes up. The routing cases are sized at the
-finger limits and synthesised once each, with no retry.
+commit 2b1097a on the 8-core machine of the project, one Magic process and
+one z3 thread a cell. The compacted widths are those of the tight and of
+the reserving compaction. The last column gives the widest placement
+decided unsat below the drawn width, the calls and the whole synthesis time
+of the cell with its views. ``make signoff-cases`` (``signoff run
+signoff/cases.toml --only drc,lvs,lef,logic``) on that build passed drc,
+lvs, lef and logic at both corners for every case, and ``make signoff``
+passed drc, abutment, lvs, pex, lef, original and logic for both library
+cells. The routing cases are sized at the finger limits, except
+case_nand2hc, and synthesised once each, with no retry.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 9 13 12 20 30
+   :widths: 16 9 14 10 20 31
 
    * - Cell
      - Devices
@@ -257,113 +428,133 @@ finger limits and synthesised once each, with no retry.
      - Search
    * - case_inv
      - 2
-     - 1.38
+     - 1.38 / 1.38
      - 1.38
      - inv_1, 1.38
      - 1 call, 2 s
    * - case_nand2
      - 4
-     - 2.30
-     - 2.30
+     - 1.84 / 1.84
+     - 1.84
      - nand2_1, 1.38
      - 1 call, 1 s
+   * - case_nand2hc
+     - 4
+     - 1.84 / 1.84
+     - 1.84
+     - nand2_1, 1.38
+     - 1 call, 2 s
    * - case_nand3
      - 6
-     - 2.76
-     - 2.76
+     - 2.30 / 2.30
+     - 2.30
      - nand3_1, 1.84
-     - 1 call, 1 s
+     - 1 call, 2 s
    * - case_nor3
      - 6
-     - 2.76
+     - 2.30 / 2.76
      - 2.76
      - nor3_1, 1.84
-     - 1 call, 2 s
+     - 2.30 um unsat, 2 calls, 5 s
    * - case_aoi22
      - 8
-     - 3.68
+     - 2.76 / 3.68
      - 3.68
      - a22oi_1, 2.76
-     - one site taken up by compaction, 2 calls, 5 s
+     - 2.76 um unsat, 3 calls, 9 s
    * - case_oai21
      - 6
-     - 2.76
-     - 3.68
+     - 2.30 / 2.76
+     - 3.22
      - o21ai_1, 1.84
-     - 3.22 um unsat, 3 calls, 5 s
+     - 2.76 um unsat, 6 calls, 13 s
    * - case_maj3
      - 12
-     - 4.60
-     - 6.44
+     - 3.68 / 4.60
+     - 5.52
      - maj3_1, 3.68
-     - 5.98 um unsat, 7 calls, 26 s
+     - 5.06 um unsat, 14 calls, 97 s
    * - case_xor2
      - 12
-     - 5.98
+     - 4.60 / 5.98
      - 9.66
      - xor2_1, 3.22
-     - 9.20 um unsat, 12 calls, 140 s
+     - 9.20 um unsat, 19 calls, 279 s
    * - case_xnor2
      - 12
-     - 5.98
+     - 4.60 / 5.98
      - 9.66
      - xnor2_1, 3.22
-     - 9.20 um unsat, 12 calls, 192 s
+     - 9.20 um unsat, 18 calls, 268 s
    * - case_ha
      - 18
-     - 8.28
+     - 6.90 / 8.28
      - 11.50
      - ha_1, 4.60
-     - 11.04 um unsat, 10 calls, 198 s
+     - 11.04 um unsat, 16 calls, 341 s
    * - case_mux2t
      - 12
-     - 5.98
+     - 4.60 / 5.98
      - 7.82
      - mux2_1, 4.14
-     - 7.36 um unsat, 6 calls, 48 s
+     - 7.36 um unsat, 13 calls, 191 s
    * - case_xorxnr2
      - 18
-     - 8.74
+     - 6.44 / 8.74
      - 11.50
      - xor2_1 plus xnor2_1, 6.44
-     - 11.04 um unsat, 9 calls, 272 s
+     - 11.04 um unsat, 20 calls, 739 s
    * - case_fa28
      - 28
-     - 9.66
-     - 14.26
+     - 7.82 / 9.66
+     - 14.72
      - fa_1, 7.36
-     - 13.80 um unsat, 15 calls, 266 s
+     - 14.26 um unsat, 24 calls, 749 s
    * - ex_mux2t_1
      - 12
-     - 5.98
+     - 4.60 / 5.98
      - 7.82
      - mux2_1, 4.14
-     - 7.36 um unsat, 6 calls, 46 s
+     - 7.36 um unsat, 13 calls, 197 s
    * - ex_xorxnr2_1
      - 18
-     - 8.74
+     - 6.90 / 8.74
      - 11.50
      - xor2_1 plus xnor2_1, 6.44
-     - 11.04 um unsat, 9 calls, 274 s
+     - 11.04 um unsat, 18 calls, 626 s
 
 The routing cases are 1.00 to 3.00 times the width of the kit cell (median
-1.79 over the thirteen), ex_mux2t_1 is 1.89 times mux2_1, and ex_xorxnr2_1
-is 1.79 times xor2_1 and xnor2_1 side by side. The grid has li1 and met1
-only, with every gate contact at one height. The kit's mux2_1 and xor2_1
-also use gate contacts at three heights, poly between columns of one gate
-net and li1 over the diffusions, which this router does not have yet.
+1.63 over the fourteen, against 1.79 over thirteen before this router), so
+the 1.15 that the repair of the routing resources asks is not reached.
+ex_mux2t_1 is 1.89 times mux2_1 and ex_xorxnr2_1 1.79 times xor2_1 and
+xnor2_1 side by side, the widths that they had before. The tight placement
+routed case_inv, case_nand2, case_nand2hc and case_nand3, and the narrower
+placements with every contact site routed case_maj3 at 5.52 um (6.44 um
+before) with five gate contacts off the kit's height. The other cases were
+drawn on the reserving placement with their contacts on its pads, where
+the growth of case_fa28 took a path that ends one site wider than before
+(14.72 against 14.26 um). Many narrower placements with every site ended
+unknown at the narrow rlimit, and none of the first cells' contacts left
+the kit's height. The two mcons of the cut rule on every via and the pin
+access hold the small cells: in probe runs during this work, on the tight
+placement of ex_mux2t_1 with one site added (5.06 um), its nets alone
+routed with single-mcon vias and did not with two.
 
-4.4 Problem sizes
+4.5 Problem sizes
 -----------------
 
 The problems of the three largest routing cases are listed in the table
 below, from the ``route:`` lines of the same run of ``make cases JOBS=6``
-at 508bbf3 (build/cases/log/NAME.result). The rlimit and the seconds are
-z3's, on one core.
+at 2b1097a (build/cases/log/NAME.result). The rlimit and the seconds are
+z3's, on one core, summed over the calls that notch fills asked for. A
+problem with every contact site has about twice the clauses of one with
+the contacts on the pads. The tight compacted widths of the three were
+proved unroutable on the grid with every site, because every placement with
+one site more is wider.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 24 12 14 34
+   :widths: 16 30 12 12 30
 
    * - Case
      - Answer
@@ -371,46 +562,73 @@ z3's, on one core.
      - Clauses
      - rlimit, time
    * - case_mux2t
-     - unsat at the compacted 5.98 um
-     - 13,104
-     - 190,393
-     - 4.8 million, 2.1 s
+     - unsat, tight 4.60 um, every site
+     - 21,175
+     - 424,356
+     - 6.6 million, 3.2 s
    * - case_mux2t
-     - first sat, at 7.82 um
-     - 15,657
-     - 224,687
-     - 11.2 million, 4.0 s
+     - unsat, reserving 5.98 um, pads
+     - 13,440
+     - 198,809
+     - 4.8 million, 2.4 s
+   * - case_mux2t
+     - first sat, 7.82 um, pads
+     - 16,032
+     - 230,643
+     - 61.5 million, 15.1 s
    * - case_xorxnr2
-     - unsat at the compacted 8.74 um
-     - 18,300
-     - 259,177
-     - 7.7 million, 3.1 s
+     - unsat, tight 6.44 um, every site
+     - 34,574
+     - 648,091
+     - 10.2 million, 4.8 s
    * - case_xorxnr2
-     - first sat, at 11.50 um
-     - 22,360
-     - 314,866
-     - 175 million, 34.8 s
+     - unsat, reserving 8.74 um, pads
+     - 18,680
+     - 271,668
+     - 7.0 million, 4.2 s
+   * - case_xorxnr2
+     - first sat, 11.50 um, pads
+     - 21,977
+     - 314,243
+     - 970 million over 5 calls, 237 s
    * - case_fa28
-     - unsat at the compacted 9.66 um
-     - 24,625
-     - 288,716
-     - 7.4 million, 3.0 s
+     - unsat, tight 7.82 um, every site
+     - 47,208
+     - 740,483
+     - 11.8 million, 6.5 s
    * - case_fa28
-     - first sat, at 14.26 um
-     - 29,985
-     - 340,659
-     - 560 million, 113.7 s
+     - unsat, reserving 9.66 um, pads
+     - 25,061
+     - 307,092
+     - 7.4 million, 5.3 s
+   * - case_fa28
+     - first sat, 14.72 um, pads
+     - 31,221
+     - 364,015
+     - 915 million over 2 calls, 213 s
 
-The unsat answers far from a routable width take 2 to 8 s, and the calls
-near it take up to 2 min. The expected 20 s for an 18-device cell and 2 min
-for a 28-device one are not met (brief:part:routing).
+The unsat answers far from a routable width take 2 to 6 s, and the calls
+near it take up to 4 min. case_xorxnr2 took 739 s and case_fa28 749 s in
+all, with their views, where 20 s for an 18-device cell and 2 min for a
+28-device one were expected (brief:part:routing).
 
 Pictures of the drawn cells are in doc/cells, written from the GDS of the
 same build by ``$PYTHON_EXE doc/cells/render.py build/gds/NAME.gds
-doc/cells/NAME.png`` (build/cases/gds for a routing case).
+doc/cells/NAME.png`` (build/cases/gds for a routing case). They show psdm
+and npc as outlines, so that a notch and the npc around a contact off the
+kit's height show. The first cells were drawn with every gate contact at
+the kit's height, and no cell of the build uses a poly join. case_maj3
+shows contacts below and above the kit's height, and case_nand2hc the high
+contact on its end column with its psdm notch.
 
 .. image:: cells/ex_mux2t_1.png
    :alt: ex_mux2t_1, 7.82 um wide
 
 .. image:: cells/ex_xorxnr2_1.png
    :alt: ex_xorxnr2_1, 11.50 um wide
+
+.. image:: cells/case_maj3.png
+   :alt: case_maj3, 5.52 um wide, with gate contacts off the kit's height
+
+.. image:: cells/case_nand2hc.png
+   :alt: case_nand2hc, 1.84 um wide, with a high contact on its end column

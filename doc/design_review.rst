@@ -185,8 +185,7 @@ review are listed in the table below.
 The router became exact after a satisfiability probe showed that the
 negotiated router missed routings that exist. The findings of the review
 of the routing resources and of the exact router are listed in the table
-below. H1 concerns the gate contacts at several heights, which are not
-built yet.
+below.
 
 .. list-table::
    :header-rows: 1
@@ -203,10 +202,17 @@ built yet.
      - high
      - Notches keep 0.39 um of psdm to the cell edge and to any other
        notch. Rules that tie two choices of one net are clauses too.
-     - Partly. Two vias whose mcons come closer than ct.2 plus its margin
-       are excluded whichever nets own them (tests routing-mcon-1 to
-       routing-mcon-3). Notches come with the gate contacts at several
-       heights, which are not built yet (brief:part:routing).
+     - Two vias whose mcons come closer than ct.2 plus its margin are
+       excluded whichever nets own them (tests routing-mcon-1 to
+       routing-mcon-3). A notch 0.39 um from either cell edge is offered
+       and one 0.385 um from it is not (test contacts-psd1-1), two notches
+       0.39 um apart or merged stand and 0.385 um apart do not
+       (contacts-psd2-1), and no notched licon of a placement stands within
+       0.595 um of an edge (contacts-sites-1). case_nand2hc, whose end
+       column has a contact above the kit's height, passes signoff's drc
+       and abutment beside the kit's tap cell, inv_1 and nand2_1 in every
+       flip (``make signoff-h1``, run of commit 2b1097a named in section
+       4.1 of the datasheet).
    * - H2
      - Splitting a cell turns an incomplete search into a proof.
      - high
@@ -222,7 +228,7 @@ built yet.
      - Per-cell solver counts in the template, and problem sizes measured
        before the compressor is drawn.
      - Partly. Problem sizes, rlimit counts and times of case_mux2t,
-       case_xorxnr2 and case_fa28 are in section 4.4 of the datasheet, from
+       case_xorxnr2 and case_fa28 are in section 4.5 of the datasheet, from
        the run named there. The synthesis times exceed the expectations
        (brief:part:routing).
    * - H4

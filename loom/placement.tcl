@@ -216,6 +216,23 @@ proc loom::placement::row_pitch {v columns joins widths to} {
     return $need
 }
 
+# The least x of column index that poly.2, the row pitches and the sites
+# added at its junction allow, from the columns placed before it.
+proc loom::placement::least_x {v columns joins widths xs index extra} {
+    set low [dict get $v first_gate]
+    if {$index > 0} {
+        set low [expr {[lindex $xs end] + [dict get $v space_poly] + 2 * [dict get $v half_gate]}]
+    }
+    foreach pair [row_pitch $v $columns $joins $widths $index] {
+        lassign $pair from distance
+        set low [expr {max($low, [lindex $xs $from] + $distance)}]
+    }
+    if {[dict exists $extra $index]} {
+        set low [expr {$low + [dict get $extra $index]}]
+    }
+    return $low
+}
+
 # Contact x from the columns' positions.
 proc loom::placement::contact_x {v contact xs x} {
     dict with v {}
@@ -259,11 +276,19 @@ proc loom::placement::try_column {v columns widths plan state index x} {
         if {[gap $gate $other] < $space_poly} {return ""}
     }
 
-    # straps of the contacts that this column fixes; a contact at a row
-    # end can move outward, so it is placed after the contacts of the
-    # column that cannot, and moves away from their straps
-    set li [dict get $state strapli]
-    set straps {}
+    set placed [column_straps $v $plan [dict get $state xs] $index $x [dict get $state strapli]]
+    if {$placed eq "none"} {return ""}
+    return [dict create gate $gate straps [lmap entry $placed {lindex $entry 1}]]
+}
+
+# Straps of the contacts that column index at x fixes, against the li1
+# shapes given, as {number strap} with the contact's index in the plan and
+# {contact cx cuts li moved}, or "none" where one finds no strap. A contact at
+# a row end can move outward, so it is placed after the contacts of the
+# column that cannot, and moves away from their straps.
+proc loom::placement::column_straps {v plan xs index x shapes} {
+    set diff_end [dict get $v diff_end]
+    set edge_keep [dict get $v edge_keep]
     set mine {}
     set number -1
     foreach contact $plan {
@@ -271,7 +296,7 @@ proc loom::placement::try_column {v columns widths plan state index x} {
         if {[dict get $contact at] != $index} continue
         lappend mine [list [dict exists $contact end] $number $contact]
     }
-    set xs [dict get $state xs]
+    set result {}
     foreach item [lsort -integer -index 0 $mine] {
         lassign $item - number contact
         set side [dict get $contact side]
@@ -282,14 +307,14 @@ proc loom::placement::try_column {v columns widths plan state index x} {
         foreach extra [expr {[dict exists $contact end] ? {0 4 8 12 16 20 24 28 32} : {0}}] {
             set cx [expr {[contact_x $v $contact $xs $x] + $sign * $extra}]
             if {$side eq "left" && $x - $diff_end - $extra < $edge_keep} break
-            set strap [pick_strap $v $contact $cx $li]
+            set strap [pick_strap $v $contact $cx $shapes]
             if {$strap ne ""} break
         }
-        if {$strap eq ""} {return ""}
-        lappend straps [list $contact $cx {*}$strap $extra]
-        lappend li [lindex $strap 1]
+        if {$strap eq ""} {return none}
+        lappend result [list $number [list $contact $cx {*}$strap $extra]]
+        lappend shapes [lindex $strap 1]
     }
-    return [dict create gate $gate straps $straps]
+    return $result
 }
 
 # The least x of column index at or right of low. Coarse steps of 0.04 um
@@ -334,17 +359,7 @@ proc loom::placement::compact {v columns joins widths extra} {
         }
         set xs [dict get $state xs]
 
-        set low $first_gate
-        if {$index > 0} {
-            set low [expr {[lindex $xs end] + $space_poly + 2 * $half_gate}]
-        }
-        foreach pair [row_pitch $v $columns $joins $widths $index] {
-            lassign $pair from distance
-            set low [expr {max($low, [lindex $xs $from] + $distance)}]
-        }
-        if {[dict exists $extra $index]} {
-            set low [expr {$low + [dict get $extra $index]}]
-        }
+        set low [least_x $v $columns $joins $widths $xs $index $extra]
 
         set best [best_place $v $columns $widths $plan $state $index $low]
         if {$best eq ""} {error "column $index finds no place within 2 um of its least position"}
@@ -473,31 +488,12 @@ proc loom::placement::try_reserved {v columns widths plan crossings xs state ind
     set li [concat [dict get $state padli] [list $padLi] [dict get $state strapli]]
     set straps {}
     set facing [dict create]
-    # a contact at a row end can move outward, so it is placed after the
-    # contacts of the column that cannot, and moves away from their straps
-    set mine {}
-    set number -1
-    foreach contact $plan {
-        incr number
-        if {[dict get $contact at] != $index} continue
-        lappend mine [list [dict exists $contact end] $number $contact]
-    }
-    foreach item [lsort -integer -index 0 $mine] {
-        lassign $item - number contact
-        set side [dict get $contact side]
-        set sign [expr {$side eq "left" ? -1 : 1}]
-        set strap ""
-        # only a contact at a row end may move outward, because a break
-        # keeps difftap.3 at its fixed pitch
-        foreach extra [expr {[dict exists $contact end] ? {0 4 8 12 16 20 24 28 32} : {0}}] {
-            set cx [expr {[contact_x $v $contact $xs $x] + $sign * $extra}]
-            if {$side eq "left" && $x - $diff_end - $extra < $edge_keep} break
-            set strap [pick_strap $v $contact $cx $li]
-            if {$strap ne ""} break
-        }
-        if {$strap eq ""} {return ""}
-        lappend straps [list $contact $cx {*}$strap $extra]
-        lappend li [lindex $strap 1]
+    set placed [column_straps $v $plan $xs $index $x $li]
+    if {$placed eq "none"} {return ""}
+    foreach entry $placed {
+        lassign $entry number strap
+        lassign $strap contact cx
+        lappend straps $strap
         dict lappend facing [list $cx [dict get $contact net]] [dict get $contact row]
         if {[dict exists $crossings $number] || ([dict get $contact net] ni {VPWR VGND}
                 && ($exits eq "all" || [dict get $contact side] eq "middle"))} {
@@ -606,17 +602,7 @@ proc loom::placement::compact_reserved {v columns joins widths extra} {
             continue
         }
 
-        set low $first_gate
-        if {$index > 0} {
-            set low [expr {[lindex $xs end] + $space_poly + 2 * $half_gate}]
-        }
-        foreach pair [row_pitch $v $columns $joins $widths $index] {
-            lassign $pair from distance
-            set low [expr {max($low, [lindex $xs $from] + $distance)}]
-        }
-        if {[dict exists $extra $index]} {
-            set low [expr {$low + [dict get $extra $index]}]
-        }
+        set low [least_x $v $columns $joins $widths $xs $index $extra]
 
         # every signal contact keeps its exit where the column allows it
         set best [best_reserved $v $columns $widths $plan $crossings $corridors \

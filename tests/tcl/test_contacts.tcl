@@ -48,10 +48,6 @@ test contacts-template-2 {notch, strip and npc limits are the rules plus their m
 } -result {0.12 0.39 0.39 0.125 0.28 0.1 0.1 0.145}
 
 test contacts-template-3 {a wider least finger raises the lowest licon and lowers the highest} -body {
-    set wider [dict replace $::template least_finger 0.5]
-    source [file join $::root template sky130_hd.tcl]
-    set ::template [dict replace $::template least_finger 0.42]
-    set rules {}
     # the derived values are computed when the file is sourced, so the
     # file is read again with the finger changed before its apply runs
     set text [string map {"dict set ::template least_finger 0.42" "dict set ::template least_finger 0.5"} \

@@ -242,6 +242,20 @@ test placement-corridor-2 {NAND2: the reserving compaction keeps the output's ex
     list [llength $lines] $clear
 } -result {2 1}
 
+# The middle column of an nfet stack holds no contact in either row, and
+# both compactions place it
+test placement-series-1 {a column with no diffusion contact is placed by both compactions} -body {
+    set columns [list [dict create n [rowdev n1 Y N1 A] p [rowdev p1 VPWR Y A]] \
+        [dict create n [rowdev n2 N1 N2 B] p {}] \
+        [dict create n [rowdev n3 N2 VGND C] p [rowdev p3 Y VPWR C]]]
+    set usage [dict create VGND 1 VPWR 2 Y 3 N1 2 N2 2 A 2 B 1 C 2]
+    set joins [loom::sharing::joins $columns $usage {Y}]
+    set widths [dict create n1 84 p1 84 n2 84 n3 84 p3 84]
+    lmap style {tight reserved} {
+        llength [dict get [loom::placement::place $::template $columns $joins $widths {VPWR VGND} $style] xs]
+    }
+} -result {3 3}
+
 test placement-width-1 {the cell width is whole sites} -body {
     set placed [place_two [dict create n [rowdev n2 VGND Z B] p [rowdev p2 VPWR Z B]] \
         [dict create n1 84 p1 126 n2 84 p2 126]]
