@@ -364,6 +364,9 @@ proc loom::attempt {template placer classes folder name sites site last stateNam
 
     lassign [route_setup $template $placed $classes $width \
         [expr {[dict get $limits contacts] eq "pads" ? "thin" : "all"}]] terminals ports
+    if {[dict get $limits contacts] eq "pads"} {
+        set terminals [loom::routing::fix_pads $terminals]
+    }
     set bars [dict create]
     foreach port $ports {
         dict set bars $port [lrange [loom::pins::targets $template $width $port \

@@ -78,6 +78,7 @@ proc loom::routing::grid {template width xs {heights {}}} {
     set state(gates) {}
     set state(contacts) ladder
     set state(pads) {}
+    set state(padShapes) {}
     foreach layer {poly ndiff pdiff nmos pmoshvt ndiffc pdiffc} {set state(solid,$layer) {}}
     dict for {key value} [dict get $template contact_rules] {
         set state(rule,$key) [du $value]
@@ -1361,9 +1362,12 @@ proc loom::routing::notch_clause {literals otherLiterals rect} {
 # Gate contacts fixed on the pads that the reserving compaction kept room
 # for, at the kit's height, as that compaction placed them: each pad's li1
 # becomes a fixed shape and its gate's terminal, in place of the gate's
-# poly node. Returns the terminals and the pad's poly and licon shapes.
+# poly node, and its poly and licon are drawn with the routing. Called
+# before the pin bars are offered, so that the bars keep clear of the
+# pads. Returns the terminals.
 proc loom::routing::fix_pads {terminals} {
     variable state
+    set state(contacts) pads
     if {[llength $state(pads)] != [llength $state(gates)]} {
         error "routing: gate contacts on pads need a pad on every column"
     }
@@ -1387,13 +1391,14 @@ proc loom::routing::fix_pads {terminals} {
             }
         }
     }
+    set state(padShapes) $shapes
     set result [dict create]
     dict for {net rects} $terminals {
         dict set result $net [lmap rect $rects {
             expr {[llength $rect] == 5 ? [dict get $byColumn [lindex $rect 4]] : $rect}
         }]
     }
-    return [list $result $shapes]
+    return $result
 }
 
 # Routes the current grid: writes the problem, asks the solver, reads the
@@ -1404,10 +1409,8 @@ proc loom::routing::fix_pads {terminals} {
 proc loom::routing::route {terminals bars folder name limits callsLeft} {
     variable state
     set answers {}
-    if {[dict exists $limits contacts]} {set state(contacts) [dict get $limits contacts]}
-    set padShapes {}
-    if {$state(contacts) eq "pads"} {
-        lassign [fix_pads $terminals] terminals padShapes
+    if {[dict exists $limits contacts] && [dict get $limits contacts] ne $state(contacts)} {
+        error "routing: contacts [dict get $limits contacts] asked of a grid set up for $state(contacts)"
     }
     set reason [problem $terminals $bars]
     if {$reason ne ""} {
@@ -1426,7 +1429,7 @@ proc loom::routing::route {terminals bars folder name limits callsLeft} {
         set fills [loom::fill_notches $state(template) [concat $fixed $shapes]]
         set clauses [notch_clauses [concat $fixed $shapes] $fills $pins]
         if {$clauses eq ""} {
-            set drawn [concat $fixed $padShapes $shapes $fills]
+            set drawn [concat $fixed $state(padShapes) $shapes $fills]
             return [dict create outcome sat reason "" answers $answers \
                 shapes [lmap item $drawn {lrange $item 0 2}] \
                 pins [dict map {port pin} $pins {dict remove $pin var}]]
