@@ -457,6 +457,7 @@ proc loom::fill_notches {template shapes} {
 proc loom::fill_round {template shapes} {
     set space [dict create locali [loom::routing::space $template {li li}] \
         metal1 [loom::routing::space $template {met1 met1}]]
+    set least [dict create metal1 [tval $template widths met1]]
     set fills {}
     set count [llength $shapes]
     for {set i 0} {$i < $count} {incr i} {
@@ -468,12 +469,36 @@ proc loom::fill_round {template shapes} {
             set distance [gap $a $b]
             if {$distance <= 0 || $distance >= [dict get $space $layer]} continue
             set fill [gap_fill $a $b]
+            if {$layer eq "metal1"} {set fill [wide_fill $fill $a $b [dict get $least $layer]]}
             if {![covered $fill $layer $net [concat $shapes $fills]]} {
                 lappend fills [list $layer $fill $net [lsort -integer -unique [concat $literals $otherLiterals]]]
             }
         }
     }
     return $fills
+}
+
+# Where two met1 shapes face each other across a common span narrower than
+# m1.1 (two via pads of one net on neighbouring tracks that overlap by
+# 0.02 um drew a 0.02 um neck in case_ha), the fill is widened about the
+# span's centre to that width. li1 fills and fills between corners are
+# left as they are, because widened they opened notches of their own round
+# after round (the buffer of the tests went from 7 fills to over 300).
+proc loom::wide_fill {fill a b width} {
+    lassign $fill x0 y0 x1 y1
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set acrossX [expr {max($ax0, $bx0) < min($ax1, $bx1)}]
+    set acrossY [expr {max($ay0, $by0) < min($ay1, $by1)}]
+    if {$acrossX && $x1 - $x0 < $width} {
+        set x0 [expr {($x0 + $x1 - $width) / 2}]
+        set x1 [expr {$x0 + $width}]
+    }
+    if {$acrossY && $y1 - $y0 < $width} {
+        set y0 [expr {($y0 + $y1 - $width) / 2}]
+        set y1 [expr {$y0 + $width}]
+    }
+    return [list $x0 $y0 $x1 $y1]
 }
 
 proc loom::covered {rect layer net shapes} {

@@ -315,6 +315,17 @@ test notches-fill-3 {a notch is filled once and a fill opens no second notch} -b
     list [llength $fills] [lindex $fills 0 1]
 } -result {1 {34 0 50 100}}
 
+# Two met1 via pads of one net on neighbouring tracks that overlap by
+# 0.02 um are joined by a fill 0.14 um wide, m1.1, not by a 0.02 um neck;
+# pads that overlap by 0.14 um keep their fill, and so do pads that only
+# meet at a corner
+test notches-fill-5 {a met1 fill across a common span narrower than m1.1 is widened to it, in both orders} -body {
+    list [loom::wide_fill {1492 329 1496 351} {1360 351 1496 397} {1492 283 1628 329} 28] \
+        [loom::wide_fill {1492 329 1496 351} {1492 283 1628 329} {1360 351 1496 397} 28] \
+        [loom::wide_fill {1468 329 1496 351} {1360 351 1496 397} {1468 283 1604 329} 28] \
+        [loom::wide_fill {1496 329 1500 351} {1360 351 1496 397} {1500 283 1636 329} 28]
+} -result {{1480 329 1508 351} {1480 329 1508 351} {1468 329 1496 351} {1496 329 1500 351}}
+
 test notches-fill-4 {shapes of two nets are never joined} -body {
     loom::fill_notches $::template [list {locali {0 0 34 100} N} {locali {50 0 84 100} M}]
 } -result {}
