@@ -277,7 +277,7 @@ the end licon stands above the kit's licon with ``tests/tcl/end_contact.tcl``
 and runs ``signoff run signoff/h1.toml --only drc,abutment``, which sets
 ``library.abuts`` to sky130_fd_sc_hd__tapvpwrvgnd_1,
 sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1, so that the notch
-meets each of them in every flip. On the build of commit 2b1097a the end
+meets each of them in every flip. On the build of commit a480692 the end
 licon stands at x = 0.69 um and y = 1.59 um, 0.69 um from the cell edge,
 and drc and abutment passed, the latter on 15 junctions in 8 rows.
 
@@ -341,10 +341,13 @@ A sat answer is read back into shapes, and items that a commodity left
 apart from the net's terminals are dropped. Two shapes of one net closer
 than the spacing are joined by a fill. A fill that crowds another net's
 shape or a pin's access landing is ruled out by a clause over the items
-that drew it, and the solver is called again. A fill whose common span is
-narrower than the layer's width leaves a neck that breaks li.1 or m1.1. No
-clause rules that out yet, and the drawn cells are held to it by signoff's
-drc only. A cell is not split into sub-networks.
+that drew it, and the solver is called again. A met1 fill across a common
+span narrower than m1.1 (two via pads of one net on neighbouring tracks
+that overlap by 0.02 um, in case_ha) is widened to 0.14 um about the span's
+centre. An li1 fill is not widened, because widened fills opened notches of
+their own round after round, so an li1 fill across a span narrower than
+li.1 would leave a neck. No clause rules that out, and the drawn cells are
+held to it by signoff's drc only. A cell is not split into sub-networks.
 
 4.3 Width search
 ----------------
@@ -405,7 +408,7 @@ seconds.
 The widths of the library cells and the routing cases are listed in the
 table below against the kit cell of the same function, from the kit's LEF
 sizes. They come from ``make cells JOBS=2`` and ``make cases JOBS=6`` at
-commit 2b1097a on the 8-core machine of the project, one Magic process and
+commit a480692 on the 8-core machine of the project, one Magic process and
 one z3 thread a cell. The compacted widths are those of the tight and of
 the reserving compaction. The last column gives the widest placement
 decided unsat below the drawn width, the calls and the whole synthesis time
@@ -437,19 +440,19 @@ case_nand2hc, and synthesised once each, with no retry.
      - 1.84 / 1.84
      - 1.84
      - nand2_1, 1.38
-     - 1 call, 1 s
+     - 1 call, 2 s
    * - case_nand2hc
      - 4
      - 1.84 / 1.84
      - 1.84
      - nand2_1, 1.38
-     - 1 call, 2 s
+     - 1 call, 4 s
    * - case_nand3
      - 6
      - 2.30 / 2.30
      - 2.30
      - nand3_1, 1.84
-     - 1 call, 2 s
+     - 1 call, 4 s
    * - case_nor3
      - 6
      - 2.30 / 2.76
@@ -461,67 +464,67 @@ case_nand2hc, and synthesised once each, with no retry.
      - 2.76 / 3.68
      - 3.68
      - a22oi_1, 2.76
-     - 2.76 um unsat, 3 calls, 9 s
+     - 2.76 um unsat, 3 calls, 14 s
    * - case_oai21
      - 6
      - 2.30 / 2.76
      - 3.22
      - o21ai_1, 1.84
-     - 2.76 um unsat, 6 calls, 13 s
+     - 2.76 um unsat, 6 calls, 20 s
    * - case_maj3
      - 12
      - 3.68 / 4.60
      - 5.52
      - maj3_1, 3.68
-     - 5.06 um unsat, 14 calls, 97 s
+     - 5.06 um unsat, 14 calls, 168 s
    * - case_xor2
      - 12
      - 4.60 / 5.98
-     - 9.66
+     - 9.20
      - xor2_1, 3.22
-     - 9.20 um unsat, 19 calls, 279 s
+     - 8.74 um unsat, 19 calls, 379 s
    * - case_xnor2
      - 12
      - 4.60 / 5.98
      - 9.66
      - xnor2_1, 3.22
-     - 9.20 um unsat, 18 calls, 268 s
+     - 9.20 um unsat, 18 calls, 346 s
    * - case_ha
      - 18
      - 6.90 / 8.28
      - 11.50
      - ha_1, 4.60
-     - 11.04 um unsat, 16 calls, 341 s
+     - 11.04 um unsat, 18 calls, 627 s
    * - case_mux2t
      - 12
      - 4.60 / 5.98
      - 7.82
      - mux2_1, 4.14
-     - 7.36 um unsat, 13 calls, 191 s
+     - 7.36 um unsat, 15 calls, 331 s
    * - case_xorxnr2
      - 18
      - 6.44 / 8.74
      - 11.50
      - xor2_1 plus xnor2_1, 6.44
-     - 11.04 um unsat, 20 calls, 739 s
+     - 11.04 um unsat, 16 calls, 701 s
    * - case_fa28
      - 28
      - 7.82 / 9.66
-     - 14.72
+     - 14.26
      - fa_1, 7.36
-     - 14.26 um unsat, 24 calls, 749 s
+     - 13.80 um unsat, 22 calls, 748 s
    * - ex_mux2t_1
      - 12
      - 4.60 / 5.98
      - 7.82
      - mux2_1, 4.14
-     - 7.36 um unsat, 13 calls, 197 s
+     - 7.36 um unsat, 15 calls, 342 s
    * - ex_xorxnr2_1
      - 18
      - 6.90 / 8.74
      - 11.50
      - xor2_1 plus xnor2_1, 6.44
-     - 11.04 um unsat, 18 calls, 626 s
+     - 11.04 um unsat, 16 calls, 608 s
 
 The routing cases are 1.00 to 3.00 times the width of the kit cell (median
 1.63 over the fourteen, against 1.79 over thirteen before this router), so
@@ -529,23 +532,24 @@ the 1.15 that the repair of the routing resources asks is not reached.
 ex_mux2t_1 is 1.89 times mux2_1 and ex_xorxnr2_1 1.79 times xor2_1 and
 xnor2_1 side by side, the widths that they had before. The tight placement
 routed case_inv, case_nand2, case_nand2hc and case_nand3, and the narrower
-placements with every contact site routed case_maj3 at 5.52 um (6.44 um
-before) with five gate contacts off the kit's height. The other cases were
-drawn on the reserving placement with their contacts on its pads, where
-the growth of case_fa28 took a path that ends one site wider than before
-(14.72 against 14.26 um). Many narrower placements with every site ended
-unknown at the narrow rlimit, and none of the first cells' contacts left
-the kit's height. The two mcons of the cut rule on every via and the pin
-access hold the small cells: in probe runs during this work, on the tight
-placement of ex_mux2t_1 with one site added (5.06 um), its nets alone
-routed with single-mcon vias and did not with two.
+placements with every contact site routed case_oai21 at 3.22 um (3.68 um
+before) and case_maj3 at 5.52 um (6.44 um before), the latter with two of
+its six gate contacts off the kit's height. The other cases were drawn on
+the reserving placement with their contacts on its pads, case_xor2 at
+9.20 um (9.66 um before) after one of its sites was taken away. Many
+narrower placements with every site ended unknown at the narrow rlimit,
+and none of the first cells' contacts left the kit's height. The two mcons
+of the cut rule on every via and the pin access hold the small cells: in
+probe runs during this work, on the tight placement of ex_mux2t_1 with one
+site added (5.06 um), its nets alone routed with single-mcon vias and did
+not with two.
 
 4.5 Problem sizes
 -----------------
 
 The problems of the three largest routing cases are listed in the table
 below, from the ``route:`` lines of the same run of ``make cases JOBS=6``
-at 2b1097a (build/cases/log/NAME.result). The rlimit and the seconds are
+at a480692 (build/cases/log/NAME.result). The rlimit and the seconds are
 z3's, on one core, summed over the calls that notch fills asked for. A
 problem with every contact site has about twice the clauses of one with
 the contacts on the pads. The tight compacted widths of the three were
@@ -565,52 +569,155 @@ one site more is wider.
      - unsat, tight 4.60 um, every site
      - 21,175
      - 424,356
-     - 6.6 million, 3.2 s
+     - 6.6 million, 5.8 s
    * - case_mux2t
      - unsat, reserving 5.98 um, pads
-     - 13,440
-     - 198,809
-     - 4.8 million, 2.4 s
+     - 13,104
+     - 190,393
+     - 4.8 million, 2.8 s
    * - case_mux2t
      - first sat, 7.82 um, pads
-     - 16,032
-     - 230,643
-     - 61.5 million, 15.1 s
+     - 15,619
+     - 224,541
+     - 103 million over 3 calls, 55.9 s
    * - case_xorxnr2
      - unsat, tight 6.44 um, every site
      - 34,574
      - 648,091
-     - 10.2 million, 4.8 s
+     - 10.2 million, 8.3 s
    * - case_xorxnr2
      - unsat, reserving 8.74 um, pads
-     - 18,680
-     - 271,668
-     - 7.0 million, 4.2 s
+     - 18,723
+     - 270,422
+     - 6.7 million, 4.8 s
    * - case_xorxnr2
      - first sat, 11.50 um, pads
-     - 21,977
-     - 314,243
-     - 970 million over 5 calls, 237 s
+     - 22,168
+     - 314,433
+     - 26.0 million, 16.4 s
    * - case_fa28
      - unsat, tight 7.82 um, every site
      - 47,208
      - 740,483
-     - 11.8 million, 6.5 s
+     - 11.8 million, 9.8 s
    * - case_fa28
      - unsat, reserving 9.66 um, pads
-     - 25,061
-     - 307,092
-     - 7.4 million, 5.3 s
+     - 25,773
+     - 316,489
+     - 8.4 million, 5.5 s
    * - case_fa28
-     - first sat, 14.72 um, pads
-     - 31,221
-     - 364,015
-     - 915 million over 2 calls, 213 s
+     - first sat, 14.26 um, pads
+     - 30,345
+     - 343,219
+     - 434 million, 154.9 s
 
-The unsat answers far from a routable width take 2 to 6 s, and the calls
-near it take up to 4 min. case_xorxnr2 took 739 s and case_fa28 749 s in
+The unsat answers far from a routable width take 3 to 10 s, and the calls
+near it take up to 3 min. case_xorxnr2 took 701 s and case_fa28 748 s in
 all, with their views, where 20 s for an 18-device cell and 2 min for a
 28-device one were expected (brief:part:routing).
+
+4.6 Against the previous router
+-------------------------------
+
+The widths and the synthesis of every cell and case are compared in the
+table below with the router before the gate contact sites, whose fixed pads
+at the kit's height the growing placements now reproduce. The earlier
+figures are from ``make cells JOBS=2`` and ``make cases JOBS=6`` at
+508bbf3, and the later ones from the same targets at a480692, both on the
+8-core machine of the project. Each time is the whole synthesis of the
+cell with its views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 26 26
+
+   * - Cell
+     - Drawn before (um)
+     - Drawn now (um)
+     - Calls and time before
+     - Calls and time now
+   * - case_inv
+     - 1.38
+     - 1.38
+     - 1 call, 2 s
+     - 1 call, 2 s
+   * - case_nand2
+     - 2.30
+     - 1.84
+     - 1 call, 1 s
+     - 1 call, 2 s
+   * - case_nand3
+     - 2.76
+     - 2.30
+     - 1 call, 1 s
+     - 1 call, 4 s
+   * - case_nor3
+     - 2.76
+     - 2.76
+     - 1 call, 2 s
+     - 2 calls, 5 s
+   * - case_aoi22
+     - 3.68
+     - 3.68
+     - 2 calls, 5 s
+     - 3 calls, 14 s
+   * - case_oai21
+     - 3.68
+     - 3.22
+     - 3 calls, 5 s
+     - 6 calls, 20 s
+   * - case_maj3
+     - 6.44
+     - 5.52
+     - 7 calls, 26 s
+     - 14 calls, 168 s
+   * - case_xor2
+     - 9.66
+     - 9.20
+     - 12 calls, 140 s
+     - 19 calls, 379 s
+   * - case_xnor2
+     - 9.66
+     - 9.66
+     - 12 calls, 192 s
+     - 18 calls, 346 s
+   * - case_ha
+     - 11.50
+     - 11.50
+     - 10 calls, 198 s
+     - 18 calls, 627 s
+   * - case_mux2t
+     - 7.82
+     - 7.82
+     - 6 calls, 48 s
+     - 15 calls, 331 s
+   * - case_xorxnr2
+     - 11.50
+     - 11.50
+     - 9 calls, 272 s
+     - 16 calls, 701 s
+   * - case_fa28
+     - 14.26
+     - 14.26
+     - 15 calls, 266 s
+     - 22 calls, 748 s
+   * - ex_mux2t_1
+     - 7.82
+     - 7.82
+     - 6 calls, 46 s
+     - 15 calls, 342 s
+   * - ex_xorxnr2_1
+     - 11.50
+     - 11.50
+     - 9 calls, 274 s
+     - 16 calls, 608 s
+
+The tight placement gave case_nand2 and case_nand3 their smaller widths,
+the narrower placements with every contact site those of case_oai21 and
+case_maj3, and a narrower placement with contacts on its pads that of
+case_xor2. The calls on the tight and the narrower placements, and the
+larger problems that offer every site, make every cell slower, the largest
+two to three times as slow.
 
 Pictures of the drawn cells are in doc/cells, written from the GDS of the
 same build by ``$PYTHON_EXE doc/cells/render.py build/gds/NAME.gds

@@ -211,7 +211,7 @@ below.
        0.595 um of an edge (contacts-sites-1). case_nand2hc, whose end
        column has a contact above the kit's height, passes signoff's drc
        and abutment beside the kit's tap cell, inv_1 and nand2_1 in every
-       flip (``make signoff-h1``, run of commit 2b1097a named in section
+       flip (``make signoff-h1``, run of commit a480692 named in section
        4.1 of the datasheet).
    * - H2
      - Splitting a cell turns an incomplete search into a proof.
