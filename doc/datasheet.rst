@@ -190,8 +190,8 @@ entries of template/sky130_hd.tcl.
 4.1 Gate contacts, poly and li1
 -------------------------------
 
-The router chooses every gate contact. A column's contact may stand at the
-kit's height, on a ladder of licon heights 0.09 um apart above and below it,
+Where every contact site is offered (section 4.3), the router chooses every
+gate contact. A column's contact may stand at the kit's height, on a ladder of licon heights 0.09 um apart above and below it,
 and beside its gate within 0.25 um on a poly stub, at every grid line and
 every 0.04 um step between them. Its li1 pad runs along the gate (0.17 by
 0.33 um) or across it (0.33 by 0.17 um), with li.5's end enclosure either
