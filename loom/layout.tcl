@@ -238,10 +238,7 @@ proc loom::search {template placers classes folder name} {
         if {$attempt eq "tried"} continue
         lassign $attempt outcome width result
         if {$outcome eq "unsat"} {
-            set trials [dict get $state trials]
-            lset trials end [dict replace [lindex $trials end] proved \
-                [proved_alone $placer [junction_demand $first] $site $width $last]]
-            dict set state trials $trials
+            mark_proved state $placer [junction_demand $first] $site $width $last
         }
         switch -- $outcome {
             sat {
@@ -272,10 +269,7 @@ proc loom::search {template placers classes folder name} {
         }
         lassign $attempt outcome width result
         if {$outcome eq "unsat" && ![dict size $sites]} {
-            set trials [dict get $state trials]
-            lset trials end [dict replace [lindex $trials end] proved \
-                [proved_alone $placer $demand $site $width $last]]
-            dict set state trials $trials
+            mark_proved state $placer $demand $site $width $last
         }
         switch -- $outcome {
             sat {
@@ -384,6 +378,16 @@ proc loom::attempt {template placer classes folder name sites site last stateNam
     dict lappend state trials $trial
     if {[info exists ::env(LOOM_TRACE)]} {puts [trial_line $trial]}
     return [list [dict get $result outcome] $width $result]
+}
+
+# Marks the last trial proved unroutable where its placement is the only
+# one of its width.
+proc loom::mark_proved {stateName placer demand site width last} {
+    upvar 1 $stateName state
+    set trials [dict get $state trials]
+    lset trials end [dict replace [lindex $trials end] proved \
+        [proved_alone $placer $demand $site $width $last]]
+    dict set state trials $trials
 }
 
 proc loom::trial_lines {state} {

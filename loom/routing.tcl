@@ -396,13 +396,7 @@ proc loom::routing::site_heights {heights liY} {
     foreach yc $all {
         set pads {}
         if {$yc in $heights} {
-            set iy ""
-            set best ""
-            for {set k 0} {$k < $state(ny)} {incr k} {
-                set offset [expr {abs([lindex $state(ys) $k] - $yc)}]
-                if {$offset + $liX > $liY} continue
-                if {$best eq "" || $offset < $best} {set best $offset; set iy $k}
-            }
+            set iy [nearest_line $state(ys) $yc [expr {$liY - $liX}]]
             if {$iy ne ""} {
                 lappend pads v [list -$liX [expr {$yc - $liY}] $liX [expr {$yc + $liY}]] $iy
             }
@@ -431,16 +425,26 @@ proc loom::routing::site_columns {x kind reach jog liY} {
     if {$kind eq "h"} {
         for {set q [expr {$x - ($reach / $jog) * $jog}]} {$q <= $x + $reach} {incr q $jog} {
             if {[dict exists $result $q]} continue
-            set best ""
-            for {set ix 0} {$ix < $state(nx)} {incr ix} {
-                set offset [expr {abs([lindex $state(xs) $ix] - $q)}]
-                if {$offset + $liX > $liY} continue
-                if {$best eq "" || $offset < [lindex $best 0]} {set best [list $offset $ix]}
-            }
-            if {$best ne ""} {dict set result $q [lindex $best 1]}
+            set ix [nearest_line $state(xs) $q [expr {$liY - $liX}]]
+            if {$ix ne ""} {dict set result $q $ix}
         }
     }
     return $result
+}
+
+# Index of the grid line nearest to at within reach, the first among
+# equals, or "".
+proc loom::routing::nearest_line {lines at reach} {
+    set best ""
+    set index 0
+    foreach line $lines {
+        set offset [expr {abs($line - $at)}]
+        if {$offset <= $reach && ($best eq "" || $offset < [lindex $best 0])} {
+            set best [list $offset $index]
+        }
+        incr index
+    }
+    return [lindex $best 1]
 }
 
 # Poly that joins the gate of a column to a shape spanning y0 to y1 in the
