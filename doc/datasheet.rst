@@ -527,7 +527,8 @@ case_nand2hc, and synthesised once each, with no retry.
      - 11.04 um unsat, 16 calls, 608 s
 
 The routing cases are 1.00 to 3.00 times the width of the kit cell (median
-1.63 over the fourteen, against 1.79 over thirteen before this router), so
+1.63 over the fourteen, against 1.79 over thirteen in the runs of 508bbf3
+that section 4.6 compares), so
 the 1.15 that the repair of the routing resources asks is not reached.
 ex_mux2t_1 is 1.89 times mux2_1 and ex_xorxnr2_1 1.79 times xor2_1 and
 xnor2_1 side by side, the widths that they had before. The tight placement
