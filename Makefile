@@ -11,7 +11,7 @@ JOBS          ?= $(shell nproc)
 
 export PDK_ROOT
 
-.PHONY: all cells cases labels release-views signoff signoff-cases signoff-h1 unit test clean
+.PHONY: all cells cases prove labels release-views signoff signoff-cases signoff-h1 unit test clean
 .NOTPARALLEL:
 
 all: cells labels signoff
@@ -33,6 +33,13 @@ cases:
 	@$(MAKE) --no-print-directory synth SOURCE=tests/cases/routing BUILD=build/cases NAMES="$(CASES)"
 	@built=0; for cell in $(CASES); do [ -s build/cases/mag/$$cell.mag ] && built=$$((built + 1)); done; \
 	echo "cases: $$built of $(words $(CASES)) routing cases synthesised"
+
+# The width one site past the tight compaction of ex_mux2t_1, decided on
+# every placement that has it, for the open area goal row of the cell.
+# Exits 1 when the width is left undecided.
+prove:
+	@mkdir -p build/log
+	@set -o pipefail; tclsh loom/prove.tcl cells/ex_mux2t_1.spice build/run/prove | tee build/log/prove.txt
 
 # Cells are synthesised in parallel, one Magic process and one thread each,
 # up to JOBS at a time, and their result lines are printed in the order of
@@ -102,7 +109,7 @@ unit:
 	python3 -m pytest -q tests
 
 test:
-	@for stage in unit cells labels signoff cases signoff-cases signoff-h1; do \
+	@for stage in unit cells labels signoff prove cases signoff-cases signoff-h1; do \
 	    begin=$$(date +%s); \
 	    if ! $(MAKE) --no-print-directory $$stage; then \
 	        echo "test: $$stage failed after $$(( $$(date +%s) - begin )) s"; \

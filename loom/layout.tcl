@@ -209,28 +209,32 @@ proc loom::place_with {placer sites site last} {
     return [list $placed [expr {[dict get $placed width] + $edge * $site}]]
 }
 
-# The compacted placement of every placer but the last is tried alone, and
-# the last placer's placements grow from its compacted one, one site at a
-# time where next_site puts it, with a gate contact on each column at its
-# reserved pad. Once a placement routes, each of its added sites is taken
-# away again in turn, lowest demand first, and a narrower placement that
-# routes with contacts on the pads or, failing that, with every contact
-# site is kept, so that a site put at the wrong junction does not stay.
-# These calls and the lone placements have the narrow rlimit, and the
-# narrower placements the narrow_calls count. Every call of the solver
-# counts against the template's calls for the cell. A compacted width is
-# reported proved unroutable when its placement is unsat and every
-# placement with one site added is wider; any other unsat answer decides
-# its single placement on its grid only. A growing call that ends unknown
-# at the rlimit fails the cell and never counts as unsat, because no split
-# of the cell into sub-networks is built; a lone or narrower placement that
-# ends unknown is reported and left.
+# The compacted placement of every placer but the last is tried alone and,
+# where it is unsat, grows from there with every contact site offered,
+# within the template's tight_calls count; a call that ends unknown at the
+# rlimit or the end of that count leaves the placer. The last placer's placements
+# grow from its compacted one with a gate contact on each column at its
+# reserved pad, for as long as no earlier placer has routed. Each growing
+# placement adds one site where next_site puts it. Once a placement
+# routes, each of its added sites is taken away again in turn, lowest
+# demand first, and a narrower placement that routes (for the last placer
+# with contacts on the pads or, failing that, with every contact site) is
+# kept, so that a site put at the wrong junction does not stay. These
+# calls and the lone placements have the narrow rlimit, and the narrower
+# placements the narrow_calls count. Every call of the solver counts
+# against the template's calls for the cell. A compacted width is reported
+# proved unroutable when its placement is unsat and every placement with
+# one site added is wider; any other unsat answer decides its single
+# placement on its grid only. A growing call of the last placer that ends
+# unknown at the rlimit fails the cell and never counts as unsat, because
+# no split of the cell into sub-networks is built; a lone, earlier or
+# narrower placement that ends unknown is reported and left.
 proc loom::search {template placers classes folder name} {
     set limits [dict get $template routing]
     set site [tval $template site_width]
     set state [dict create calls [dict get $limits calls] trials {} tried {}]
 
-    # the compacted placements of every placer but the last, alone
+    set routed ""
     foreach placer [lrange $placers 0 end-1] {
         set first [{*}$placer {}]
         set last [llength [dict get $first xs]]
@@ -240,58 +244,27 @@ proc loom::search {template placers classes folder name} {
         if {$outcome eq "unsat"} {
             mark_proved state $placer [junction_demand $first] $site $width $last
         }
-        switch -- $outcome {
-            sat {
-                return [dict create placed $first width $width shapes [dict get $result shapes] \
-                    pins [dict get $result pins] sites {} compacted [dict get $first width] \
-                    trials [dict get $state trials]]
-            }
+        if {$outcome eq "sat"} {
+            return [dict create placed $first width $width shapes [dict get $result shapes] \
+                pins [dict get $result pins] sites {} compacted [dict get $first width] \
+                trials [dict get $state trials]]
+        }
+        if {$outcome ne "unsat"} continue
+        set routed [grow $template $placer $classes $folder $name state tight]
+        if {$routed ne ""} {
+            set modes {narrow}
+            break
         }
     }
 
-    set placer [lindex $placers end]
+    if {$routed eq ""} {
+        set placer [lindex $placers end]
+        set routed [grow $template $placer $classes $folder $name state growth]
+        set modes {shrink narrow}
+    }
     set first [{*}$placer {}]
     set last [llength [dict get $first xs]]
     set demand [junction_demand $first]
-    set compacted [dict get $first width]
-    set absorbed 0
-    set sites [dict create]
-    set routed ""
-    while 1 {
-        set attempt [attempt $template $placer $classes $folder $name $sites $site $last state growth]
-        if {$attempt eq "tried"} {
-            # a site that compaction absorbs gives a placement already tried
-            if {[incr absorbed] > [dict get $limits sites]} {
-                error "routing: added sites give no new placement\n[trial_lines $state]"
-            }
-            dict incr sites [next_site $demand $sites]
-            continue
-        }
-        lassign $attempt outcome width result
-        if {$outcome eq "unsat" && ![dict size $sites]} {
-            mark_proved state $placer $demand $site $width $last
-        }
-        switch -- $outcome {
-            sat {
-                set routed [list $sites $width $result]
-                break
-            }
-            calls {
-                error "routing: [dict get $result reason] after every call of the cell\n[trial_lines $state]"
-            }
-            unknown {
-                set answer [lindex [dict get $result answers] end]
-                error [format "routing: the solver ended unknown at its rlimit of %d (count %d) at width %.2f um, so the cell fails\n%s" \
-                    [dict get $limits rlimit] [dict get $answer rlimit] [expr {$width / 200.0}] \
-                    [trial_lines $state]]
-            }
-        }
-        set added [tcl::mathop::+ 0 {*}[dict values $sites]]
-        if {$added >= [dict get $limits sites] || [dict get $state calls] <= 0} {
-            error "routing: no routing within [dict get $limits sites] added sites and [dict get $limits calls] calls\n[trial_lines $state]"
-        }
-        dict incr sites [next_site $demand $sites]
-    }
 
     # take sites away while the narrower placement routes
     set again 1
@@ -309,9 +282,9 @@ proc loom::search {template placers classes folder name} {
             if {[dict get $fewer $index] == 1} {dict unset fewer $index} else {dict incr fewer $index -1}
             lassign [place_with $placer $fewer $site $last] - narrower
             if {$narrower >= $width} continue
-            # contacts on the pads first, which is quick to decide, then
-            # every site
-            foreach mode {shrink narrow} {
+            # for the last placer contacts on the pads first, which is quick
+            # to decide, then every site
+            foreach mode $modes {
                 if {$narrowLeft <= 0 || [dict get $state calls] <= 0} break
                 set attempt [attempt $template $placer $classes $folder $name $fewer $site $last state $mode]
                 if {$attempt eq "tried"} continue
@@ -330,8 +303,62 @@ proc loom::search {template placers classes folder name} {
     lassign $routed sites width result
     lassign [place_with $placer $sites $site $last] placed
     return [dict create placed $placed width $width shapes [dict get $result shapes] \
-        pins [dict get $result pins] sites $sites compacted $compacted \
+        pins [dict get $result pins] sites $sites compacted [dict get $first width] \
         trials [dict get $state trials]]
+}
+
+# Grows the placer's placement from its compacted one, one site at a time,
+# until one routes. Returns {sites width result}. In tight mode it returns
+# "" where a call ends unknown or the tight_calls count or the sites run
+# out; in growth mode those fail the cell with every trial in the message.
+proc loom::grow {template placer classes folder name stateName mode} {
+    upvar 1 $stateName state
+    set limits [dict get $template routing]
+    set site [tval $template site_width]
+    set first [{*}$placer {}]
+    set last [llength [dict get $first xs]]
+    set demand [junction_demand $first]
+    set absorbed 0
+    set sites [dict create]
+    set left [expr {$mode eq "tight" ? [dict get $limits tight_calls] : -1}]
+    if {$mode eq "tight"} {dict incr sites [next_site $demand $sites]}
+    while 1 {
+        if {$mode eq "tight" && $left <= 0} {return ""}
+        set attempt [attempt $template $placer $classes $folder $name $sites $site $last state $mode]
+        if {$attempt eq "tried"} {
+            # a site that compaction absorbs gives a placement already tried
+            if {[incr absorbed] > [dict get $limits sites]} {
+                if {$mode eq "tight"} {return ""}
+                error "routing: added sites give no new placement\n[trial_lines $state]"
+            }
+            dict incr sites [next_site $demand $sites]
+            continue
+        }
+        incr left -1
+        lassign $attempt outcome width result
+        if {$outcome eq "unsat" && ![dict size $sites]} {
+            mark_proved state $placer $demand $site $width $last
+        }
+        switch -- $outcome {
+            sat {return [list $sites $width $result]}
+            calls {
+                error "routing: [dict get $result reason] after every call of the cell\n[trial_lines $state]"
+            }
+            unknown {
+                if {$mode eq "tight"} {return ""}
+                set answer [lindex [dict get $result answers] end]
+                error [format "routing: the solver ended unknown at its rlimit of %d (count %d) at width %.2f um, so the cell fails\n%s" \
+                    [dict get $limits rlimit] [dict get $answer rlimit] [expr {$width / 200.0}] \
+                    [trial_lines $state]]
+            }
+        }
+        set added [tcl::mathop::+ 0 {*}[dict values $sites]]
+        if {$added >= [dict get $limits sites] || [dict get $state calls] <= 0} {
+            if {$mode eq "tight"} {return ""}
+            error "routing: no routing within [dict get $limits sites] added sites and [dict get $limits calls] calls\n[trial_lines $state]"
+        }
+        dict incr sites [next_site $demand $sites]
+    }
 }
 
 # Routes the placement with the given sites added, once, and records the
@@ -342,6 +369,7 @@ proc loom::attempt {template placer classes folder name sites site last stateNam
     set limits [dict get $template routing]
     switch -- $mode {
         growth {dict set limits contacts [dict get $limits growth_contacts]}
+        tight {dict set limits contacts [dict get $limits narrow_contacts]}
         shrink {
             dict set limits contacts [dict get $limits growth_contacts]
             dict set limits rlimit [dict get $limits narrow_rlimit]
@@ -437,6 +465,75 @@ proc loom::trial_line {trial} {
     return [format "route: width %.2f um (%s): %s; %d calls, %d vars, %d clauses, rlimit %d, %.1f s" \
         [expr {[dict get $trial width] / 200.0}] $where $outcome [llength $calls] $vars $clauses \
         $rlimit $seconds]
+}
+
+# ----------------------------------------------------------------------------
+# Proof of the next width
+# ----------------------------------------------------------------------------
+
+# Decides the width one site wider than the placer's compacted placement:
+# every placement of the placer with one site added, at a junction or at
+# an edge, that has that width is routed with every contact site at the
+# template's rlimit. The width is proved unroutable on the grid when every
+# one of them is unsat, and such a proof stands only where every placement
+# with two sites added is wider, so that the one-site placements are all
+# the placements of that width. Returns a dict: width, outcome (proved,
+# routes or undecided), trials, and the reason of an undecided outcome.
+proc loom::prove_next {template placer classes folder name} {
+    set limits [dict get $template routing]
+    set site [tval $template site_width]
+    set state [dict create calls [dict get $limits calls] trials {} tried {}]
+    set first [{*}$placer {}]
+    set compacted [dict get $first width]
+    set last [llength [dict get $first xs]]
+
+    set widths [dict create]
+    for {set index 0} {$index <= $last} {incr index} {
+        lassign [place_with $placer [dict create $index 1] $site $last] - width
+        dict set widths $index $width
+    }
+    set wider [lmap width [dict values $widths] {expr {$width > $compacted ? $width : [continue]}}]
+    if {![llength $wider]} {
+        return [dict create width $compacted outcome undecided trials {} \
+            reason "no placement with one site added is wider than the compacted one"]
+    }
+    set target [tcl::mathfunc::min {*}$wider]
+    for {set a 0} {$a <= $last} {incr a} {
+        for {set b $a} {$b <= $last} {incr b} {
+            set two [dict create $a 1]
+            dict incr two $b
+            lassign [place_with $placer $two $site $last] - width
+            if {$width <= $target} {
+                return [dict create width $target outcome undecided trials {} reason \
+                    [format "the placement with sites at %d and %d is %.2f um wide, no wider than the width" \
+                        $a $b [expr {$width / 200.0}]]]
+            }
+        }
+    }
+
+    set outcome proved
+    set reason ""
+    dict for {index width} $widths {
+        if {$width != $target} continue
+        set attempt [attempt $template $placer $classes $folder $name [dict create $index 1] \
+            $site $last state tight]
+        if {$attempt eq "tried"} continue
+        switch -- [lindex $attempt 0] {
+            unsat {}
+            sat {
+                set outcome routes
+                set reason ""
+                break
+            }
+            default {
+                if {$outcome eq "proved"} {
+                    set outcome undecided
+                    set reason "the placement with a site at $index ended [lindex $attempt 0]"
+                }
+            }
+        }
+    }
+    return [dict create width $target outcome $outcome trials [dict get $state trials] reason $reason]
 }
 
 # ----------------------------------------------------------------------------
@@ -538,7 +635,10 @@ proc loom::gap_fill {a b} {
 # Chain
 # ----------------------------------------------------------------------------
 
-proc loom::synthesise {template path folder} {
+# Reads, folds and orders a netlist and gives its placers, the tight one
+# first: a dict of name, ports, classes, fingers, orders, breaks, columns
+# and placers.
+proc loom::prepare {template path} {
     set netlist [loom::reader::read_subckt $path [dict create \
         least [dict get $template least_finger] lmin [dict get $template device_limits l] \
         limits [dict get $template finger_limit] largest [dict get $template largest_fingers]]]
@@ -561,13 +661,19 @@ proc loom::synthesise {template path folder} {
     foreach finger $fingers {
         dict set widths [dict get $finger name] [du [dict get $finger w]]
     }
-    set classes [loom::port_classes $netlist]
-
     set placers {}
     foreach style {tight reserved} {
         lappend placers [list loom::placement::place $template $columns $joins $widths $supplies $style]
     }
-    set routed [search $template $placers $classes $folder [dict get $netlist name]]
+    return [dict create name [dict get $netlist name] ports $ports \
+        classes [loom::port_classes $netlist] fingers $fingers orders $orders breaks $breaks \
+        columns $columns placers $placers]
+}
+
+proc loom::synthesise {template path folder} {
+    set prepared [prepare $template $path]
+    dict with prepared {}
+    set routed [search $template $placers $classes $folder $name]
     set placed [dict get $routed placed]
 
     set drawn {}
@@ -594,7 +700,7 @@ proc loom::synthesise {template path folder} {
             net [dict get $contact net] reason $reason]
     }
 
-    return [dict create name [dict get $netlist name] ports $ports classes $classes single $single \
+    return [dict create name $name ports $ports classes $classes single $single \
         shapes $drawn pins [dict get $routed pins] width [dict get $routed width] \
         height [dict get $placed height] columns $columns orders $orders breaks $breaks \
         sites [dict get $routed sites] compacted [dict get $routed compacted] \

@@ -111,18 +111,23 @@ dict set ::template least_finger 0.42
 # Routing is solved exactly by z3 with one thread and a fixed seed. rlimit
 # is z3's resource count for one call, calls the number of calls for one
 # cell over every placement tried, and sites the most sites that the width
-# search adds. The width search grows a placement with one gate contact on
-# each column, at the pad that the reserving compaction keeps room for
-# (growth_contacts), because with every site offered the unsat answers next
-# to a routable width ended unknown at the rlimit. The tight placement is
-# tried with every contact site (narrow_contacts), and placements narrower
-# than one already routed with contacts on the pads and then with every
-# site, in at most narrow_calls calls; these calls have the smaller
-# narrow_rlimit.
+# search adds. The tight placement is tried with every contact site
+# (narrow_contacts), first compacted and then growing, for at most
+# tight_calls growing calls: in probe runs at 36306f0 the growing tight
+# placements of the 12-device cells ex_mux2t_1, case_maj3, case_xor2 and
+# case_xnor2 routed within ten calls and those of the 18- and 28-device
+# cases had not.
+# The reserving placement then grows with one gate contact on each column,
+# at the pad that it keeps room for (growth_contacts), because with every
+# site offered its unsat answers next to a routable width ended unknown at
+# the rlimit. Placements narrower than one already routed are tried with
+# contacts on the pads, where there are pads, and then with every site, in
+# at most narrow_calls calls; these calls have the smaller narrow_rlimit.
 dict set ::template routing {
     rlimit           600000000
     narrow_rlimit    30000000
     narrow_calls     6
+    tight_calls      10
     growth_contacts  pads
     narrow_contacts  ladder
     seed             1

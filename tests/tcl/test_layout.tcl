@@ -521,6 +521,77 @@ test search-proof-2 {the same placement is a proved width once every wider place
     string match "*width 0.92 um (compacted, contacts on pads): unsat, width proved unroutable*" [crossing_search 0]
 } -result 1
 
+# Two placers of the crossing nets: the first one alone and growing with
+# every contact site, tight_calls times, then the last one growing with
+# its contacts on the pads until its sites run out. The crossing never
+# routes, so the message lists every placement tried.
+proc tight_search {tightCalls} {
+    set limits [dict merge [dict get $::template routing] [list sites 3 tight_calls $tightCalls]]
+    set template [dict replace $::template routing $limits]
+    set classes {VGND ground VPWR power}
+    set placer [list crossing_placer 0]
+    catch {loom::search $template [list $placer $placer] $classes $::run crossing} message
+    list [regexp -all {\(sites [^)]*, contact ladder\): unsat} $message] \
+        [regexp -all {\((compacted|sites [^)]*), contacts on pads\): unsat} $message] \
+        [string match "routing: no routing within 3 added sites*" $message]
+}
+
+test search-tight-1 {the tight placer grows for tight_calls calls, then the last placer grows} -body {
+    list [tight_search 1] [tight_search 2]
+} -result {{1 4 1} {2 4 1}}
+
+# A growing tight call that ends unknown leaves the tight placer, where
+# one of the last placer fails the cell
+test search-tight-2 {an unknown tight growth goes on to the last placer} -body {
+    set small [dict replace $::template routing \
+        [dict merge [dict get $::template routing] {sites 3 tight_calls 4 rlimit 1000}]]
+    set placer [list crossing_placer 0]
+    catch {loom::search $small [list $placer $placer] {VGND ground VPWR power} $::run crossing} message
+    list [regexp -all {contact ladder\): unknown at the rlimit of 1000} $message] \
+        [string match "*(compacted, contact ladder): unsat*" $message] \
+        [string match "routing: the solver ended unknown at its rlimit of 1000 *at width 0.92 um*" $message] \
+        [string match "*(compacted, contacts on pads): unknown at the rlimit of 1000;*" $message]
+} -result {1 1 1 1}
+
+# The next width after compaction: the crossing placer is 0.92 um
+# compacted and 1.38 um with one site at either edge or at its junction,
+# where a site at the left edge and one at the junction give one placement,
+# which is routed once. Only P routes on its own.
+proc lone_placer {absorb extra} {
+    set placed [crossing_placer $absorb $extra]
+    dict unset placed terminals Q
+    return $placed
+}
+
+proc prove {placer {limits {}}} {
+    set template [dict replace $::template routing [dict merge [dict get $::template routing] $limits]]
+    set proof [loom::prove_next $template $placer {VGND ground VPWR power} $::run crossing]
+    list [dict get $proof width] [dict get $proof outcome] [llength [dict get $proof trials]] \
+        [dict get $proof reason]
+}
+
+test prove-next-1 {the next width is proved when each of its placements is unsat} -body {
+    prove {crossing_placer 0}
+} -result {276 proved 2 {}}
+
+test prove-next-2 {a width that a placement with two sites also has is left undecided} -body {
+    prove {crossing_placer 1}
+} -result {276 undecided 0 {the placement with sites at 0 and 1 is 1.38 um wide, no wider than the width}}
+
+test prove-next-3 {a placement that routes ends the proof} -body {
+    prove {lone_placer 0}
+} -result {276 routes 1 {}}
+
+test prove-next-4 {a placement that ends unknown leaves the width undecided} -body {
+    prove {crossing_placer 0} {rlimit 1000}
+} -result {276 undecided 2 {the placement with a site at 0 ended unknown}}
+
+test prove-script-1 {the proof script fails on a missing netlist and on a wrong call} -body {
+    set missing [catch {exec tclsh [file join loom prove.tcl] [file join tests cases nosuch.spice] $::run 2>@1} one]
+    set wrong [catch {exec tclsh [file join loom prove.tcl] 2>@1} two]
+    list $missing [string match "prove: *nosuch.spice*" $one] $wrong [string match "usage: *" $two]
+} -result {1 1 1 1}
+
 # The access landing is the met1 of the kit's L1M1_PR via, 0.29 by
 # 0.23 um. A met1 wire 0.14 um wide on the next track, 0.34 um above, is
 # 0.155 um from it, clear of m1.2 plus its margin (0.15 um).
