@@ -1,6 +1,6 @@
-=====================
+======================
 exor-loom cell library
-=====================
+======================
 
 exor-loom cells sit in the 2.72 um rows of sky130_fd_sc_hd and are drawn by
 the synthesiser in loom/ from the subcircuits in cells/. The row is drawn
@@ -277,7 +277,7 @@ the end licon stands above the kit's licon with ``tests/tcl/end_contact.tcl``
 and runs ``signoff run signoff/h1.toml --only drc,abutment``, which sets
 ``library.abuts`` to sky130_fd_sc_hd__tapvpwrvgnd_1,
 sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1, so that the notch
-meets each of them in every flip. On the build of commit a480692 the end
+meets each of them in every flip. On the build of commit ca12106 the end
 licon stands at x = 0.69 um and y = 1.59 um, 0.69 um from the cell edge,
 and drc and abutment passed, the latter on 15 junctions in 8 rows.
 
@@ -365,7 +365,10 @@ edge, because spread, it left ex_xorxnr2_1 unsat with contacts on the pads
 at 11.50 um, where the unspread placement routes (probe runs on this
 machine, not kept in the repository).
 
-The tight compacted placement is tried first, alone. Widths are then tried
+The tight compacted placement is tried first, with every contact site of
+section 4.1. Where it is unsat, the tight placement grows with every site
+offered, for at most ten calls (the template's tight_calls). Where it has
+not routed by then, or a call ends unknown at the rlimit, widths are tried
 in increasing order from the reserving compacted placement. Each wider
 placement adds one site at the position with the highest demand per site
 that it already holds.
@@ -376,31 +379,45 @@ terminal beyond the end column, because a site there always widens the cell
 where compaction may take up one at a junction. A placement equal to one
 already tried is passed over.
 
-A growing placement offers one gate contact on each column, at the kit's
-height on the pad that the reserving compaction kept room for, as the
-router before this one had its pads. With more sites offered, the unsat
+A growing reserving placement offers one gate contact on each column, at
+the kit's height on the pad that the compaction kept room for, as the
+router before this one had its pads. With more sites offered, its unsat
 answers next to a routable width took minutes and ended unknown at the
 rlimit. In probe runs on this machine, not kept in the repository,
 case_xorxnr2 at its reserving compacted width of 8.74 um was unsat in 22 s
 with every site at the kit's height and unknown after 189 s with the
 ladder, and with every site at the kit's height the growth of
 case_xorxnr2, ex_xorxnr2_1 and case_fa28 ended unknown at the rlimit of
-600 million.
+600 million. The growing tight placements, with every site, were decided in
+2 to 150 s a call in the probe runs at 36306f0 that set tight_calls: those
+of the 12-device cells ex_mux2t_1, case_maj3, case_xor2 and case_xnor2
+routed within ten calls, and those of case_ha, case_fa28 and ex_xorxnr2_1
+had not, with unsat answers of 4 to 19 s at widths up to 12.88 um for
+ex_xorxnr2_1, wider than its reserving placement routes.
 
 Once a placement routes, each of its added sites is taken away in turn,
 lowest demand per site first, and the narrower placement is kept where it
-routes with contacts on its pads or, failing that, with every site of
-section 4.1, until no site can go or six such calls are spent. These
-calls and the lone tight one, which offers every site, have the smaller
-rlimit of 30 million, and one that ends unknown leaves its placement as it
-is. A growing call that ends unknown fails the cell. The compacted width is
-reported proved unroutable when its placement is unsat and every placement
-with one site more at a junction is wider. Any other unsat answer decides
-its single placement on its grid only. ``make cells`` and ``make cases``
-print a line for every placement tried, with its width, the compaction, the
-sites added by position, the contacts offered, the outcome, the calls, the
-variables and clauses of the problem, the rlimit count and the solver's
-seconds.
+routes (a reserving one with contacts on its pads or, failing that, with
+every site), until no site can go or six such calls are spent. These
+calls and the lone tight one have the smaller rlimit of 30 million, and
+one that ends unknown leaves its placement as it is. A growing reserving
+call that ends unknown fails the cell. The compacted width is reported
+proved unroutable when its placement is unsat and every placement with one
+site more at a junction is wider. Any other unsat answer decides its single
+placement on its grid only. ``make cells`` and ``make cases`` print a line
+for every placement tried, with its width, the compaction, the sites added
+by position, the contacts offered, the outcome, the calls, the variables
+and clauses of the problem, the rlimit count and the solver's seconds.
+
+``make prove``, part of ``make test``, decides the width one site past the
+tight compaction of ex_mux2t_1 (loom/prove.tcl). It routes every placement
+of the tight compaction with one site added, at either edge or at a
+junction, that has that width, with every contact site at the rlimit of
+600 million, and reports the width proved unroutable only when each is
+unsat and every placement with two sites added is wider, so that the
+one-site placements are all the placements of that width. An unknown
+answer or a two-site placement of the same width leaves the width
+undecided, and the target fails.
 
 4.4 Widths
 ----------
@@ -408,16 +425,17 @@ seconds.
 The widths of the library cells and the routing cases are listed in the
 table below against the kit cell of the same function, from the kit's LEF
 sizes. They come from ``make cells JOBS=2`` and ``make cases JOBS=6`` at
-commit a480692 on the 8-core machine of the project, one Magic process and
-one z3 thread a cell. The compacted widths are those of the tight and of
-the reserving compaction. The last column gives the widest placement
-decided unsat below the drawn width, the calls and the whole synthesis time
-of the cell with its views. ``make signoff-cases`` (``signoff run
-signoff/cases.toml --only drc,lvs,lef,logic``) on that build passed drc,
-lvs, lef and logic at both corners for every case, and ``make signoff``
-passed drc, abutment, lvs, pex, lef, original and logic for both library
-cells. The routing cases are sized at the finger limits, except
-case_nand2hc, and synthesised once each, with no retry.
+commit ca12106, run side by side on the 8-core machine of the project, one
+Magic process and one z3 thread a cell. The compacted widths are those of
+the tight and of the reserving compaction, where the search reached it, and
+the drawn width names the placement that routed. The last column gives the
+widest placement decided unsat below the drawn width, the calls and the
+whole synthesis time of the cell with its views. ``make signoff-cases``
+(``signoff run signoff/cases.toml --only drc,lvs,lef,logic``) on that
+build passed drc, lvs, lef and logic at both corners for every case, and
+``make signoff`` passed drc, abutment, lvs, pex, lef, original and logic
+for both library cells. The routing cases are sized at the finger limits,
+except case_nand2hc, and synthesised once each, with no retry.
 
 .. list-table::
    :header-rows: 1
@@ -425,132 +443,143 @@ case_nand2hc, and synthesised once each, with no retry.
 
    * - Cell
      - Devices
-     - Compacted (um)
+     - Compacted, tight / reserving (um)
      - Drawn (um)
      - Kit cell, width (um)
      - Search
    * - case_inv
      - 2
-     - 1.38 / 1.38
-     - 1.38
+     - 1.38 / not tried
+     - 1.38 (tight)
      - inv_1, 1.38
-     - 1 call, 2 s
+     - 1 call, 1 s
    * - case_nand2
      - 4
-     - 1.84 / 1.84
-     - 1.84
+     - 1.84 / not tried
+     - 1.84 (tight)
      - nand2_1, 1.38
      - 1 call, 2 s
    * - case_nand2hc
      - 4
-     - 1.84 / 1.84
-     - 1.84
+     - 1.84 / not tried
+     - 1.84 (tight)
      - nand2_1, 1.38
-     - 1 call, 4 s
+     - 1 call, 3 s
    * - case_nand3
      - 6
-     - 2.30 / 2.30
-     - 2.30
+     - 2.30 / not tried
+     - 2.30 (tight)
      - nand3_1, 1.84
-     - 1 call, 4 s
+     - 1 call, 3 s
    * - case_nor3
      - 6
-     - 2.30 / 2.76
-     - 2.76
+     - 2.30 / not tried
+     - 2.76 (tight)
      - nor3_1, 1.84
-     - 2.30 um unsat, 2 calls, 5 s
+     - 2.30 um unsat, 6 calls, 18 s
    * - case_aoi22
      - 8
-     - 2.76 / 3.68
-     - 3.68
+     - 2.76 / not tried
+     - 3.68 (tight)
      - a22oi_1, 2.76
-     - 2.76 um unsat, 3 calls, 14 s
+     - 3.22 um unsat, 4 calls, 16 s
    * - case_oai21
      - 6
-     - 2.30 / 2.76
-     - 3.22
+     - 2.30 / not tried
+     - 3.22 (tight)
      - o21ai_1, 1.84
-     - 2.76 um unsat, 6 calls, 20 s
+     - 2.76 um unsat, 4 calls, 11 s
    * - case_maj3
      - 12
-     - 3.68 / 4.60
-     - 5.52
+     - 3.68 / not tried
+     - 5.52 (tight)
      - maj3_1, 3.68
-     - 5.06 um unsat, 14 calls, 168 s
+     - 5.06 um unsat, 12 calls, 101 s
    * - case_xor2
      - 12
-     - 4.60 / 5.98
-     - 9.20
+     - 4.60 / not tried
+     - 9.20 (tight)
      - xor2_1, 3.22
-     - 8.74 um unsat, 19 calls, 379 s
+     - 8.74 um unsat, 16 calls, 353 s
    * - case_xnor2
      - 12
-     - 4.60 / 5.98
-     - 9.66
+     - 4.60 / not tried
+     - 9.20 (tight)
      - xnor2_1, 3.22
-     - 9.20 um unsat, 18 calls, 346 s
+     - 8.74 um unsat, 16 calls, 512 s
    * - case_ha
      - 18
      - 6.90 / 8.28
-     - 11.50
+     - 11.50 (reserving)
      - ha_1, 4.60
-     - 11.04 um unsat, 18 calls, 627 s
+     - 11.04 um unsat, 28 calls, 1009 s
    * - case_mux2t
      - 12
-     - 4.60 / 5.98
-     - 7.82
+     - 4.60 / not tried
+     - 7.36 (tight)
      - mux2_1, 4.14
-     - 7.36 um unsat, 15 calls, 331 s
+     - 6.90 um unsat, 16 calls, 263 s
    * - case_xorxnr2
      - 18
      - 6.44 / 8.74
-     - 11.50
+     - 11.50 (reserving)
      - xor2_1 plus xnor2_1, 6.44
-     - 11.04 um unsat, 16 calls, 701 s
+     - 11.04 um unsat, 26 calls, 740 s
    * - case_fa28
      - 28
      - 7.82 / 9.66
-     - 14.26
+     - 14.26 (reserving)
      - fa_1, 7.36
-     - 13.80 um unsat, 22 calls, 748 s
+     - 13.80 um unsat, 32 calls, 834 s
    * - ex_mux2t_1
      - 12
-     - 4.60 / 5.98
-     - 7.82
+     - 4.60 / not tried
+     - 7.36 (tight)
      - mux2_1, 4.14
-     - 7.36 um unsat, 15 calls, 342 s
+     - 6.90 um unsat, 16 calls, 255 s
    * - ex_xorxnr2_1
      - 18
      - 6.90 / 8.74
-     - 11.50
+     - 11.50 (reserving)
      - xor2_1 plus xnor2_1, 6.44
-     - 11.04 um unsat, 16 calls, 608 s
+     - 11.04 um unsat, 26 calls, 683 s
 
-The routing cases are 1.00 to 3.00 times the width of the kit cell (median
-1.63 over the fourteen, against 1.79 over thirteen in the runs of 508bbf3
-that section 4.6 compares), so
-the 1.15 that the repair of the routing resources asks is not reached.
-ex_mux2t_1 is 1.89 times mux2_1 and ex_xorxnr2_1 1.79 times xor2_1 and
-xnor2_1 side by side, the widths that they had before. The tight placement
-routed case_inv, case_nand2, case_nand2hc and case_nand3, and the narrower
-placements with every contact site routed case_oai21 at 3.22 um (3.68 um
-before) and case_maj3 at 5.52 um (6.44 um before), the latter with two of
-its six gate contacts off the kit's height. The other cases were drawn on
-the reserving placement with their contacts on its pads, case_xor2 at
-9.20 um (9.66 um before) after one of its sites was taken away. Many
-narrower placements with every site ended unknown at the narrow rlimit,
-and none of the first cells' contacts left the kit's height. The two mcons
-of the cut rule on every via and the pin access hold the small cells: in
-probe runs during this work, on the tight placement of ex_mux2t_1 with one
-site added (5.06 um), its nets alone routed with single-mcon vias and did
-not with two.
+The routing cases are 1.00 to 2.86 times the width of the kit cell (median
+1.63 over the fourteen, as in the runs of a480692 that section 4.6
+compares), so the 1.15 that the repair of the routing resources asks is not
+reached. The router cannot reach it on these placements: the tight
+compacted widths, the narrowest that the placer gives for each case's
+column order, are 1.00 to 1.50 times the kit's, 1.25 at the median. They
+are set by the placement's rules, the template's margins and the cut rule's
+two cuts on every strap that holds them (sections 1 and 2), and no routing
+is narrower than its placement. ex_mux2t_1 is 1.78 times mux2_1 (1.89
+before) and ex_xorxnr2_1 1.79 times xor2_1 and xnor2_1 side by side. The
+lock's goal for ex_mux2t_1, 5.06 um, is one site past its tight compaction,
+and ``make prove`` on the same commit decided each of the seven placements
+of that width unsat with every contact site (build/log/prove.txt), so 5.06
+um is proved unroutable on the grid for the cell's column order. The goal
+of ex_xorxnr2_1, 6.44 um, lies below its tight compaction of 6.90 um.
+
+The growing tight placement, with every contact site, routed case_nor3,
+case_aoi22, case_oai21, case_maj3, case_xor2, case_xnor2, case_mux2t and
+ex_mux2t_1, and a narrower placement then took ex_mux2t_1 and case_mux2t
+from 8.28 to 7.36 um (7.82 um before). case_xnor2 routed at 9.20 um
+(9.66 um before). case_ha, case_xorxnr2, case_fa28 and ex_xorxnr2_1 did
+not route within the ten tight calls, case_ha's last one ending unknown at
+the rlimit, and were drawn on the reserving placement with their contacts
+on its pads, at the widths that they had before. Many narrower placements
+with every site ended unknown at the narrow rlimit. Of the drawn gate
+contacts, 5 of the 6 of ex_mux2t_1 and of case_mux2t, 3 of 6 in case_maj3,
+2 of 6 in case_xor2 and 1 of 6 in case_xnor2 stand off the kit's height
+(and the high one of case_nand2hc); the cells drawn on the reserving
+placement have all theirs at the kit's height. No cell uses a poly join.
 
 4.5 Problem sizes
 -----------------
 
 The problems of the three largest routing cases are listed in the table
 below, from the ``route:`` lines of the same run of ``make cases JOBS=6``
-at a480692 (build/cases/log/NAME.result). The rlimit and the seconds are
+at ca12106 (build/cases/log/NAME.result). The rlimit and the seconds are
 z3's, on one core, summed over the calls that notch fills asked for. A
 problem with every contact site has about twice the clauses of one with
 the contacts on the pads. The tight compacted widths of the three were
@@ -570,63 +599,57 @@ one site more is wider.
      - unsat, tight 4.60 um, every site
      - 21,175
      - 424,356
-     - 6.6 million, 5.8 s
+     - 6.6 million, 4.5 s
    * - case_mux2t
-     - unsat, reserving 5.98 um, pads
-     - 13,104
-     - 190,393
-     - 4.8 million, 2.8 s
-   * - case_mux2t
-     - first sat, 7.82 um, pads
-     - 15,619
-     - 224,541
-     - 103 million over 3 calls, 55.9 s
+     - first sat, 8.28 um, tight, every site
+     - 23,938
+     - 434,605
+     - 21.2 million, 9.1 s
    * - case_xorxnr2
      - unsat, tight 6.44 um, every site
      - 34,574
      - 648,091
-     - 10.2 million, 8.3 s
+     - 10.2 million, 5.5 s
    * - case_xorxnr2
      - unsat, reserving 8.74 um, pads
      - 18,723
      - 270,422
-     - 6.7 million, 4.8 s
+     - 6.7 million, 4.0 s
    * - case_xorxnr2
-     - first sat, 11.50 um, pads
+     - first sat, 11.50 um, reserving, pads
      - 22,168
      - 314,433
-     - 26.0 million, 16.4 s
+     - 26.0 million, 8.3 s
    * - case_fa28
      - unsat, tight 7.82 um, every site
      - 47,208
      - 740,483
-     - 11.8 million, 9.8 s
+     - 11.8 million, 7.9 s
    * - case_fa28
      - unsat, reserving 9.66 um, pads
      - 25,773
      - 316,489
-     - 8.4 million, 5.5 s
+     - 8.4 million, 3.5 s
    * - case_fa28
-     - first sat, 14.26 um, pads
+     - first sat, 14.26 um, reserving, pads
      - 30,345
      - 343,219
-     - 434 million, 154.9 s
+     - 434 million, 122.6 s
 
-The unsat answers far from a routable width take 3 to 10 s, and the calls
-near it take up to 3 min. case_xorxnr2 took 701 s and case_fa28 748 s in
+The unsat answers far from a routable width take 3 to 12 s, and the calls
+near it take up to 3 min. case_xorxnr2 took 740 s and case_fa28 834 s in
 all, with their views, where 20 s for an 18-device cell and 2 min for a
 28-device one were expected (brief:part:routing).
 
-4.6 Against the previous router
+4.6 Against the previous search
 -------------------------------
 
 The widths and the synthesis of every cell and case are compared in the
-table below with the router before the gate contact sites, whose fixed pads
-at the kit's height the growing placements now reproduce. The earlier
-figures are from ``make cells JOBS=2`` and ``make cases JOBS=6`` at
-508bbf3, and the later ones from the same targets at a480692, both on the
-8-core machine of the project. Each time is the whole synthesis of the
-cell with its views.
+table below with the search before the growing tight placement, which
+grew the reserving placement alone. The earlier figures are from ``make
+cells JOBS=2`` and ``make cases JOBS=6`` at a480692, and the later ones from
+the same targets at ca12106, both on the 8-core machine of the project.
+Each time is the whole synthesis of the cell with its views.
 
 .. list-table::
    :header-rows: 1
@@ -641,96 +664,102 @@ cell with its views.
      - 1.38
      - 1.38
      - 1 call, 2 s
-     - 1 call, 2 s
+     - 1 call, 1 s
    * - case_nand2
-     - 2.30
      - 1.84
-     - 1 call, 1 s
+     - 1.84
      - 1 call, 2 s
-   * - case_nand3
-     - 2.76
-     - 2.30
-     - 1 call, 1 s
+     - 1 call, 2 s
+   * - case_nand2hc
+     - 1.84
+     - 1.84
      - 1 call, 4 s
+     - 1 call, 3 s
+   * - case_nand3
+     - 2.30
+     - 2.30
+     - 1 call, 4 s
+     - 1 call, 3 s
    * - case_nor3
      - 2.76
      - 2.76
-     - 1 call, 2 s
      - 2 calls, 5 s
+     - 6 calls, 18 s
    * - case_aoi22
      - 3.68
      - 3.68
-     - 2 calls, 5 s
      - 3 calls, 14 s
+     - 4 calls, 16 s
    * - case_oai21
-     - 3.68
      - 3.22
-     - 3 calls, 5 s
+     - 3.22
      - 6 calls, 20 s
+     - 4 calls, 11 s
    * - case_maj3
-     - 6.44
      - 5.52
-     - 7 calls, 26 s
+     - 5.52
      - 14 calls, 168 s
+     - 12 calls, 101 s
    * - case_xor2
-     - 9.66
      - 9.20
-     - 12 calls, 140 s
+     - 9.20
      - 19 calls, 379 s
+     - 16 calls, 353 s
    * - case_xnor2
      - 9.66
-     - 9.66
-     - 12 calls, 192 s
+     - 9.20
      - 18 calls, 346 s
+     - 16 calls, 512 s
    * - case_ha
      - 11.50
      - 11.50
-     - 10 calls, 198 s
      - 18 calls, 627 s
+     - 28 calls, 1009 s
    * - case_mux2t
      - 7.82
-     - 7.82
-     - 6 calls, 48 s
+     - 7.36
      - 15 calls, 331 s
+     - 16 calls, 263 s
    * - case_xorxnr2
      - 11.50
      - 11.50
-     - 9 calls, 272 s
      - 16 calls, 701 s
+     - 26 calls, 740 s
    * - case_fa28
      - 14.26
      - 14.26
-     - 15 calls, 266 s
      - 22 calls, 748 s
+     - 32 calls, 834 s
    * - ex_mux2t_1
      - 7.82
-     - 7.82
-     - 6 calls, 46 s
+     - 7.36
      - 15 calls, 342 s
+     - 16 calls, 255 s
    * - ex_xorxnr2_1
      - 11.50
      - 11.50
-     - 9 calls, 274 s
      - 16 calls, 608 s
+     - 26 calls, 683 s
 
-The tight placement gave case_nand2 and case_nand3 their smaller widths,
-the narrower placements with every contact site those of case_oai21 and
-case_maj3, and a narrower placement with contacts on its pads that of
-case_xor2. The calls on the tight and the narrower placements, and the
-larger problems that offer every site, make every cell slower, the largest
-two to three times as slow.
+The growing tight placement gave ex_mux2t_1, case_mux2t and case_xnor2
+one site less, and ex_mux2t_1 its synthesis in 255 s against 342 s. The
+cells that did not route within the ten tight calls spent them before the
+reserving growth: case_ha took 1009 s against 627 s, its last tight call
+ending unknown at the rlimit after 191 s, and case_fa28, case_xorxnr2 and
+ex_xorxnr2_1 took 6 to 12% longer.
 
 Pictures of the drawn cells are in doc/cells, written from the GDS of the
 same build by ``$PYTHON_EXE doc/cells/render.py build/gds/NAME.gds
 doc/cells/NAME.png`` (build/cases/gds for a routing case). They show psdm
 and npc as outlines, so that a notch and the npc around a contact off the
-kit's height show. The first cells were drawn with every gate contact at
-the kit's height, and no cell of the build uses a poly join. case_maj3
-shows contacts below and above the kit's height, and case_nand2hc the high
-contact on its end column with its psdm notch.
+kit's height show. ex_mux2t_1 has five of its six gate contacts off the
+kit's height, ex_xorxnr2_1 all of its nine at it, and no cell of the build
+uses a poly join. case_maj3 shows contacts below and above the kit's
+height, and case_nand2hc the high contact on its end column with its psdm
+notch.
 
 .. image:: cells/ex_mux2t_1.png
-   :alt: ex_mux2t_1, 7.82 um wide
+   :alt: ex_mux2t_1, 7.36 um wide
 
 .. image:: cells/ex_xorxnr2_1.png
    :alt: ex_xorxnr2_1, 11.50 um wide

@@ -211,7 +211,7 @@ below.
        0.595 um of an edge (contacts-sites-1). case_nand2hc, whose end
        column has a contact above the kit's height, passes signoff's drc
        and abutment beside the kit's tap cell, inv_1 and nand2_1 in every
-       flip (``make signoff-h1``, run of commit a480692 named in section
+       flip (``make signoff-h1``, run of commit ca12106 named in section
        4.1 of the datasheet).
    * - H2
      - Splitting a cell turns an incomplete search into a proof.
@@ -240,7 +240,11 @@ below.
      - tests search-proof-1 (a placement too narrow for two crossing nets
        beside another placement of its width is reported unsat as a
        placement) and search-proof-2 (the same placement is a proved
-       width once every placement with one site more is wider).
+       width once every placement with one site more is wider). The
+       width one site past a compaction is proved only when each of its
+       placements is unsat and no placement with two sites has that
+       width (tests prove-next-1 to prove-next-4; ``make prove`` on
+       ex_mux2t_1, section 4.4 of the datasheet).
    * - H5
      - The cut threshold of 0.59 um leaves out licon.2's margin.
      - medium

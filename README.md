@@ -40,4 +40,4 @@ The folders of the repository are listed in the table below.
 
 ## 3 Status
 
-The row geometry follows the kit's own cells, with finger limits of 0.63 um (nfet) and 0.985 um (pfet) and columns compacted on the 0.005 um grid. Routing is exact, by z3, on a grid of li1, met1 and poly. Gate contacts are offered at the kit's height, on a ladder of heights above it with a psdm notch or below it, beside the gate on a poly stub, or shared by two columns of one gate net through a poly join, and the router chooses among them on the tight placement and on placements narrower than one already routed; a growing placement has its contacts fixed on the pads that its compaction keeps room for. ex_mux2t_1 (7.82 um) and ex_xorxnr2_1 (11.50 um, both from `make cells` at a480692) are drawn and pass drc, abutment, lvs, pex, lef, original and logic of signoff at both corners, and their LEFs are released. They miss the area goals of the specification, and the routing cases are 1.63 times the kit's widths at the median, where 1.15 was asked. All fourteen routing cases in tests/cases/routing route and pass drc, lvs, lef and logic at both corners, and case_nand2hc, with a high gate contact on its end column, passes drc and abutment beside the kit's tap cell, inv_1 and nand2_1 (`make signoff-h1`). The widths, the solver's counts and the synthesis times are given in doc/datasheet.rst. Every open item stands in signoff/pending with its reason, beside the parts, cells, benches and faults that are not built yet.
+The row geometry follows the kit's own cells, with finger limits of 0.63 um (nfet) and 0.985 um (pfet) and columns compacted on the 0.005 um grid. Routing is exact, by z3, on a grid of li1, met1 and poly. Gate contacts are offered at the kit's height, on a ladder of heights above it with a psdm notch or below it, beside the gate on a poly stub, or shared by two columns of one gate net through a poly join, and the router chooses among them on the tight placement, compacted and growing, and on placements narrower than one already routed; where the tight placement has not routed within its calls, a growing reserving placement has its contacts fixed on the pads that its compaction keeps room for. ex_mux2t_1 (7.36 um) and ex_xorxnr2_1 (11.50 um, both from `make cells` at ca12106) are drawn and pass drc, abutment, lvs, pex, lef, original and logic of signoff at both corners, and their LEFs are released. They miss the area goals of the specification: `make prove` decides the goal width of ex_mux2t_1, one site past its tight compaction, unroutable on every placement of that width, and the goal width of ex_xorxnr2_1 is below its tight compaction. The routing cases are 1.63 times the kit's widths at the median, where 1.15 was asked, and their tight compactions alone are 1.25 times the kit's at the median. All fourteen routing cases in tests/cases/routing route and pass drc, lvs, lef and logic at both corners, and case_nand2hc, with a high gate contact on its end column, passes drc and abutment beside the kit's tap cell, inv_1 and nand2_1 (`make signoff-h1`). The widths, the solver's counts and the synthesis times are given in doc/datasheet.rst. Every open item stands in signoff/pending with its reason, beside the parts, cells, benches and faults that are not built yet.
