@@ -212,9 +212,9 @@ proc loom::place_with {placer sites site last} {
 # The compacted placement of every placer but the last is tried alone and,
 # where it is unsat, grows from there with every contact site offered,
 # within the template's tight_calls count; a call that ends unknown at the
-# rlimit or the end of that count leaves the placer. The last placer's placements
-# grow from its compacted one with a gate contact on each column at its
-# reserved pad, for as long as no earlier placer has routed. Each growing
+# rlimit or the end of that count leaves the placer. The last placer's
+# placements grow from its compacted one with a gate contact on each column
+# at its reserved pad, where no earlier placer has routed. Each growing
 # placement adds one site where next_site puts it. Once a placement
 # routes, each of its added sites is taken away again in turn, lowest
 # demand first, and a narrower placement that routes (for the last placer
