@@ -11,10 +11,10 @@ JOBS          ?= $(shell nproc)
 
 export PDK_ROOT
 
-.PHONY: all cells cases prove labels release-views signoff signoff-cases signoff-h1 unit test clean
+.PHONY: all cells cases prove lib models labels release-views signoff signoff-cases signoff-h1 unit test clean
 .NOTPARALLEL:
 
-all: cells labels signoff
+all: cells labels lib models signoff
 
 # ----------------------------------------------------------------------------
 # Synthesis and views
@@ -51,6 +51,25 @@ synth:
 	    if [ -s $(BUILD)/log/$$cell.result ]; then cat $(BUILD)/log/$$cell.result; \
 	    else echo "synth: $$cell wrote no result line"; fi; \
 	done
+
+# ----------------------------------------------------------------------------
+# Characterisation and models
+# ----------------------------------------------------------------------------
+
+# One ngspice process for each input pin of a cell at a corner, and one for
+# its leakage, up to JOBS at a time, on the netlists that signoff extracts.
+# The table entry of the hand-written deck in tests/cases/char is checked
+# against the typical Liberty file once it is written.
+lib:
+	rm -rf build/char build/lib
+	signoff extract signoff/exor-loom.toml $(CELLS)
+	@set -o pipefail; tclsh char/liberty.tcl jobs | xargs -P $(JOBS) -L 1 tclsh char/pin.tcl
+	tclsh char/liberty.tcl write
+	tclsh tests/tcl/char_entry.tcl tests/cases/char/ex_xorxnr2_1_entry.sp build/lib/exor_loom__tt_025C_1v80.lib
+
+# Verilog models with specify blocks from the typical Liberty file
+models:
+	tclsh char/specify.tcl build/lib/exor_loom__tt_025C_1v80.lib "$(CELLS)" build/verilog
 
 # ----------------------------------------------------------------------------
 # Own checks
@@ -109,7 +128,7 @@ unit:
 	python3 -m pytest -q tests
 
 test:
-	@for stage in unit cells labels signoff prove cases signoff-cases signoff-h1; do \
+	@for stage in unit cells labels lib models signoff prove cases signoff-cases signoff-h1; do \
 	    begin=$$(date +%s); \
 	    if ! $(MAKE) --no-print-directory $$stage; then \
 	        echo "test: $$stage failed after $$(( $$(date +%s) - begin )) s"; \
