@@ -25,8 +25,11 @@ dict set ::char settle {base 2.0 ramp 3.0 load 120.0}
 # ----------------------------------------------------------------------------
 
 # Transient analyses of one input pin at one corner, and of the library at
-# every corner (the plan's budget of 4,800)
+# every corner. The CI stage of ten cells at two corners is budgeted at
+# 4,000 transients and 17 minutes on two cores, which is printed beside
+# the counts.
 dict set ::char limits {pin 400 library 4800}
+dict set ::char budget {transients 4000 minutes 17}
 
 # ----------------------------------------------------------------------------
 # Corners

@@ -316,10 +316,12 @@ proc char::header {corner} {
 proc char::write_library {corner} {
     set lines [header $corner]
     set total 0
+    set spent 0.0
     foreach cell [dict keys [dict get $::char cells]] {
         lassign [cell_text $corner $cell] text transients seconds
         lappend lines $text
         incr total $transients
+        set spent [expr {$spent + $seconds}]
         puts [format "char: %-14s %s: %d transients, %.1f s of ngspice" $cell $corner $transients $seconds]
     }
     lappend lines "\}"
@@ -328,7 +330,7 @@ proc char::write_library {corner} {
     set chan [open $path w]
     puts $chan [join $lines \n]
     close $chan
-    return $total
+    return [list $total $spent]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "liberty.tcl"} {
@@ -346,15 +348,20 @@ if {[info exists argv0] && [file tail $argv0] eq "liberty.tcl"} {
         }
         write {
             set total 0
+            set seconds 0.0
             foreach corner [dict keys [dict get $::char corners]] {
-                if {[catch {char::write_library $corner} count]} {
-                    puts stderr $count
+                if {[catch {char::write_library $corner} written]} {
+                    puts stderr $written
                     exit 1
                 }
+                lassign $written count spent
                 incr total $count
+                set seconds [expr {$seconds + $spent}]
             }
             set limit [dict get $::char limits library]
-            puts "char: library: $total transients at every corner, limit $limit"
+            set budget [dict get $::char budget]
+            puts [format "char: library: %d transients and %.0f s of ngspice at every corner (limit %d transients; CI budget of ten cells %d transients and %d min on two cores)" \
+                $total $seconds $limit [dict get $budget transients] [dict get $budget minutes]]
             if {$total > $limit} {
                 puts stderr "char: the library's $total transients pass its limit of $limit"
                 exit 1
