@@ -211,7 +211,6 @@ proc char::parse {lines names deck} {
 # One ngspice process loads the deck once and runs every transient of the
 # pin that the Tcl side asks for
 proc char::open_spice {deck} {
-    set ::env(OMP_NUM_THREADS) 1
     set chan [open "|ngspice -p [list $deck] 2>@1" r+]
     fconfigure $chan -buffering line
     return $chan

@@ -47,7 +47,12 @@ proc char::characterise_pin {cell corner pin folder} {
     puts -nonewline $chan [deck $models $conditions $netlist $cell $ports $inputs $outputs]
     close $chan
 
-    # ngspice runs in the pin's folder, where the models leave files
+    # ngspice runs in the pin's folder, where the models leave files, and
+    # its .spiceinit there keeps it to one thread; more OpenMP threads in
+    # each of several workers slowed them tenfold
+    set chan [open [file join $folder .spiceinit] w]
+    puts $chan "set num_threads=1"
+    close $chan
     set root [pwd]
     set deck [file normalize $deck]
     cd $folder

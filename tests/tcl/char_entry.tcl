@@ -99,8 +99,10 @@ if {[info exists argv0] && [file tail $argv0] eq "char_entry.tcl"} {
         set deck [string map [list PDK_ROOT $::env(PDK_ROOT) "\"build/" "\"$root/build/"] $deck]
         set folder [file join $root build char entry]
         file mkdir $folder
+        set chan [open [file join $folder .spiceinit] w]
+        puts $chan "set num_threads=1"
+        close $chan
         cd $folder
-        set ::env(OMP_NUM_THREADS) 1
         set output [exec ngspice -b << $deck 2>@1]
         cd $root
         set simulated [entry::measured $output]
