@@ -769,3 +769,158 @@ notch.
 
 .. image:: cells/case_nand2hc.png
    :alt: case_nand2hc, 1.84 um wide, with a high contact on its end column
+
+5 Characterisation
+==================
+
+The first cells are characterised at the two corners of the specification,
+tt_025C_1v80 and ss_100C_1v60, by the Tcl scripts in char/ with ngspice 45
+and the combined models of the kit (libs.tech/combined/sky130.lib.spice).
+The netlist simulated is the one that ``signoff extract`` writes into
+build/extracted, which is also the one that signoff simulates again.
+``make lib`` writes build/lib/exor_loom__CORNER.lib and ``make models``
+the Verilog models with specify blocks. ``make release-views`` copies both
+into lib/ and verilog/.
+
+5.1 Tables and thresholds
+-------------------------
+
+Delays are taken at 50% of the supply and slews from 20% to 80%, as in the
+kit, and the tables carry the slew of a straight input ramp in that range.
+Every table is 5 by 5, over the grid in the table below. The loads are
+those of a drive of one and scale with the cell's drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Index
+     - Points
+   * - input slew (ns)
+     - 0.01, 0.04, 0.15, 0.5, 1.5
+   * - output load (pF)
+     - 0.0005, 0.002, 0.008, 0.025, 0.08
+
+Each edge of the input is given 2 ns to settle, and 3 ns more for every ns
+of ramp and 120 ns for every pF of load. Pin capacitance is the charge that
+the input source delivers over its swing, the mean over every transient of
+the pin. Leakage is the supply current at the operating point of every input
+state, written with its ``when`` condition. Internal energy is the supply
+energy of each half of a transient less its leakage and, for an output that
+rises, the energy that charges its load, shared among the outputs that the
+edge moves. It is the mean over the side states of the full tables.
+
+5.2 Arcs and side states
+------------------------
+
+The arcs follow from each output's function. An input that moves an output
+one way in some side states and the other way in others, as every input of
+an XOR does, gets one timing group for each sense, as the kit's xor2_1 has.
+Each table is that of the slowest side state of its sense, found as
+design-review finding R11 gives. The candidate states are run at the middle
+grid point and at the two extreme ones, the full table is run for the
+state that is slowest at the middle point, and the full table of any other
+state that is slower at an extreme point is run as well, the pointwise
+greatest of the full tables being written. A state that is alone in its
+sense is run in full at once.
+
+One ngspice process in pipe mode loads the models once and runs every
+transient of one input pin at one corner, one thread each, in its own
+folder under build/char. Another runs the operating points of the cell's
+leakage. ``make lib`` runs these workers up to the number of cores at a
+time. A worker stops with an error once its pin reaches 400 transients,
+and ``make lib`` fails where the library passes 4,800 at both corners. A
+failed measurement, an error line of ngspice or a missing value fails the
+run, naming the deck.
+
+The specify block of build/verilog/NAME.v gives each path the middle
+entries of the cell_rise and cell_fall tables at tt_025C_1v80, the slower
+of the two senses where an input has both.
+
+5.3 Figures
+-----------
+
+The figures of the first cells are listed in the table below at the middle
+grid point (input slew 0.15 ns, load 8 fF). The delay is the slowest of the
+cell's arcs and edges, with the input that gives it. Energy is the sum of
+the rise and fall entries of an input's internal power at one output, and
+leakage the mean over the input states. They come from ``make lib`` at commit 1bd3534 on
+the cells of ``make cells`` at ca12106. ``make signoff`` on that build
+passed logic, liberty, arcs and rebuilt at both corners, beside drc,
+abutment, lvs, pex, lef and original.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 20 14 14
+
+   * - Cell
+     - Corner
+     - Slowest delay (ps)
+     - Input capacitance (fF)
+     - Energy (fJ)
+     - Leakage (pW)
+   * - ex_mux2t_1
+     - tt_025C_1v80
+     - 323, A0 to X falling
+     - A0 1.90, A1 1.90, S 3.40
+     - 33 to 35
+     - 35.4
+   * - ex_mux2t_1
+     - ss_100C_1v60
+     - 507, A0 to X falling
+     - A0 1.85, A1 1.86, S 3.33
+     - 27 to 29
+     - 41.7
+   * - ex_xorxnr2_1
+     - tt_025C_1v80
+     - 469, B to Y falling
+     - A 6.66, B 2.22
+     - 34 (A), 49 (B)
+     - 57.3
+   * - ex_xorxnr2_1
+     - ss_100C_1v60
+     - 767, B to Y falling
+     - A 6.57, B 2.17
+     - 27 (A), 40 (B)
+     - 74.3
+
+The B input of ex_xorxnr2_1 passes two inverters and a transmission gate
+before an output inverter, and A drives four transmission-gate gates
+beside its inverter, which sets the larger capacitance of A and the slower
+paths from B.
+
+The counts and times of the same run are listed in the table below. Each
+time is the sum over the cell's workers, model loading included, and the
+run took 52 s with eight workers at a time. The stage's budget in CI is
+4,000 transients and 17 minutes on two cores for ten cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Cell
+     - Corner
+     - Transients
+     - ngspice (s)
+   * - ex_xorxnr2_1
+     - tt_025C_1v80
+     - 100
+     - 72.5
+   * - ex_mux2t_1
+     - tt_025C_1v80
+     - 106
+     - 61.4
+   * - ex_xorxnr2_1
+     - ss_100C_1v60
+     - 100
+     - 65.7
+   * - ex_mux2t_1
+     - ss_100C_1v60
+     - 150
+     - 67.9
+
+Signoff's arcs check simulates one point of every table again. As a second
+means, tests/cases/char/ex_xorxnr2_1_entry.sp, a deck written by hand with
+a pulse source and batch measurements, gives 0.2215 ns for A rising to X
+rising with B low at 0.15 ns and 8 fF, against the table's 0.2216 ns, and
+``make lib`` fails where the two are more than 2% apart.

@@ -113,8 +113,12 @@ high where a gate cannot pass or a check cannot fail, and medium otherwise.
      - Side states are searched at the middle grid point only, one ngspice
        process runs each input pin, and the library is capped at 4,800
        transients for two corners.
-     - Not covered yet. The characteriser, which prints its count and time
-       in every CI log (brief:view:liberty).
+     - Partly. ``make lib`` runs one ngspice process for each input pin
+       and corner, searches the side states as the finding asks (tests
+       char-search-1 and char-search-2), stops a pin at its count (test
+       char-limit-1) and prints the count and time of each cell and corner
+       in every CI log. The compressor, whose count the finding is about, is
+       not drawn yet (brief:cell:ex_cmp42_1).
    * - R12
      - Two cuts rarely fit at one-site pitch, so a check on the drawn
        overlap cannot fail.
