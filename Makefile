@@ -11,10 +11,10 @@ JOBS          ?= $(shell nproc)
 
 export PDK_ROOT
 
-.PHONY: all cells cases prove lib models labels release-views signoff signoff-cases signoff-h1 unit test clean
+.PHONY: all cells cases prove lib models check labels release-views signoff signoff-cases signoff-h1 unit test clean
 .NOTPARALLEL:
 
-all: cells labels lib models signoff
+all: cells labels check lib models signoff
 
 # ----------------------------------------------------------------------------
 # Synthesis and views
@@ -75,6 +75,15 @@ models:
 # Own checks
 # ----------------------------------------------------------------------------
 
+# The invariants that signoff does not check, each with its report. KLayout
+# runs under PYTHON_EXE, which must be set.
+check:
+	@test -n "$(PYTHON_EXE)" || { echo "check: PYTHON_EXE is not set"; exit 1; }
+	mkdir -p reports
+	tclsh checks/sizes.tcl reports/sizes.txt cells build $(CELLS)
+	$(PYTHON_EXE) checks/cuts.py reports/cuts.txt $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+	tclsh checks/breaks.tcl reports/breaks.txt cells build/mag $(CELLS)
+
 # signoff matches an unlabelled well to VPB or VNB, so the body labels are
 # checked here
 labels:
@@ -128,7 +137,7 @@ unit:
 	python3 -m pytest -q tests
 
 test:
-	@for stage in unit cells labels lib models signoff prove cases signoff-cases signoff-h1; do \
+	@for stage in unit cells labels check lib models signoff prove cases signoff-cases signoff-h1; do \
 	    begin=$$(date +%s); \
 	    if ! $(MAKE) --no-print-directory $$stage; then \
 	        echo "test: $$stage failed after $$(( $$(date +%s) - begin )) s"; \

@@ -39,16 +39,22 @@ high where a gate cannot pass or a check cannot fail, and medium otherwise.
      - high
      - Column orders and pairings are enumerated, and a two-state pass along
        each row finds the best flips exactly.
-     - Partly. tests/tcl/test_order.tcl checks the two-state pass against
-       full flip enumeration on up to five columns. The break check is not
-       written yet (brief:check:breaks).
+     - tests/tcl/test_order.tcl checks the synthesiser's two-state pass
+       against full flip enumeration on up to five columns, and
+       tests/tcl/test_breaks.tcl the break check's own pass on every
+       pairing and order of hand-made and fixed-seed five-column networks.
+       checks/breaks.tcl (``make check``) searches networks of up to eight
+       devices in full and lists larger ones as not searched.
    * - R3
      - A best-flip count cannot see a reversed column order.
      - medium
      - The break check counts breaks as drawn in build/mag, and the reversed
        order fault targets a network with a series stack.
-     - Not covered yet. The break check and its fault
-       (brief:check:breaks, brief:fault:order_reversed).
+     - Partly. checks/breaks.tcl counts breaks as drawn, and tests
+       breaks-drawn-nand2-old and breaks-run-nand2-old show a NAND2 drawn in
+       the reversed order with its old flips failing with 1 break against a
+       least of 0. The fault entry is not planted yet
+       (brief:fault:order_reversed).
    * - R4
      - The solver's step and the netlist order decide an exact tie of the
        mutex.
@@ -125,7 +131,13 @@ high where a gate cannot pass or a check cannot fail, and medium otherwise.
      - medium
      - The template states the two-cut rule by device width and column
        pitch, and the cut check judges from those.
-     - Not covered yet. The cut redundancy check (brief:check:cuts).
+     - checks/cuts.py (``make check``) takes the finger width from the
+       gates beside each contact and the space beside its cuts from the
+       drawn diffusion, never the contact's overlap, and lists every
+       single-cut site with its reason in reports/cuts.txt. Its tests hold
+       one cut at 0.585, 0.59 and 0.595 um and refuse it at 0.60 um, and
+       with 0.04 um beside the cuts hold it at 0.635 um and refuse it at
+       0.64 um (tests/test_cuts.py).
 
 2 Review of the row geometry
 ============================
@@ -159,7 +171,8 @@ review are listed in the table below.
        compaction keeps li.3 between straps one gate apart.
      - tests/tcl/test_layout.tcl (strap tests at 0.595, 0.60 and
        0.63 um, and test cuts-rule-1 at 0.595, 0.60, 0.635 and 0.64 um).
-       The cut check is not built yet (brief:check:cuts).
+       The cut check (checks/cuts.py) holds the drawn cells to the same
+       rule.
    * - G3
      - A split transmission-gate column does not fit the row.
      - high

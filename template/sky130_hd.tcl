@@ -157,9 +157,12 @@ dict set ::template gate_contacts {
 # between centres), where a 0.17 um ladder needs three rungs.
 dict set ::template routing_rung 0.175
 dict set ::template largest_fingers 16
+# The combined models have no device bin below 0.42 um, so a pfet stays
+# there even under areaid.standardc
 dict set ::template device_limits {
     nfet_w_standardc  0.36
     nfet_w            0.42
+    pfet_w            0.42
     l                 0.15
 }
 dict set ::template models {

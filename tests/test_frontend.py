@@ -11,7 +11,7 @@ import pytest
 TCL_TESTS = pathlib.Path(__file__).resolve().parent / "tcl"
 
 
-@pytest.mark.parametrize("script", ["test_reader.tcl", "test_fold.tcl", "test_order.tcl", "test_layout.tcl", "test_contacts.tcl", "test_labels.tcl", "test_char.tcl"])
+@pytest.mark.parametrize("script", ["test_reader.tcl", "test_fold.tcl", "test_order.tcl", "test_layout.tcl", "test_contacts.tcl", "test_labels.tcl", "test_char.tcl", "test_sizes.tcl", "test_breaks.tcl"])
 def test_tcl(script):
     # A missing tclsh must fail the run, not skip it
     tclsh = shutil.which("tclsh")
