@@ -11,7 +11,7 @@ JOBS          ?= $(shell nproc)
 
 export PDK_ROOT
 
-.PHONY: all cells cases prove lib models check labels release-views signoff signoff-cases signoff-h1 unit test clean
+.PHONY: all cells cases prove lib models check check-case fault-drc labels release-views signoff signoff-cases signoff-h1 unit test clean
 .NOTPARALLEL:
 
 all: cells labels check lib models signoff
@@ -82,7 +82,28 @@ check:
 	mkdir -p reports
 	tclsh checks/sizes.tcl reports/sizes.txt cells build $(CELLS)
 	$(PYTHON_EXE) checks/cuts.py reports/cuts.txt $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+	$(PYTHON_EXE) checks/margins.py reports/margins.txt $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 	tclsh checks/breaks.tcl reports/breaks.txt cells build/mag $(CELLS)
+
+# One routing case synthesised into build/check and held to the same
+# checks. The faults of the own checks run it on a patched copy.
+check-case:
+	@test -n "$(CASE)" || { echo "check-case: CASE is not set"; exit 1; }
+	@test -n "$(PYTHON_EXE)" || { echo "check-case: PYTHON_EXE is not set"; exit 1; }
+	rm -rf build/check
+	bash loom/synth.sh tests/cases/routing build/check $(CASE)
+	@cat build/check/log/$(CASE).result
+	@test -s build/check/mag/$(CASE).mag
+	tclsh checks/sizes.tcl build/check/sizes.txt tests/cases/routing build/check $(CASE)
+	$(PYTHON_EXE) checks/cuts.py build/check/cuts.txt build/check/gds/$(CASE).gds
+	$(PYTHON_EXE) checks/margins.py build/check/margins.txt build/check/gds/$(CASE).gds \
+	    || { grep " < " build/check/margins.txt | sort -u; exit 1; }
+	tclsh checks/breaks.tcl build/check/breaks.txt tests/cases/routing build/check/mag $(CASE)
+
+# The spacing fault narrows li1 to the kit rule: the margin check must fail
+# on it while signoff drc passes
+fault-drc:
+	bash tests/faults/spacing_drc.sh
 
 # signoff matches an unlabelled well to VPB or VNB, so the body labels are
 # checked here
@@ -137,7 +158,7 @@ unit:
 	python3 -m pytest -q tests
 
 test:
-	@for stage in unit cells labels check lib models signoff prove cases signoff-cases signoff-h1; do \
+	@for stage in unit cells labels check fault-drc lib models signoff prove cases signoff-cases signoff-h1; do \
 	    begin=$$(date +%s); \
 	    if ! $(MAKE) --no-print-directory $$stage; then \
 	        echo "test: $$stage failed after $$(( $$(date +%s) - begin )) s"; \

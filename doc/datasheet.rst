@@ -924,3 +924,54 @@ means, tests/cases/char/ex_xorxnr2_1_entry.sp, a deck written by hand with
 a pulse source and batch measurements, gives 0.2215 ns for A rising to X
 rising with B low at 0.15 ns and 8 fF, against the table's 0.2216 ns, and
 ``make lib`` fails where the two are more than 2% apart.
+
+6 Own checks
+============
+
+Four invariants that signoff does not judge are checked by the project's
+own scripts, run by ``make check`` on every cell. Each writes its report
+into reports/ and fails on a missing or garbled input as on a violation.
+The checks are listed in the table below with what they found on the
+cells of ``make cells`` at ca12106.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Check
+     - Judges
+     - First cells
+   * - checks/sizes.tcl
+     - nfet W of 0.36 um under areaid.standardc and 0.42 um elsewhere,
+       pfet W of 0.42 um, L of 0.15 um, in the schematic and in the
+       extraction
+     - every device 0.42 um wide or more and 0.15 um long
+   * - checks/cuts.py
+     - the cuts of every diffusion contact, gate contact, rail mcon and
+       via against the cut rule, from the finger width beside each
+       contact and never from its overlap
+     - no connection short; 17 and 23 single-cut sites in ex_mux2t_1 and
+       ex_xorxnr2_1, each on a finger under 0.60 um or on a gate contact
+   * - checks/margins.py
+     - every pair of the spacing table at its rule plus margin, on each
+       cell alone, beside itself and its mirror image, and beside the
+       kit's tapvpwrvgnd_1, nand2_1 and dfxtp_1, judging only pairs with
+       an exor-loom shape
+     - no violation in 18 arrangements; several pairs stand exactly at
+       rule plus margin
+   * - checks/breaks.tcl
+     - the drawn diffusion breaks of each network of up to eight devices
+       against every common-gate pairing and column order with its best
+       flips
+     - equal in every searched network; the 12-device network of
+       ex_xorxnr2_1 is listed as not searched
+
+Three faults of the synthesiser are planted by signoff's faults check in a
+copy of the project, each a patch in tests/faults that ``make check-case``
+must then fail on a routing case: the second cut of one two-cut contact
+dropped (case_nand2, caught by the cut check), the pull-down stack of
+case_nand2 drawn in the reverse order with its old flips (caught by the
+break check on the drawn count) and li1 straps compacted to li.3 itself
+(case_oai21, caught by the margin check at 0.170 um). ``make fault-drc``
+runs signoff drc on the last copy and requires it to pass, so the margin
+check sees what the kit's deck does not.

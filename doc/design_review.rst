@@ -50,11 +50,12 @@ high where a gate cannot pass or a check cannot fail, and medium otherwise.
      - medium
      - The break check counts breaks as drawn in build/mag, and the reversed
        order fault targets a network with a series stack.
-     - Partly. checks/breaks.tcl counts breaks as drawn, and tests
+     - checks/breaks.tcl counts breaks as drawn, and tests
        breaks-drawn-nand2-old and breaks-run-nand2-old show a NAND2 drawn in
        the reversed order with its old flips failing with 1 break against a
-       least of 0. The fault entry is not planted yet
-       (brief:fault:order_reversed).
+       least of 0. The fault order_reversed (tests/faults) reverses
+       case_nand2's pull-down stack in the synthesiser, and signoff's
+       faults check sees ``make check-case`` fail on the drawn count.
    * - R4
      - The solver's step and the netlist order decide an exact tie of the
        mutex.
@@ -106,7 +107,11 @@ high where a gate cannot pass or a check cannot fail, and medium otherwise.
      - medium
      - Only pairs with at least one exor-loom shape are judged, and
        kit-to-own pairs only across the junction.
-     - Not covered yet. The margin script (brief:check:margins).
+     - checks/margins.py (``make check``) judges a pair only where an
+       exor-loom shape stands at its nearest points. Its tests hold a kit
+       li1 pair at the bare rule inside an abutted kit cell unreported and
+       report an own-kit pair at the bare rule across the junction
+       (tests/test_margins.py).
    * - R10
      - The first block needs ex_mutex2_1, which is drawn later.
      - medium
