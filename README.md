@@ -8,7 +8,7 @@ The cells abut sky130_fd_sc_hd in its 2.72 um rows and rely on the kit's tap cel
 
 ## 1 Set-up
 
-The following tools must be installed on the machine and are not part of the repository: Magic 8.3, the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), tclsh, the solver z3 (Debian's package z3), Python 3 with pytest, ngspice 45, GNU make and the sign-off command `signoff`. .ci/run installs tclsh, make, z3 and pytest where they are missing. On a fresh machine the two commands below are all that is needed.
+The following tools must be installed on the machine and are not part of the repository: Magic 8.3, the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), tclsh, the solver z3 (Debian's package z3), Python 3 with pytest, ngspice 45, Icarus Verilog, GNU make and the sign-off command `signoff`. .ci/run installs tclsh, make, z3 and pytest where they are missing. On a fresh machine the two commands below are all that is needed.
 
 | Command | Runs |
 |---|---|
@@ -48,5 +48,7 @@ The folders of the repository are listed in the table below.
 The row geometry follows the kit's own cells, with finger limits of 0.63 um (nfet) and 0.985 um (pfet) and columns compacted on the 0.005 um grid. Routing is exact, by z3, on a grid of li1, met1 and poly. Gate contacts are offered at the kit's height, on a ladder of heights above it with a psdm notch or below it, beside the gate on a poly stub, or shared by two columns of one gate net through a poly join, and the router chooses among them on the tight placement, compacted and growing, and on placements narrower than one already routed; where the tight placement has not routed within its calls, a growing reserving placement has its contacts fixed on the pads that its compaction keeps room for. ex_mux2t_1 (7.36 um) and ex_xorxnr2_1 (11.50 um, both from `make cells` at ca12106) are drawn and pass drc, abutment, lvs, pex, lef, original and logic of signoff at both corners, and their LEFs are released. They miss the area goals of the specification: `make prove` decides the goal width of ex_mux2t_1, one site past its tight compaction, unroutable on every placement of that width, and the goal width of ex_xorxnr2_1 is below its tight compaction. The routing cases are 1.63 times the kit's widths at the median, where 1.15 was asked, and their tight compactions alone are 1.25 times the kit's at the median. All fourteen routing cases in tests/cases/routing route and pass drc, lvs, lef and logic at both corners, and case_nand2hc, with a high gate contact on its end column, passes drc and abutment beside the kit's tap cell, inv_1 and nand2_1 (`make signoff-h1`). The widths, the solver's counts and the synthesis times are given in doc/datasheet.rst. Both first cells are characterised at tt_025C_1v80 and ss_100C_1v60 by char/, which runs ngspice on the netlists that `signoff extract` writes, and their Liberty files in lib/ and Verilog models with specify blocks in verilog/ are released; signoff's logic, liberty, arcs and rebuilt checks pass for both cells at both corners. The method, the counts and the figures are given in section 5 of doc/datasheet.rst.
 
 The invariants that signoff does not check are the project's own (`make check`): device sizes against the template's limits in the schematic and the extraction, the cuts of every connection against the cut rule, every spacing of the template's table against its rule plus margin on each cell alone and abutted to itself and to kit cells, and the drawn diffusion breaks of each network of up to eight devices against an exhaustive search. Their three faults (a second cut dropped, a network's order reversed, li1 compacted to the bare rule) are [[fault]] entries that signoff's faults check runs. Section 6 of doc/datasheet.rst gives their results.
+
+The Verilog model of the compressor, cells/ex_cmp42_1.v, meets equations (1) to (3) of the compressor paper in their mux form and the sum identity on all 32 input vectors under Icarus Verilog (tests/test_cmp42_model.py), where a model with equation (3) as printed misses 20 of them. The cell itself is not drawn yet.
 
 Every open item stands in signoff/pending with its reason, beside the parts, cells, benches and faults that are not built yet.
