@@ -58,7 +58,7 @@ synth:
 
 # One ngspice process for each input pin of a cell at a corner, and one for
 # its leakage, up to JOBS at a time, on the netlists that signoff extracts.
-# The table entry of the hand-written deck in tests/cases/char is checked
+# The table entry of the separate deck in tests/cases/char is checked
 # against the typical Liberty file once it is written.
 lib:
 	rm -rf build/char build/lib

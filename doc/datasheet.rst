@@ -920,10 +920,11 @@ run took 52 s with eight workers at a time. The stage's budget in CI is
      - 67.9
 
 Signoff's arcs check simulates one point of every table again. As a second
-means, tests/cases/char/ex_xorxnr2_1_entry.sp, a deck written by hand with
-a pulse source and batch measurements, gives 0.2215 ns for A rising to X
-rising with B low at 0.15 ns and 8 fF, against the table's 0.2216 ns, and
-``make lib`` fails where the two are more than 2% apart.
+means, tests/cases/char/ex_xorxnr2_1_entry.sp, a deck kept apart from the
+characteriser with a pulse source and batch measurements, gives 0.2215 ns
+for A rising to X rising with B low at 0.15 ns and 8 fF, against the
+table's 0.2216 ns, and ``make lib`` fails where the two are more than 2%
+apart.
 
 6 Own checks
 ============

@@ -1,5 +1,5 @@
 # ============================================================================
-# char_entry.tcl                One Liberty entry against a hand-written deck
+# char_entry.tcl                One Liberty entry against a separate deck
 # ============================================================================
 
 # Run as: tclsh tests/tcl/char_entry.tcl DECK LIBERTY, from the project's
@@ -111,7 +111,7 @@ if {[info exists argv0] && [file tail $argv0] eq "char_entry.tcl"} {
         puts stderr "entry: $deckPath: $message"
         exit 1
     }
-    puts [format "entry: %s %s from %s (%s) %s: Liberty %.4f ns, hand-written deck %.4f ns, %.2f%% apart" \
+    puts [format "entry: %s %s from %s (%s) %s: Liberty %.4f ns, separate deck %.4f ns, %.2f%% apart" \
         [dict get $entry cell] [dict get $entry output] [dict get $entry pin] [dict get $entry sense] \
         [dict get $entry table] $table $simulated [expr {$difference * 100}]]
     if {!$held} {

@@ -242,7 +242,7 @@ test specify-middles-2 {a table with no related pin fails} -body {
 } -returnCodes error -result {specify: ex_c X: a cell_rise table with no related pin or values}
 
 # ----------------------------------------------------------------------------
-# Hand-written entry
+# Separate deck
 # ----------------------------------------------------------------------------
 
 test entry-compare-1 {2% apart passes and just past it fails} -body {

@@ -1,7 +1,7 @@
 * ex_xorxnr2_1: A rising to X rising with B low, slew 0.15 ns, load 8 fF
 * entry: ex_xorxnr2_1 X A positive_unate cell_rise 2 2
 
-* Hand-written beside the characteriser's decks: a PULSE source and batch
+* Written apart from the characteriser's decks, with a PULSE source and batch
 * .meas statements. The 20% to 80% slew of 0.15 ns is a full ramp of
 * 0.25 ns. PDK_ROOT is filled in by tests/tcl/char_entry.tcl.
 
