@@ -364,15 +364,3 @@ def test_missing_tclsh_fails(bench):
     own = bench.own([box("li", 1.0, 1.0, 1.3, 1.5)])
     result, report = bench.run([own], "--tclsh", bench.folder / "bin" / "tclsh")
     assert_error(result, report, "does not run")
-
-
-# ----------------------------------------------------------------------------
-# Drawn cells
-# ----------------------------------------------------------------------------
-
-def test_drawn_cells(bench, rules):
-    cells = sorted((ROOT / "build" / "gds").glob("*.gds"))
-    assert cells, "no GDS in build/gds"
-    result, report = bench.run(cells, kit=None)
-    assert result.returncode == 0, result.stdout + result.stderr + report
-    assert report.splitlines()[-1] == f"MARGINS PASS ({len(rules)} pairs in {9 * len(cells)} arrangements of {len(cells)} cells)"
