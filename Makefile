@@ -11,7 +11,7 @@ JOBS          ?= $(shell nproc)
 
 export PDK_ROOT
 
-.PHONY: all cells cases prove lib models check check-case fault-drc labels release-views signoff signoff-cases signoff-h1 unit test clean
+.PHONY: all cells cases prove lib models check check-case fault-drc compare42 labels release-views signoff signoff-cases signoff-h1 unit test clean
 .NOTPARALLEL:
 
 all: cells labels check lib models signoff
@@ -70,6 +70,18 @@ lib:
 # Verilog models with specify blocks from the typical Liberty file
 models:
 	tclsh char/specify.tcl build/lib/exor_loom__tt_025C_1v80.lib "$(CELLS)" build/verilog
+
+# ----------------------------------------------------------------------------
+# Compressor study
+# ----------------------------------------------------------------------------
+
+# ex_cmp42_1 against two sky130_fd_sc_hd__fa_1 on the schematics of both, at
+# each corner. Not part of make test while the compressor has no layout.
+compare42:
+	python3 benches/compare42.py > build/compare42.sp
+	cmp build/compare42.sp benches/compare42.sp
+	signoff sim signoff/compare42.toml compare42 --corner tt_025C_1v80 --schematic
+	signoff sim signoff/compare42.toml compare42 --corner ss_100C_1v60 --schematic
 
 # ----------------------------------------------------------------------------
 # Own checks
