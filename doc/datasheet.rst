@@ -976,3 +976,72 @@ break check on the drawn count) and li1 straps compacted to li.3 itself
 (case_oai21, caught by the margin check at 0.170 um). ``make fault-drc``
 runs signoff drc on the last copy and requires it to pass, so the margin
 check sees what the kit's deck does not.
+
+7 Compressor before layout
+==========================
+
+ex_cmp42_1 is not drawn yet, because the synthesiser has neither the
+double-height row nor the capacity to route a cell of its size. Its
+schematic and model are in place, and its comparison with the kit runs on
+the schematics.
+
+7.1 Schematic and model
+-----------------------
+
+cells/ex_cmp42_1.spice holds 70 transistors. Two simultaneous XOR-XNOR
+blocks take X1, X2 and X3, X4 through input inverters and buffers, as
+ex_xorxnr2_1 does, and their outputs are restored by inverters. A third
+block on those restored outputs gives X1 ^ X2 ^ X3 ^ X4 and its
+complement, which select the transmission-gate muxes of SUM and CARRY. The
+mux of COUT is selected by X1 ^ X2. Each output is a restoring inverter at
+the finger limits, and every input drives gates only.
+
+cells/ex_cmp42_1.v gives equations (1) to (3) of the compressor paper,
+equation (3) in its mux form. tests/test_cmp42_model.py runs it under
+Icarus Verilog on all 32 input vectors against the equations and against
+X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT). A model with equation (3)
+as printed misses 20 of the 32 vectors and fails the test.
+tests/test_cmp42_schematic.py holds the schematic to the same vectors at
+the operating point in ngspice at tt_025C_1v80, and the schematic with X1
+and X4 swapped at its ports misses on COUT and CARRY.
+
+7.2 Against two full adders
+---------------------------
+
+benches/compare42.sp, written by benches/compare42.py, places ex_cmp42_1
+beside two sky130_fd_sc_hd__fa_1 in series (the first adds X1, X2 and X3,
+the second its sum, X4 and CIN). Every input of both is driven by its own
+kit inv_1 from one source, every output is loaded by a kit inv_1, and each
+side has its own supply. The run walks the 32 input vectors in Gray order,
+5 ns a step, where every step flips SUM, and then applies 64 vectors drawn
+with seed 1. The delay is the slowest input-to-SUM delay of the walk at
+half the supply, and the energy that of the supply over the drawn vectors.
+``make compare42`` runs it by ``signoff sim`` on the schematics, and its
+results at commit 3647696 are listed in the table below. They carry no
+wiring of either side and are not the specification's comparison, which
+needs the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Slowest delay, ours / kit (ps)
+     - Delay ratio
+     - Energy, ours / kit (fJ)
+     - Energy ratio
+   * - tt_025C_1v80
+     - 360 / 663
+     - 0.54
+     - 3,591 / 1,697
+     - 2.12
+   * - ss_100C_1v60
+     - 598 / 1,138
+     - 0.53
+     - 2,796 / 1,307
+     - 2.14
+
+The compressor reaches SUM in about half the time of the two adders, whose
+SUM path runs through both of them. It takes about twice their energy,
+with 70 transistors against their 56, 34 of them in 17 inverters. Both
+rows of the specification (at most 1) are stretch rows.

@@ -49,6 +49,6 @@ The row geometry follows the kit's own cells, with finger limits of 0.63 um (nfe
 
 The invariants that signoff does not check are the project's own (`make check`): device sizes against the template's limits in the schematic and the extraction, the cuts of every connection against the cut rule, every spacing of the template's table against its rule plus margin on each cell alone and abutted to itself and to kit cells, and the drawn diffusion breaks of each network of up to eight devices against an exhaustive search. Their three faults (a second cut dropped, a network's order reversed, li1 compacted to the bare rule) are [[fault]] entries that signoff's faults check runs. Section 6 of doc/datasheet.rst gives their results.
 
-The Verilog model of the compressor, cells/ex_cmp42_1.v, meets equations (1) to (3) of the compressor paper in their mux form and the sum identity on all 32 input vectors under Icarus Verilog (tests/test_cmp42_model.py), where a model with equation (3) as printed misses 20 of them. Its 70-transistor schematic, cells/ex_cmp42_1.spice, settles to the same outputs on all 32 vectors in ngspice at tt_025C_1v80 (tests/test_cmp42_schematic.py). The cell itself is not drawn yet.
+The Verilog model of the compressor, cells/ex_cmp42_1.v, meets equations (1) to (3) of the compressor paper in their mux form and the sum identity on all 32 input vectors under Icarus Verilog (tests/test_cmp42_model.py), where a model with equation (3) as printed misses 20 of them. Its 70-transistor schematic, cells/ex_cmp42_1.spice, settles to the same outputs on all 32 vectors in ngspice at tt_025C_1v80 (tests/test_cmp42_schematic.py). The cell itself is not drawn yet. `make compare42` runs benches/compare42.sp, the comparison with two sky130_fd_sc_hd__fa_1 in series, on the schematics of both by `signoff sim`; section 7 of doc/datasheet.rst gives its figures.
 
 Every open item stands in signoff/pending with its reason, beside the parts, cells, benches and faults that are not built yet.
