@@ -366,10 +366,13 @@ at 11.50 um, where the unspread placement routes (probe runs on this
 machine, not kept in the repository).
 
 The tight compacted placement is tried first, with every contact site of
-section 4.1. Where it is unsat, the tight placement grows with every site
-offered, for at most ten calls (the template's tight_calls). Where it has
-not routed by then, or a call ends unknown at the rlimit, widths are tried
-in increasing order from the reserving compacted placement. Each wider
+section 4.1. Where it is unsat and has at most six columns (the template's
+tight_columns), the tight placement grows with every site offered, for at
+most ten calls (tight_calls). Where it has not routed by then, or a call
+ends unknown at the rlimit, widths are tried in increasing order from the
+reserving compacted placement. The column limit came after the runs of
+ca12106 that sections 4.4 to 4.6 give, in which the cells of nine to
+fourteen columns spent their ten tight calls without a routing. Each wider
 placement adds one site at the position with the highest demand per site
 that it already holds.
 The demand of a junction between two columns is one and one more for every

@@ -210,9 +210,10 @@ proc loom::place_with {placer sites site last} {
 }
 
 # The compacted placement of every placer but the last is tried alone and,
-# where it is unsat, grows from there with every contact site offered,
-# within the template's tight_calls count; a call that ends unknown at the
-# rlimit or the end of that count leaves the placer. The last placer's
+# where it is unsat and has at most tight_columns columns, grows from there
+# with every contact site offered, within the template's tight_calls count;
+# a call that ends unknown at the rlimit or the end of that count leaves
+# the placer. The last placer's
 # placements grow from its compacted one with a gate contact on each column
 # at its reserved pad, where no earlier placer has routed. Each growing
 # placement adds one site where next_site puts it. Once a placement
@@ -250,6 +251,7 @@ proc loom::search {template placers classes folder name} {
                 trials [dict get $state trials]]
         }
         if {$outcome ne "unsat"} continue
+        if {[llength [dict get $first xs]] > [dict get $limits tight_columns]} continue
         set routed [grow $template $placer $classes $folder $name state tight]
         if {$routed ne ""} {
             set modes {narrow}

@@ -113,10 +113,12 @@ dict set ::template least_finger 0.42
 # cell over every placement tried, and sites the most sites that the width
 # search adds. The tight placement is tried with every contact site
 # (narrow_contacts), first compacted and then growing, for at most
-# tight_calls growing calls: in probe runs at 36306f0 the growing tight
-# placements of the 12-device cells ex_mux2t_1, case_maj3, case_xor2 and
-# case_xnor2 routed within ten calls and those of the 18- and 28-device
-# cases had not.
+# tight_calls growing calls and only where it has at most tight_columns
+# columns: in probe runs at 36306f0 and in make cells and make cases at
+# ca12106 the growing tight placements of the 6-column cells ex_mux2t_1,
+# case_maj3, case_xor2 and case_xnor2 routed within ten calls, and those of
+# the 9- to 14-column cells ex_xorxnr2_1, case_ha, case_xorxnr2 and
+# case_fa28 had not.
 # The reserving placement then grows with one gate contact on each column,
 # at the pad that it keeps room for (growth_contacts), because with every
 # site offered its unsat answers next to a routable width ended unknown at
@@ -128,6 +130,7 @@ dict set ::template routing {
     narrow_rlimit    30000000
     narrow_calls     6
     tight_calls      10
+    tight_columns    6
     growth_contacts  pads
     narrow_contacts  ladder
     seed             1

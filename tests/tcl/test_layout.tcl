@@ -540,6 +540,17 @@ test search-tight-1 {the tight placer grows for tight_calls calls, then the last
     list [tight_search 1] [tight_search 2]
 } -result {{1 4 1} {2 4 1}}
 
+# The crossing placer has two columns
+test search-tight-3 {a placement of more than tight_columns columns does not grow tight} -body {
+    set saved $::template
+    dict set ::template routing tight_columns 2
+    set two [tight_search 2]
+    dict set ::template routing tight_columns 1
+    set one [tight_search 2]
+    set ::template $saved
+    list $two $one
+} -result {{2 4 1} {0 4 1}}
+
 # A growing tight call that ends unknown leaves the tight placer, where
 # one of the last placer fails the cell
 test search-tight-2 {an unknown tight growth goes on to the last placer} -body {
