@@ -11,7 +11,7 @@ JOBS          ?= $(shell nproc)
 
 export PDK_ROOT
 
-.PHONY: all cells cases prove lib models check check-case fault-drc compare42 labels release-views signoff signoff-cases signoff-h1 unit test clean
+.PHONY: all cells cases prove lib models check check-case checks fault-drc compare42 labels release-views signoff signoff-cases signoff-h1 unit test clean
 .NOTPARALLEL:
 
 all: cells labels check lib models signoff
@@ -78,6 +78,7 @@ models:
 # ex_cmp42_1 against two sky130_fd_sc_hd__fa_1 on the schematics of both, at
 # each corner. Not part of make test while the compressor has no layout.
 compare42:
+	mkdir -p build
 	python3 benches/compare42.py > build/compare42.sp
 	cmp build/compare42.sp benches/compare42.sp
 	signoff sim signoff/compare42.toml compare42 --corner tt_025C_1v80 --schematic
@@ -90,27 +91,28 @@ compare42:
 # The invariants that signoff does not check, each with its report. KLayout
 # runs under PYTHON_EXE, which must be set.
 check:
-	@test -n "$(PYTHON_EXE)" || { echo "check: PYTHON_EXE is not set"; exit 1; }
 	mkdir -p reports
-	tclsh checks/sizes.tcl reports/sizes.txt cells build $(CELLS)
-	$(PYTHON_EXE) checks/cuts.py reports/cuts.txt $(foreach cell,$(CELLS),build/gds/$(cell).gds)
-	$(PYTHON_EXE) checks/margins.py reports/margins.txt $(foreach cell,$(CELLS),build/gds/$(cell).gds)
-	tclsh checks/breaks.tcl reports/breaks.txt cells build/mag $(CELLS)
+	@$(MAKE) --no-print-directory checks SOURCE=cells BUILD=build REPORTS=reports NAMES="$(CELLS)"
 
 # One routing case synthesised into build/check and held to the same
 # checks. The faults of the own checks run it on a patched copy.
 check-case:
 	@test -n "$(CASE)" || { echo "check-case: CASE is not set"; exit 1; }
-	@test -n "$(PYTHON_EXE)" || { echo "check-case: PYTHON_EXE is not set"; exit 1; }
 	rm -rf build/check
 	bash loom/synth.sh tests/cases/routing build/check $(CASE)
 	@cat build/check/log/$(CASE).result
 	@test -s build/check/mag/$(CASE).mag
-	tclsh checks/sizes.tcl build/check/sizes.txt tests/cases/routing build/check $(CASE)
-	$(PYTHON_EXE) checks/cuts.py build/check/cuts.txt build/check/gds/$(CASE).gds
-	$(PYTHON_EXE) checks/margins.py build/check/margins.txt build/check/gds/$(CASE).gds \
-	    || { grep " < " build/check/margins.txt | sort -u; exit 1; }
-	tclsh checks/breaks.tcl build/check/breaks.txt tests/cases/routing build/check/mag $(CASE)
+	@$(MAKE) --no-print-directory checks SOURCE=tests/cases/routing BUILD=build/check REPORTS=build/check NAMES="$(CASE)"
+
+# The four checks on NAMES, from the schematics in SOURCE and the views in
+# BUILD, with their reports in REPORTS
+checks:
+	@test -n "$(PYTHON_EXE)" || { echo "check: PYTHON_EXE is not set"; exit 1; }
+	tclsh checks/sizes.tcl $(REPORTS)/sizes.txt $(SOURCE) $(BUILD) $(NAMES)
+	$(PYTHON_EXE) checks/cuts.py $(REPORTS)/cuts.txt $(foreach cell,$(NAMES),$(BUILD)/gds/$(cell).gds)
+	$(PYTHON_EXE) checks/margins.py $(REPORTS)/margins.txt $(foreach cell,$(NAMES),$(BUILD)/gds/$(cell).gds) \
+	    || { grep " < " $(REPORTS)/margins.txt | sort -u; exit 1; }
+	tclsh checks/breaks.tcl $(REPORTS)/breaks.txt $(SOURCE) $(BUILD)/mag $(NAMES)
 
 # The spacing fault narrows li1 to the kit rule: the margin check must fail
 # on it while signoff drc passes

@@ -89,6 +89,22 @@ proc char::slowest {values} {
     return [lindex $best 0]
 }
 
+# Inputs and outputs from the extracted subcircuit and the functions
+proc char::ports {netlist cell functions} {
+    set chan [open $netlist]
+    set text [read $chan]
+    close $chan
+    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "char: $netlist holds no subcircuit $cell"
+    }
+    set outputs [dict keys $functions]
+    set inputs {}
+    foreach port $ports {
+        if {$port ni {VPWR VGND VPB VNB} && $port ni $outputs} {lappend inputs $port}
+    }
+    return [list $ports $inputs $outputs]
+}
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------

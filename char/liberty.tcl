@@ -135,15 +135,8 @@ proc char::read_result {corner cell pin} {
 proc char::inputs_of {cell} {
     set functions [dict get $::char cells $cell functions]
     set netlist [file join build extracted $cell.spice]
-    set chan [open $netlist]
-    set text [read $chan]
-    close $chan
-    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
-        error "char: $netlist holds no subcircuit $cell"
-    }
-    return [lmap port $ports {
-        expr {$port in {VPWR VGND VPB VNB} || [dict exists $functions $port] ? [continue] : $port}
-    }]
+    if {![file exists $netlist]} {error "char: no extracted netlist $netlist"}
+    return [lindex [ports $netlist $cell $functions] 1]
 }
 
 proc char::cell_text {corner cell} {

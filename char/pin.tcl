@@ -10,22 +10,6 @@
 source [file join [file dirname [info script]] config.tcl]
 source [file join [file dirname [info script]] char.tcl]
 
-# Inputs and outputs from the extracted subcircuit and the functions
-proc char::ports {netlist cell functions} {
-    set chan [open $netlist]
-    set text [read $chan]
-    close $chan
-    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
-        error "char: $netlist holds no subcircuit $cell"
-    }
-    set outputs [dict keys $functions]
-    set inputs {}
-    foreach port $ports {
-        if {$port ni {VPWR VGND VPB VNB} && $port ni $outputs} {lappend inputs $port}
-    }
-    return [list $ports $inputs $outputs]
-}
-
 # One worker: the side-state search of design-review finding R11, then the
 # full tables of the states that it keeps
 proc char::characterise_pin {cell corner pin folder} {
