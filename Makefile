@@ -171,15 +171,38 @@ verdict:
 unit:
 	python3 -m pytest -q tests
 
+# Each stage is timed and added to its line of the CI budget (seconds on
+# two cores). The set-up line also holds the set-up of .ci/run, which
+# passes its seconds in SETUP_SECONDS. A line over its budget is printed
+# as such; it does not fail the run, and stands in signoff/pending.
+STAGES  = unit:setup cells:cells prove:cells labels:checks check:checks fault-drc:checks \
+          lib:char models:char signoff:signoff cases:cases signoff-cases:cases-signoff \
+          signoff-h1:cases-signoff
+BUDGETS = setup:240 cells:660 cases:300 cases-signoff:60 checks:120 char:900 signoff:360
+
 test:
-	@for stage in unit cells labels check fault-drc lib models signoff prove cases signoff-cases signoff-h1; do \
+	@declare -A spent budget; \
+	for pair in $(BUDGETS); do budget[$${pair%%:*}]=$${pair#*:}; spent[$${pair%%:*}]=0; done; \
+	spent[setup]=$${SETUP_SECONDS:-0}; \
+	for pair in $(STAGES); do \
+	    stage=$${pair%%:*}; line=$${pair#*:}; \
 	    begin=$$(date +%s); \
 	    if ! $(MAKE) --no-print-directory $$stage; then \
 	        echo "test: $$stage failed after $$(( $$(date +%s) - begin )) s"; \
 	        exit 1; \
 	    fi; \
-	    echo "test: $$stage took $$(( $$(date +%s) - begin )) s"; \
-	done
+	    took=$$(( $$(date +%s) - begin )); \
+	    spent[$$line]=$$(( spent[$$line] + took )); \
+	    echo "test: $$stage took $$took s"; \
+	done; \
+	echo; echo "CI budget on two cores, measured on $$(nproc) cores"; \
+	total=0; \
+	for pair in $(BUDGETS); do \
+	    line=$${pair%%:*}; total=$$(( total + spent[$$line] )); \
+	    mark=""; [ $${spent[$$line]} -gt $${budget[$$line]} ] && mark="  over budget"; \
+	    printf '  %-16s %6d s of %6d s%s\n' $$line $${spent[$$line]} $${budget[$$line]} "$$mark"; \
+	done; \
+	printf '  %-16s %6d s of %6d s\n' total $$total 3600
 
 clean:
 	rm -rf build

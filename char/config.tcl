@@ -26,10 +26,10 @@ dict set ::char settle {base 2.0 ramp 3.0 load 120.0}
 
 # Transient analyses of one input pin at one corner, and of the library at
 # every corner. The CI stage of ten cells at two corners is budgeted at
-# 4,000 transients and 17 minutes on two cores, which is printed beside
+# 3,000 transients and 15 minutes on two cores, which is printed beside
 # the counts.
-dict set ::char limits {pin 400 library 4800}
-dict set ::char budget {transients 4000 minutes 17}
+dict set ::char limits {pin 400 library 3000}
+dict set ::char budget {transients 3000 minutes 15}
 
 # ----------------------------------------------------------------------------
 # Corners

@@ -132,6 +132,12 @@ proc char::read_result {corner cell pin} {
     return $result
 }
 
+# The message of a library count past its limit, or ""
+proc char::library_over {total limit} {
+    if {$total > $limit} {return "char: the library's $total transients pass its limit of $limit"}
+    return ""
+}
+
 proc char::inputs_of {cell} {
     set functions [dict get $::char cells $cell functions]
     set netlist [file join build extracted $cell.spice]
@@ -355,8 +361,9 @@ if {[info exists argv0] && [file tail $argv0] eq "liberty.tcl"} {
             set budget [dict get $::char budget]
             puts [format "char: library: %d transients and %.0f s of ngspice at every corner (limit %d transients; CI budget of ten cells %d transients and %d min on two cores)" \
                 $total $seconds $limit [dict get $budget transients] [dict get $budget minutes]]
-            if {$total > $limit} {
-                puts stderr "char: the library's $total transients pass its limit of $limit"
+            set over [char::library_over $total $limit]
+            if {$over ne ""} {
+                puts stderr $over
                 exit 1
             }
         }

@@ -832,7 +832,7 @@ transient of one input pin at one corner, one thread each, in its own
 folder under build/char. Another runs the operating points of the cell's
 leakage. ``make lib`` runs these workers up to the number of cores at a
 time. A worker stops with an error once its pin reaches 400 transients,
-and ``make lib`` fails where the library passes 4,800 at both corners. A
+and ``make lib`` fails where the library passes 3,000 at both corners. A
 failed measurement, an error line of ngspice or a missing value fails the
 run, naming the deck.
 

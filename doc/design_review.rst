@@ -122,7 +122,7 @@ high where a gate cannot pass or a check cannot fail, and medium otherwise.
      - Characterisation of the compressor overruns its CI stage.
      - high
      - Side states are searched at the middle grid point only, one ngspice
-       process runs each input pin, and the library is capped at 4,800
+       process runs each input pin, and the library is capped at 3,000
        transients for two corners.
      - Partly. ``make lib`` runs one ngspice process for each input pin
        and corner, searches the side states as the finding asks (tests
@@ -240,10 +240,10 @@ below.
      - high
      - Only a whole problem that ends unknown is split, and a split search
        that ends without a routing ends unknown.
-     - Not covered yet. No cell is split: a call that ends unknown at the
-       rlimit fails its cell and never counts as unsat (test
-       routing-rlimit-1), and the split is not built
-       (brief:part:routing).
+     - Not covered yet. No cell is split. A call that ends unknown at its
+       rlimit is reported as unknown, moves the search on as an unsat one
+       does and never counts as unsat (tests routing-rlimit-1 and
+       search-tight-2), and the split is not built (brief:part:routing).
    * - H3
      - The synthesis stage did not fit its budget.
      - high
@@ -259,14 +259,13 @@ below.
      - A width is proved unroutable only when every placement of that
        width was decided unsat. Otherwise the single placement is
        reported.
-     - tests search-proof-1 (a placement too narrow for two crossing nets
-       beside another placement of its width is reported unsat as a
-       placement) and search-proof-2 (the same placement is a proved
-       width once every placement with one site more is wider). The
-       width one site past a compaction is proved only when each of its
-       placements is unsat and no placement with two sites has that
-       width (tests prove-next-1 to prove-next-4; ``make prove`` on
-       ex_mux2t_1, section 4.4 of the datasheet).
+     - tests search-proof-1 and search-proof-2 (the width search reports
+       an unsat placement as that placement only, also where it is the
+       only placement of its width, because only ``make prove`` claims a
+       width). The width one site past a compaction is proved only when
+       each of its placements is unsat at the full rlimit and no placement
+       with two sites has that width (tests prove-next-1 to prove-next-4;
+       ``make prove`` on ex_mux2t_1, section 4.4 of the datasheet).
    * - H5
      - The cut threshold of 0.59 um leaves out licon.2's margin.
      - medium
@@ -277,7 +276,70 @@ below.
        0.04 um beside) and strap-2 and strap-3. Each cell's single-cut
        contacts are printed with their reason by make cells.
 
-4 Mutex bench cases
+4 Review of the cuts, the search and the budgets
+================================================
+
+The third review covered the cut rule chosen by the geometry, the search by
+count, the tap columns of the block and the budgets. Its findings are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 33 27
+
+   * - J1
+     - A single cut could be justified by shapes that the solver placed
+       itself.
+     - high
+     - A single cut is offered only where the placement's fixed shapes or
+       the cell edge close every form of its second cut.
+     - tests routing-single-1 (a single mcon where fixed straps and the
+       rail close every form), routing-single-2 (a strap 0.005 um past
+       li.3 plus its margin leaves the form open, across and along the
+       track), routing-single-3 (another net's shapes that the router
+       places never justify one), contacts-two-1 and contacts-two-2 (a
+       gate contact with room for a second licon gets two, and one only
+       where each form is closed). Every single cut of a cell is printed
+       with its blockers by ``make cells`` and written to build/cuts for
+       the cut check.
+   * - J2
+     - The cut check took the drawn pitch as a reason.
+     - high
+     - Diffusion contacts are judged from the device's width at the
+       template's pitch, and a single cut's named blocker is found in the
+       drawn layout.
+     - tests of tests/test_cuts.py: a signal nfet of 0.63 um drawn at
+       0.45 um pitch with one licon fails, a single cut whose named
+       blocker is absent or stands past its rule fails, and a garbled or
+       missing list fails. ``make check`` holds every cell and routing
+       case of ``make check-case`` to its list.
+   * - J3
+     - The budget did not close.
+     - high
+     - Every stage has its own line of the budget, the transient cap is
+       3,000, a line over its budget stands in signoff/pending, and one
+       z3 process serves a placement with incremental calls.
+     - ``make test`` prints each stage's seconds against its line of the
+       budget, and .ci/run passes the set-up's seconds to it; test
+       char-limit-2 (the library at 3,000 transients and one past it).
+       The measured lines are in section 4.6 of the datasheet.
+   * - J4
+     - Double-height cells wider than 13.34 um do not fit between the
+       kit's taps.
+     - high
+     - The block's taps stand in aligned columns 27.6 um apart, and
+       synthesis fails a double-height cell wider than 27.14 um.
+     - Not covered yet. The double-height row is not built
+       (brief:part:double_height).
+   * - J5
+     - The split could neither learn from a failure nor stop.
+     - medium
+     - Candidate gaps are screened against fixed shapes, sub-networks are
+       routed with the crossing positions as assumptions, and only unsat
+       cores are excluded.
+     - Not covered yet. The split is not built (brief:part:routing).
+
+5 Mutex bench cases
 ===================
 
 Two more cases concern the mutex bench. They are listed in the table below

@@ -49,10 +49,13 @@ proc loom::route_setup {template placed classes width {pinLines thin}} {
         set layer [dict get $item layer]
         set rect [dict get $item rect]
         if {$layer in {locali metal1 viali}} {
+            set kind strap
             if {[dict get $item net] in $supplies && [lindex $rect 2] == [dict get $placed width]} {
                 lset rect 2 $width
+                set kind rail
             }
-            loom::routing::fix $layer $rect [dict get $item net]
+            if {$layer eq "viali"} {set kind rail}
+            loom::routing::fix $layer $rect [dict get $item net] $kind
         } else {
             loom::routing::solid $layer $rect [dict get $item net]
         }
@@ -210,26 +213,21 @@ proc loom::place_with {placer sites site last} {
 }
 
 # The compacted placement of every placer but the last is tried alone and,
-# where it is unsat and has at most tight_columns columns, grows from there
-# with every contact site offered, within the template's tight_calls count;
-# a call that ends unknown at the rlimit or the end of that count leaves
-# the placer. The last placer's
-# placements grow from its compacted one with a gate contact on each column
-# at its reserved pad, where no earlier placer has routed. Each growing
-# placement adds one site where next_site puts it. Once a placement
-# routes, each of its added sites is taken away again in turn, lowest
-# demand first, and a narrower placement that routes (for the last placer
-# with contacts on the pads or, failing that, with every contact site) is
-# kept, so that a site put at the wrong junction does not stay. These
-# calls and the lone placements have the narrow rlimit, and the narrower
-# placements the narrow_calls count. Every call of the solver counts
-# against the template's calls for the cell. A compacted width is reported
-# proved unroutable when its placement is unsat and every placement with
-# one site added is wider; any other unsat answer decides its single
-# placement on its grid only. A growing call of the last placer that ends
-# unknown at the rlimit fails the cell and never counts as unsat, because
-# no split of the cell into sub-networks is built; a lone, earlier or
-# narrower placement that ends unknown is reported and left.
+# where it is not routed and has at most tight_columns columns, grows from
+# there with every contact site offered, within the template's tight_calls
+# count. The last placer's placements grow from its compacted one with a
+# gate contact on each column at its reserved pad, where no earlier placer
+# has routed. Each growing placement adds one site where next_site puts it.
+# Once a placement routes, each of its added sites is taken away again in
+# turn, lowest demand first, and a narrower placement that routes (for the
+# last placer with contacts on the pads or, failing that, with every
+# contact site) is kept, so that a site put at the wrong junction does not
+# stay. These calls and the lone placements have the narrow rlimit, the
+# growing ones the search rlimit, and the narrower placements the
+# narrow_calls count. Every call of the solver counts against the
+# template's calls for the cell. A call that ends unknown at its rlimit
+# moves the search on as an unsat one does, and neither claims more than
+# its one placement: only prove_next, at the full rlimit, claims a width.
 proc loom::search {template placers classes folder name} {
     set limits [dict get $template routing]
     set site [tval $template site_width]
@@ -242,15 +240,12 @@ proc loom::search {template placers classes folder name} {
         set attempt [attempt $template $placer $classes $folder $name {} $site $last state narrow]
         if {$attempt eq "tried"} continue
         lassign $attempt outcome width result
-        if {$outcome eq "unsat"} {
-            mark_proved state $placer [junction_demand $first] $site $width $last
-        }
         if {$outcome eq "sat"} {
             return [dict create placed $first width $width shapes [dict get $result shapes] \
-                pins [dict get $result pins] sites {} compacted [dict get $first width] \
-                trials [dict get $state trials]]
+                pins [dict get $result pins] singles [dict get $result singles] sites {} \
+                compacted [dict get $first width] trials [dict get $state trials]]
         }
-        if {$outcome ne "unsat"} continue
+        if {$outcome ni {unsat unknown}} continue
         if {[llength [dict get $first xs]] > [dict get $limits tight_columns]} continue
         set routed [grow $template $placer $classes $folder $name state tight]
         if {$routed ne ""} {
@@ -305,14 +300,15 @@ proc loom::search {template placers classes folder name} {
     lassign $routed sites width result
     lassign [place_with $placer $sites $site $last] placed
     return [dict create placed $placed width $width shapes [dict get $result shapes] \
-        pins [dict get $result pins] sites $sites compacted [dict get $first width] \
-        trials [dict get $state trials]]
+        pins [dict get $result pins] singles [dict get $result singles] sites $sites \
+        compacted [dict get $first width] trials [dict get $state trials]]
 }
 
 # Grows the placer's placement from its compacted one, one site at a time,
-# until one routes. Returns {sites width result}. In tight mode it returns
-# "" where a call ends unknown or the tight_calls count or the sites run
-# out; in growth mode those fail the cell with every trial in the message.
+# until one routes. An unsat or unknown placement adds the next site.
+# Returns {sites width result}. In tight mode it returns "" where the
+# tight_calls count, the calls or the sites run out; in growth mode those
+# fail the cell with every trial in the message.
 proc loom::grow {template placer classes folder name stateName mode} {
     upvar 1 $stateName state
     set limits [dict get $template routing]
@@ -338,20 +334,11 @@ proc loom::grow {template placer classes folder name stateName mode} {
         }
         incr left -1
         lassign $attempt outcome width result
-        if {$outcome eq "unsat" && ![dict size $sites]} {
-            mark_proved state $placer $demand $site $width $last
-        }
         switch -- $outcome {
             sat {return [list $sites $width $result]}
             calls {
-                error "routing: [dict get $result reason] after every call of the cell\n[trial_lines $state]"
-            }
-            unknown {
                 if {$mode eq "tight"} {return ""}
-                set answer [lindex [dict get $result answers] end]
-                error [format "routing: the solver ended unknown at its rlimit of %d (count %d) at width %.2f um, so the cell fails\n%s" \
-                    [dict get $limits rlimit] [dict get $answer rlimit] [expr {$width / 200.0}] \
-                    [trial_lines $state]]
+                error "routing: [dict get $result reason] after every call of the cell\n[trial_lines $state]"
             }
         }
         set added [tcl::mathop::+ 0 {*}[dict values $sites]]
@@ -370,8 +357,15 @@ proc loom::attempt {template placer classes folder name sites site last stateNam
     upvar 1 $stateName state
     set limits [dict get $template routing]
     switch -- $mode {
-        growth {dict set limits contacts [dict get $limits growth_contacts]}
-        tight {dict set limits contacts [dict get $limits narrow_contacts]}
+        growth {
+            dict set limits contacts [dict get $limits growth_contacts]
+            dict set limits rlimit [dict get $limits search_rlimit]
+        }
+        tight {
+            dict set limits contacts [dict get $limits narrow_contacts]
+            dict set limits rlimit [dict get $limits search_rlimit]
+        }
+        prove {dict set limits contacts [dict get $limits narrow_contacts]}
         shrink {
             dict set limits contacts [dict get $limits growth_contacts]
             dict set limits rlimit [dict get $limits narrow_rlimit]
@@ -403,37 +397,15 @@ proc loom::attempt {template placer classes folder name sites site last stateNam
     dict incr state calls -[llength [dict get $result answers]]
 
     set trial [dict create width $width sites $sites outcome [dict get $result outcome] \
-        reason [dict get $result reason] answers [dict get $result answers] proved 0 \
+        reason [dict get $result reason] answers [dict get $result answers] \
         limit [dict get $limits rlimit] style [lindex $placer end] contacts [dict get $limits contacts]]
     dict lappend state trials $trial
     if {[info exists ::env(LOOM_TRACE)]} {puts [trial_line $trial]}
     return [list [dict get $result outcome] $width $result]
 }
 
-# Marks the last trial proved unroutable where its placement is the only
-# one of its width.
-proc loom::mark_proved {stateName placer demand site width last} {
-    upvar 1 $stateName state
-    set trials [dict get $state trials]
-    lset trials end [dict replace [lindex $trials end] proved \
-        [proved_alone $placer $demand $site $width $last]]
-    dict set state trials $trials
-}
-
 proc loom::trial_lines {state} {
     join [lmap item [dict get $state trials] {trial_line $item}] \n
-}
-
-# The compacted placement is the only one of its width when every
-# placement with one site added is wider. A site past the last column
-# always is.
-proc loom::proved_alone {placer demand site width last} {
-    foreach index [dict keys $demand] {
-        if {$index == $last} continue
-        lassign [place_with $placer [dict create $index 1] $site $last] placed wider
-        if {$wider <= $width} {return 0}
-    }
-    return 1
 }
 
 # One line for each placement tried, for the log and the benchmark.
@@ -453,8 +425,7 @@ proc loom::trial_line {trial} {
     if {$outcome eq "unknown"} {
         set outcome "unknown at the rlimit of [dict get $trial limit]"
     } elseif {$outcome eq "unsat"} {
-        set outcome [expr {[dict get $trial proved] ? "unsat, width proved unroutable"
-            : "unsat, this placement only"}]
+        set outcome "unsat, this placement only"
         if {[dict get $trial reason] ne "unsat"} {append outcome " ([dict get $trial reason])"}
     }
     set where [expr {[dict size [dict get $trial sites]] ? "sites [dict get $trial sites]" : "compacted"}]
@@ -467,6 +438,35 @@ proc loom::trial_line {trial} {
     return [format "route: width %.2f um (%s): %s; %d calls, %d vars, %d clauses, rlimit %d, %.1f s" \
         [expr {[dict get $trial width] / 200.0}] $where $outcome [llength $calls] $vars $clauses \
         $rlimit $seconds]
+}
+
+# One line for a single-cut gate contact or via, naming the shape or edge
+# that closes each form of its second cut and the rule that it breaks.
+proc loom::single_line {single} {
+    set closures [lmap form [dict get $single forms] {
+        lassign $form dx dy closure
+        lassign $closure layer blocker rule
+        format "%s %s %s" $layer $blocker $rule
+    }]
+    format "cuts: one %s at (%.3f, %.3f) um (%s): %s" [dict get $single kind] \
+        [expr {[dict get $single x] / 200.0}] [expr {[dict get $single y] / 200.0}] \
+        [dict get $single net] [join $closures ", "]
+}
+
+# The single-cut list that checks/cuts.py holds the drawn cell to.
+proc loom::single_list {name singles} {
+    set lines [list "# Single cuts of $name, generated by loom/synth.tcl"]
+    foreach single $singles {
+        lappend lines [format "single %s %.3f %.3f %s" [dict get $single kind] \
+            [expr {[dict get $single x] / 200.0}] [expr {[dict get $single y] / 200.0}] \
+            [dict get $single net]]
+        foreach form [dict get $single forms] {
+            lassign $form dx dy closure
+            lappend lines [format "form %.3f %.3f %s" [expr {$dx / 200.0}] [expr {$dy / 200.0}] $closure]
+        }
+    }
+    lappend lines end
+    join $lines \n
 }
 
 # ----------------------------------------------------------------------------
@@ -518,7 +518,7 @@ proc loom::prove_next {template placer classes folder name} {
     dict for {index width} $widths {
         if {$width != $target} continue
         set attempt [attempt $template $placer $classes $folder $name [dict create $index 1] \
-            $site $last state tight]
+            $site $last state prove]
         if {$attempt eq "tried"} continue
         switch -- [lindex $attempt 0] {
             unsat {}
@@ -703,6 +703,7 @@ proc loom::synthesise {template path folder} {
     }
 
     return [dict create name $name ports $ports classes $classes single $single \
+        singles [dict get $routed singles] \
         shapes $drawn pins [dict get $routed pins] width [dict get $routed width] \
         height [dict get $placed height] columns $columns orders $orders breaks $breaks \
         sites [dict get $routed sites] compacted [dict get $routed compacted] \

@@ -74,12 +74,14 @@ proc loom::routing::grid {template width xs {heights {}}} {
         incr pinY [tval $template pins dy]
     }
     set state(fixed) {}
+    set state(fixedKinds) {}
     set state(template) $template
     set state(gates) {}
     set state(contacts) ladder
     set state(pads) {}
     set state(padShapes) {}
-    foreach layer {poly ndiff pdiff nmos pmoshvt ndiffc pdiffc} {set state(solid,$layer) {}}
+    set state(padSingles) {}
+    foreach layer {poly ndiff pdiff nmos pmoshvt ndiffc pdiffc padpoly padcont} {set state(solid,$layer) {}}
     dict for {key value} [dict get $template contact_rules] {
         set state(rule,$key) [du $value]
     }
@@ -190,9 +192,12 @@ proc loom::routing::span {lines low high} {
 # ----------------------------------------------------------------------------
 
 # Fixed shapes are drawn by placement and block the other nets for good.
-proc loom::routing::fix {layer rect net} {
+# Each has a kind (strap, rail or pad), by which a single cut names the
+# shape that closes a form of its second cut.
+proc loom::routing::fix {layer rect net {kind strap}} {
     variable state
     lappend state(fixed) [list $layer $rect $net]
+    lappend state(fixedKinds) $kind
     if {$layer ni {locali metal1}} return
     foreach item [near $layer $rect] {
         lassign $item ix iy
@@ -215,6 +220,10 @@ proc loom::routing::open_for {layer ix iy net} {
 proc loom::routing::solid {layer rect net} {
     variable state
     lappend state(solid,$layer) [list $rect $net]
+    lassign $rect x0 - x1
+    for {set bin [expr {$x0 / 100}]} {$bin <= $x1 / 100} {incr bin} {
+        lappend state(solidbin,$layer,$bin) $rect
+    }
 }
 
 # The gates of the placement, each {x net poly}, in column order, and the
@@ -226,13 +235,19 @@ proc loom::routing::gates {gates pads} {
     set state(pads) $pads
 }
 
+# The least distance from a rectangle to the solid shapes of the layers,
+# found through bins of 0.5 um in x, so that only shapes within 0.5 um are
+# seen: every rule that it serves is shorter. 1e9 where there is none.
 proc loom::routing::nearest_solid {rect layers} {
     variable state
+    lassign $rect x0 - x1
     set least 1e9
     foreach layer $layers {
-        if {![info exists state(solid,$layer)]} continue
-        foreach item $state(solid,$layer) {
-            set least [expr {min($least, [gap $rect [lindex $item 0]])}]
+        foreach bin [bins $x0 $x1 100] {
+            if {![info exists state(solidbin,$layer,$bin)]} continue
+            foreach other $state(solidbin,$layer,$bin) {
+                set least [expr {min($least, [gap $rect $other])}]
+            }
         }
     }
     return $least
@@ -286,6 +301,145 @@ proc loom::routing::blockers {shapes} {
     return [lsort -unique $nets]
 }
 
+# ----------------------------------------------------------------------------
+# Forms of a second cut
+# ----------------------------------------------------------------------------
+
+# A single cut (a gate licon or an mcon) is allowed only where every form of
+# its second cut, beside it at the cut pitch in +x, -x, +y and -y, breaks a
+# rule against a fixed shape of the placement or the cell edge. A form is
+# judged by the least enclosures that any two-cut contact there must have:
+# met1 by m1.4 round both mcons, poly by licon.8 round both licons, li1 over
+# the cuts alone, npc by its enclosure and a psdm notch by licon.9 where the
+# pair reaches it. Returns the four forms as {dx dy closure}, the closure
+# being {layer blocker rule} or "" for a form that is open for net.
+proc loom::routing::forms {kind cut net} {
+    variable state
+    set template $state(template)
+    if {$kind eq "mcon"} {
+        set pitch [expr {2 * $state(offset)}]
+    } else {
+        set pitch [expr {[tval $template widths licon] + $state(rule,licon_space)}]
+    }
+    set result {}
+    foreach {dx dy} [list $pitch 0 -$pitch 0 0 $pitch 0 -$pitch] {
+        set second [shifted $cut $dx $dy]
+        set both [bound $cut $second]
+        if {$kind eq "mcon"} {
+            set closure [mcon_closure $second $both $net]
+        } else {
+            set closure [licon_closure $second $both $net]
+        }
+        lappend result [list $dx $dy $closure]
+    }
+    return $result
+}
+
+proc loom::routing::shifted {rect dx dy} {
+    lassign $rect x0 y0 x1 y1
+    list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+}
+
+proc loom::routing::bound {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]
+}
+
+proc loom::routing::grown {rect by} {
+    lassign $rect x0 y0 x1 y1
+    list [expr {$x0 - $by}] [expr {$y0 - $by}] [expr {$x1 + $by}] [expr {$y1 + $by}]
+}
+
+# The kind of the first fixed shape of another net on layer that comes
+# within space of rect, or "". Every fixed mcon blocks, whatever its net.
+proc loom::routing::fixed_near {layer rect space net} {
+    variable state
+    lassign $rect x0 y0 x1 y1
+    foreach bin [bins $x0 $x1 $space] {
+        if {![info exists state(fixbin,$layer,$bin)]} continue
+        foreach item $state(fixbin,$layer,$bin) {
+            lassign $item other otherNet kind
+            if {$otherNet eq $net && $layer ne "viali"} continue
+            if {[gap $rect $other] < $space} {return $kind}
+        }
+    }
+    return ""
+}
+
+proc loom::routing::li_closure {rect net} {
+    variable state
+    lassign $rect x0 - x1
+    if {$x0 < $state(edge) || $x1 > $state(width) - $state(edge)} {return {li1 edge li.3}}
+    set kind [fixed_near locali $rect $state(space,locali) $net]
+    if {$kind ne ""} {return [list li1 $kind li.3]}
+    return ""
+}
+
+proc loom::routing::mcon_closure {second both net} {
+    variable state
+    if {[fixed_near viali $second $state(space,viali) $net] ne ""} {return {mcon rail ct.2}}
+    set metal [grown $both [tval $state(template) enclosures met1_mcon]]
+    lassign $metal x0 - x1
+    set keep [expr {$state(space,metal1) / 2}]
+    if {$x0 < $keep || $x1 > $state(width) - $keep} {return {met1 edge m1.2}}
+    set kind [fixed_near metal1 $metal $state(space,metal1) $net]
+    if {$kind ne ""} {return [list met1 $kind m1.2]}
+    return [li_closure $both $net]
+}
+
+proc loom::routing::licon_closure {second both net} {
+    variable state
+    set template $state(template)
+    if {[nearest_solid $second {ndiff pdiff}] < $state(rule,keep_diff)} {return {licon diffusion licon.14}}
+    if {[nearest_solid $second {pdiff}] < $state(rule,keep_pdiff)} {return {licon diffusion licon.9}}
+    if {[nearest_solid $second {ndiffc pdiffc}] < $state(rule,licon_space)} {return {licon strap licon.2}}
+    if {[nearest_solid $second {padcont}] < $state(rule,licon_space)} {return {licon pad licon.2}}
+
+    set poly [grown $both [tval $template enclosures poly_licon]]
+    lassign $poly x0 - x1
+    set keep [expr {$state(rule,poly_space) / 2}]
+    if {$x0 < $keep || $x1 > $state(width) - $keep} {return {poly edge poly.2}}
+    if {[nearest_solid $poly {ndiff pdiff}] < $state(rule,poly_diff)} {return {poly diffusion poly.4}}
+    foreach layer {poly padpoly} blocker {gate pad} {
+        foreach item $state(solid,$layer) {
+            lassign $item other otherNet
+            set distance [gap $poly $other]
+            if {$distance >= $state(rule,poly_space)} continue
+            if {$otherNet ne $net || $distance > 0} {return [list poly $blocker poly.2]}
+        }
+    }
+
+    set closure [li_closure $both $net]
+    if {$closure ne ""} {return $closure}
+
+    # npc beyond the template's strip, and a psdm notch
+    lassign [lmap y [dict get $template edge npc] {du $y}] strip0 strip1
+    set npc [grown $both $state(rule,npc_around)]
+    lassign $npc n0 m0 n1 m1
+    if {$m0 < $strip0 || $m1 > $strip1} {
+        if {$n0 < $state(rule,npc_edge) || $n1 > $state(width) - $state(rule,npc_edge)} {return {npc edge npc.2}}
+        if {[nearest_solid $npc {nmos pmoshvt}] < $state(rule,npc_gate)} {return {npc gate npc.4}}
+        if {[nearest_solid $npc {ndiffc pdiffc}] < $state(rule,npc_dcon)} {return {npc strap licon.4}}
+    }
+    set notch [grown $both $state(rule,notch_around)]
+    lassign $notch n0 - n1 top
+    if {$top > [tval $template rows psdm_edge]} {
+        if {$n0 < $state(rule,strip) || $n1 > $state(width) - $state(rule,strip)} {return {psdm edge psd.1}}
+        if {[nearest_solid $notch {pdiff}] < $state(rule,notch_pdiff)} {return {psdm diffusion psd.5a}}
+    }
+    return ""
+}
+
+# The forms of a single cut when each of them is closed, or "".
+proc loom::routing::closed_forms {kind cut net} {
+    set result [forms $kind $cut $net]
+    foreach form $result {
+        if {[lindex $form 2] eq ""} {return ""}
+    }
+    return $result
+}
+
 # Shapes are found through bins of 0.5 um in x.
 proc loom::routing::bins {x0 x1 reach} {
     set first [expr {($x0 - $reach) / 100}]
@@ -310,11 +464,11 @@ proc loom::routing::cells {rect reach} {
 proc loom::routing::bin_fixed {} {
     variable state
     array unset state fixbin,*
-    foreach item $state(fixed) {
+    foreach item $state(fixed) kind $state(fixedKinds) {
         lassign $item layer rect net
         lassign $rect x0 y0 x1 y1
         for {set bin [expr {$x0 / 100}]} {$bin <= $x1 / 100} {incr bin} {
-            lappend state(fixbin,$layer,$bin) [list $rect $net]
+            lappend state(fixbin,$layer,$bin) [list $rect $net $kind]
         }
     }
 }
@@ -352,6 +506,19 @@ proc loom::routing::items {} {
                 foreach cut [via_cuts $ix $iy $kind] {lappend shapes [list viali $cut]}
                 add_item via$kind l,$ix,$iy m,$ix,$iy $shapes
             }
+            # a single mcon where fixed shapes or the edge close every
+            # form of the second one for some net; which nets, is decided
+            # with the owners
+            set cut [square locali $ix $iy]
+            if {[closed_forms mcon $cut ""] eq ""} continue
+            lassign $cut x0 y0 x1 y1
+            set x [expr {($x0 + $x1) / 2}]
+            set y [expr {($y0 + $y1) / 2}]
+            set landing [list [expr {$x - $state(land,x)}] [expr {$y - $state(land,y)}] \
+                [expr {$x + $state(land,x)}] [expr {$y + $state(land,y)}]]
+            set id [add_item via1 l,$ix,$iy m,$ix,$iy [list [list metal1 $landing] \
+                [list locali $cut] [list viali $cut]]]
+            set state(cut,$id) $cut
         }
     }
     contact_items
@@ -465,7 +632,7 @@ proc loom::routing::poly_clear {rect net} {
     set keep [expr {$state(rule,poly_space) / 2}]
     if {$x0 < $keep || $x1 > $state(width) - $keep} {return 0}
     if {[nearest_solid $rect {ndiff pdiff}] < $state(rule,poly_diff)} {return 0}
-    foreach item $state(solid,poly) {
+    foreach item [concat $state(solid,poly) $state(solid,padpoly)] {
         lassign $item other otherNet
         set distance [gap $rect $other]
         if {$otherNet ne $net && $distance < $state(rule,poly_space)} {return 0}
@@ -495,17 +662,44 @@ proc loom::routing::contact_items {} {
     set offered [site_heights $heights $liY]
     array unset state column_sites,*
 
+    # A site takes two licons along its li1 pad wherever a pair fits, and
+    # one only where fixed shapes or the cell edge close every form of the
+    # second licon.
+    set pitch [expr {[tval $template widths licon] + $state(rule,licon_space)}]
     set column 0
     foreach gate $state(gates) {
         set x [dict get $gate x]
+        set net [dict get $gate net]
+        set pairs [dict create]
         foreach {yc pads} $offered {
             foreach {kind liPad iy} $pads {
                 dict for {q ix} [site_columns $x $kind $reach $jog $liY] {
-                    set shapes [site $gate $q $yc $liPad]
-                    if {$shapes eq ""} continue
-                    set id [add_item pcon p,$column l,$ix,$iy $shapes]
-                    set state(only,$id) [dict get $gate net]
-                    lappend state(column_sites,$column) $id
+                    lassign [site_parts $gate $q $yc $liPad] shapes licon poly npc notch
+                    if {[site_clear $licon $poly $npc $notch $net]} {
+                        set forms [closed_forms licon $licon $net]
+                        if {$forms ne ""} {
+                            set id [add_item pcon1 p,$column l,$ix,$iy $shapes]
+                            set state(only,$id) $net
+                            set state(forms,$id) [list licon $q $yc $forms]
+                            lappend state(column_sites,$column) $id
+                        }
+                    }
+                    set steps [expr {$kind eq "v" ? [list 0 $pitch 0 -$pitch] : [list $pitch 0 -$pitch 0]}]
+                    foreach {dx dy} $steps {
+                        set pair [pair_site $gate $licon $dx $dy]
+                        if {$pair eq ""} continue
+                        lassign $pair shapes licons li
+                        set key [list [lsort $licons] $ix $iy]
+                        if {[dict exists $pairs $key]} continue
+                        dict set pairs $key 1
+                        # the pad's node must lie inside its li1
+                        lassign [square locali $ix $iy] a0 b0 a1 b1
+                        lassign $li l0 m0 l1 m1
+                        if {$a0 < $l0 || $b0 < $m0 || $a1 > $l1 || $b1 > $m1} continue
+                        set id [add_item pcon p,$column l,$ix,$iy $shapes]
+                        set state(only,$id) $net
+                        lappend state(column_sites,$column) $id
+                    }
                 }
             }
         }
@@ -552,64 +746,80 @@ proc loom::routing::site_shapes {gate q yc liPad} {
 # The shapes of a site and its licon, poly, npc and notch apart.
 proc loom::routing::site_parts {gate q yc liPad} {
     variable state
-    set template $state(template)
-    set half [expr {[tval $template widths licon] / 2}]
-    set padX [expr {$half + [tval $template enclosures poly_licon]}]
-    set padY [expr {$half + [tval $template enclosures poly_licon_end]}]
-    lassign [lmap y [dict get $template edge npc] {du $y}] strip0 strip1
-    set psdmEdge [tval $template rows psdm_edge]
-    set npcAround $state(rule,npc_around)
-    set notchAround $state(rule,notch_around)
-    set x [dict get $gate x]
-    lassign [dict get $gate poly] g0 - g1
-    set halfGate [expr {($g1 - $g0) / 2}]
-
+    set half [expr {[tval $state(template) widths licon] / 2}]
     set licon [list [expr {$q - $half}] [expr {$yc - $half}] [expr {$q + $half}] [expr {$yc + $half}]]
-    set pad [list [expr {min($q - $padX, $x - $halfGate)}] [expr {$yc - $padY}] \
-        [expr {max($q + $padX, $x + $halfGate)}] [expr {$yc + $padY}]]
-    set poly [concat [list [list poly $pad]] [gate_stub $gate [expr {$yc - $padY}] [expr {$yc + $padY}]]]
     lassign $liPad l0 l1 l2 l3
-    set shapes $poly
-    lappend shapes [list polycont $licon] \
-        [list locali [list [expr {$q + $l0}] $l1 [expr {$q + $l2}] $l3]]
-
-    # npc beyond the template's strip, from the strip's edge
-    set npc ""
-    set n0 [expr {$q - $half - $npcAround}]
-    set n1 [expr {$q + $half + $npcAround}]
-    if {$yc - $half - $npcAround < $strip0} {
-        set npc [list $n0 [expr {$yc - $half - $npcAround}] $n1 $strip0]
-    } elseif {$yc + $half + $npcAround > $strip1} {
-        set npc [list $n0 $strip1 $n1 [expr {$yc + $half + $npcAround}]]
-    }
-    if {$npc ne ""} {lappend shapes [list npc $npc]}
-
-    set notch ""
-    if {$yc + $half + $notchAround > $psdmEdge} {
-        set notch [list [expr {$q - $half - $notchAround}] $psdmEdge \
-            [expr {$q + $half + $notchAround}] [expr {$yc + $half + $notchAround}]]
-        lappend shapes [list notch $notch]
-    }
+    set li [list [expr {$q + $l0}] $l1 [expr {$q + $l2}] $l3]
+    lassign [contact_parts $gate [list $licon] $li] shapes licons poly npc notch
     return [list $shapes $licon $poly $npc $notch]
 }
 
-# The fixed rules of one gate contact site: licon.14 and licon.9 to
-# diffusion, licon.2 to diffusion licons, poly.4 and poly.2 for its poly,
-# npc.4, licon.4 and half of npc.2 to the cell edge for its npc, and for a
-# notch psd.1 to the cell edge and psd.5a to pfet diffusion.
+# The shapes of a gate contact with the given licons and li1 pad, and its
+# licons, poly, npc and notch apart. The poly pad takes licon.8's
+# enclosure across the gate and licon.8a's along it and reaches the gate.
+proc loom::routing::contact_parts {gate licons li} {
+    variable state
+    set template $state(template)
+    set padX [tval $template enclosures poly_licon]
+    set padY [tval $template enclosures poly_licon_end]
+    lassign [lmap y [dict get $template edge npc] {du $y}] strip0 strip1
+    set psdmEdge [tval $template rows psdm_edge]
+    lassign [dict get $gate poly] g0 - g1
+    set both [lindex $licons 0]
+    foreach licon [lrange $licons 1 end] {set both [bound $both $licon]}
+    lassign $both c0 d0 c1 d1
+
+    set pad [list [expr {min($c0 - $padX, $g0)}] [expr {$d0 - $padY}] \
+        [expr {max($c1 + $padX, $g1)}] [expr {$d1 + $padY}]]
+    set poly [concat [list [list poly $pad]] [gate_stub $gate [expr {$d0 - $padY}] [expr {$d1 + $padY}]]]
+    set shapes $poly
+    foreach licon $licons {lappend shapes [list polycont $licon]}
+    lappend shapes [list locali $li]
+
+    # npc beyond the template's strip, from the strip's edge
+    set npc {}
+    set around $state(rule,npc_around)
+    set n0 [expr {$c0 - $around}]
+    set n1 [expr {$c1 + $around}]
+    if {$d0 - $around < $strip0} {
+        lappend npc [list $n0 [expr {$d0 - $around}] $n1 $strip0]
+    }
+    if {$d1 + $around > $strip1} {
+        lappend npc [list $n0 $strip1 $n1 [expr {$d1 + $around}]]
+    }
+    foreach piece $npc {lappend shapes [list npc $piece]}
+
+    set notch ""
+    set around $state(rule,notch_around)
+    if {$d1 + $around > $psdmEdge} {
+        set notch [list [expr {$c0 - $around}] $psdmEdge [expr {$c1 + $around}] [expr {$d1 + $around}]]
+        lappend shapes [list notch $notch]
+    }
+    return [list $shapes $licons $poly $npc $notch]
+}
+
+# The fixed rules of one gate contact: licon.14 and licon.9 to diffusion,
+# licon.2 to diffusion licons and fixed pads, poly.4 and poly.2 for its
+# poly, npc.4, licon.4 and half of npc.2 to the cell edge for its npc, and
+# for a notch psd.1 to the cell edge and psd.5a to pfet diffusion. licon and
+# npc are one rectangle or a list of them.
 proc loom::routing::site_clear {licon poly npc notch net} {
     variable state
-    if {[nearest_solid $licon {ndiff pdiff}] < $state(rule,keep_diff)} {return 0}
-    if {[nearest_solid $licon {pdiff}] < $state(rule,keep_pdiff)} {return 0}
-    if {[nearest_solid $licon {ndiffc pdiffc}] < $state(rule,licon_space)} {return 0}
+    set licons [expr {[llength [lindex $licon 0]] == 1 ? [list $licon] : $licon}]
+    foreach cut $licons {
+        if {[nearest_solid $cut {ndiff pdiff}] < $state(rule,keep_diff)} {return 0}
+        if {[nearest_solid $cut {pdiff}] < $state(rule,keep_pdiff)} {return 0}
+        if {[nearest_solid $cut {ndiffc pdiffc padcont}] < $state(rule,licon_space)} {return 0}
+    }
     foreach shape $poly {
         if {![poly_clear [lindex $shape 1] $net]} {return 0}
     }
-    if {$npc ne ""} {
-        lassign $npc x0 - x1
+    set pieces [expr {$npc eq "" ? {} : ([llength [lindex $npc 0]] == 1 ? [list $npc] : $npc)}]
+    foreach piece $pieces {
+        lassign $piece x0 - x1
         if {$x0 < $state(rule,npc_edge) || $x1 > $state(width) - $state(rule,npc_edge)} {return 0}
-        if {[nearest_solid $npc {nmos pmoshvt}] < $state(rule,npc_gate)} {return 0}
-        if {[nearest_solid $npc {ndiffc pdiffc}] < $state(rule,npc_dcon)} {return 0}
+        if {[nearest_solid $piece {nmos pmoshvt}] < $state(rule,npc_gate)} {return 0}
+        if {[nearest_solid $piece {ndiffc pdiffc}] < $state(rule,npc_dcon)} {return 0}
     }
     if {$notch ne ""} {
         lassign $notch x0 - x1
@@ -617,6 +827,26 @@ proc loom::routing::site_clear {licon poly npc notch net} {
         if {[nearest_solid $notch {pdiff}] < $state(rule,notch_pdiff)} {return 0}
     }
     return 1
+}
+
+# A gate contact of two licons, the given one and its neighbour at the
+# licon pitch in direction dx dy, with its li1 pad along the pair, as
+# {shapes licons}, or "" where a fixed rule rules it out.
+proc loom::routing::pair_site {gate licon dx dy} {
+    variable state
+    set template $state(template)
+    set second [shifted $licon $dx $dy]
+    set both [bound $licon $second]
+    lassign $both c0 d0 c1 d1
+    set end [tval $template enclosures li_licon_end]
+    if {$dx == 0} {
+        set li [list $c0 [expr {$d0 - $end}] $c1 [expr {$d1 + $end}]]
+    } else {
+        set li [list [expr {$c0 - $end}] $d0 [expr {$c1 + $end}] $d1]
+    }
+    lassign [contact_parts $gate [list $licon $second] $li] shapes licons poly npc notch
+    if {![site_clear $licons $poly $npc $notch [dict get $gate net]]} {return ""}
+    return [list $shapes $licons $li]
 }
 
 # The x-span of an item's shapes.
@@ -752,6 +982,8 @@ proc loom::routing::problem {terminals bars} {
     array unset state window*
     array unset state span,*
     array unset state lits,*
+    array unset state forms,*
+    array unset state cut,*
     set state(vars) 0
     set state(counters) 0
     set state(clauses) {}
@@ -800,11 +1032,18 @@ proc loom::routing::problem {terminals bars} {
         }
         set owners {}
         lassign [item_span $id] x0 x1
+        set single [expr {[lindex $state(item,$id) 0] eq "via1"}]
         foreach net [expr {[info exists state(only,$id)] ? [list $state(only,$id)] : $nets}] {
             if {$net ni $nets} continue
             lassign $state(window,$net) low high
             if {$x0 < $low || $x1 > $high} continue
             if {[llength $block] == 0 || ([llength $block] == 1 && [lindex $block 0] eq $net)} {
+                if {$single} {
+                    set forms [closed_forms mcon $state(cut,$id) $net]
+                    if {$forms eq ""} continue
+                    lassign $state(cut,$id) c0 d0 c1 d1
+                    set state(forms,$id,$net) [list mcon [expr {($c0 + $c1) / 2}] [expr {($d0 + $d1) / 2}] $forms]
+                }
                 lappend owners $net
             }
         }
@@ -867,12 +1106,14 @@ proc loom::routing::problem {terminals bars} {
 proc loom::routing::spacing_clauses {} {
     variable state
     array unset state shapebin,*
+    array unset state shapeids,*
     for {set id 1} {$id <= $state(items)} {incr id} {
         if {$state(owners,$id) eq ""} continue
         foreach shape [lindex $state(item,$id) 3] {
             lassign $shape layer rect
             foreach bin [cells $rect 0] {
                 lappend state(shapebin,$layer,$bin) [list $id $rect]
+                lappend state(shapeids,$layer,$bin) $id
             }
         }
     }
@@ -886,9 +1127,11 @@ proc loom::routing::spacing_clauses {} {
             set space $state(space,$layer)
             foreach bin [cells $rect $space] {
                 if {![info exists state(shapebin,$layer,$bin)]} continue
-                foreach entry $state(shapebin,$layer,$bin) {
+                # a bin holds its items in rising order, so only those
+                # past this one are read
+                set start [lsearch -integer -sorted -bisect $state(shapeids,$layer,$bin) $id]
+                foreach entry [lrange $state(shapebin,$layer,$bin) [expr {$start + 1}] end] {
                     lassign $entry other otherRect
-                    if {$other <= $id} continue
                     if {[dict exists $seen $other] && [dict get $seen $other] eq "any"} continue
                     # gap of the two rectangles, in line for speed
                     lassign $otherRect b0 c0 b1 c1
@@ -1228,15 +1471,27 @@ proc loom::routing::read_model {true terminals} {
     }
 
     set shapes {}
+    set singles {}
     foreach net $state(nets) {
         if {![dict exists $owned $net]} continue
         set ids [reached $net [dict get $owned $net] [dict get $terminals $net] $pins]
         lappend shapes {*}[runs $net $ids]
+        foreach id $ids {
+            switch -- [lindex $state(item,$id) 0] {
+                via1 {lappend singles [single_record $net {*}$state(forms,$id,$net)]}
+                pcon1 {lappend singles [single_record $net {*}$state(forms,$id)]}
+            }
+        }
     }
     dict for {port pin} $pins {
         lappend shapes [list locali [dict get $pin rect] $port [list [dict get $pin var]]]
     }
-    return [list $shapes $pins]
+    return [list $shapes $pins $singles]
+}
+
+# A single cut with the closure of each form of its second cut.
+proc loom::routing::single_record {net kind x y forms} {
+    dict create kind $kind x $x y $y net $net forms $forms
 }
 
 # Items of a net joined to its terminals or pin.
@@ -1279,7 +1534,7 @@ proc loom::routing::runs {net ids} {
     foreach id $ids {
         lassign $state(item,$id) kind a b itemShapes
         set literal [var x,$id,$net]
-        if {[string match via* $kind] || $kind in {pcon join}} {
+        if {[string match via* $kind] || $kind in {pcon pcon1 join}} {
             foreach shape $itemShapes {
                 lappend shapes [list {*}$shape $net [list $literal]]
             }
@@ -1363,6 +1618,60 @@ proc loom::routing::notch_clause {literals otherLiterals rect} {
     return $clause
 }
 
+# The placement's fixed shapes with every pad but the one at skip (-1 for
+# none) fixed as chosen: li1 as a fixed shape, licon and poly as solids.
+proc loom::routing::pads_fixed {saved base choices skip} {
+    variable state
+    array unset state hard,*
+    array set state $saved
+    lassign $base state(fixed) state(fixedKinds)
+    foreach layer {padcont padpoly} {
+        set state(solid,$layer) {}
+        array unset state solidbin,$layer,*
+    }
+    set index 0
+    foreach gate $state(gates) choice $choices {
+        if {$index != $skip} {
+            set net [dict get $gate net]
+            foreach shape $choice {
+                lassign $shape layer rect
+                switch -- $layer {
+                    locali {fix locali $rect $net pad}
+                    polycont {solid padcont $rect $net}
+                    poly {solid padpoly $rect $net}
+                }
+            }
+        }
+        incr index
+    }
+    bin_fixed
+}
+
+# Whether a pad's npc and psdm notch keep npc.2 and psd.2 from those of the
+# other pads, or merge with a notch, with an npc fill that clears the gates
+# and diffusion licons.
+proc loom::routing::pads_apart {shapes choices skip} {
+    variable state
+    set index 0
+    foreach choice $choices {
+        if {$index != $skip} {
+            foreach shape $shapes {
+                lassign $shape layer rect
+                if {$layer ni {npc notch}} continue
+                foreach other $choice {
+                    lassign $other otherLayer otherRect
+                    if {$otherLayer ne $layer} continue
+                    set distance [gap $rect $otherRect]
+                    if {$distance <= 0 || $distance >= $state(space,$layer)} continue
+                    if {$layer eq "notch" || ![npc_fill_clear $rect $otherRect]} {return 0}
+                }
+            }
+        }
+        incr index
+    }
+    return 1
+}
+
 # Gate contacts fixed on the pads that the reserving compaction kept room
 # for, at the kit's height, as that compaction placed them: each pad's li1
 # becomes a fixed shape and its gate's terminal, in place of the gate's
@@ -1380,20 +1689,67 @@ proc loom::routing::fix_pads {terminals} {
     set yc [expr {([du $a] + [du $b]) / 2}]
     set liX $state(half,locali)
     set liY [expr {[tval $template widths licon] / 2 + [tval $template enclosures li_licon_end]}]
-    set byColumn [dict create]
-    set shapes {}
+    set pitch [expr {[tval $template widths licon] + $state(rule,licon_space)}]
+    set half [expr {[tval $template widths licon] / 2}]
+    set state(padReason) ""
+
+    # Every pad starts as one licon. Each is then decided against the
+    # placement and every other pad as it stands: it keeps one licon where
+    # their fixed shapes or the edge close every form of the second, and
+    # otherwise takes the first pair that fits.
+    set choices {}
+    set singles {}
+    foreach gate $state(gates) q $state(pads) {
+        lappend choices [site_shapes $gate $q $yc [list -$liX [expr {$yc - $liY}] $liX [expr {$yc + $liY}]]]
+        lappend singles ""
+    }
+    set saved [array get state hard,*]
+    set base [list $state(fixed) $state(fixedKinds)]
+    set index 0
     foreach gate $state(gates) q $state(pads) {
         set net [dict get $gate net]
-        set liPad [list -$liX [expr {$yc - $liY}] $liX [expr {$yc + $liY}]]
-        foreach shape [site_shapes $gate $q $yc $liPad] {
+        set licon [list [expr {$q - $half}] [expr {$yc - $half}] [expr {$q + $half}] [expr {$yc + $half}]]
+        pads_fixed $saved $base $choices $index
+        set forms [forms licon $licon $net]
+        set open [lmap form $forms {expr {[lindex $form 2] eq "" ? [lrange $form 0 1] : [continue]}}]
+        if {$open eq ""} {
+            lset singles $index [single_record $net licon $q $yc $forms]
+        } else {
+            set chosen ""
+            foreach step $open {
+                set pair [pair_site $gate $licon {*}$step]
+                if {$pair eq ""} continue
+                if {[lsearch -not -exact [blockers [list [list locali [lindex $pair 2]]]] $net] >= 0} continue
+                if {![pads_apart [lindex $pair 0] $choices $index]} continue
+                set chosen [lindex $pair 0]
+                break
+            }
+            if {$chosen eq ""} {
+                if {$state(padReason) eq ""} {
+                    set state(padReason) [format "the pad at x = %.3f um has room for a second licon, where no pair fits" \
+                        [expr {$q / 200.0}]]
+                }
+            } else {
+                lset choices $index $chosen
+            }
+        }
+        incr index
+    }
+    pads_fixed $saved $base $choices -1
+
+    set byColumn [dict create]
+    set shapes {}
+    foreach gate $state(gates) choice $choices single $singles {
+        set net [dict get $gate net]
+        foreach shape $choice {
             lassign $shape layer rect
             if {$layer eq "locali"} {
-                fix locali $rect $net
                 dict set byColumn [dict size $byColumn] $rect
             } else {
                 lappend shapes [list $layer $rect $net {}]
             }
         }
+        if {$single ne ""} {lappend state(padSingles) $single}
     }
     set state(padShapes) $shapes
     set result [dict create]
@@ -1417,6 +1773,7 @@ proc loom::routing::route {terminals bars folder name limits callsLeft} {
         error "routing: contacts [dict get $limits contacts] asked of a grid set up for $state(contacts)"
     }
     set reason [problem $terminals $bars]
+    if {[info exists state(padReason)] && $state(padReason) ne ""} {set reason $state(padReason)}
     if {$reason ne ""} {
         return [dict create outcome unsat reason $reason answers {} shapes {} pins {}]
     }
@@ -1429,14 +1786,15 @@ proc loom::routing::route {terminals bars folder name limits callsLeft} {
             return [dict create outcome [dict get $answer outcome] reason [dict get $answer outcome] \
                 answers $answers shapes {} pins {}]
         }
-        lassign [read_model [dict get $answer true] $terminals] shapes pins
+        lassign [read_model [dict get $answer true] $terminals] shapes pins singles
         set fills [loom::fill_notches $state(template) [concat $fixed $shapes]]
         set clauses [notch_clauses [concat $fixed $shapes] $fills $pins]
         if {$clauses eq ""} {
             set drawn [concat $fixed $state(padShapes) $shapes $fills]
             return [dict create outcome sat reason "" answers $answers \
                 shapes [lmap item $drawn {lrange $item 0 2}] \
-                pins [dict map {port pin} $pins {dict remove $pin var}]]
+                pins [dict map {port pin} $pins {dict remove $pin var}] \
+                singles [concat $state(padSingles) $singles]]
         }
         lappend state(clauses) {*}$clauses
     }

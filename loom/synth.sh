@@ -19,7 +19,7 @@ tech=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.tech
 mkdir -p "$build/log"
 log=$build/log/$cell.synth.log
 result=$build/log/$cell.result
-rm -f "$build/mag/$cell.mag" "$build/lef/$cell.lef" "$build/gds/$cell.gds" "$build/pex/$cell.spice" "$result"
+rm -f "$build/cuts/$cell.cuts" "$build/mag/$cell.mag" "$build/lef/$cell.lef" "$build/gds/$cell.gds" "$build/pex/$cell.spice" "$result"
 
 begin=$(date +%s)
 status=0

@@ -25,6 +25,13 @@ foreach site [dict get $layout single] {
     puts [format "cuts: one cut on the %s row at x = %.3f um (%s): %s" \
         [dict get $site row] [expr {[dict get $site x] / 200.0}] [dict get $site net] [dict get $site reason]]
 }
+foreach single [dict get $layout singles] {
+    puts [loom::single_line $single]
+}
+file mkdir [file join $build cuts]
+set channel [open [file join $build cuts $cell.cuts] w]
+puts $channel [loom::single_list $cell [dict get $layout singles]]
+close $channel
 loom::paint::cell $::template $cell [dict get $layout ports] [dict get $layout classes] \
     [dict get $layout shapes] [dict get $layout pins] [dict get $layout width] \
     [dict get $layout height]
@@ -41,8 +48,9 @@ foreach trial [dict get $layout trials] {
     }
 }
 set sites [dict values [dict get $layout sites]]
-puts [format "loom: %-14s width %.2f um (compacted %.2f um, %d sites added), %d fingers, %d breaks, %d single-cut contacts, %d solver calls, rlimit %d, solver %.1f s" \
+puts [format "loom: %-14s width %.2f um (compacted %.2f um, %d sites added), %d fingers, %d breaks, %d single-cut contacts, %d single gate contacts and vias, %d solver calls, rlimit %d, solver %.1f s" \
     $cell [expr {[dict get $layout width] / 200.0}] [expr {[dict get $layout compacted] / 200.0}] \
     [expr {[llength $sites] ? [tcl::mathop::+ {*}$sites] : 0}] [llength [dict get $layout fingers]] \
-    [dict get $layout breaks] [llength [dict get $layout single]] $calls $rlimit $seconds]
+    [dict get $layout breaks] [llength [dict get $layout single]] [llength [dict get $layout singles]] \
+    $calls $rlimit $seconds]
 exit 0

@@ -109,9 +109,11 @@ dict set ::template extensions {
 dict set ::template least_finger 0.42
 
 # Routing is solved exactly by z3 with one thread and a fixed seed. rlimit
-# is z3's resource count for one call, calls the number of calls for one
-# cell over every placement tried, and sites the most sites that the width
-# search adds. The tight placement is tried with every contact site
+# is z3's full resource count for one call, which make prove uses;
+# search_rlimit is the count of each growing call of the width search, and
+# a call that ends unknown there moves the search on without a claim.
+# calls is the number of calls for one cell over every placement tried,
+# and sites the most sites that the width search adds. The tight placement is tried with every contact site
 # (narrow_contacts), first compacted and then growing, for at most
 # tight_calls growing calls and only where it has at most tight_columns
 # columns: in probe runs at 36306f0 and in make cells and make cases at
@@ -127,6 +129,7 @@ dict set ::template least_finger 0.42
 # at most narrow_calls calls; these calls have the smaller narrow_rlimit.
 dict set ::template routing {
     rlimit           600000000
+    search_rlimit    60000000
     narrow_rlimit    30000000
     narrow_calls     6
     tight_calls      10
@@ -298,13 +301,15 @@ apply {{} {
     # lies beside them, licon.5c asks 0.06 um along W (0.64 um). Every
     # diffusion contact of the row has 0.06 um or more beside its cuts: a
     # row end keeps diff_licon_end and a shared contact runs under its gates.
+    # A gate contact and a via take two cuts too, and one only where every
+    # form of the second cut breaks a rule against a fixed shape of the
+    # placement or the cell edge (loom::routing::forms).
     set pair [expr {2 * $licon + [apply $gap {licon licon}]}]
     dict set template cut_rule [dict create \
         beside_wide       [dict get $template enclosures diff_licon_end] \
         two_cuts_wide     [apply $r [expr {2 * [dict get $template enclosures diff_licon] + $pair}]] \
         two_cuts_narrow   [apply $r [expr {2 * [dict get $template enclosures diff_licon_end] + $pair}]] \
-        gate_cuts         1 \
-        gate_reason       "poly.2 at one-site pitch" \
+        gate_cuts         2 \
         mcon_cuts         2 \
         via_cuts          2 \
     ]

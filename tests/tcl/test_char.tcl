@@ -153,6 +153,11 @@ test char-limit-1 {the count of transients for one pin stops the run just past i
     list $code $message $passed
 } -result {1 {char: deck.sp: the count of 27 transients for one pin is reached} {{{A1 0 S 0}} 28}}
 
+test char-limit-2 {the library passes at its count of 3,000 transients and fails just past it} -body {
+    set limit [dict get $::char limits library]
+    list $limit [char::library_over 3000 $limit] [char::library_over 3001 $limit]
+} -result {3000 {} {char: the library's 3001 transients pass its limit of 3000}}
+
 test char-pin-1 {a missing extracted netlist fails the pin} -body {
     set saved $::char
     dict set ::char cells nosuch {drive 1 functions {X "A"}}

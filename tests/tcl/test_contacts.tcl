@@ -233,6 +233,63 @@ test contacts-sites-1 {narrow devices get sites above and below the kit's height
     list [expr {$low > 0}] [expr {$high > 0}] $unnotched $nearEdge
 } -result {1 1 0 0}
 
+# Two columns at 0.45 um pitch with fingers of the given widths. With
+# least fingers the band is tall enough for two licons along the gate; at
+# the finger limits the kit's height leaves no room above or below it, and
+# the neighbouring gate and the cell edge close both sides.
+proc sized_columns {nw pw} {
+    set columns [list [dict create n [dict create dev n1 left Y right VGND gate A] \
+                                   p [dict create dev p1 left Y right VPWR gate A]] \
+                      [dict create n [dict create dev n2 left VGND right Z gate B] \
+                                   p [dict create dev p2 left VPWR right Z gate B]]]
+    set usage [dict create VGND 3 VPWR 3 Y 2 Z 2 A 1 B 1]
+    set joins [loom::sharing::joins $columns $usage {Y Z}]
+    set placed [loom::placement::place $::template $columns $joins \
+        [dict create n1 $nw p1 $pw n2 $nw p2 $pw] {VPWR VGND} tight]
+    loom::route_setup $::template $placed [dict create Y output Z output A input B input] \
+        [dict get $placed width]
+    loom::routing::items
+    return $placed
+}
+
+# Items of a kind on the first column whose first licon stands at the
+# kit's height, centred on the gate or anywhere
+proc kit_height_items {kind placed {where centred}} {
+    upvar #0 loom::routing::state state
+    set x [lindex [dict get $placed xs] 0]
+    set found {}
+    foreach id [items_of $kind] {
+        if {[lindex $state(item,$id) 1] ne "p,0"} continue
+        foreach shape [lindex $state(item,$id) 3] {
+            lassign $shape layer rect
+            if {$layer ne "polycont"} continue
+            lassign $rect x0 y0 x1 y1
+            if {$y0 + $y1 == 464 && ($where eq "any" || $x0 + $x1 == 2 * $x)} {lappend found $id}
+        }
+    }
+    return [lsort -unique $found]
+}
+
+test contacts-two-1 {a gate contact with room for a second licon along the gate gets two, never one} -body {
+    upvar #0 loom::routing::state state
+    set placed [sized_columns 84 84]
+    set pairs [kit_height_items pcon $placed]
+    set licons [lmap id $pairs {llength [lsearch -all -index 0 [lindex $state(item,$id) 3] polycont]}]
+    list [expr {[llength $pairs] > 0}] [lsort -unique $licons] [llength [kit_height_items pcon1 $placed]]
+} -result {1 2 0}
+
+# On the gate the left form still fits inside the edge's keep; jogged
+# 0.08 um towards the cell edge it does not
+test contacts-two-2 {at the finger limits one licon stands only where a fixed shape closes each form} -body {
+    upvar #0 loom::routing::state state
+    set placed [sized_columns 126 197]
+    set singles [kit_height_items pcon1 $placed any]
+    set first [lindex $state(forms,[lindex $singles 0]) 1]
+    set forms [lindex $state(forms,[lindex $singles 0]) 3]
+    list [llength [kit_height_items pcon1 $placed]] [expr {[lindex [dict get $placed xs] 0] - $first}] \
+        [lmap form $forms {lindex $form 2}]
+} -result {0 16 {{poly gate poly.2} {poly edge poly.2} {licon diffusion licon.14} {licon diffusion licon.14}}}
+
 # A pad fixed after the bars were offered, 0.175 um below a bar of another
 # port, rules that bar out; 0.18 um below it does not
 proc bar_ruled_out {gapUnits} {

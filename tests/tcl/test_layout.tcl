@@ -280,16 +280,18 @@ test placement-grid-1 {every column lies on the 0.005 um grid} -body {
 # the work tree, so that an interrupted run leaves nothing to commit
 set ::run [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] loom-run-[pid]]
 
-# A cell whose rlimits are too small ends its lone tight call unknown,
-# which leaves that placement, and then its first growing call unknown,
-# which fails the cell with the limit and the count that the call reached
-test routing-rlimit-1 {a cell with too small an rlimit fails with the count in its message} -body {
-    set small [dict replace $::template routing [dict merge [dict get $::template routing] {rlimit 1000 narrow_rlimit 1000 sites 1}]]
+# A cell whose rlimits are too small ends every call unknown. Each one moves
+# the search on, as an unsat call would, until the sites run out, and no
+# line calls a placement unsat
+test routing-rlimit-1 {calls that end unknown at a small rlimit move the search on and say unknown} -body {
+    set small [dict replace $::template routing [dict merge [dict get $::template routing] \
+        {search_rlimit 1000 narrow_rlimit 1000 sites 1}]]
     set stopped [catch {loom::synthesise $small [file join $root tests cases routing case_inv.spice] $::run} message]
-    list $stopped [regexp {^routing: the solver ended unknown at its rlimit of 1000 \(count (\d+)\) at width 1.38 um, so the cell fails} $message -> count] \
-        [expr {$count >= 1000}] [string match "*(tight, compacted, contact ladder): unknown at the rlimit of 1000; 1 calls*" $message] \
-        [string match "*(reserved, compacted, contacts on pads): unknown at the rlimit of 1000; 1 calls*" $message]
-} -result {1 1 1 1 1}
+    list $stopped [string match "routing: no routing within 1 added sites*" $message] \
+        [regexp -all {: unknown at the rlimit of 1000; 1 calls} $message] [regexp -all {unsat} $message] \
+        [string match "*(tight, compacted, contact ladder): unknown at the rlimit of 1000; 1 calls*" $message] \
+        [string match "*(reserved, sites 0 1, contacts on pads): unknown at the rlimit of 1000; 1 calls*" $message]
+} -result {1 1 4 0 1 1}
 
 test routing-buffer-1 {a buffer routes at its placed width with pins on the grid} -body {
     set layout [loom::synthesise $::template [file join $root tests cases netlists layout_buffer.spice] $::run]
@@ -422,6 +424,45 @@ test routing-mcon-3 {two vias of one net on neighbouring tracks at one x are exc
     excluded [via_item h 200 170] [via_item h 200 238]
 } -result 1
 
+# A node at x = 2.00 um on the lowest track (y = 0.51 um), with the VGND
+# rail's met1 below it and straps of net S to its left, right and above.
+# A second mcon 0.37 um away on either side or above reaches li1 0.175 um
+# from a strap with the gaps given, and one below meets the rail's met1.
+# With every form closed the node offers a single mcon to P and Q.
+proc single_mcon {left right top {fixed 1}} {
+    upvar #0 loom::routing::state state
+    loom::routing::grid $::template 2760 {400} {0.51}
+    loom::routing::fix metal1 {0 -48 2760 48} VGND rail
+    set straps [list [list 200 60 [expr {309 - $left}] 200] [list [expr {491 + $right}] 60 600 200] \
+        [list 360 [expr {193 + $top}] 440 300]]
+    if {$fixed} {
+        foreach strap $straps {loom::routing::fix locali $strap S}
+    }
+    set terminals [dict create P {{40 150 74 190} {2660 150 2694 190}} \
+        Q [concat {{40 400 74 440} {2660 400 2694 440}} [expr {$fixed ? {} : $straps}]]]
+    loom::routing::problem $terminals {}
+    set iy [lsearch $state(ys) 102]
+    for {set id 1} {$id <= $state(items)} {incr id} {
+        lassign $state(item,$id) kind a
+        if {$kind ne "via1" || $a ne "l,0,$iy"} continue
+        if {![info exists state(forms,$id,P)]} {return [list $state(owners,$id) {}]}
+        return [list $state(owners,$id) [lmap form [lindex $state(forms,$id,P) 3] {lindex $form 2}]]
+    }
+    return none
+}
+
+test routing-single-1 {a single mcon is offered where fixed straps and the rail close every form} -body {
+    single_mcon 35 35 35
+} -result {{P Q} {{li1 strap li.3} {li1 strap li.3} {li1 strap li.3} {met1 rail m1.2}}}
+
+test routing-single-2 {a strap 0.005 um past li.3 plus its margin leaves a form open, across or along the track} -body {
+    list [single_mcon 36 35 35] [single_mcon 35 36 35] [single_mcon 35 35 36]
+} -result {none none none}
+
+test routing-single-3 {shapes of another net that the router places never justify a single mcon} -body {
+    single_mcon 35 35 35 0
+} -result none
+
 # The answer of the solver
 test routing-answer-1 {a garbled answer fails} -body {
     list [catch {loom::routing::read_answer "sta\n(:rlimit-count 10)" 100} message] $message
@@ -517,9 +558,11 @@ test search-proof-1 {a placement too narrow for two crossing nets is unsat as a 
         [string match "*proved*" $message]
 } -result {1 0}
 
-test search-proof-2 {the same placement is a proved width once every wider placement is wider} -body {
-    string match "*width 0.92 um (compacted, contacts on pads): unsat, width proved unroutable*" [crossing_search 0]
-} -result 1
+test search-proof-2 {the search claims no width, even where its placement is the only one of that width} -body {
+    set message [crossing_search 0]
+    list [string match "*width 0.92 um (compacted, contacts on pads): unsat, this placement only;*" $message] \
+        [string match "*proved*" $message]
+} -result {1 0}
 
 # Two placers of the crossing nets: the first one alone and growing with
 # every contact site, tight_calls times, then the last one growing with
@@ -551,18 +594,18 @@ test search-tight-3 {a placement of more than tight_columns columns does not gro
     list $two $one
 } -result {{2 4 1} {0 4 1}}
 
-# A growing tight call that ends unknown leaves the tight placer, where
-# one of the last placer fails the cell
-test search-tight-2 {an unknown tight growth goes on to the last placer} -body {
+# Growing calls that end unknown at the search rlimit go on growing, the
+# tight placer for its tight_calls count and the last placer until its
+# sites run out
+test search-tight-2 {an unknown growing call moves the search on and is never called unsat} -body {
     set small [dict replace $::template routing \
-        [dict merge [dict get $::template routing] {sites 3 tight_calls 4 rlimit 1000}]]
+        [dict merge [dict get $::template routing] {sites 3 tight_calls 4 search_rlimit 1000 narrow_rlimit 1000}]]
     set placer [list crossing_placer 0]
     catch {loom::search $small [list $placer $placer] {VGND ground VPWR power} $::run crossing} message
     list [regexp -all {contact ladder\): unknown at the rlimit of 1000} $message] \
-        [string match "*(compacted, contact ladder): unsat*" $message] \
-        [string match "routing: the solver ended unknown at its rlimit of 1000 *at width 0.92 um*" $message] \
-        [string match "*(compacted, contacts on pads): unknown at the rlimit of 1000;*" $message]
-} -result {1 1 1 1}
+        [regexp -all {contacts on pads\): unknown at the rlimit of 1000} $message] \
+        [regexp -all {unsat} $message] [string match "routing: no routing within 3 added sites*" $message]
+} -result {4 4 0 1}
 
 # The next width after compaction: the crossing placer is 0.92 um
 # compacted and 1.38 um with one site at either edge or at its junction,
