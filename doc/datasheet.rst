@@ -135,7 +135,10 @@ entries of template/sky130_hd.tcl.
      - Meaning
    * - rlimit
      - 600,000,000
-     - z3's resource count for one call
+     - z3's full resource count for one call, used by ``make prove``
+   * - search rlimit
+     - 60,000,000
+     - z3's resource count for a growing call of the width search
    * - narrow rlimit
      - 30,000,000
      - z3's resource count for a call on the tight placement or on a
@@ -202,6 +205,22 @@ the band at any height of the ladder, so that one contact serves both. Poly
 in the band carries gate nets only and never crosses another column. li1
 runs over the diffusions wherever the straps leave room, and every strap
 spans only its cuts, except that a supply strap runs into its rail.
+
+A gate contact takes two licons wherever a second one fits beside the
+first, 0.35 um from it along the gate or across it, with its poly pad, li1
+pad, npc and notch drawn over both. A site offers a single licon only where
+every form of the second one, at +x, -x, +y and -y, breaks a rule of the
+table below against a fixed shape of the placement (diffusion, a strap, a
+gate or a fixed pad) or the cell edge. A form is judged with the least
+enclosures that any two-licon contact there must have: poly by licon.8's
+0.05 um on every side, li1 over the cuts alone, npc by its 0.10 um and a
+psdm notch by licon.9 where the pair reaches the psdm edge. Shapes that the
+router places never close a form. A pad that the reserving compaction
+keeps room for takes two licons the same way, judged against the placement
+and every other pad, and the first pair that fits is drawn. ``make cells``
+prints every single licon with the blocker and rule that close each form,
+and writes them to build/cuts/NAME.cuts, against which the cut check holds
+the drawn cell.
 
 A contact above the kit's height gets a psdm notch that reaches licon.9
 plus its margin past the licon on three sides (0.41 um wide). npc encloses
@@ -303,8 +322,14 @@ neighbouring nodes, a met1 step along a track, a via at a track node, a
 gate contact site from its gate's poly node to the li1 node inside its pad,
 or a poly join between two gates' poly nodes. Where the contacts are fixed
 on the pads, each pad's li1 is a fixed shape and its gate's terminal, and
-no sites or joins are offered. Every via carries the cut
-rule's two mcons, side by side along its track or stacked across it. A gate
+no sites or joins are offered. A via carries two mcons 0.37 um apart,
+side by side along its track or stacked across it. A single mcon, with the
+met1 of the kit's L1M1_PR via (0.29 by 0.23 um), is offered to a net at a
+track node only where every form of the second mcon, 0.37 um away at +x,
+-x, +y and -y, breaks ct.2 against a rail's mcon, m1.2 against a rail or
+the cell edge, or li.3 against a strap, a pad, a rail or the edge, judged
+with met1 by m1.4's 0.03 um round both cuts and li1 over the cuts. A fixed
+shape of the net itself never closes a form. A gate
 net's terminals are the poly nodes of its gates, and its other terminals
 are li1 straps. An item that comes within a spacing of another net's fixed
 shape (straps, rails and their mcons) is closed to that net. The problem
@@ -366,11 +391,11 @@ at 11.50 um, where the unspread placement routes (probe runs on this
 machine, not kept in the repository).
 
 The tight compacted placement is tried first, with every contact site of
-section 4.1. Where it is unsat and has at most six columns (the template's
-tight_columns), the tight placement grows with every site offered, for at
-most ten calls (tight_calls). Where it has not routed by then, or a call
-ends unknown at the rlimit, widths are tried in increasing order from the
-reserving compacted placement. The column limit came after the runs of
+section 4.1. Where it is not routed and has at most six columns (the
+template's tight_columns), the tight placement grows with every site
+offered, for at most ten calls (tight_calls). Where it has not routed by
+then, widths are tried in increasing order from the reserving compacted
+placement. The column limit came after the runs of
 ca12106 that sections 4.4 to 4.6 give, in which the cells of nine to
 fourteen columns spent their ten tight calls without a routing. Each wider
 placement adds one site at the position with the highest demand per site
@@ -402,12 +427,12 @@ Once a placement routes, each of its added sites is taken away in turn,
 lowest demand per site first, and the narrower placement is kept where it
 routes (a reserving one with contacts on its pads or, failing that, with
 every site), until no site can go or six such calls are spent. These
-calls and the lone tight one have the smaller rlimit of 30 million, and
-one that ends unknown leaves its placement as it is. A growing reserving
-call that ends unknown fails the cell. The compacted width is reported
-proved unroutable when its placement is unsat and every placement with one
-site more at a junction is wider. Any other unsat answer decides its single
-placement on its grid only. ``make cells`` and ``make cases`` print a line
+calls and the lone tight one have the smaller rlimit of 30 million. Every
+growing call has the search rlimit of 60 million, and one that ends
+unknown there is reported as unknown and adds the next site, as an unsat
+one does. An unsat answer decides its single placement on its grid only,
+and the search claims no width: only ``make prove`` does, at the full
+rlimit. ``make cells`` and ``make cases`` print a line
 for every placement tried, with its width, the compaction, the sites added
 by position, the contacts offered, the outcome, the calls, the variables
 and clauses of the problem, the rlimit count and the solver's seconds.

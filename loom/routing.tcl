@@ -81,6 +81,7 @@ proc loom::routing::grid {template width xs {heights {}}} {
     set state(pads) {}
     set state(padShapes) {}
     set state(padSingles) {}
+    set state(free) {}
     foreach layer {poly ndiff pdiff nmos pmoshvt ndiffc pdiffc padpoly padcont} {set state(solid,$layer) {}}
     dict for {key value} [dict get $template contact_rules] {
         set state(rule,$key) [du $value]
@@ -649,9 +650,11 @@ proc loom::routing::poly_clear {rect net} {
 # licon.9, its psdm notch.
 proc loom::routing::contact_items {} {
     variable state
-    # contacts fixed on the pads need no sites, and joins would leave their
-    # pads floating
-    if {$state(contacts) eq "pads"} return
+    # Contacts fixed on the pads need no sites, and joins would leave their
+    # pads floating. A column whose pad would need a second licon is left
+    # free and offered the sites at the kit's height.
+    set free [expr {$state(contacts) eq "pads" ? $state(free) : ""}]
+    if {$state(contacts) eq "pads" && $free eq ""} return
     set template $state(template)
     set reach [tval $template gate_contacts stub_reach]
     set jog [tval $template gate_contacts jog]
@@ -668,6 +671,10 @@ proc loom::routing::contact_items {} {
     set pitch [expr {[tval $template widths licon] + $state(rule,licon_space)}]
     set column 0
     foreach gate $state(gates) {
+        if {$free ne "" && $column ni $free} {
+            incr column
+            continue
+        }
         set x [dict get $gate x]
         set net [dict get $gate net]
         set pairs [dict create]
@@ -686,7 +693,7 @@ proc loom::routing::contact_items {} {
                     }
                     set steps [expr {$kind eq "v" ? [list 0 $pitch 0 -$pitch] : [list $pitch 0 -$pitch 0]}]
                     foreach {dx dy} $steps {
-                        set pair [pair_site $gate $licon $dx $dy]
+                        set pair [lindex [pair_site $gate $licon $dx $dy] 0]
                         if {$pair eq ""} continue
                         lassign $pair shapes licons li
                         set key [list [lsort $licons] $ix $iy]
@@ -714,6 +721,7 @@ proc loom::routing::contact_items {} {
         set net [dict get $a net]
         if {[dict get $b net] ne $net} continue
         if {[dict get $b x] - [dict get $a x] > $joinLength} continue
+        if {$free ne "" && ($column ni $free || $column + 1 ni $free)} continue
         foreach yc $heights {
             set y0 [expr {$yc - $joinHalf}]
             set y1 [expr {$yc + $joinHalf}]
@@ -755,13 +763,15 @@ proc loom::routing::site_parts {gate q yc liPad} {
 }
 
 # The shapes of a gate contact with the given licons and li1 pad, and its
-# licons, poly, npc and notch apart. The poly pad takes licon.8's
-# enclosure across the gate and licon.8a's along it and reaches the gate.
-proc loom::routing::contact_parts {gate licons li} {
+# licons, poly, npc and notch apart. The poly pad takes licon.8a's end
+# enclosure along the gate (polyEnd y) or across it (x), licon.8's on the
+# other sides, and reaches the gate.
+proc loom::routing::contact_parts {gate licons li {polyEnd y}} {
     variable state
     set template $state(template)
     set padX [tval $template enclosures poly_licon]
     set padY [tval $template enclosures poly_licon_end]
+    if {$polyEnd eq "x"} {lassign [list $padX $padY] padY padX}
     lassign [lmap y [dict get $template edge npc] {du $y}] strip0 strip1
     set psdmEdge [tval $template rows psdm_edge]
     lassign [dict get $gate poly] g0 - g1
@@ -830,23 +840,33 @@ proc loom::routing::site_clear {licon poly npc notch net} {
 }
 
 # A gate contact of two licons, the given one and its neighbour at the
-# licon pitch in direction dx dy, with its li1 pad along the pair, as
-# {shapes licons}, or "" where a fixed rule rules it out.
+# licon pitch in direction dx dy, as a list of its forms that no fixed rule
+# rules out, each {shapes licons li}. li.5's and licon.8a's end
+# enclosures may stand on either of two adjacent sides, so the li1 pad
+# takes its ends along the pair or beside it, and the poly pad along the
+# gate or across it, in that order of preference.
 proc loom::routing::pair_site {gate licon dx dy} {
     variable state
     set template $state(template)
     set second [shifted $licon $dx $dy]
-    set both [bound $licon $second]
-    lassign $both c0 d0 c1 d1
+    lassign [bound $licon $second] c0 d0 c1 d1
     set end [tval $template enclosures li_licon_end]
-    if {$dx == 0} {
-        set li [list $c0 [expr {$d0 - $end}] $c1 [expr {$d1 + $end}]]
-    } else {
-        set li [list [expr {$c0 - $end}] $d0 [expr {$c1 + $end}] $d1]
+    set lengthwise [expr {$dx == 0 ? "y" : "x"}]
+    set result {}
+    foreach polyEnd {y x} {
+        foreach liEnd [list $lengthwise [expr {$lengthwise eq "y" ? "x" : "y"}]] {
+            if {$liEnd eq "y"} {
+                set li [list $c0 [expr {$d0 - $end}] $c1 [expr {$d1 + $end}]]
+            } else {
+                set li [list [expr {$c0 - $end}] $d0 [expr {$c1 + $end}] $d1]
+            }
+            lassign [contact_parts $gate [list $licon $second] $li $polyEnd] shapes licons poly npc notch
+            if {[site_clear $licons $poly $npc $notch [dict get $gate net]]} {
+                lappend result [list $shapes $licons $li]
+            }
+        }
     }
-    lassign [contact_parts $gate [list $licon $second] $li] shapes licons poly npc notch
-    if {![site_clear $licons $poly $npc $notch [dict get $gate net]]} {return ""}
-    return [list $shapes $licons $li]
+    return $result
 }
 
 # The x-span of an item's shapes.
@@ -1647,37 +1667,16 @@ proc loom::routing::pads_fixed {saved base choices skip} {
     bin_fixed
 }
 
-# Whether a pad's npc and psdm notch keep npc.2 and psd.2 from those of the
-# other pads, or merge with a notch, with an npc fill that clears the gates
-# and diffusion licons.
-proc loom::routing::pads_apart {shapes choices skip} {
-    variable state
-    set index 0
-    foreach choice $choices {
-        if {$index != $skip} {
-            foreach shape $shapes {
-                lassign $shape layer rect
-                if {$layer ni {npc notch}} continue
-                foreach other $choice {
-                    lassign $other otherLayer otherRect
-                    if {$otherLayer ne $layer} continue
-                    set distance [gap $rect $otherRect]
-                    if {$distance <= 0 || $distance >= $state(space,$layer)} continue
-                    if {$layer eq "notch" || ![npc_fill_clear $rect $otherRect]} {return 0}
-                }
-            }
-        }
-        incr index
-    }
-    return 1
-}
-
 # Gate contacts fixed on the pads that the reserving compaction kept room
 # for, at the kit's height, as that compaction placed them: each pad's li1
 # becomes a fixed shape and its gate's terminal, in place of the gate's
-# poly node, and its poly and licon are drawn with the routing. Called
-# before the pin bars are offered, so that the bars keep clear of the
-# pads. Returns the terminals.
+# poly node, and its poly and licon are drawn with the routing. A pad keeps
+# its one licon only where the placement's fixed shapes, the other pads or
+# the cell edge close every form of the second. Where one does not, the
+# column is left free and the router chooses its contact among every site,
+# and the pads that it closed are judged again. Called before the pin bars
+# are offered, so that the bars keep clear of the pads. Returns the
+# terminals.
 proc loom::routing::fix_pads {terminals} {
     variable state
     set state(contacts) pads
@@ -1689,73 +1688,61 @@ proc loom::routing::fix_pads {terminals} {
     set yc [expr {([du $a] + [du $b]) / 2}]
     set liX $state(half,locali)
     set liY [expr {[tval $template widths licon] / 2 + [tval $template enclosures li_licon_end]}]
-    set pitch [expr {[tval $template widths licon] + $state(rule,licon_space)}]
     set half [expr {[tval $template widths licon] / 2}]
-    set state(padReason) ""
 
-    # Every pad starts as one licon. Each is then decided against the
-    # placement and every other pad as it stands: it keeps one licon where
-    # their fixed shapes or the edge close every form of the second, and
-    # otherwise takes the first pair that fits.
     set choices {}
-    set singles {}
     foreach gate $state(gates) q $state(pads) {
         lappend choices [site_shapes $gate $q $yc [list -$liX [expr {$yc - $liY}] $liX [expr {$yc + $liY}]]]
-        lappend singles ""
     }
+    set singles [lrepeat [llength $choices] ""]
     set saved [array get state hard,*]
     set base [list $state(fixed) $state(fixedKinds)]
-    set index 0
-    foreach gate $state(gates) q $state(pads) {
-        set net [dict get $gate net]
-        set licon [list [expr {$q - $half}] [expr {$yc - $half}] [expr {$q + $half}] [expr {$yc + $half}]]
-        pads_fixed $saved $base $choices $index
-        set forms [forms licon $licon $net]
-        set open [lmap form $forms {expr {[lindex $form 2] eq "" ? [lrange $form 0 1] : [continue]}}]
-        if {$open eq ""} {
-            lset singles $index [single_record $net licon $q $yc $forms]
-        } else {
-            set chosen ""
-            foreach step $open {
-                set pair [pair_site $gate $licon {*}$step]
-                if {$pair eq ""} continue
-                if {[lsearch -not -exact [blockers [list [list locali [lindex $pair 2]]]] $net] >= 0} continue
-                if {![pads_apart [lindex $pair 0] $choices $index]} continue
-                set chosen [lindex $pair 0]
-                break
-            }
-            if {$chosen eq ""} {
-                if {$state(padReason) eq ""} {
-                    set state(padReason) [format "the pad at x = %.3f um has room for a second licon, where no pair fits" \
-                        [expr {$q / 200.0}]]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set index 0
+        foreach gate $state(gates) q $state(pads) {
+            if {[lindex $choices $index] ne ""} {
+                set net [dict get $gate net]
+                set licon [list [expr {$q - $half}] [expr {$yc - $half}] [expr {$q + $half}] [expr {$yc + $half}]]
+                pads_fixed $saved $base $choices $index
+                set forms [closed_forms licon $licon $net]
+                if {$forms eq ""} {
+                    lset choices $index ""
+                    lset singles $index ""
+                    set changed 1
+                } else {
+                    lset singles $index [single_record $net licon $q $yc $forms]
                 }
-            } else {
-                lset choices $index $chosen
             }
+            incr index
         }
-        incr index
     }
     pads_fixed $saved $base $choices -1
 
     set byColumn [dict create]
     set shapes {}
+    set index 0
     foreach gate $state(gates) choice $choices single $singles {
         set net [dict get $gate net]
+        if {$choice eq ""} {lappend state(free) $index}
         foreach shape $choice {
             lassign $shape layer rect
             if {$layer eq "locali"} {
-                dict set byColumn [dict size $byColumn] $rect
+                dict set byColumn $index $rect
             } else {
                 lappend shapes [list $layer $rect $net {}]
             }
         }
         if {$single ne ""} {lappend state(padSingles) $single}
+        incr index
     }
     set state(padShapes) $shapes
     set result [dict create]
     dict for {net rects} $terminals {
         dict set result $net [lmap rect $rects {
-            expr {[llength $rect] == 5 ? [dict get $byColumn [lindex $rect 4]] : $rect}
+            expr {[llength $rect] == 5 && [dict exists $byColumn [lindex $rect 4]]
+                ? [dict get $byColumn [lindex $rect 4]] : $rect}
         }]
     }
     return $result
@@ -1773,7 +1760,6 @@ proc loom::routing::route {terminals bars folder name limits callsLeft} {
         error "routing: contacts [dict get $limits contacts] asked of a grid set up for $state(contacts)"
     }
     set reason [problem $terminals $bars]
-    if {[info exists state(padReason)] && $state(padReason) ne ""} {set reason $state(padReason)}
     if {$reason ne ""} {
         return [dict create outcome unsat reason $reason answers {} shapes {} pins {}]
     }
