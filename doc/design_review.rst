@@ -297,9 +297,10 @@ listed in the table below.
        rail close every form), routing-single-2 (a strap 0.005 um past
        li.3 plus its margin leaves the form open, across and along the
        track), routing-single-3 (another net's shapes that the router
-       places never justify one), contacts-two-1 and contacts-two-2 (a
-       gate contact with room for a second licon gets two, and one only
-       where each form is closed). Every single cut of a cell is printed
+       places never justify one), contacts-two-1 and contacts-two-3 (a
+       gate contact with room for a second licon along or across the gate
+       gets two) and contacts-two-2 (one licon only where each form is
+       closed). Every single cut of a cell is printed
        with its blockers by ``make cells`` and written to build/cuts for
        the cut check.
    * - J2

@@ -415,11 +415,15 @@ proc loom::trial_line {trial} {
     set seconds 0.0
     set vars 0
     set clauses 0
+    set steps [dict create build 0.0 write 0.0 solve 0.0 read 0.0]
     foreach answer $calls {
         incr rlimit [dict get $answer rlimit]
         set seconds [expr {$seconds + [dict get $answer seconds]}]
         set vars [dict get $answer vars]
         set clauses [dict get $answer clauses]
+        dict for {step spent} $steps {
+            dict set steps $step [expr {$spent + [dict get $answer $step]}]
+        }
     }
     set outcome [dict get $trial outcome]
     if {$outcome eq "unknown"} {
@@ -435,9 +439,9 @@ proc loom::trial_line {trial} {
     if {[dict exists $trial contacts]} {
         append where [expr {[dict get $trial contacts] eq "pads" ? ", contacts on pads" : ", contact ladder"}]
     }
-    return [format "route: width %.2f um (%s): %s; %d calls, %d vars, %d clauses, rlimit %d, %.1f s" \
+    return [format "route: width %.2f um (%s): %s; %d calls, %d vars, %d clauses, rlimit %d, %.1f s; build %.1f s, write %.1f s, solve %.1f s, read %.1f s" \
         [expr {[dict get $trial width] / 200.0}] $where $outcome [llength $calls] $vars $clauses \
-        $rlimit $seconds]
+        $rlimit $seconds {*}[dict values $steps]]
 }
 
 # One line for a single-cut gate contact or via, naming the shape or edge

@@ -1384,48 +1384,183 @@ proc loom::routing::connect {net rects} {
 # Solver
 # ----------------------------------------------------------------------------
 
-# Writes the problem as SMT-LIB into the run folder and asks z3 with one
-# thread, a fixed seed and a resource limit. Returns a dict with the
-# outcome (sat, unsat or unknown at the limit), the true variables, the
-# rlimit used and the seconds. A missing z3, a crash or an answer that
-# cannot be read stop with an error that names it.
-proc loom::routing::solve {folder name limits} {
+# One z3 process serves one placement. It is started with one thread, a
+# fixed seed and the call's resource limit, and every declaration and
+# clause is sent to it once. z3 holds the limit to each call and counts
+# rlimit-count from its start, so the count of a call is the difference
+# from the count at the end of the call before.
+proc loom::routing::start {limits} {
     variable state
+    variable started
     set z3 [auto_execok z3]
     if {$z3 eq ""} {error "routing: z3 is not installed (Debian's package z3)"}
-    file mkdir $folder
-    set path [file join $folder $name.smt2]
-    set channel [open $path w]
-    for {set v 1} {$v <= $state(vars)} {incr v} {
-        puts $channel "(declare-const v$v Bool)"
+    set rlimit [dict get $limits rlimit]
+    set seed [dict get $limits seed]
+    set channel [open |[list {*}$z3 -in rlimit=$rlimit smt.random_seed=$seed sat.random_seed=$seed \
+        smt.threads=1 sat.threads=1 2>@1] r+]
+    fconfigure $channel -buffering full -buffersize 1048576 -translation lf
+    incr started
+    array set state [list solver $channel solver,pid [pid $channel] solver,rlimit $rlimit \
+        solver,vars 0 solver,clauses 0 solver,count 0 solver,busy 0 solver,text {}]
+}
+
+# Ends the process of the placement. One that is still working on a call
+# is killed, because it would not read the exit before its answer.
+proc loom::routing::finish {} {
+    variable state
+    if {![info exists state(solver)]} return
+    set channel $state(solver)
+    if {$state(solver,busy)} {
+        catch {exec kill -KILL {*}[pid $channel]}
+    } else {
+        catch {puts $channel "(exit)"; flush $channel}
     }
-    foreach literals $state(clauses) {
+    catch {close $channel}
+    array unset state solver*
+}
+
+# Sends text followed by an echo of the end mark. The block sent before
+# must have been answered by its end mark alone, and it is waited for
+# only here, so that z3 reads one block while the next one is formatted
+# and never more than one block of its output waits in the pipe.
+proc loom::routing::post {name text {keep 1}} {
+    variable state
+    quiet $name
+    set text [string trimright $text \n]
+    if {[catch {
+        puts $state(solver) $text
+        puts $state(solver) {(echo "loom:end")}
+        flush $state(solver)
+    } message]} {
+        lost $name "closed the pipe ($message)"
+    }
+    set state(solver,busy) 1
+    if {$keep} {lappend state(solver,text) $text\n}
+}
+
+proc loom::routing::quiet {name} {
+    variable state
+    set lines [settle $name]
+    if {$lines ne ""} {
+        error "routing: z3 (process $state(solver,pid)) answered call $name with: [join $lines \n]"
+    }
+}
+
+# Lines that z3 printed up to the end mark of the last block sent.
+proc loom::routing::settle {name} {
+    variable state
+    if {!$state(solver,busy)} {return {}}
+    set lines {}
+    while 1 {
+        if {[gets $state(solver) line] < 0} {
+            lost $name "ended"
+        }
+        if {$line eq "loom:end"} break
+        if {[string match "(error*" $line]} {
+            error "routing: z3 (process $state(solver,pid)) reported an error in call $name: $line"
+        }
+        lappend lines $line
+    }
+    set state(solver,busy) 0
+    return $lines
+}
+
+proc loom::routing::lost {name what} {
+    variable state
+    set process $state(solver,pid)
+    if {![catch {close $state(solver)} status]} {set status "exit status 0"}
+    array unset state solver*
+    error "routing: z3 (process $process) $what during call $name: $status"
+}
+
+# Declarations and clauses that the process has not been sent yet, in
+# blocks of 1000 lines, and any further assertion.
+proc loom::routing::send_problem {name assertion} {
+    variable state
+    set text ""
+    set lines 0
+    for {set v [expr {$state(solver,vars) + 1}]} {$v <= $state(vars)} {incr v} {
+        append text "(declare-const v$v Bool)\n"
+        if {[incr lines] == 1000} {
+            post $name $text
+            set text ""
+            set lines 0
+        }
+    }
+    set state(solver,vars) $state(vars)
+    foreach literals [lrange $state(clauses) $state(solver,clauses) end] {
         set terms [lmap literal $literals {
             expr {$literal > 0 ? "v$literal" : "(not v[expr {-$literal}])"}
         }]
         if {[llength $terms] == 1} {
-            puts $channel "(assert [lindex $terms 0])"
+            append text "(assert [lindex $terms 0])\n"
         } else {
-            puts $channel "(assert (or [join $terms]))"
+            append text "(assert (or [join $terms]))\n"
+        }
+        if {[incr lines] == 1000} {
+            post $name $text
+            set text ""
+            set lines 0
         }
     }
-    puts $channel "(check-sat)\n(get-model)"
-    close $channel
+    set state(solver,clauses) [llength $state(clauses)]
+    if {$assertion ne ""} {append text $assertion\n}
+    if {$text ne ""} {post $name $text}
+    quiet $name
+}
 
+# Sends what the process lacks of the problem, with an extra assertion
+# where one is given, and asks z3 for an answer within the rlimit of
+# limits. Returns a dict with the outcome (sat, unsat or unknown at the
+# limit), the true variables, the rlimit of this call, the count of the
+# process after it and the seconds of writing and solving. A missing z3,
+# a process that ends or reports an error, or an answer that cannot be
+# read stop with an error that names it. The problem of an unknown answer
+# is written to the run folder.
+proc loom::routing::solve {folder name limits {assertion ""}} {
+    variable state
+    if {![info exists state(solver)]} {start $limits}
     set rlimit [dict get $limits rlimit]
-    set seed [dict get $limits seed]
-    # Magic's interpreter has no clock command, so the call is timed by time
-    set micro [lindex [time {
-        set status [catch {
-            exec {*}$z3 -st rlimit=$rlimit smt.random_seed=$seed sat.random_seed=$seed \
-                smt.threads=1 sat.threads=1 $path 2>@1
-        } answer]
+    if {$rlimit != $state(solver,rlimit)} {
+        post $name "(set-option :rlimit $rlimit)" 0
+        set state(solver,rlimit) $rlimit
+    }
+
+    # Magic's interpreter has no clock command, so the steps are timed by time
+    set write [lindex [time {send_problem $name $assertion}] 0]
+
+    # (check-sat) after further assertions would hand the whole problem to
+    # z3's incremental core, which took 123 s against 28 s for the two
+    # calls of a placement of ex_mux2t_1. The default tactic on the
+    # asserted clauses is the solver of a single (check-sat), so each call
+    # gives the answer and count of that problem solved afresh.
+    set solve [lindex [time {
+        post $name "(check-sat-using default)" 0
+        set lines [settle $name]
+        if {[string trim [lindex $lines 0]] eq "sat"} {
+            post $name "(get-model)\n(get-info :all-statistics)" 0
+        } else {
+            post $name "(get-info :all-statistics)" 0
+        }
+        lappend lines {*}[settle $name]
     }] 0]
-    set seconds [expr {$micro / 1e6}]
-    set result [read_answer $answer $rlimit]
-    # a decided problem is dropped; an unknown one stays to be looked at
-    if {[dict get $result outcome] ne "unknown"} {file delete $path}
-    dict set result seconds $seconds
+    set result [read_answer [join $lines \n] $rlimit]
+    set count [dict get $result rlimit]
+    dict set result rlimit [expr {$count - $state(solver,count)}]
+    set state(solver,count) $count
+
+    # a decided problem is dropped; an unknown one is written to be looked at
+    if {[dict get $result outcome] eq "unknown"} {
+        file mkdir $folder
+        set channel [open [file join $folder $name.smt2] w]
+        puts -nonewline $channel [join $state(solver,text) ""]
+        puts $channel "(check-sat)\n(get-model)"
+        close $channel
+    }
+    dict set result count $count
+    dict set result write [expr {$write / 1e6}]
+    dict set result solve [expr {$solve / 1e6}]
+    dict set result seconds [expr {$solve / 1e6}]
     dict set result vars $state(vars)
     dict set result clauses [llength $state(clauses)]
     return $result
@@ -1748,41 +1883,133 @@ proc loom::routing::fix_pads {terminals} {
     return $result
 }
 
-# Routes the current grid: writes the problem, asks the solver, reads the
-# routing back and repeats while notch fills crowd other nets. Each call
-# counts against the calls left. Returns outcome sat, unsat, unknown or
-# calls (the calls ran out), with shapes and pins on sat, and the answers of
-# every call.
+# Routes the current grid with one z3 process: sends the problem, asks the
+# solver, reads the routing back and asks again with the clauses of notch
+# fills that crowd other nets. A clean answer is followed by up to improve
+# calls (limits key, 0 where missing) that ask for fewer single-cut vias
+# and gate contacts or fewer met1 items, at the improve_rlimit (rlimit
+# where missing). An improved answer is kept only where its notch fills
+# are clean. Each call counts against the calls left. Returns outcome sat,
+# unsat, unknown or calls (the calls ran out), with shapes and pins on
+# sat, and the answers of every call, each with its seconds of build,
+# write, solve and read.
 proc loom::routing::route {terminals bars folder name limits callsLeft} {
     variable state
     set answers {}
     if {[dict exists $limits contacts] && [dict get $limits contacts] ne $state(contacts)} {
         error "routing: contacts [dict get $limits contacts] asked of a grid set up for $state(contacts)"
     }
-    set reason [problem $terminals $bars]
+    set build [lindex [time {set reason [problem $terminals $bars]}] 0]
     if {$reason ne ""} {
         return [dict create outcome unsat reason $reason answers {} shapes {} pins {}]
     }
+    set improve [expr {[dict exists $limits improve] ? [dict get $limits improve] : 0}]
+    set better $limits
+    if {[dict exists $limits improve_rlimit]} {
+        dict set better rlimit [dict get $limits improve_rlimit]
+    }
     set fixed [lmap item $state(fixed) {list {*}$item {}}]
-    while {$callsLeft > 0} {
-        incr callsLeft -1
-        set answer [solve $folder $name-[llength $answers] $limits]
-        lappend answers $answer
-        if {[dict get $answer outcome] ne "sat"} {
-            return [dict create outcome [dict get $answer outcome] reason [dict get $answer outcome] \
-                answers $answers shapes {} pins {}]
-        }
-        lassign [read_model [dict get $answer true] $terminals] shapes pins singles
-        set fills [loom::fill_notches $state(template) [concat $fixed $shapes]]
-        set clauses [notch_clauses [concat $fixed $shapes] $fills $pins]
-        if {$clauses eq ""} {
+    try {
+        while {$callsLeft > 0} {
+            incr callsLeft -1
+            set answer [solve $folder $name-[llength $answers] $limits]
+            dict set answer build [expr {[llength $answers] ? 0 : $build / 1e6}]
+            dict set answer improve 0
+            dict set answer read 0.0
+            if {[dict get $answer outcome] ne "sat"} {
+                lappend answers $answer
+                return [dict create outcome [dict get $answer outcome] reason [dict get $answer outcome] \
+                    answers $answers shapes {} pins {}]
+            }
+            set read [lindex [time {set drawing [drawing $answer $terminals $fixed]}] 0]
+            dict set answer read [expr {$read / 1e6}]
+            lappend answers $answer
+            lassign $drawing shapes pins fills clauses singles
+            if {$clauses ne ""} {
+                lappend state(clauses) {*}$clauses
+                continue
+            }
+
+            # fewer vias or met1, kept where its fills are clean
+            set true [dict get $answer true]
+            while {$improve > 0 && $callsLeft > 0} {
+                set assertion [fewer $true]
+                if {$assertion eq ""} break
+                incr improve -1
+                incr callsLeft -1
+                set answer [solve $folder $name-[llength $answers] $better $assertion]
+                dict set answer build 0
+                dict set answer improve 1
+                dict set answer read 0.0
+                if {[dict get $answer outcome] ne "sat"} {
+                    lappend answers $answer
+                    break
+                }
+                set read [lindex [time {set next [drawing $answer $terminals $fixed]}] 0]
+                dict set answer read [expr {$read / 1e6}]
+                lappend answers $answer
+                if {[lindex $next 3] ne ""} break
+                lassign $next shapes pins fills - singles
+                set true [dict get $answer true]
+            }
+
             set drawn [concat $fixed $state(padShapes) $shapes $fills]
             return [dict create outcome sat reason "" answers $answers \
                 shapes [lmap item $drawn {lrange $item 0 2}] \
                 pins [dict map {port pin} $pins {dict remove $pin var}] \
-                singles [concat $state(padSingles) $singles]]
+                singles [concat [expr {[info exists state(padSingles)] ? $state(padSingles) : {}}] $singles]]
         }
-        lappend state(clauses) {*}$clauses
+        return [dict create outcome calls reason "notch fills still crowd other nets" answers $answers \
+            shapes {} pins {}]
+    } finally {
+        finish
     }
-    return [dict create outcome calls reason "notch fills still crowd other nets" answers $answers shapes {} pins {}]
+}
+
+# The shapes and pins of a sat answer, its notch fills and the clauses of
+# the fills that crowd other nets.
+proc loom::routing::drawing {answer terminals fixed} {
+    variable state
+    lassign [read_model [dict get $answer true] $terminals] shapes pins singles
+    set fills [loom::fill_notches $state(template) [concat $fixed $shapes]]
+    set clauses [notch_clauses [concat $fixed $shapes] $fills $pins]
+    return [list $shapes $pins $fills $clauses $singles]
+}
+
+# An assertion that the single-cut vias and gate contacts (kinds via1 and
+# pcon1) and the met1 items used are no more than in the model of true,
+# and fewer of one of them, or "" where neither count can fall. It is
+# asserted without a push, because a push hands every clause to z3's
+# incremental core (5.4 s and 9.4 million rlimit on ex_mux2t_1) and no
+# call of the placement follows that would need it gone.
+proc loom::routing::fewer {true} {
+    variable state
+    set truth [dict create]
+    foreach v $true {dict set truth $v 1}
+    set groups [dict create single {} metal1 {}]
+    set counts [dict create single 0 metal1 0]
+    for {set id 1} {$id <= $state(items)} {incr id} {
+        if {$state(owners,$id) eq ""} continue
+        set kind [lindex $state(item,$id) 0]
+        if {$kind in {via1 pcon1}} {
+            set group single
+        } elseif {$kind eq "metal1"} {
+            set group metal1
+        } else {
+            continue
+        }
+        dict lappend groups $group v$state(used,$id)
+        if {[dict exists $truth $state(used,$id)]} {dict incr counts $group}
+    }
+    set bounds {}
+    set smaller {}
+    dict for {group literals} $groups {
+        if {$literals eq ""} continue
+        set count [dict get $counts $group]
+        lappend bounds "((_ at-most $count) [join $literals])"
+        if {$count > 0} {lappend smaller "((_ at-most [expr {$count - 1}]) [join $literals])"}
+    }
+    if {$smaller eq ""} {return ""}
+    if {[llength $smaller] > 1} {set smaller [list "(or [join $smaller])"]}
+    return "(assert (and [join $bounds] [lindex $smaller 0]))"
 }

@@ -32,25 +32,33 @@ file mkdir [file join $build cuts]
 set channel [open [file join $build cuts $cell.cuts] w]
 puts $channel [loom::single_list $cell [dict get $layout singles]]
 close $channel
-loom::paint::cell $::template $cell [dict get $layout ports] [dict get $layout classes] \
-    [dict get $layout shapes] [dict get $layout pins] [dict get $layout width] \
-    [dict get $layout height]
-loom::views::write $cell $build
+
+# Magic's interpreter has no clock command, so the steps are timed by time
+set paint [lindex [time {
+    loom::paint::cell $::template $cell [dict get $layout ports] [dict get $layout classes] \
+        [dict get $layout shapes] [dict get $layout pins] [dict get $layout width] \
+        [dict get $layout height]
+}] 0]
+set views [lindex [time {loom::views::write $cell $build}] 0]
 
 set calls 0
 set rlimit 0
 set seconds 0.0
+set steps [dict create build 0.0 write 0.0 solve 0.0 read 0.0]
 foreach trial [dict get $layout trials] {
     foreach answer [dict get $trial answers] {
         incr calls
         incr rlimit [dict get $answer rlimit]
         set seconds [expr {$seconds + [dict get $answer seconds]}]
+        dict for {step spent} $steps {
+            dict set steps $step [expr {$spent + [dict get $answer $step]}]
+        }
     }
 }
 set sites [dict values [dict get $layout sites]]
-puts [format "loom: %-14s width %.2f um (compacted %.2f um, %d sites added), %d fingers, %d breaks, %d single-cut contacts, %d single gate contacts and vias, %d solver calls, rlimit %d, solver %.1f s" \
+puts [format "loom: %-14s width %.2f um (compacted %.2f um, %d sites added), %d fingers, %d breaks, %d single-cut contacts, %d single gate contacts and vias, %d solver calls, rlimit %d, solver %.1f s, build %.1f s, write %.1f s, solve %.1f s, read %.1f s, paint %.1f s, views %.1f s" \
     $cell [expr {[dict get $layout width] / 200.0}] [expr {[dict get $layout compacted] / 200.0}] \
     [expr {[llength $sites] ? [tcl::mathop::+ {*}$sites] : 0}] [llength [dict get $layout fingers]] \
     [dict get $layout breaks] [llength [dict get $layout single]] [llength [dict get $layout singles]] \
-    $calls $rlimit $seconds]
+    $calls $rlimit $seconds {*}[dict values $steps] [expr {$paint / 1e6}] [expr {$views / 1e6}]]
 exit 0

@@ -113,7 +113,10 @@ dict set ::template least_finger 0.42
 # search_rlimit is the count of each growing call of the width search, and
 # a call that ends unknown there moves the search on without a claim.
 # calls is the number of calls for one cell over every placement tried,
-# and sites the most sites that the width search adds. The tight placement is tried with every contact site
+# and sites the most sites that the width search adds. A routed placement
+# gets improve more calls at improve_rlimit that ask for fewer single cuts
+# or less met1; the count is small because such a call on ex_mux2t_1 took
+# 128 s to save one met1 step, and one that ends unknown keeps the answer. The tight placement is tried with every contact site
 # (narrow_contacts), first compacted and then growing, for at most
 # tight_calls growing calls and only where it has at most tight_columns
 # columns: in probe runs at 36306f0 and in make cells and make cases at
@@ -130,6 +133,8 @@ dict set ::template least_finger 0.42
 dict set ::template routing {
     rlimit           600000000
     search_rlimit    60000000
+    improve          1
+    improve_rlimit   10000000
     narrow_rlimit    30000000
     narrow_calls     6
     tight_calls      10

@@ -237,7 +237,7 @@ test contacts-sites-1 {narrow devices get sites above and below the kit's height
 # least fingers the band is tall enough for two licons along the gate; at
 # the finger limits the kit's height leaves no room above or below it, and
 # the neighbouring gate and the cell edge close both sides.
-proc sized_columns {nw pw} {
+proc sized_columns {nw pw {extra {}}} {
     set columns [list [dict create n [dict create dev n1 left Y right VGND gate A] \
                                    p [dict create dev p1 left Y right VPWR gate A]] \
                       [dict create n [dict create dev n2 left VGND right Z gate B] \
@@ -245,7 +245,7 @@ proc sized_columns {nw pw} {
     set usage [dict create VGND 3 VPWR 3 Y 2 Z 2 A 1 B 1]
     set joins [loom::sharing::joins $columns $usage {Y Z}]
     set placed [loom::placement::place $::template $columns $joins \
-        [dict create n1 $nw p1 $pw n2 $nw p2 $pw] {VPWR VGND} tight]
+        [dict create n1 $nw p1 $pw n2 $nw p2 $pw] {VPWR VGND} tight $extra]
     loom::route_setup $::template $placed [dict create Y output Z output A input B input] \
         [dict get $placed width]
     loom::routing::items
@@ -289,6 +289,23 @@ test contacts-two-2 {at the finger limits one licon stands only where a fixed sh
     list [llength [kit_height_items pcon1 $placed]] [expr {[lindex [dict get $placed xs] 0] - $first}] \
         [lmap form $forms {lindex $form 2}]
 } -result {0 16 {{poly gate poly.2} {poly edge poly.2} {licon diffusion licon.14} {licon diffusion licon.14}}}
+
+# With a site added between the two columns, the kit's height at the
+# finger limits leaves room for a second licon across the gate towards the
+# other column, so the gate's licon there takes two side by side
+test contacts-two-3 {a gate contact with room for a second licon across the gate gets two} -body {
+    upvar #0 loom::routing::state state
+    set placed [sized_columns 126 197 {1 92}]
+    set pairs [kit_height_items pcon $placed]
+    set across 0
+    foreach id $pairs {
+        set licons [lmap shape [lindex $state(item,$id) 3] {
+            expr {[lindex $shape 0] eq "polycont" ? [lindex $shape 1] : [continue]}
+        }]
+        if {[llength $licons] == 2 && [lindex $licons 0 1] == [lindex $licons 1 1]} {incr across}
+    }
+    list [expr {$across > 0}] [llength [kit_height_items pcon1 $placed]]
+} -result {1 0}
 
 # A pad fixed after the bars were offered, 0.175 um below a bar of another
 # port, rules that bar out; 0.18 um below it does not

@@ -499,6 +499,340 @@ test routing-answer-6 {a missing z3 fails} -setup {
 } -result {1 {routing: z3 is not installed (Debian's package z3)}}
 
 # ----------------------------------------------------------------------------
+# Solver process
+# ----------------------------------------------------------------------------
+
+proc started {} {
+    expr {[info exists loom::routing::started] ? $loom::routing::started : 0}
+}
+
+# A problem set by hand on variables 1 to count
+proc hand_problem {count clauses} {
+    upvar #0 loom::routing::state state
+    array unset state
+    set state(vars) $count
+    set state(clauses) $clauses
+}
+
+# One pigeon more than holes, which z3 takes some 5 s to refute for 9 holes
+# and 20 s for 10
+proc pigeonhole {holes} {
+    set clauses {}
+    for {set p 0} {$p <= $holes} {incr p} {
+        set clause {}
+        for {set h 0} {$h < $holes} {incr h} {lappend clause [expr {$p * $holes + $h + 1}]}
+        lappend clauses $clause
+    }
+    for {set h 0} {$h < $holes} {incr h} {
+        for {set a 0} {$a <= $holes} {incr a} {
+            for {set b [expr {$a + 1}]} {$b <= $holes} {incr b} {
+                lappend clauses [list [expr {-($a * $holes + $h + 1)}] [expr {-($b * $holes + $h + 1)}]]
+            }
+        }
+    }
+    hand_problem [expr {($holes + 1) * $holes}] $clauses
+}
+
+# Items of the given kinds on variables 1 to n, owned by net N, for the
+# improving call
+proc hand_items {kinds clauses} {
+    upvar #0 loom::routing::state state
+    hand_problem [llength $kinds] $clauses
+    set id 0
+    foreach kind $kinds {
+        incr id
+        set state(item,$id) [list $kind a b {} {}]
+        set state(owners,$id) N
+        set state(used,$id) $id
+    }
+    set state(items) $id
+    set state(fixed) {}
+    set state(padShapes) {}
+    set state(contacts) ladder
+}
+
+# route on hand_items in place of the problem of a grid: each answer is
+# drawn as one met1 square for each true item, and the clauses of
+# ::notches are returned for the answers in turn
+proc hand_route {kinds clauses limits calls} {
+    rename loom::routing::problem loom::routing::saved_problem
+    rename loom::routing::drawing loom::routing::saved_drawing
+    proc loom::routing::problem {terminals bars} "[list hand_items $kinds $clauses]; return {}"
+    proc loom::routing::drawing {answer terminals fixed} {
+        set shapes [lmap v [dict get $answer true] {list metal1 [list 0 0 $v $v] N}]
+        set clauses [lindex $::notches 0]
+        set ::notches [lrange $::notches 1 end]
+        list $shapes {} {} $clauses
+    }
+    try {
+        loom::routing::route {} {} $::run hand $limits $calls
+    } finally {
+        rename loom::routing::problem {}
+        rename loom::routing::drawing {}
+        rename loom::routing::saved_problem loom::routing::problem
+        rename loom::routing::saved_drawing loom::routing::drawing
+    }
+}
+
+proc answer_marks {result} {
+    lmap answer [dict get $result answers] {list [dict get $answer outcome] [dict get $answer improve]}
+}
+
+# The grid and pin bars of the tight compacted buffer, with every contact
+# site
+proc buffer_grid {} {
+    set prepared [loom::prepare $::template [file join $::root tests cases netlists layout_buffer.spice]]
+    set placed [{*}[lindex [dict get $prepared placers] 0] {}]
+    set width [dict get $placed width]
+    lassign [loom::route_setup $::template $placed [dict get $prepared classes] $width all] terminals ports
+    set bars [dict create]
+    foreach port $ports {
+        dict set bars $port [lrange [loom::pins::targets $::template $width $port [dict get $terminals $port]] \
+            0 [dict get $::template pins offered]-1]
+    }
+    list $terminals $bars
+}
+
+# Used met1 items of an answer on the current grid
+proc metal1_used {answer} {
+    upvar #0 loom::routing::state state
+    set truth [dict create]
+    foreach v [dict get $answer true] {dict set truth $v 1}
+    set count 0
+    for {set id 1} {$id <= $state(items)} {incr id} {
+        if {$state(owners,$id) eq "" || [lindex $state(item,$id) 0] ne "metal1"} continue
+        if {[dict exists $truth $state(used,$id)]} {incr count}
+    }
+    return $count
+}
+
+# The buffer routed with a clause against the first true variable of its
+# first answer, as a notch fill would add
+# The first true variable of a chosen pin bar, which another bar of its
+# port can stand in for
+proc first_bar {answer} {
+    upvar #0 loom::routing::state state
+    foreach v [dict get $answer true] {
+        if {[string match s,* $state(name,$v)]} {return $v}
+    }
+    error "no pin bar in the answer"
+}
+
+proc buffer_two_calls {} {
+    if {[info exists ::bufferTwo]} {return $::bufferTwo}
+    lassign [buffer_grid] terminals bars
+    set before [started]
+    set ::drawn 0
+    rename loom::routing::drawing loom::routing::saved_drawing
+    proc loom::routing::drawing {answer terminals fixed} {
+        set result [saved_drawing $answer $terminals $fixed]
+        if {[incr ::drawn] == 1} {lset result 3 [list [list -[first_bar $answer]]]}
+        return $result
+    }
+    try {
+        set result [loom::routing::route $terminals $bars $::run buffer [dict get $::template routing] 4]
+    } finally {
+        rename loom::routing::drawing {}
+        rename loom::routing::saved_drawing loom::routing::drawing
+    }
+    set ::bufferTwo [list $result [expr {[started] - $before}]]
+}
+
+test solver-process-1 {two calls of one placement, a notch clause after the first, are answered by one z3 process} -body {
+    lassign [buffer_two_calls] result processes
+    lassign [dict get $result answers] first second
+    list [dict get $result outcome] [llength [dict get $result answers]] $processes \
+        [expr {[first_bar $first] in [dict get $second true]}] \
+        [dict get $first build] [dict get $second build]
+} -match glob -result {sat 2 1 0 [0-9.]* 0}
+
+test solver-rlimit-1 {the rlimit of the second call is its own count, not the count of the process} -body {
+    lassign [dict get [lindex [buffer_two_calls] 0] answers] first second
+    list [expr {[dict get $second rlimit] == [dict get $second count] - [dict get $first count]}] \
+        [expr {[dict get $first rlimit] == [dict get $first count]}] \
+        [expr {[dict get $second rlimit] < [dict get $second count]}] [expr {[dict get $second rlimit] > 0}]
+} -result {1 1 1 1}
+
+test solver-process-2 {every call of one placement has its seconds of build, write, solve and read} -body {
+    lassign [dict get [lindex [buffer_two_calls] 0] answers] first second
+    lmap key {build write solve read} {
+        expr {[dict get $first $key] > 0 && [dict get $second $key] >= 0}
+    }
+} -result {1 1 1 1}
+
+# Watches z3 processes as they start: their process ids and, where kill
+# is set, a kill after half a second
+proc watch_start {kill} {
+    set ::watched {}
+    rename loom::routing::start loom::routing::saved_start
+    proc loom::routing::start {limits} [string map [list @kill@ $kill] {
+        saved_start $limits
+        variable state
+        lappend ::watched $state(solver,pid)
+        if {@kill@} {exec sh -c "sleep 0.5; kill -KILL $state(solver,pid)" &}
+    }]
+}
+
+proc unwatch_start {} {
+    rename loom::routing::start {}
+    rename loom::routing::saved_start loom::routing::start
+}
+
+test solver-kill-1 {a z3 killed during a call fails with an error that names it} -setup {
+    watch_start 1
+} -body {
+    pigeonhole 10
+    set limits [dict replace [dict get $::template routing] rlimit 2000000]
+    list [catch {loom::routing::solve $::run killed $limits} message] $message \
+        [info exists loom::routing::state(solver)]
+} -cleanup {
+    unwatch_start
+    loom::routing::finish
+} -match glob -result {1 {routing: z3 (process *) ended during call killed: child killed: kill signal} 0}
+
+test solver-error-1 {a problem that z3 cannot read fails with z3's error} -body {
+    hand_problem 2 {{1 2} {0}}
+    list [catch {loom::routing::solve $::run garbled [dict get $::template routing]} message] $message
+} -cleanup {
+    loom::routing::finish
+} -match glob -result {1 {routing: z3 (process *) reported an error in call garbled: (error *unknown constant v0*}}
+
+test solver-error-2 {a z3 that closes the pipe at once fails} -setup {
+    set fake [file join $::run fake]
+    file mkdir $fake
+    set script [open [file join $fake z3] w]
+    puts $script "#!/bin/sh\nexit 3"
+    close $script
+    file attributes [file join $fake z3] -permissions 0755
+    set path $::env(PATH)
+    set ::env(PATH) $fake:$path
+    array unset ::auto_execs
+} -body {
+    hand_problem 2 {{1 2}}
+    list [catch {loom::routing::solve $::run closed [dict get $::template routing]} message] $message
+} -cleanup {
+    set ::env(PATH) $path
+    array unset ::auto_execs
+    loom::routing::finish
+} -match glob -result {1 {routing: z3 (process *) * during call closed*}}
+
+test solver-unknown-1 {a call that reaches its rlimit stays unknown and its problem stays on disk} -body {
+    pigeonhole 9
+    set limits [dict replace [dict get $::template routing] rlimit 10000]
+    set answer [loom::routing::solve $::run unknown $limits]
+    loom::routing::finish
+    set path [file join $::run unknown.smt2]
+    set text [read [set channel [open $path]]][close $channel]
+    list [dict get $answer outcome] [expr {[dict get $answer rlimit] >= 10000}] \
+        [regexp -all {declare-const} $text] [regexp -all {\(assert } $text] [string match "*(check-sat)\n(get-model)\n" $text]
+} -result {unknown 1 90 415 1}
+
+test solver-unknown-2 {a decided call leaves no problem on disk} -body {
+    pigeonhole 3
+    set answer [loom::routing::solve $::run decided [dict get $::template routing]]
+    loom::routing::finish
+    list [dict get $answer outcome] [file exists [file join $::run decided.smt2]]
+} -result {unsat 0}
+
+test solver-close-1 {an error after a call leaves no z3 running} -setup {
+    watch_start 0
+    rename loom::routing::drawing loom::routing::saved_drawing
+    proc loom::routing::drawing {args} {error "drawing failed"}
+} -body {
+    lassign [buffer_grid] terminals bars
+    set stopped [catch {loom::routing::route $terminals $bars $::run failed [dict get $::template routing] 4} message]
+    list $stopped $message [llength $::watched] [file exists /proc/[lindex $::watched 0]] \
+        [info exists loom::routing::state(solver)]
+} -cleanup {
+    rename loom::routing::drawing {}
+    rename loom::routing::saved_drawing loom::routing::drawing
+    unwatch_start
+} -result {1 {drawing failed} 1 0 0}
+
+# The improving call
+test solver-fewer-1 {the bound keeps both counts and lowers either, in both orders of the counts} -body {
+    hand_items {via1 pcon1 metal1 metal1 locali viah metal1} {}
+    set loom::routing::state(owners,7) {}
+    list [loom::routing::fewer {1 3 4 5}] [loom::routing::fewer {1 2 3}]
+} -result {{(assert (and ((_ at-most 1) v1 v2) ((_ at-most 2) v3 v4) (or ((_ at-most 0) v1 v2) ((_ at-most 1) v3 v4))))} {(assert (and ((_ at-most 2) v1 v2) ((_ at-most 1) v3 v4) (or ((_ at-most 1) v1 v2) ((_ at-most 0) v3 v4))))}}
+
+test solver-fewer-2 {with met1 items only, or no item used, the bound lowers what can fall} -body {
+    hand_items {metal1 metal1 locali} {}
+    set one [loom::routing::fewer {2}]
+    hand_items {via1 metal1} {}
+    list $one [loom::routing::fewer {2}] [loom::routing::fewer {}]
+} -result {{(assert (and ((_ at-most 1) v1 v2) ((_ at-most 0) v1 v2)))} {(assert (and ((_ at-most 0) v1) ((_ at-most 1) v2) ((_ at-most 0) v2)))} {}}
+
+test solver-improve-1 {the improving call finds a buffer routing with fewer met1 items and keeps it} -body {
+    lassign [buffer_grid] terminals bars
+    set limits [dict replace [dict get $::template routing] improve 1]
+    set result [loom::routing::route $terminals $bars $::run better $limits 4]
+    lassign [dict get $result answers] first second
+    set kept [lindex [loom::routing::read_model [dict get $second true] $terminals] 0]
+    set missing [lmap shape $kept {
+        expr {[lrange $shape 0 2] in [dict get $result shapes] ? [continue] : $shape}
+    }]
+    list [answer_marks $result] [expr {[metal1_used $second] < [metal1_used $first]}] $missing
+} -result {{{sat 0} {sat 1}} 1 {}}
+
+test solver-improve-2 {an improving answer whose notch fills crowd other nets leaves the first kept} -body {
+    lassign [buffer_grid] terminals bars
+    set limits [dict replace [dict get $::template routing] improve 1]
+    set ::drawn 0
+    rename loom::routing::drawing loom::routing::saved_drawing
+    proc loom::routing::drawing {answer terminals fixed} {
+        set result [saved_drawing $answer $terminals $fixed]
+        if {[incr ::drawn] == 2} {lset result 3 {{-1}}}
+        return $result
+    }
+    try {
+        set result [loom::routing::route $terminals $bars $::run crowded $limits 4]
+    } finally {
+        rename loom::routing::drawing {}
+        rename loom::routing::saved_drawing loom::routing::drawing
+    }
+    lassign [dict get $result answers] first
+    set kept [lindex [loom::routing::read_model [dict get $first true] $terminals] 0]
+    set missing [lmap shape $kept {
+        expr {[lrange $shape 0 2] in [dict get $result shapes] ? [continue] : $shape}
+    }]
+    list [answer_marks $result] $missing
+} -result {{{sat 0} {sat 1}} {}}
+
+# Item 1 alone or items 2, 3 and 4 together: z3 answers item 1, so no
+# routing with fewer met1 items exists
+test solver-improve-3 {with no better answer the first is kept} -body {
+    set ::notches {}
+    set result [hand_route {metal1 metal1 metal1 metal1} {{1 2} {1 3} {1 4}} \
+        [dict replace [dict get $::template routing] improve 1] 4]
+    list [answer_marks $result] [dict get $result shapes]
+} -result {{{sat 0} {unsat 1}} {{metal1 {0 0 1 1} N}}}
+
+test solver-improve-4 {improve 0 makes no improving call, and neither does a last call} -body {
+    set ::notches {}
+    set off [hand_route {metal1 metal1} {{1 2}} [dict replace [dict get $::template routing] improve 0] 4]
+    set last [hand_route {metal1 metal1} {{1 2}} [dict replace [dict get $::template routing] improve 1] 1]
+    set missing [hand_route {metal1 metal1} {{1 2}} [dict get $::template routing] 4]
+    set one [hand_route {metal1 metal1} {{1 2}} [dict replace [dict get $::template routing] improve 1] 2]
+    lmap result [list $off $last $missing $one] {answer_marks $result}
+} -result {{{sat 0}} {{sat 0}} {{sat 0}} {{sat 0} {unsat 1}}}
+
+test solver-improve-5 {the improving call runs at improve_rlimit} -body {
+    set ::notches {}
+    set limits [dict replace [dict get $::template routing] improve 1 improve_rlimit 1]
+    set result [hand_route {metal1 metal1 metal1 metal1} {{1 2} {1 3} {1 4}} $limits 4]
+    answer_marks $result
+} -result {{sat 0} {unknown 1}}
+
+test solver-trial-1 {a trial line gives the seconds of each step over its calls} -body {
+    set answer [dict create rlimit 10 seconds 1.0 vars 5 clauses 9 build 0.8 write 0.2 solve 1.0 read 0.1]
+    set second [dict replace $answer build 0 write 0.1 solve 1.1 read 0.1]
+    set trial [dict create width 920 sites {} outcome sat reason "" answers [list $answer $second] proved 0]
+    set missing [dict replace $trial answers [list [dict remove $answer read]]]
+    list [loom::trial_line $trial] [catch {loom::trial_line $missing}]
+} -result {{route: width 4.60 um (compacted): sat; 2 calls, 5 vars, 9 clauses, rlimit 20, 2.0 s; build 0.8 s, write 0.3 s, solve 2.1 s, read 0.2 s} 1}
+
+# ----------------------------------------------------------------------------
 # Width search
 # ----------------------------------------------------------------------------
 
