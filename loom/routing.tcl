@@ -1179,16 +1179,24 @@ proc loom::routing::spacing_clauses {} {
                 lappend state(clauses) [list -$used -$otherUsed]
                 continue
             }
-            dict for {net literal} $mine {
-                if {[dict exists $theirs $net]} {
-                    lappend state(clauses) [list -$literal -$otherUsed [dict get $theirs $net]]
-                } else {
-                    lappend state(clauses) [list -$literal -$otherUsed]
-                }
+            # Where one item is owned by net n, the other is unused or owned
+            # by n. That is said from the side with fewer owners only: an
+            # owner of the other side makes it used, and at most one net
+            # owns it.
+            if {[dict size $mine] <= [dict size $theirs]} {
+                set one $mine
+                set two $theirs
+                set twoUsed $otherUsed
+            } else {
+                set one $theirs
+                set two $mine
+                set twoUsed $used
             }
-            dict for {net literal} $theirs {
-                if {![dict exists $mine $net]} {
-                    lappend state(clauses) [list -$literal -$used]
+            dict for {net literal} $one {
+                if {[dict exists $two $net]} {
+                    lappend state(clauses) [list -$literal -$twoUsed [dict get $two $net]]
+                } else {
+                    lappend state(clauses) [list -$literal -$twoUsed]
                 }
             }
         }

@@ -630,7 +630,8 @@ proc buffer_two_calls {} {
         return $result
     }
     try {
-        set result [loom::routing::route $terminals $bars $::run buffer [dict get $::template routing] 4]
+        set result [loom::routing::route $terminals $bars $::run buffer \
+            [dict replace [dict get $::template routing] improve 0] 4]
     } finally {
         rename loom::routing::drawing {}
         rename loom::routing::saved_drawing loom::routing::drawing
@@ -812,7 +813,7 @@ test solver-improve-4 {improve 0 makes no improving call, and neither does a las
     set ::notches {}
     set off [hand_route {metal1 metal1} {{1 2}} [dict replace [dict get $::template routing] improve 0] 4]
     set last [hand_route {metal1 metal1} {{1 2}} [dict replace [dict get $::template routing] improve 1] 1]
-    set missing [hand_route {metal1 metal1} {{1 2}} [dict get $::template routing] 4]
+    set missing [hand_route {metal1 metal1} {{1 2}} [dict remove [dict get $::template routing] improve] 4]
     set one [hand_route {metal1 metal1} {{1 2}} [dict replace [dict get $::template routing] improve 1] 2]
     lmap result [list $off $last $missing $one] {answer_marks $result}
 } -result {{{sat 0}} {{sat 0}} {{sat 0}} {{sat 0} {unsat 1}}}

@@ -13,7 +13,7 @@ The following tools must be installed on the machine and are not part of the rep
 | Command | Runs |
 |---|---|
 | `make` | the main job: rebuilds every cell and view into build/ and runs `signoff run signoff/exor-loom.toml` |
-| `make test` | the tests: pytest, synthesis of every cell, the body label check, the own checks, signoff drc on the spacing fault's copy, characterisation and models, sign-off of the library, the proof of the next width of ex_mux2t_1, synthesis and sign-off of the routing cases, and drc and abutment of the routing case with a high end contact (.ci/run calls it and then prints signoff/pending) |
+| `make test` | the tests: pytest, synthesis of every cell, the body label check, the own checks, signoff drc on the spacing fault's copy, characterisation and models, sign-off of the library, the proof of the next width of ex_mux2t_1, synthesis and sign-off of the routing cases, and drc and abutment of the routing case with a high end contact, with each stage's seconds against its line of the CI budget (.ci/run calls it and then prints signoff/pending) |
 | `make check` | the own checks of every cell (device sizes, cut redundancy, spacing margins and drawn diffusion breaks), with their reports in reports/ |
 | `make check-case CASE=NAME` | one routing case synthesised into build/check and held to the same checks, as the faults of tests/faults run it |
 | `make lib` | Liberty at tt_025C_1v80 and ss_100C_1v60 into build/lib, from ngspice 45 runs on the netlists that `signoff extract` writes, with the count of transients and the seconds of each cell and corner |
@@ -22,7 +22,7 @@ The following tools must be installed on the machine and are not part of the rep
 
 Only a last line of `SIGNOFF PASS` from signoff means that the library is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which holds one row with its reason for each open item. `make signoff` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`. The routing cases are judged by `make signoff-cases` with `--only drc,lvs,lef,logic`, whose verdict is `SIGNOFF PARTIAL` because the other checks are left out on purpose.
 
-Each cell is routed exactly: every placement tried is written as a satisfiability problem into build/run/NAME/ and solved by z3 with one thread, a fixed seed and the rlimit of the template. A cell whose synthesis fails is reported and does not stop the other cells, and its log is build/log/NAME.synth.log. Built views stay in build/. `make release-views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and no other target writes there. Signoff compares the committed views with the rebuilt ones.
+Each cell is routed exactly: every placement tried is a satisfiability problem solved by one z3 process with one thread, a fixed seed and the rlimit of the template, and a problem that ends unknown is kept in build/run/NAME/. Every gate contact and via takes two cuts, and one only where the placement's fixed shapes or the cell edge close every form of the second cut; the single cuts are listed with their blockers in build/cuts/NAME.cuts, against which the cut check holds the drawn cell. A cell whose synthesis fails is reported and does not stop the other cells, and its log is build/log/NAME.synth.log. Built views stay in build/. `make release-views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and no other target writes there. Signoff compares the committed views with the rebuilt ones.
 
 ## 2 Folders
 
