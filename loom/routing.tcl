@@ -188,6 +188,19 @@ proc loom::routing::span {lines low high} {
     return [list $first $last]
 }
 
+# Whether two rectangles come closer than a positive distance, as gap
+# judges them, with the distance compared squared, which is exact on the
+# integer grid. The larger of two values is taken by hand because max() is
+# a Tcl procedure in Tcl 8.6 and costs more than the rest of the test.
+proc loom::routing::closer {a b distance} {
+    lassign $a x0 y0 x1 y1
+    lassign $b b0 c0 b1 c1
+    set dx [expr {$b0 - $x1 > $x0 - $b1 ? $b0 - $x1 : $x0 - $b1}]
+    set dy [expr {$c0 - $y1 > $y0 - $c1 ? $c0 - $y1 : $y0 - $c1}]
+    expr {$dx < $distance && $dy < $distance
+        && ($dx <= 0 || $dy <= 0 || $dx * $dx + $dy * $dy < $distance * $distance)}
+}
+
 # ----------------------------------------------------------------------------
 # Fixed shapes
 # ----------------------------------------------------------------------------
@@ -236,22 +249,28 @@ proc loom::routing::gates {gates pads} {
     set state(pads) $pads
 }
 
-# The least distance from a rectangle to the solid shapes of the layers,
-# found through bins of 0.5 um in x, so that only shapes within 0.5 um are
-# seen: every rule that it serves is shorter. 1e9 where there is none.
-proc loom::routing::nearest_solid {rect layers} {
+# Whether a solid shape of the layers comes closer than distance to a
+# rectangle, as closer judges it. Shapes are found through their bins of
+# 0.5 um in x within the distance.
+proc loom::routing::solid_near {rect layers distance} {
     variable state
-    lassign $rect x0 - x1
-    set least 1e9
+    lassign $rect x0 y0 x1 y1
+    set limit [expr {$distance * $distance}]
+    set first [expr {($x0 - $distance) / 100}]
+    set last [expr {($x1 + $distance) / 100}]
     foreach layer $layers {
-        foreach bin [bins $x0 $x1 100] {
+        for {set bin $first} {$bin <= $last} {incr bin} {
             if {![info exists state(solidbin,$layer,$bin)]} continue
             foreach other $state(solidbin,$layer,$bin) {
-                set least [expr {min($least, [gap $rect $other])}]
+                lassign $other b0 c0 b1 c1
+                set dx [expr {$b0 - $x1 > $x0 - $b1 ? $b0 - $x1 : $x0 - $b1}]
+                set dy [expr {$c0 - $y1 > $y0 - $c1 ? $c0 - $y1 : $y0 - $c1}]
+                if {$dx < $distance && $dy < $distance
+                        && ($dx <= 0 || $dy <= 0 || $dx * $dx + $dy * $dy < $limit)} {return 1}
             }
         }
     }
-    return $least
+    return 0
 }
 
 # A gate is entered at its poly node. Every other terminal is entered only
@@ -293,9 +312,13 @@ proc loom::routing::blockers {shapes} {
             if {![info exists state(fixbin,$layer,$bin)]} continue
             foreach item $state(fixbin,$layer,$bin) {
                 lassign $item other otherNet
-                if {[gap $rect $other] < $space} {
-                    lappend nets [expr {$layer eq "viali" ? "*" : $otherNet}]
-                }
+                # the test of closer, in line
+                lassign $other b0 c0 b1 c1
+                set dx [expr {$b0 - $x1 > $x0 - $b1 ? $b0 - $x1 : $x0 - $b1}]
+                set dy [expr {$c0 - $y1 > $y0 - $c1 ? $c0 - $y1 : $y0 - $c1}]
+                if {$dx >= $space || $dy >= $space
+                        || ($dx > 0 && $dy > 0 && $dx * $dx + $dy * $dy >= $space * $space)} continue
+                lappend nets [expr {$layer eq "viali" ? "*" : $otherNet}]
             }
         }
     }
@@ -344,7 +367,8 @@ proc loom::routing::shifted {rect dx dy} {
 proc loom::routing::bound {a b} {
     lassign $a ax0 ay0 ax1 ay1
     lassign $b bx0 by0 bx1 by1
-    list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]
+    list [expr {$ax0 < $bx0 ? $ax0 : $bx0}] [expr {$ay0 < $by0 ? $ay0 : $by0}] \
+        [expr {$ax1 > $bx1 ? $ax1 : $bx1}] [expr {$ay1 > $by1 ? $ay1 : $by1}]
 }
 
 proc loom::routing::grown {rect by} {
@@ -362,7 +386,12 @@ proc loom::routing::fixed_near {layer rect space net} {
         foreach item $state(fixbin,$layer,$bin) {
             lassign $item other otherNet kind
             if {$otherNet eq $net && $layer ne "viali"} continue
-            if {[gap $rect $other] < $space} {return $kind}
+            # the test of closer, in line
+            lassign $other b0 c0 b1 c1
+            set dx [expr {$b0 - $x1 > $x0 - $b1 ? $b0 - $x1 : $x0 - $b1}]
+            set dy [expr {$c0 - $y1 > $y0 - $c1 ? $c0 - $y1 : $y0 - $c1}]
+            if {$dx < $space && $dy < $space
+                    && ($dx <= 0 || $dy <= 0 || $dx * $dx + $dy * $dy < $space * $space)} {return $kind}
         }
     }
     return ""
@@ -392,22 +421,21 @@ proc loom::routing::mcon_closure {second both net} {
 proc loom::routing::licon_closure {second both net} {
     variable state
     set template $state(template)
-    if {[nearest_solid $second {ndiff pdiff}] < $state(rule,keep_diff)} {return {licon diffusion licon.14}}
-    if {[nearest_solid $second {pdiff}] < $state(rule,keep_pdiff)} {return {licon diffusion licon.9}}
-    if {[nearest_solid $second {ndiffc pdiffc}] < $state(rule,licon_space)} {return {licon strap licon.2}}
-    if {[nearest_solid $second {padcont}] < $state(rule,licon_space)} {return {licon pad licon.2}}
+    if {[solid_near $second {ndiff pdiff} $state(rule,keep_diff)]} {return {licon diffusion licon.14}}
+    if {[solid_near $second {pdiff} $state(rule,keep_pdiff)]} {return {licon diffusion licon.9}}
+    if {[solid_near $second {ndiffc pdiffc} $state(rule,licon_space)]} {return {licon strap licon.2}}
+    if {[solid_near $second {padcont} $state(rule,licon_space)]} {return {licon pad licon.2}}
 
     set poly [grown $both [tval $template enclosures poly_licon]]
     lassign $poly x0 - x1
     set keep [expr {$state(rule,poly_space) / 2}]
     if {$x0 < $keep || $x1 > $state(width) - $keep} {return {poly edge poly.2}}
-    if {[nearest_solid $poly {ndiff pdiff}] < $state(rule,poly_diff)} {return {poly diffusion poly.4}}
+    if {[solid_near $poly {ndiff pdiff} $state(rule,poly_diff)]} {return {poly diffusion poly.4}}
     foreach layer {poly padpoly} blocker {gate pad} {
         foreach item $state(solid,$layer) {
             lassign $item other otherNet
-            set distance [gap $poly $other]
-            if {$distance >= $state(rule,poly_space)} continue
-            if {$otherNet ne $net || $distance > 0} {return [list poly $blocker poly.2]}
+            if {![closer $poly $other $state(rule,poly_space)]} continue
+            if {$otherNet ne $net || [gap $poly $other] > 0} {return [list poly $blocker poly.2]}
         }
     }
 
@@ -420,14 +448,14 @@ proc loom::routing::licon_closure {second both net} {
     lassign $npc n0 m0 n1 m1
     if {$m0 < $strip0 || $m1 > $strip1} {
         if {$n0 < $state(rule,npc_edge) || $n1 > $state(width) - $state(rule,npc_edge)} {return {npc edge npc.2}}
-        if {[nearest_solid $npc {nmos pmoshvt}] < $state(rule,npc_gate)} {return {npc gate npc.4}}
-        if {[nearest_solid $npc {ndiffc pdiffc}] < $state(rule,npc_dcon)} {return {npc strap licon.4}}
+        if {[solid_near $npc {nmos pmoshvt} $state(rule,npc_gate)]} {return {npc gate npc.4}}
+        if {[solid_near $npc {ndiffc pdiffc} $state(rule,npc_dcon)]} {return {npc strap licon.4}}
     }
     set notch [grown $both $state(rule,notch_around)]
     lassign $notch n0 - n1 top
     if {$top > [tval $template rows psdm_edge]} {
         if {$n0 < $state(rule,strip) || $n1 > $state(width) - $state(rule,strip)} {return {psdm edge psd.1}}
-        if {[nearest_solid $notch {pdiff}] < $state(rule,notch_pdiff)} {return {psdm diffusion psd.5a}}
+        if {[solid_near $notch {pdiff} $state(rule,notch_pdiff)]} {return {psdm diffusion psd.5a}}
     }
     return ""
 }
@@ -632,12 +660,11 @@ proc loom::routing::poly_clear {rect net} {
     lassign $rect x0 y0 x1 y1
     set keep [expr {$state(rule,poly_space) / 2}]
     if {$x0 < $keep || $x1 > $state(width) - $keep} {return 0}
-    if {[nearest_solid $rect {ndiff pdiff}] < $state(rule,poly_diff)} {return 0}
+    if {[solid_near $rect {ndiff pdiff} $state(rule,poly_diff)]} {return 0}
     foreach item [concat $state(solid,poly) $state(solid,padpoly)] {
         lassign $item other otherNet
-        set distance [gap $rect $other]
-        if {$otherNet ne $net && $distance < $state(rule,poly_space)} {return 0}
-        if {$otherNet eq $net && $distance > 0 && $distance < $state(rule,poly_space)} {return 0}
+        if {![closer $rect $other $state(rule,poly_space)]} continue
+        if {$otherNet ne $net || [gap $rect $other] > 0} {return 0}
     }
     return 1
 }
@@ -817,9 +844,9 @@ proc loom::routing::site_clear {licon poly npc notch net} {
     variable state
     set licons [expr {[llength [lindex $licon 0]] == 1 ? [list $licon] : $licon}]
     foreach cut $licons {
-        if {[nearest_solid $cut {ndiff pdiff}] < $state(rule,keep_diff)} {return 0}
-        if {[nearest_solid $cut {pdiff}] < $state(rule,keep_pdiff)} {return 0}
-        if {[nearest_solid $cut {ndiffc pdiffc padcont}] < $state(rule,licon_space)} {return 0}
+        if {[solid_near $cut {ndiff pdiff} $state(rule,keep_diff)]} {return 0}
+        if {[solid_near $cut {pdiff} $state(rule,keep_pdiff)]} {return 0}
+        if {[solid_near $cut {ndiffc pdiffc padcont} $state(rule,licon_space)]} {return 0}
     }
     foreach shape $poly {
         if {![poly_clear [lindex $shape 1] $net]} {return 0}
@@ -828,13 +855,13 @@ proc loom::routing::site_clear {licon poly npc notch net} {
     foreach piece $pieces {
         lassign $piece x0 - x1
         if {$x0 < $state(rule,npc_edge) || $x1 > $state(width) - $state(rule,npc_edge)} {return 0}
-        if {[nearest_solid $piece {nmos pmoshvt}] < $state(rule,npc_gate)} {return 0}
-        if {[nearest_solid $piece {ndiffc pdiffc}] < $state(rule,npc_dcon)} {return 0}
+        if {[solid_near $piece {nmos pmoshvt} $state(rule,npc_gate)]} {return 0}
+        if {[solid_near $piece {ndiffc pdiffc} $state(rule,npc_dcon)]} {return 0}
     }
     if {$notch ne ""} {
         lassign $notch x0 - x1
         if {$x0 < $state(rule,strip) || $x1 > $state(width) - $state(rule,strip)} {return 0}
-        if {[nearest_solid $notch {pdiff}] < $state(rule,notch_pdiff)} {return 0}
+        if {[solid_near $notch {pdiff} $state(rule,notch_pdiff)]} {return 0}
     }
     return 1
 }
@@ -869,21 +896,6 @@ proc loom::routing::pair_site {gate licon dx dy} {
     return $result
 }
 
-# The x-span of an item's shapes.
-proc loom::routing::item_span {id} {
-    variable state
-    if {[info exists state(span,$id)]} {return $state(span,$id)}
-    set x0 1e9
-    set x1 -1e9
-    foreach shape [lindex $state(item,$id) 3] {
-        lassign $shape layer rect
-        set x0 [expr {min($x0, [lindex $rect 0])}]
-        set x1 [expr {max($x1, [lindex $rect 2])}]
-    }
-    set state(span,$id) [list $x0 $x1]
-    return $state(span,$id)
-}
-
 proc loom::routing::step_rect {layer ax ay bx by} {
     lassign [square $layer $ax $ay] a0 b0 a1 b1
     lassign [square $layer $bx $by] c0 d0 c1 d1
@@ -891,10 +903,19 @@ proc loom::routing::step_rect {layer ax ay bx by} {
         [expr {max($a1, $c1)}] [expr {max($b1, $d1)}]]
 }
 
+# Each item keeps the x-span of its shapes, by which the windows are
+# judged.
 proc loom::routing::add_item {kind a b shapes} {
     variable state
     set id [incr state(items)]
     set state(item,$id) [list $kind $a $b $shapes [blockers $shapes]]
+    lassign [lindex $shapes 0 1] x0 - x1
+    foreach shape $shapes {
+        lassign [lindex $shape 1] left - right
+        if {$left < $x0} {set x0 $left}
+        if {$right > $x1} {set x1 $right}
+    }
+    set state(span,$id) [list $x0 $x1]
     lappend state(at,$a) $id
     lappend state(at,$b) $id
     return $id
@@ -921,11 +942,13 @@ proc loom::routing::clause {literals} {
 
 # At most one literal of a list is true.
 proc loom::routing::at_most_one {literals} {
+    variable state
     set count [llength $literals]
     if {$count <= 6} {
+        set negated [lmap literal $literals {expr {-$literal}}]
         for {set i 0} {$i < $count} {incr i} {
             for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-                clause [list [expr {-[lindex $literals $i]}] [expr {-[lindex $literals $j]}]]
+                lappend state(clauses) [list [lindex $negated $i] [lindex $negated $j]]
             }
         }
         return
@@ -946,22 +969,22 @@ proc loom::routing::at_most_one {literals} {
 # The literals of a node in one commodity sum to 0 or 2: a path passes
 # through the node or leaves it alone.
 proc loom::routing::through {literals} {
+    variable state
     set count [llength $literals]
     if {$count == 0} return
     if {$count == 1} {
         clause [list [expr {-[lindex $literals 0]}]]
         return
     }
-    foreach literal $literals {
-        set others [lsearch -all -inline -not -exact $literals $literal]
-        clause [concat [list [expr {-$literal}]] $others]
+    set negated [lmap literal $literals {expr {-$literal}}]
+    foreach literal $literals not $negated {
+        lappend state(clauses) [list $not {*}[lsearch -all -inline -not -exact $literals $literal]]
     }
     if {$count <= 7} {
         for {set i 0} {$i < $count} {incr i} {
             for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
                 for {set k [expr {$j + 1}]} {$k < $count} {incr k} {
-                    clause [list [expr {-[lindex $literals $i]}] [expr {-[lindex $literals $j]}] \
-                        [expr {-[lindex $literals $k]}]]
+                    lappend state(clauses) [list [lindex $negated $i] [lindex $negated $j] [lindex $negated $k]]
                 }
             }
         }
@@ -1000,7 +1023,6 @@ proc loom::routing::problem {terminals bars} {
     array unset state var,*
     array unset state name,*
     array unset state window*
-    array unset state span,*
     array unset state lits,*
     array unset state forms,*
     array unset state cut,*
@@ -1051,7 +1073,7 @@ proc loom::routing::problem {terminals bars} {
             continue
         }
         set owners {}
-        lassign [item_span $id] x0 x1
+        lassign $state(span,$id) x0 x1
         set single [expr {[lindex $state(item,$id) 0] eq "via1"}]
         foreach net [expr {[info exists state(only,$id)] ? [list $state(only,$id)] : $nets}] {
             if {$net ni $nets} continue
@@ -1127,17 +1149,21 @@ proc loom::routing::spacing_clauses {} {
     variable state
     array unset state shapebin,*
     array unset state shapeids,*
+    # each bin entry is {id x0 y0 x1 y1}, and each item's ownership
+    # literals are kept negated in the order of its owners
     for {set id 1} {$id <= $state(items)} {incr id} {
         if {$state(owners,$id) eq ""} continue
+        set negated($id) [lmap literal [dict values $state(lits,$id)] {expr {-$literal}}]
         foreach shape [lindex $state(item,$id) 3] {
             lassign $shape layer rect
             foreach bin [cells $rect 0] {
-                lappend state(shapebin,$layer,$bin) [list $id $rect]
+                lappend state(shapebin,$layer,$bin) [list $id {*}$rect]
                 lappend state(shapeids,$layer,$bin) $id
             }
         }
     }
-    set state(pairs) 0
+    set pairs 0
+    set clauses {}
     for {set id 1} {$id <= $state(items)} {incr id} {
         if {$state(owners,$id) eq ""} continue
         set seen [dict create]
@@ -1145,69 +1171,82 @@ proc loom::routing::spacing_clauses {} {
             lassign $shape layer rect
             lassign $rect x0 y0 x1 y1
             set space $state(space,$layer)
+            set limit [expr {$space * $space}]
+            set left [expr {$x0 - $space}]
+            set bottom [expr {$y0 - $space}]
+            set right [expr {$x1 + $space}]
+            set top [expr {$y1 + $space}]
+            set wire [expr {$layer in {locali metal1}}]
             foreach bin [cells $rect $space] {
                 if {![info exists state(shapebin,$layer,$bin)]} continue
                 # a bin holds its items in rising order, so only those
                 # past this one are read
                 set start [lsearch -integer -sorted -bisect $state(shapeids,$layer,$bin) $id]
                 foreach entry [lrange $state(shapebin,$layer,$bin) [expr {$start + 1}] end] {
-                    lassign $entry other otherRect
-                    if {[dict exists $seen $other] && [dict get $seen $other] eq "any"} continue
-                    # gap of the two rectangles, in line for speed
-                    lassign $otherRect b0 c0 b1 c1
-                    set dx [expr {max($b0 - $x1, $x0 - $b1)}]
-                    set dy [expr {max($c0 - $y1, $y0 - $c1)}]
-                    if {$dx >= $space || $dy >= $space
-                            || ($dx > 0 && $dy > 0 && $dx * $dx + $dy * $dy >= $space * $space)} continue
-                    if {$layer in {locali metal1}} {
-                        set kind net
-                    } else {
-                        set kind [pair_kind $layer $rect $otherRect]
-                        if {$kind eq ""} continue
+                    lassign $entry other b0 c0 b1 c1
+                    # the test of closer, in line, with the corner left
+                    # until a pair already judged for good is passed over
+                    if {$b0 >= $right || $b1 <= $left || $c0 >= $top || $c1 <= $bottom} continue
+                    set before [expr {[dict exists $seen $other] ? [dict get $seen $other] : ""}]
+                    if {$before eq "any" || ($wire && $before ne "")} continue
+                    set dx [expr {$b0 - $x1 > $x0 - $b1 ? $b0 - $x1 : $x0 - $b1}]
+                    set dy [expr {$c0 - $y1 > $y0 - $c1 ? $c0 - $y1 : $y0 - $c1}]
+                    if {$dx > 0 && $dy > 0 && $dx * $dx + $dy * $dy >= $limit} continue
+                    if {$wire} {
+                        dict set seen $other net
+                        continue
                     }
-                    if {$kind eq "any" || ![dict exists $seen $other]} {dict set seen $other $kind}
+                    set kind [pair_kind $layer $rect [lrange $entry 1 end]]
+                    if {$kind eq "any" || ($kind ne "" && $before eq "")} {dict set seen $other $kind}
                 }
             }
         }
+        set owners $state(owners,$id)
         set mine $state(lits,$id)
-        set used $state(used,$id)
+        set notUsed -$state(used,$id)
         dict for {other kind} $seen {
-            incr state(pairs)
-            set theirs $state(lits,$other)
-            set otherUsed $state(used,$other)
+            incr pairs
+            set notOther -$state(used,$other)
             if {$kind eq "any"} {
-                lappend state(clauses) [list -$used -$otherUsed]
+                lappend clauses [list $notUsed $notOther]
                 continue
             }
             # Where one item is owned by net n, the other is unused or owned
             # by n. That is said from the side with fewer owners only: an
             # owner of the other side makes it used, and at most one net
             # owns it.
-            if {[dict size $mine] <= [dict size $theirs]} {
-                set one $mine
+            set theirs $state(lits,$other)
+            if {[llength $owners] <= [llength $state(owners,$other)]} {
+                set nets $owners
+                set nots $negated($id)
                 set two $theirs
-                set twoUsed $otherUsed
+                set notTwo $notOther
             } else {
-                set one $theirs
+                set nets $state(owners,$other)
+                set nots $negated($other)
                 set two $mine
-                set twoUsed $used
+                set notTwo $notUsed
             }
-            dict for {net literal} $one {
+            foreach net $nets not $nots {
                 if {[dict exists $two $net]} {
-                    lappend state(clauses) [list -$literal -$twoUsed [dict get $two $net]]
+                    lappend clauses [list $not $notTwo [dict get $two $net]]
                 } else {
-                    lappend state(clauses) [list -$literal -$twoUsed]
+                    lappend clauses [list $not $notTwo]
                 }
             }
         }
     }
+    set state(pairs) $pairs
+    lappend state(clauses) {*}$clauses
 }
 
 # How two shapes of one layer of two items within the layer's spacing rule
 # each other out: net where only two nets may not own both, any where no
 # owners may, "" where they may stand together.
 proc loom::routing::pair_kind {layer rect otherRect} {
-    set apart [expr {[gap $rect $otherRect] > 0}]
+    lassign $rect x0 y0 x1 y1
+    lassign $otherRect b0 c0 b1 c1
+    set apart [expr {$b0 > $x1 || $x0 > $b1 || $c0 > $y1 || $y0 > $c1}]
     switch -- $layer {
         locali - metal1 {return net}
         viali - polycont {return any}
@@ -1223,8 +1262,8 @@ proc loom::routing::pair_kind {layer rect otherRect} {
 proc loom::routing::npc_fill_clear {a b} {
     variable state
     set fill [loom::gap_fill $a $b]
-    if {[nearest_solid $fill {nmos pmoshvt}] < $state(rule,npc_gate)} {return 0}
-    if {[nearest_solid $fill {ndiffc pdiffc}] < $state(rule,npc_dcon)} {return 0}
+    if {[solid_near $fill {nmos pmoshvt} $state(rule,npc_gate)]} {return 0}
+    if {[solid_near $fill {ndiffc pdiffc} $state(rule,npc_dcon)]} {return 0}
     return 1
 }
 
@@ -1241,7 +1280,7 @@ proc loom::routing::bar_clauses {} {
             set h $state(cut)
             set cut [list [expr {$px - $h}] [expr {$py - $h}] [expr {$px + $h}] [expr {$py + $h}]]
             set select [var s,$port,$index]
-            lappend shapes [list $port $select $rect $landing $cut]
+            lappend shapes [list $port $select $rect $landing $cut [bound [bound $rect $landing] $cut]]
             # fixed shapes added after the bars were offered, such as
             # gate pads, rule a bar out as the offer would have
             foreach other [blockers [list [list locali $rect] [list metal1 $landing] [list viali $cut]]] {
@@ -1257,29 +1296,39 @@ proc loom::routing::bar_clauses {} {
                 foreach bin [cells $area $space] {
                     if {![info exists state(shapebin,$layer,$bin)]} continue
                     foreach entry $state(shapebin,$layer,$bin) {
-                        lassign $entry id itemRect
-                        if {[dict exists $seen $id] || [gap $area $itemRect] >= $space} continue
+                        lassign $entry id b0 c0 b1 c1
+                        if {[dict exists $seen $id]} continue
+                        # the test of closer, in line
+                        set dx [expr {$b0 - $x1 > $x0 - $b1 ? $b0 - $x1 : $x0 - $b1}]
+                        set dy [expr {$c0 - $y1 > $y0 - $c1 ? $c0 - $y1 : $y0 - $c1}]
+                        if {$dx >= $space || $dy >= $space
+                                || ($dx > 0 && $dy > 0 && $dx * $dx + $dy * $dy >= $space * $space)} continue
                         dict set seen $id 1
-                        if {$own && $port in $state(owners,$id)} {
-                            clause [list [expr {-$select}] [expr {-$state(used,$id)}] [var x,$id,$port]]
+                        if {$own && [dict exists $state(lits,$id) $port]} {
+                            lappend state(clauses) [list -$select -$state(used,$id) [dict get $state(lits,$id) $port]]
                         } else {
-                            clause [list [expr {-$select}] [expr {-$state(used,$id)}]]
+                            lappend state(clauses) [list -$select -$state(used,$id)]
                         }
                     }
                 }
             }
         }
     }
-    # bars of two ports
+    # bars of two ports, those whose bounds lie apart by the widest
+    # spacing skipped at once
+    set reach [tcl::mathfunc::max $state(space,locali) $state(space,metal1) $state(space,viali)]
     set count [llength $shapes]
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $shapes $i] port select rect landing cut
+        lassign [lindex $shapes $i] port select rect landing cut bounds
+        lassign $bounds x0 y0 x1 y1
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $shapes $j] otherPort otherSelect otherRect otherLanding otherCut
+            lassign [lindex $shapes $j] otherPort otherSelect otherRect otherLanding otherCut otherBounds
             if {$otherPort eq $port} continue
-            if {[gap $rect $otherRect] < $state(space,locali)
-                    || [gap $landing $otherLanding] < $state(space,metal1)
-                    || [gap $cut $otherCut] < $state(space,viali)} {
+            lassign $otherBounds b0 c0 b1 c1
+            if {$b0 - $x1 >= $reach || $x0 - $b1 >= $reach || $c0 - $y1 >= $reach || $y0 - $c1 >= $reach} continue
+            if {[closer $rect $otherRect $state(space,locali)]
+                    || [closer $landing $otherLanding $state(space,metal1)]
+                    || [closer $cut $otherCut $state(space,viali)]} {
                 clause [list [expr {-$select}] [expr {-$otherSelect}]]
             }
         }
@@ -1334,14 +1383,14 @@ proc loom::routing::connect {net rects} {
         set key "$net,$source"
         set inside [dict create]
         foreach id $mine {
-            lassign [item_span $id] x0 x1
+            lassign $state(span,$id) x0 x1
             if {$x0 < $low || $x1 > $high} continue
             set flow [var f,$key,$id]
-            clause [list [expr {-$flow}] [var x,$id,$net]]
+            lappend state(clauses) [list -$flow [dict get $state(lits,$id) $net]]
             dict lappend users $id $flow
             lassign $state(item,$id) kind a b
-            dict lappend inside $a $id
-            dict lappend inside $b $id
+            dict lappend inside $a $flow
+            dict lappend inside $b $flow
         }
         # terminal ends: one item at the source and at the first terminal,
         # 0 or 2 at the others
@@ -1371,8 +1420,7 @@ proc loom::routing::connect {net rects} {
             }
             exactly_one $literals
         }
-        dict for {node ids} $inside {
-            set literals [lmap id $ids {var f,$key,$id}]
+        dict for {node literals} $inside {
             if {[dict exists $extra $node]} {lappend literals {*}[dict get $extra $node]}
             through $literals
         }

@@ -26,3 +26,19 @@ def test_tcl(script):
     output = result.stdout + result.stderr
     assert result.returncode == 0, f"{script} exited {result.returncode}\n{output}"
     assert "Failed\t0" in output, output
+
+
+def test_problem_digest():
+    # The digest script's own tests, which keep it able to compare builds
+    tclsh = shutil.which("tclsh")
+    assert tclsh, "tclsh is not on PATH"
+    result = subprocess.run(
+        [tclsh, str(TCL_TESTS / "problem_digest.tcl"), "-test"],
+        capture_output=True,
+        text=True,
+        timeout=600,
+        stdin=subprocess.DEVNULL,
+    )
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, f"problem_digest.tcl -test exited {result.returncode}\n{output}"
+    assert "Failed\t0" in output, output
