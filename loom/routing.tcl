@@ -431,11 +431,13 @@ proc loom::routing::licon_closure {second both net} {
     set keep [expr {$state(rule,poly_space) / 2}]
     if {$x0 < $keep || $x1 > $state(width) - $keep} {return {poly edge poly.2}}
     if {[solid_near $poly {ndiff pdiff} $state(rule,poly_diff)]} {return {poly diffusion poly.4}}
+    # Poly of the contact's own net never closes a form, because a pad
+    # that reaches its gate merges with it
     foreach layer {poly padpoly} blocker {gate pad} {
         foreach item $state(solid,$layer) {
             lassign $item other otherNet
-            if {![closer $poly $other $state(rule,poly_space)]} continue
-            if {$otherNet ne $net || [gap $poly $other] > 0} {return [list poly $blocker poly.2]}
+            if {$otherNet eq $net} continue
+            if {[closer $poly $other $state(rule,poly_space)]} {return [list poly $blocker poly.2]}
         }
     }
 

@@ -307,6 +307,19 @@ test contacts-two-3 {a gate contact with room for a second licon across the gate
     list [expr {$across > 0}] [llength [kit_height_items pcon1 $placed]]
 } -result {1 0}
 
+# A form's poly 0.10 um from a gate: another net's gate closes it under
+# poly.2, a gate of the contact's own net does not, because the pad merges
+# with it
+test contacts-two-4 {only another net's gate closes a form under poly.2} -body {
+    set both {200 215 304 249}
+    set second {270 215 304 249}
+    set gate {334 23 364 521}
+    grid_with [list [list poly $gate B]]
+    set other [loom::routing::licon_closure $second $both A]
+    grid_with [list [list poly $gate A]]
+    list $other [loom::routing::licon_closure $second $both A]
+} -result {{poly gate poly.2} {}}
+
 # A pad fixed after the bars were offered, 0.175 um below a bar of another
 # port, rules that bar out; 0.18 um below it does not
 proc bar_ruled_out {gapUnits} {
