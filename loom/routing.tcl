@@ -1538,7 +1538,7 @@ proc loom::routing::send_problem {name assertion} {
     set text ""
     set lines 0
     for {set v [expr {$state(solver,vars) + 1}]} {$v <= $state(vars)} {incr v} {
-        append text "(declare-const v$v Bool)\n"
+        append text "(declare-const v$v Bool)(define-fun n$v () Bool (not v$v))\n"
         if {[incr lines] == 1000} {
             post $name $text
             set text ""
@@ -1546,22 +1546,20 @@ proc loom::routing::send_problem {name assertion} {
         }
     }
     set state(solver,vars) $state(vars)
-    foreach literals [lrange $state(clauses) $state(solver,clauses) end] {
-        set terms [lmap literal $literals {
-            expr {$literal > 0 ? "v$literal" : "(not v[expr {-$literal}])"}
-        }]
-        if {[llength $terms] == 1} {
-            append text "(assert [lindex $terms 0])\n"
-        } else {
-            append text "(assert (or [join $terms]))\n"
-        }
-        if {[incr lines] == 1000} {
-            post $name $text
-            set text ""
-            set lines 0
-        }
+    if {$text ne ""} {post $name $text}
+    set text ""
+
+    # Every variable vK has its negation nK, so that a block of clauses is
+    # written by joining its numbers and one string map, which is much
+    # quicker in Tcl than a term at a time and shorter for z3 to read.
+    set count [llength $state(clauses)]
+    for {set first $state(solver,clauses)} {$first < $count} {incr first 1000} {
+        set block [lrange $state(clauses) $first [expr {$first + 999}]]
+        set text "(assert (or v[join [lmap literals $block {join $literals { v}}] "))\n(assert (or v"]))\n"
+        post $name [string map {v- n} $text]
     }
-    set state(solver,clauses) [llength $state(clauses)]
+    set text ""
+    set state(solver,clauses) $count
     if {$assertion ne ""} {append text $assertion\n}
     if {$text ne ""} {post $name $text}
     quiet $name
