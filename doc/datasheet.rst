@@ -119,10 +119,11 @@ licon is covered by the drc runs of section 4, not by the probe.
 =========
 
 Each cell is routed exactly on a grid of li1, met1 and poly by the solver z3
-(Debian's package z3, 4.13.3 on this machine). A placement's routing is
-written as a satisfiability problem into the cell's run folder
-(build/run/NAME, or build/cases/run/NAME for a routing case) and solved
-with one thread, a fixed seed and z3's resource limit (rlimit). The values
+(Debian's package z3, 4.13.3 on this machine). A placement's routing is a
+satisfiability problem that one z3 process reads through a pipe and solves
+with one thread, a fixed seed and z3's resource limit (rlimit). A problem
+that ends unknown is written into the cell's run folder (build/run/NAME,
+or build/cases/run/NAME for a routing case). The values
 of the solver and the grid are listed in the table below, from the routing
 entries of template/sky130_hd.tcl.
 
@@ -139,6 +140,10 @@ entries of template/sky130_hd.tcl.
    * - search rlimit
      - 60,000,000
      - z3's resource count for a growing call of the width search
+   * - improve
+     - 1 call at 10,000,000
+     - calls after a routed answer that ask for fewer single cuts or
+       less met1, at their own resource count
    * - narrow rlimit
      - 30,000,000
      - z3's resource count for a call on the tight placement or on a
@@ -362,11 +367,31 @@ holds the following clauses.
   cell's own met1 as obstruction, and its mcon keeps ct.2 from every via.
   A landing of that shape blocks only its own track.
 
+Where one of two items that crowd each other is owned by a net, the other
+is unused or owned by the same net. The clauses say this from the side of
+the pair with fewer possible owners only, because an owner of the other
+side makes it used and at most one net owns it, which halves the spacing
+clauses against writing it from both sides.
+
+The declarations and clauses are sent to the placement's z3 process once.
+A later call of the placement sends only its new clauses and asks again
+with z3's default tactic, which solves the problem afresh: plain
+``(check-sat)`` after added clauses hands the problem to z3's incremental
+core, which took 123 s against 28 s for the two calls of a placement of
+ex_mux2t_1. z3 holds the rlimit to each call and counts from the start of
+the process, so a call's count is its difference from the call before.
+Each call's line gives the seconds of building the clauses in Tcl, of
+writing them (which includes z3 reading them), of solving and of reading
+the answer back.
+
 A sat answer is read back into shapes, and items that a commodity left
 apart from the net's terminals are dropped. Two shapes of one net closer
 than the spacing are joined by a fill. A fill that crowds another net's
 shape or a pin's access landing is ruled out by a clause over the items
-that drew it, and the solver is called again. A met1 fill across a common
+that drew it, and the solver is called again. A clean answer is followed
+by one call at the improve rlimit that asks for at most as many single
+cuts and met1 steps and fewer of one of them. Its answer is kept where it
+is sat and its fills are clean, with no claim that it is the least. A met1 fill across a common
 span narrower than m1.1 (two via pads of one net on neighbouring tracks
 that overlap by 0.02 um, in case_ha) is widened to 0.14 um about the span's
 centre. An li1 fill is not widened, because widened fills opened notches of

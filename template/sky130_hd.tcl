@@ -111,39 +111,42 @@ dict set ::template least_finger 0.42
 # Routing is solved exactly by z3 with one thread and a fixed seed. rlimit
 # is z3's full resource count for one call, which make prove uses;
 # search_rlimit is the count of each growing call of the width search, and
-# a call that ends unknown there moves the search on without a claim.
-# calls is the number of calls for one cell over every placement tried,
-# and sites the most sites that the width search adds. A routed placement
-# gets improve more calls at improve_rlimit that ask for fewer single cuts
-# or less met1; the count is small because such a call on ex_mux2t_1 took
-# 128 s to save one met1 step, and one that ends unknown keeps the answer. The tight placement is tried with every contact site
-# (narrow_contacts), first compacted and then growing, for at most
-# tight_calls growing calls and only where it has at most tight_columns
-# columns: in probe runs at 36306f0 and in make cells and make cases at
-# ca12106 the growing tight placements of the 6-column cells ex_mux2t_1,
-# case_maj3, case_xor2 and case_xnor2 routed within ten calls, and those of
-# the 9- to 14-column cells ex_xorxnr2_1, case_ha, case_xorxnr2 and
-# case_fa28 had not.
+# a call that ends unknown there moves the search on without a claim (at
+# 60 million case_xor2 ended unknown at 8.74 and 9.20 um, at 200 million it
+# routed at 9.20 um). calls is the number of calls for one cell over every
+# placement tried, and sites the most sites that the width search adds. A
+# routed placement gets improve more calls at improve_rlimit that ask for
+# fewer single cuts or less met1; the count is small because such a call
+# on ex_mux2t_1 took 128 s to save one met1 step, and one that ends
+# unknown keeps the answer.
+# The tight placement is tried with every contact site (narrow_contacts),
+# first compacted and then growing, for at most tight_calls calls where it
+# has at most tight_columns columns. With two-licon gate contacts the
+# reserving placement's pads leave room for a second licon nearly
+# everywhere, and in probe runs its growth stayed unsat to 12 um for
+# case_xor2 and ex_xorxnr2_1 where the tight growth routed case_xor2 at
+# 9.20 um, so every cell grows tight first. A growing placement adds one
+# site a call, and one more for every growth_columns columns.
 # The reserving placement then grows with one gate contact on each column,
-# at the pad that it keeps room for (growth_contacts), because with every
-# site offered its unsat answers next to a routable width ended unknown at
-# the rlimit. Placements narrower than one already routed are tried with
-# contacts on the pads, where there are pads, and then with every site, in
-# at most narrow_calls calls; these calls have the smaller narrow_rlimit.
+# at the pad that it keeps room for (growth_contacts). Placements narrower
+# than one already routed are tried with contacts on the pads, where there
+# are pads, and then with every site, in at most narrow_calls calls; these
+# calls have the smaller narrow_rlimit.
 dict set ::template routing {
     rlimit           600000000
-    search_rlimit    60000000
+    search_rlimit    200000000
     improve          1
     improve_rlimit   10000000
     narrow_rlimit    30000000
     narrow_calls     6
-    tight_calls      10
-    tight_columns    6
+    tight_calls      32
+    tight_columns    32
+    growth_columns   8
     growth_contacts  pads
     narrow_contacts  ladder
     seed             1
-    calls            40
-    sites            16
+    calls            64
+    sites            32
     merge            0.05
     window           0.92
 }
