@@ -138,14 +138,14 @@ entries of template/sky130_hd.tcl.
      - 600,000,000
      - z3's full resource count for one call, used by ``make prove``
    * - search rlimit
-     - 60,000,000
+     - 200,000,000
      - z3's resource count for a growing call of the width search
    * - improve
      - 1 call at 10,000,000
      - calls after a routed answer that ask for fewer single cuts or
        less met1, at their own resource count
    * - narrow rlimit
-     - 30,000,000
+     - 100,000,000
      - z3's resource count for a call on the tight placement or on a
        placement narrower than one already routed
    * - narrow calls
@@ -160,11 +160,18 @@ entries of template/sky130_hd.tcl.
      - every gate contact site of section 4.1, on the tight placement and
        on narrower placements where the pads do not route
    * - calls
-     - 40
+     - 64
      - calls of the solver for one cell, over every placement tried
    * - sites
-     - 16
+     - 32
      - the most sites that the width search adds to the compacted placement
+   * - tight calls
+     - 32
+     - the most growing calls of the tight placement
+   * - growth columns
+     - 8
+     - a growing placement adds one site a call, and one more for every
+       eight columns
    * - seed
      - 1
      - z3's random seed (smt.random_seed and sat.random_seed)
@@ -416,44 +423,40 @@ at 11.50 um, where the unspread placement routes (probe runs on this
 machine, not kept in the repository).
 
 The tight compacted placement is tried first, with every contact site of
-section 4.1. Where it is not routed and has at most six columns (the
-template's tight_columns), the tight placement grows with every site
-offered, for at most ten calls (tight_calls). Where it has not routed by
-then, widths are tried in increasing order from the reserving compacted
-placement. The column limit came after the runs of
-ca12106 that sections 4.4 to 4.6 give, in which the cells of nine to
-fourteen columns spent their ten tight calls without a routing. Each wider
-placement adds one site at the position with the highest demand per site
-that it already holds.
-The demand of a junction between two columns is one and one more for every
-signal net whose terminals lie on both sides of it. The cell's left and
-right edges are positions too, with a demand of the nets that have a
-terminal beyond the end column, because a site there always widens the cell
-where compaction may take up one at a junction. A placement equal to one
+section 4.1. Where it is not routed, it grows with every site offered, for
+at most 32 calls (tight_calls), and where it has not routed by then, widths
+are tried in increasing order from the reserving compacted placement. Each
+wider placement adds one site at the position with the highest demand per
+site that it already holds, and one more for every eight columns of the
+cell (growth_columns), so that the wide cells reach the widths where their
+two-licon contacts leave room to route within their calls. The demand of a
+junction between two columns is one and one more for every signal net
+whose terminals lie on both sides of it. The cell's left and right edges
+are positions too, with a demand of the nets that have a terminal beyond
+the end column, because a site there always widens the cell where
+compaction may take up one at a junction. A placement equal to one
 already tried is passed over.
 
-A growing reserving placement offers one gate contact on each column, at
-the kit's height on the pad that the compaction kept room for, as the
-router before this one had its pads. With more sites offered, its unsat
-answers next to a routable width took minutes and ended unknown at the
-rlimit. In probe runs on this machine, not kept in the repository,
-case_xorxnr2 at its reserving compacted width of 8.74 um was unsat in 22 s
-with every site at the kit's height and unknown after 189 s with the
-ladder, and with every site at the kit's height the growth of
-case_xorxnr2, ex_xorxnr2_1 and case_fa28 ended unknown at the rlimit of
-600 million. The growing tight placements, with every site, were decided in
-2 to 150 s a call in the probe runs at 36306f0 that set tight_calls: those
-of the 12-device cells ex_mux2t_1, case_maj3, case_xor2 and case_xnor2
-routed within ten calls, and those of case_ha, case_fa28 and ex_xorxnr2_1
-had not, with unsat answers of 4 to 19 s at widths up to 12.88 um for
-ex_xorxnr2_1, wider than its reserving placement routes.
+Before the cut rule of section 4.1, the tight growth was kept to cells of
+at most six columns, because the wider ones spent ten tight calls without
+a routing and routed on the reserving placement. With two licons wherever
+a second one fits, the room that the reserving compaction keeps around its
+pads leaves a second licon room on nearly every column, and those columns
+are left to the router at the kit's height (section 4.1). In probe runs on
+this machine, not kept in the repository, the reserving growth of
+case_xor2 and ex_xorxnr2_1 stayed unsat up to 12 um, while the tight
+growth routed case_xor2 at 9.20 um once its calls had the search rlimit of
+200 million (at 60 million they ended unknown at 8.74 and 9.20 um). Every
+cell therefore grows tight first. The single licons come from columns
+whose neighbouring gates stand close enough to close both sides of the
+contact, which the tight compaction keeps and an added site takes away.
 
 Once a placement routes, each of its added sites is taken away in turn,
 lowest demand per site first, and the narrower placement is kept where it
 routes (a reserving one with contacts on its pads or, failing that, with
 every site), until no site can go or six such calls are spent. These
-calls and the lone tight one have the smaller rlimit of 30 million. Every
-growing call has the search rlimit of 60 million, and one that ends
+calls and the lone tight one have the narrow rlimit of 100 million. Every
+growing call has the search rlimit of 200 million, and one that ends
 unknown there is reported as unknown and adds the next site, as an unsat
 one does. An unsat answer decides its single placement on its grid only,
 and the search claims no width: only ``make prove`` does, at the full

@@ -137,7 +137,7 @@ dict set ::template routing {
     search_rlimit    200000000
     improve          1
     improve_rlimit   10000000
-    narrow_rlimit    30000000
+    narrow_rlimit    100000000
     narrow_calls     6
     tight_calls      32
     tight_columns    32
