@@ -11,7 +11,7 @@ JOBS          ?= $(shell nproc)
 
 export PDK_ROOT
 
-.PHONY: all cells cases prove lib models check check-case checks fault-drc compare42 labels release-views signoff signoff-cases signoff-h1 unit test clean
+.PHONY: all cells cases synthesis prove lib models check check-case checks fault-drc compare42 labels release-views signoff signoff-cases signoff-h1 unit test clean
 .NOTPARALLEL:
 
 all: cells labels check lib models signoff
@@ -31,6 +31,24 @@ cells:
 # that is written is printed. Their drawn checks are judged by signoff-cases.
 cases:
 	@$(MAKE) --no-print-directory synth SOURCE=tests/cases/routing BUILD=build/cases NAMES="$(CASES)"
+	@built=0; for cell in $(CASES); do [ -s build/cases/mag/$$cell.mag ] && built=$$((built + 1)); done; \
+	echo "cases: $$built of $(words $(CASES)) routing cases synthesised"
+
+# The library cells and the routing cases in one pool of JOBS processes,
+# the cells first, so that a long cell and the cases share the cores
+synthesis:
+	@mkdir -p build/log build/cases/log
+	@{ for cell in $(CELLS); do echo cells build $$cell; done; \
+	   for cell in $(CASES); do echo tests/cases/routing build/cases $$cell; done; } \
+	    | xargs -P $(JOBS) -L 1 bash loom/synth.sh
+	@for cell in $(CELLS); do \
+	    if [ -s build/log/$$cell.result ]; then cat build/log/$$cell.result; \
+	    else echo "synth: $$cell wrote no result line"; fi; \
+	done
+	@for cell in $(CASES); do \
+	    if [ -s build/cases/log/$$cell.result ]; then cat build/cases/log/$$cell.result; \
+	    else echo "synth: $$cell wrote no result line"; fi; \
+	done
 	@built=0; for cell in $(CASES); do [ -s build/cases/mag/$$cell.mag ] && built=$$((built + 1)); done; \
 	echo "cases: $$built of $(words $(CASES)) routing cases synthesised"
 
@@ -173,12 +191,14 @@ unit:
 
 # Each stage is timed and added to its line of the CI budget (seconds on
 # two cores). The set-up line also holds the set-up of .ci/run, which
-# passes its seconds in SETUP_SECONDS. A line over its budget is printed
-# as such; it does not fail the run, and stands in signoff/pending.
-STAGES  = unit:setup cells:cells prove:cells labels:checks check:checks fault-drc:checks \
-          lib:char models:char signoff:signoff cases:cases signoff-cases:cases-signoff \
+# passes its seconds in SETUP_SECONDS, and the synthesis line the budgets
+# of the ten cells and of the routing cases, which share one pool. A line
+# over its budget is printed as such; it does not fail the run, and stands
+# in signoff/pending.
+STAGES  = unit:setup synthesis:synthesis prove:synthesis labels:checks check:checks \
+          fault-drc:checks lib:char models:char signoff:signoff signoff-cases:cases-signoff \
           signoff-h1:cases-signoff
-BUDGETS = setup:240 cells:660 cases:300 cases-signoff:60 checks:120 char:900 signoff:360
+BUDGETS = setup:240 synthesis:960 cases-signoff:60 checks:120 char:900 signoff:360
 
 test:
 	@declare -A spent budget; \

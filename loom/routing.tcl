@@ -694,9 +694,11 @@ proc loom::routing::contact_items {} {
     set offered [site_heights $heights $liY]
     array unset state column_sites,*
 
-    # A site takes two licons along its li1 pad wherever a pair fits, and
-    # one only where fixed shapes or the cell edge close every form of the
-    # second licon.
+    # Where the cut rule asks two licons of a gate contact, a site takes two
+    # wherever a pair fits, and one only where fixed shapes or the cell edge
+    # close every form of the second licon. Where it asks one, every site
+    # takes one.
+    set two [expr {[dict get $template cut_rule gate_cuts] > 1}]
     set pitch [expr {[tval $template widths licon] + $state(rule,licon_space)}]
     set column 0
     foreach gate $state(gates) {
@@ -711,6 +713,14 @@ proc loom::routing::contact_items {} {
             foreach {kind liPad iy} $pads {
                 dict for {q ix} [site_columns $x $kind $reach $jog $liY] {
                     lassign [site_parts $gate $q $yc $liPad] shapes licon poly npc notch
+                    if {!$two} {
+                        if {[site_clear $licon $poly $npc $notch $net]} {
+                            set id [add_item pcon p,$column l,$ix,$iy $shapes]
+                            set state(only,$id) $net
+                            lappend state(column_sites,$column) $id
+                        }
+                        continue
+                    }
                     if {[site_clear $licon $poly $npc $notch $net]} {
                         set forms [closed_forms licon $licon $net]
                         if {$forms ne ""} {
@@ -1858,14 +1868,40 @@ proc loom::routing::pads_fixed {saved base choices skip} {
     bin_fixed
 }
 
+# Whether a pad's npc and psdm notch keep npc.2 and psd.2 from those of the
+# other pads, or merge with a notch, with an npc fill that clears the gates
+# and diffusion licons.
+proc loom::routing::pads_apart {shapes choices skip} {
+    variable state
+    set index 0
+    foreach choice $choices {
+        if {$index != $skip} {
+            foreach shape $shapes {
+                lassign $shape layer rect
+                if {$layer ni {npc notch}} continue
+                foreach other $choice {
+                    lassign $other otherLayer otherRect
+                    if {$otherLayer ne $layer} continue
+                    set distance [gap $rect $otherRect]
+                    if {$distance <= 0 || $distance >= $state(space,$layer)} continue
+                    if {$layer eq "notch" || ![npc_fill_clear $rect $otherRect]} {return 0}
+                }
+            }
+        }
+        incr index
+    }
+    return 1
+}
+
 # Gate contacts fixed on the pads that the reserving compaction kept room
 # for, at the kit's height, as that compaction placed them: each pad's li1
 # becomes a fixed shape and its gate's terminal, in place of the gate's
 # poly node, and its poly and licon are drawn with the routing. A pad keeps
 # its one licon only where the placement's fixed shapes, the other pads or
-# the cell edge close every form of the second. Where one does not, the
-# column is left free and the router chooses its contact among every site,
-# and the pads that it closed are judged again. Called before the pin bars
+# the cell edge close every form of the second, and the pads that it closed
+# are judged again once one is found open. An open pad takes a pair of
+# licons where one fits, and is otherwise left to the router at the kit's
+# height. Called before the pin bars
 # are offered, so that the bars keep clear of the pads. Returns the
 # terminals.
 proc loom::routing::fix_pads {terminals} {
@@ -1888,7 +1924,7 @@ proc loom::routing::fix_pads {terminals} {
     set singles [lrepeat [llength $choices] ""]
     set saved [array get state hard,*]
     set base [list $state(fixed) $state(fixedKinds)]
-    set changed 1
+    set changed [expr {[dict get $template cut_rule gate_cuts] > 1}]
     while {$changed} {
         set changed 0
         set index 0
@@ -1908,6 +1944,34 @@ proc loom::routing::fix_pads {terminals} {
             }
             incr index
         }
+    }
+
+    # a pad that needs a second licon takes the first pair that fits the
+    # placement and the other pads, along the gate first; one that finds
+    # none is left to the router
+    set index 0
+    foreach gate $state(gates) q $state(pads) {
+        if {[lindex $choices $index] eq ""} {
+            set net [dict get $gate net]
+            set licon [list [expr {$q - $half}] [expr {$yc - $half}] [expr {$q + $half}] [expr {$yc + $half}]]
+            pads_fixed $saved $base $choices $index
+            set forms [forms licon $licon $net]
+            set open [lmap form [concat [lrange $forms 2 3] [lrange $forms 0 1]] {
+                expr {[lindex $form 2] eq "" ? [lrange $form 0 1] : [continue]}
+            }]
+            set chosen ""
+            foreach step $open {
+                foreach pair [pair_site $gate $licon {*}$step] {
+                    if {[lsearch -not -exact [blockers [list [list locali [lindex $pair 2]]]] $net] >= 0} continue
+                    if {![pads_apart [lindex $pair 0] $choices $index]} continue
+                    set chosen [lindex $pair 0]
+                    break
+                }
+                if {$chosen ne ""} break
+            }
+            lset choices $index $chosen
+        }
+        incr index
     }
     pads_fixed $saved $base $choices -1
 

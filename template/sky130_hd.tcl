@@ -111,22 +111,21 @@ dict set ::template least_finger 0.42
 # Routing is solved exactly by z3 with one thread and a fixed seed. rlimit
 # is z3's full resource count for one call, which make prove uses;
 # search_rlimit is the count of each growing call of the width search, and
-# a call that ends unknown there moves the search on without a claim (at
-# 60 million case_xor2 ended unknown at 8.74 and 9.20 um, at 200 million it
-# routed at 9.20 um). calls is the number of calls for one cell over every
+# a call that ends unknown there moves the search on without a claim
+# (with two-licon gate contacts case_xor2 ended unknown at 8.74 and 9.20 um
+# at 60 million, and routed at 9.20 um at 200 million). calls is the number of calls for one cell over every
 # placement tried, and sites the most sites that the width search adds. A
 # routed placement gets improve more calls at improve_rlimit that ask for
 # fewer single cuts or less met1; the count is small because such a call
 # on ex_mux2t_1 took 128 s to save one met1 step, and one that ends
 # unknown keeps the answer.
 # The tight placement is tried with every contact site (narrow_contacts),
-# first compacted and then growing, for at most tight_calls calls where it
-# has at most tight_columns columns. With two-licon gate contacts the
-# reserving placement's pads leave room for a second licon nearly
-# everywhere, and in probe runs its growth stayed unsat to 12 um for
-# case_xor2 and ex_xorxnr2_1 where the tight growth routed case_xor2 at
-# 9.20 um, so every cell grows tight first. A growing placement adds one
-# site a call, and one more for every growth_columns columns.
+# first compacted and then growing, for at most tight_calls growing calls
+# where it has at most tight_columns columns: in make cells and make cases
+# at ca12106 the growing tight placements of the 6-column cells routed
+# within ten calls, and those of the 9- to 14-column cells had not. A
+# growing placement adds one site a call, and one more for every
+# growth_columns columns.
 # The reserving placement then grows with one gate contact on each column,
 # at the pad that it keeps room for (growth_contacts). Placements narrower
 # than one already routed are tried with contacts on the pads, where there
@@ -139,8 +138,8 @@ dict set ::template routing {
     improve_rlimit   10000000
     narrow_rlimit    100000000
     narrow_calls     6
-    tight_calls      32
-    tight_columns    32
+    tight_calls      10
+    tight_columns    6
     growth_columns   8
     growth_contacts  pads
     narrow_contacts  ladder
@@ -309,15 +308,19 @@ apply {{} {
     # lies beside them, licon.5c asks 0.06 um along W (0.64 um). Every
     # diffusion contact of the row has 0.06 um or more beside its cuts: a
     # row end keeps diff_licon_end and a shared contact runs under its gates.
-    # A gate contact and a via take two cuts too, and one only where every
-    # form of the second cut breaks a rule against a fixed shape of the
-    # placement or the cell edge (loom::routing::forms).
+    # A via takes two mcons, and one only where every form of the second
+    # breaks a rule against a fixed shape of the placement or the cell edge
+    # (loom::routing::forms). A gate contact takes one licon: with two
+    # wherever a second fits (gate_cuts 2, which the router and the cut
+    # check also serve) the width search did not route ex_xorxnr2_1 within
+    # its 64 calls, up to 21.62 um, and drew case_xor2 at 11.04 um against
+    # 9.20 um (make cells at eeeed7c and make cases at 0814b76).
     set pair [expr {2 * $licon + [apply $gap {licon licon}]}]
     dict set template cut_rule [dict create \
         beside_wide       [dict get $template enclosures diff_licon_end] \
         two_cuts_wide     [apply $r [expr {2 * [dict get $template enclosures diff_licon] + $pair}]] \
         two_cuts_narrow   [apply $r [expr {2 * [dict get $template enclosures diff_licon_end] + $pair}]] \
-        gate_cuts         2 \
+        gate_cuts         1 \
         mcon_cuts         2 \
         via_cuts          2 \
     ]

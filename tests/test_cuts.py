@@ -4,12 +4,14 @@
 
 import os
 import pathlib
+import re
 import subprocess
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "cuts.py"
+TEMPLATE = ROOT / "template" / "sky130_hd.tcl"
 CELLS = ROOT / "tests" / "cases" / "cuts" / "cells.py"
 REPORT = ROOT / "reports" / "cuts.txt"
 
@@ -295,11 +297,29 @@ def test_open_form_reports_nearer_of_two_gates(cells, tmp_path, cell, x):
             "not closed by gate under poly.2 (distance 0.225 um)") in text
 
 
+def gate_cuts(tmp_path, count):
+    """A copy of the template whose cut rule asks count licons of a gate contact."""
+    text = TEMPLATE.read_text()
+    found = re.findall(r"^ +gate_cuts +\d+", text, re.MULTILINE)
+    assert len(found) == 1, "the template holds no single gate_cuts entry"
+    copy = tmp_path / f"gate_cuts_{count}.tcl"
+    copy.write_text(text.replace(found[0], f"    gate_cuts {count}"))
+    return copy
+
+
 def test_single_cut_without_record_fails(cells, tmp_path):
-    result, text = run(tmp_path, gds(cells, "cuts_0595_one"), singles=singles(tmp_path, "cuts_0595_one", "end\n"))
+    result, text = run(tmp_path, gds(cells, "cuts_0595_one"), template=gate_cuts(tmp_path, 2),
+                       singles=singles(tmp_path, "cuts_0595_one", "end\n"))
     assert result.returncode == 1
     assert "cuts_0595_one at (0.610, 1.285) um, licon1: 1 of 2 cuts, gate contact" in text
     assert last(text) == "cuts: FAIL, 1 connection short of cuts"
+
+
+def test_single_gate_contact_where_the_rule_asks_one_passes(cells, tmp_path):
+    result, text = run(tmp_path, gds(cells, "cuts_0595_one"), template=gate_cuts(tmp_path, 1),
+                       singles=singles(tmp_path, "cuts_0595_one", "end\n"))
+    assert result.returncode == 0, result.stderr
+    assert "gate contact: the cut rule asks one cut" in text
 
 
 def test_record_for_gate_contact_of_two_cuts_fails(cells, tmp_path):

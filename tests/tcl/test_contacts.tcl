@@ -237,16 +237,18 @@ test contacts-sites-1 {narrow devices get sites above and below the kit's height
 # least fingers the band is tall enough for two licons along the gate; at
 # the finger limits the kit's height leaves no room above or below it, and
 # the neighbouring gate and the cell edge close both sides.
-proc sized_columns {nw pw {extra {}}} {
+proc sized_columns {nw pw {extra {}} {gateCuts 2}} {
+    set template $::template
+    dict set template cut_rule gate_cuts $gateCuts
     set columns [list [dict create n [dict create dev n1 left Y right VGND gate A] \
                                    p [dict create dev p1 left Y right VPWR gate A]] \
                       [dict create n [dict create dev n2 left VGND right Z gate B] \
                                    p [dict create dev p2 left VPWR right Z gate B]]]
     set usage [dict create VGND 3 VPWR 3 Y 2 Z 2 A 1 B 1]
     set joins [loom::sharing::joins $columns $usage {Y Z}]
-    set placed [loom::placement::place $::template $columns $joins \
+    set placed [loom::placement::place $template $columns $joins \
         [dict create n1 $nw p1 $pw n2 $nw p2 $pw] {VPWR VGND} tight $extra]
-    loom::route_setup $::template $placed [dict create Y output Z output A input B input] \
+    loom::route_setup $template $placed [dict create Y output Z output A input B input] \
         [dict get $placed width]
     loom::routing::items
     return $placed
@@ -306,6 +308,17 @@ test contacts-two-3 {a gate contact with room for a second licon across the gate
     }
     list [expr {$across > 0}] [llength [kit_height_items pcon1 $placed]]
 } -result {1 0}
+
+# Where the cut rule asks one licon of a gate contact, as the template does
+# today, every legal site is offered with one and none with two
+test contacts-one-1 {with one licon asked every site takes one licon} -body {
+    upvar #0 loom::routing::state state
+    set placed [sized_columns 84 84 {} 1]
+    set licons [lsort -unique [lmap id [items_of pcon] {
+        llength [lsearch -all -index 0 [lindex $state(item,$id) 3] polycont]
+    }]]
+    list [expr {[llength [items_of pcon]] > 0}] $licons [llength [items_of pcon1]]
+} -result {1 1 0}
 
 # A form's poly 0.10 um from a gate: another net's gate closes it under
 # poly.2, a gate of the contact's own net does not, because the pad merges

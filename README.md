@@ -13,7 +13,8 @@ The following tools must be installed on the machine and are not part of the rep
 | Command | Runs |
 |---|---|
 | `make` | the main job: rebuilds every cell and view into build/ and runs `signoff run signoff/exor-loom.toml` |
-| `make test` | the tests: pytest, synthesis of every cell, the body label check, the own checks, signoff drc on the spacing fault's copy, characterisation and models, sign-off of the library, the proof of the next width of ex_mux2t_1, synthesis and sign-off of the routing cases, and drc and abutment of the routing case with a high end contact, with each stage's seconds against its line of the CI budget (.ci/run calls it and then prints signoff/pending) |
+| `make test` | the tests: pytest, synthesis of every cell and routing case, the body label check, the own checks, signoff drc on the spacing fault's copy, characterisation and models, sign-off of the library, the proof of the next width of ex_mux2t_1, sign-off of the routing cases, and drc and abutment of the routing case with a high end contact, with each stage's seconds against its line of the CI budget (.ci/run calls it and then prints signoff/pending) |
+| `make synthesis` | the library cells and the routing cases synthesised in one pool of JOBS processes, as `make test` runs them |
 | `make check` | the own checks of every cell (device sizes, cut redundancy, spacing margins and drawn diffusion breaks), with their reports in reports/ |
 | `make check-case CASE=NAME` | one routing case synthesised into build/check and held to the same checks, as the faults of tests/faults run it |
 | `make lib` | Liberty at tt_025C_1v80 and ss_100C_1v60 into build/lib, from ngspice 45 runs on the netlists that `signoff extract` writes, with the count of transients and the seconds of each cell and corner |
