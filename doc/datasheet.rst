@@ -138,7 +138,7 @@ entries of template/sky130_hd.tcl.
      - 600,000,000
      - z3's full resource count for one call, used by ``make prove``
    * - search rlimit
-     - 200,000,000
+     - 600,000,000
      - z3's resource count for a growing call of the width search
    * - improve
      - 1 call at 10,000,000
@@ -218,21 +218,35 @@ in the band carries gate nets only and never crosses another column. li1
 runs over the diffusions wherever the straps leave room, and every strap
 spans only its cuts, except that a supply strap runs into its rail.
 
-A gate contact takes two licons wherever a second one fits beside the
-first, 0.35 um from it along the gate or across it, with its poly pad, li1
-pad, npc and notch drawn over both. A site offers a single licon only where
-every form of the second one, at +x, -x, +y and -y, breaks a rule of the
-table below against a fixed shape of the placement (diffusion, a strap, a
-gate or a fixed pad) or the cell edge. A form is judged with the least
-enclosures that any two-licon contact there must have: poly by licon.8's
-0.05 um on every side, li1 over the cuts alone, npc by its 0.10 um and a
-psdm notch by licon.9 where the pair reaches the psdm edge. Shapes that the
-router places never close a form. A pad that the reserving compaction
-keeps room for takes two licons the same way, judged against the placement
-and every other pad, and the first pair that fits is drawn. ``make cells``
-prints every single licon with the blocker and rule that close each form,
-and writes them to build/cuts/NAME.cuts, against which the cut check holds
-the drawn cell.
+The cut rule asks two licons of a gate contact wherever a second one fits
+beside the first, and one only where fixed shapes close every place of the
+second. The router serves that rule where the template's cut rule sets
+gate_cuts to 2: a site then takes two licons, 0.35 um apart along the gate
+or across it, with its poly pad, li1 pad, npc and notch drawn over both,
+and offers a single licon only where every form of the second one, at +x,
+-x, +y and -y, breaks a rule of the table below against a fixed shape of
+the placement (diffusion, a strap, a gate or a fixed pad) or the cell edge.
+A form is judged with the least enclosures that any two-licon contact
+there must have: poly by licon.8's 0.05 um on every side, li1 over the cuts
+alone, npc by its 0.10 um and a psdm notch by licon.9 where the pair
+reaches the psdm edge. Shapes that the router places, and poly of the
+contact's own net, never close a form. A pad of the reserving compaction
+keeps one licon where the placement and the other pads close every form,
+takes the first pair that fits otherwise, and is left to the router at
+the kit's height where none fits.
+
+The template sets gate_cuts to 1, so that every gate contact is drawn with
+one licon and the cut check asks one, because with two the width search
+did not route the library. In ``make cells`` at eeeed7c, ex_xorxnr2_1 was
+unsat on every tight placement up to 12.42 um and unknown at the search
+rlimit from 13.34 to 21.62 um, and its reserving placements the same from
+12.88 um, until its 64 calls were spent. In ``make cases`` at 0814b76,
+case_xor2 was drawn at 11.04 um and case_xnor2 at 10.58 um against 9.20 um
+with one licon, case_mux2t at 7.82 um against 7.36 um, and the small cases
+one site wider, because at the finger limits the band takes each pair
+across the gate and a net that crosses the band needs 0.53 um of li1
+between two pads. The shortfall stands in signoff/pending
+(brief:part:routing).
 
 A contact above the kit's height gets a psdm notch that reaches licon.9
 plus its margin past the licon on three sides (0.41 um wide). npc encloses
@@ -341,7 +355,10 @@ track node only where every form of the second mcon, 0.37 um away at +x,
 -x, +y and -y, breaks ct.2 against a rail's mcon, m1.2 against a rail or
 the cell edge, or li.3 against a strap, a pad, a rail or the edge, judged
 with met1 by m1.4's 0.03 um round both cuts and li1 over the cuts. A fixed
-shape of the net itself never closes a form. A gate
+shape of the net itself never closes a form. ``make cells`` prints every
+single mcon and single gate licon with the blocker and rule that close each
+form, and writes them to build/cuts/NAME.cuts, against which the cut check
+holds the drawn cell. A gate
 net's terminals are the poly nodes of its gates, and its other terminals
 are li1 straps. An item that comes within a spacing of another net's fixed
 shape (straps, rails and their mcons) is closed to that net. The problem
@@ -423,40 +440,35 @@ at 11.50 um, where the unspread placement routes (probe runs on this
 machine, not kept in the repository).
 
 The tight compacted placement is tried first, with every contact site of
-section 4.1. Where it is not routed, it grows with every site offered, for
-at most 32 calls (tight_calls), and where it has not routed by then, widths
-are tried in increasing order from the reserving compacted placement. Each
-wider placement adds one site at the position with the highest demand per
-site that it already holds, and one more for every eight columns of the
-cell (growth_columns), so that the wide cells reach the widths where their
-two-licon contacts leave room to route within their calls. The demand of a
-junction between two columns is one and one more for every signal net
-whose terminals lie on both sides of it. The cell's left and right edges
-are positions too, with a demand of the nets that have a terminal beyond
-the end column, because a site there always widens the cell where
-compaction may take up one at a junction. A placement equal to one
-already tried is passed over.
+section 4.1. Where it is not routed and has at most six columns (the
+template's tight_columns), the tight placement grows with every site
+offered, for at most ten calls (tight_calls), because in the runs of
+ca12106 the cells of nine to fourteen columns spent their ten tight calls
+without a routing. Where it has not routed by then, widths are tried in
+increasing order from the reserving compacted placement. Each wider
+placement adds one site at the position with the highest demand per site
+that it already holds, and one more for every eight columns of the cell
+(growth_columns), so that the wide cells take fewer calls to reach a
+routable width. The demand of a junction between two columns is one and
+one more for every signal net whose terminals lie on both sides of it. The
+cell's left and right edges are positions too, with a demand of the nets
+that have a terminal beyond the end column, because a site there always
+widens the cell where compaction may take up one at a junction. A
+placement equal to one already tried is passed over.
 
-Before the cut rule of section 4.1, the tight growth was kept to cells of
-at most six columns, because the wider ones spent ten tight calls without
-a routing and routed on the reserving placement. With two licons wherever
-a second one fits, the room that the reserving compaction keeps around its
-pads leaves a second licon room on nearly every column, and those columns
-are left to the router at the kit's height (section 4.1). In probe runs on
-this machine, not kept in the repository, the reserving growth of
-case_xor2 and ex_xorxnr2_1 stayed unsat up to 12 um, while the tight
-growth routed case_xor2 at 9.20 um once its calls had the search rlimit of
-200 million (at 60 million they ended unknown at 8.74 and 9.20 um). Every
-cell therefore grows tight first. The single licons come from columns
-whose neighbouring gates stand close enough to close both sides of the
-contact, which the tight compaction keeps and an added site takes away.
+The search count of a growing call is the full rlimit of 600 million. At
+200 million, in ``make cases`` at f74d2e8, case_fa28 ended unknown on
+every reserving placement from 14.26 to 22.54 um and was not drawn, where
+a call of 434 million had routed it at 14.26 um before, and ex_xorxnr2_1
+(``make cells`` at the same commit) ended unknown at 11.96 um and was drawn
+at 12.88 um against 11.50 um.
 
 Once a placement routes, each of its added sites is taken away in turn,
 lowest demand per site first, and the narrower placement is kept where it
 routes (a reserving one with contacts on its pads or, failing that, with
 every site), until no site can go or six such calls are spent. These
 calls and the lone tight one have the narrow rlimit of 100 million. Every
-growing call has the search rlimit of 200 million, and one that ends
+growing call has the search rlimit of 600 million, and one that ends
 unknown there is reported as unknown and adds the next site, as an unsat
 one does. An unsat answer decides its single placement on its grid only,
 and the search claims no width: only ``make prove`` does, at the full
@@ -1004,9 +1016,12 @@ cells of ``make cells`` at ca12106.
        extraction
      - every device 0.42 um wide or more and 0.15 um long
    * - checks/cuts.py
-     - the cuts of every diffusion contact, gate contact, rail mcon and
-       via against the cut rule, from the finger width beside each
-       contact and never from its overlap
+     - the cuts of every diffusion contact from its finger width at the
+       pitch that the template prescribes, never from the drawn room
+       beside its cuts, and of every gate contact and via against the cut
+       rule and the single-cut list of the synthesis: each form of a
+       single cut must break its named rule against a shape found in the
+       layout as what the list names it
      - no connection short; 17 and 23 single-cut sites in ex_mux2t_1 and
        ex_xorxnr2_1, each on a finger under 0.60 um or on a gate contact
    * - checks/margins.py

@@ -293,16 +293,19 @@ listed in the table below.
      - high
      - A single cut is offered only where the placement's fixed shapes or
        the cell edge close every form of its second cut.
-     - tests routing-single-1 (a single mcon where fixed straps and the
-       rail close every form), routing-single-2 (a strap 0.005 um past
+     - Partly. tests routing-single-1 (a single mcon where fixed straps and
+       the rail close every form), routing-single-2 (a strap 0.005 um past
        li.3 plus its margin leaves the form open, across and along the
        track), routing-single-3 (another net's shapes that the router
-       places never justify one), contacts-two-1 and contacts-two-3 (a
-       gate contact with room for a second licon along or across the gate
-       gets two) and contacts-two-2 (one licon only where each form is
-       closed). Every single cut of a cell is printed
-       with its blockers by ``make cells`` and written to build/cuts for
-       the cut check.
+       places never justify one), contacts-two-1 and contacts-two-3 (with
+       gate_cuts 2, a gate contact with room for a second licon along or
+       across the gate gets two), contacts-two-2 (one licon only where
+       each form is closed) and contacts-two-4 (the contact's own net never
+       closes a form). Every single cut of a cell is printed with its
+       blockers by ``make cells`` and written to build/cuts for the cut
+       check. The template asks one licon of a gate contact, because with
+       two the width search did not route ex_xorxnr2_1 (section 4.1 of the
+       datasheet, brief:part:routing).
    * - J2
      - The cut check took the drawn pitch as a reason.
      - high

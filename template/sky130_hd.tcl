@@ -111,9 +111,10 @@ dict set ::template least_finger 0.42
 # Routing is solved exactly by z3 with one thread and a fixed seed. rlimit
 # is z3's full resource count for one call, which make prove uses;
 # search_rlimit is the count of each growing call of the width search, and
-# a call that ends unknown there moves the search on without a claim
-# (with two-licon gate contacts case_xor2 ended unknown at 8.74 and 9.20 um
-# at 60 million, and routed at 9.20 um at 200 million). calls is the number of calls for one cell over every
+# a call that ends unknown there moves the search on without a claim. The
+# search count is the full one, because in make cases at f74d2e8 case_fa28
+# ended unknown at 200 million on every placement from 14.26 to 22.54 um,
+# where it routed at 14.26 um in a call of 434 million before. calls is the number of calls for one cell over every
 # placement tried, and sites the most sites that the width search adds. A
 # routed placement gets improve more calls at improve_rlimit that ask for
 # fewer single cuts or less met1; the count is small because such a call
@@ -133,7 +134,7 @@ dict set ::template least_finger 0.42
 # calls have the smaller narrow_rlimit.
 dict set ::template routing {
     rlimit           600000000
-    search_rlimit    200000000
+    search_rlimit    600000000
     improve          1
     improve_rlimit   10000000
     narrow_rlimit    100000000

@@ -355,6 +355,7 @@ def test_record_without_its_single_cut_fails(cells, tmp_path, record, text):
     ("licon", "0.000 -0.350", "licon diffusion licon.14", None),
     ("licon", "0.000 -0.350", "licon diffusion licon.9",  "distance 0.595 um"),
     ("licon", "0.350 0.000",  "licon strap licon.2",      "distance 0.745 um"),
+    ("licon", "0.350 0.000",  "licon pad licon.2",        "none drawn"),
     ("licon", "0.000 0.350",  "li1 strap li.3",           None),
     ("licon", "0.000 0.350",  "li1 pad li.3",             "none drawn"),
     ("licon", "0.000 0.350",  "li1 rail li.3",            "distance 0.915 um"),

@@ -23,7 +23,7 @@ The following tools must be installed on the machine and are not part of the rep
 
 Only a last line of `SIGNOFF PASS` from signoff means that the library is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which holds one row with its reason for each open item. `make signoff` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`. The routing cases are judged by `make signoff-cases` with `--only drc,lvs,lef,logic`, whose verdict is `SIGNOFF PARTIAL` because the other checks are left out on purpose.
 
-Each cell is routed exactly: every placement tried is a satisfiability problem solved by one z3 process with one thread, a fixed seed and the rlimit of the template, and a problem that ends unknown is kept in build/run/NAME/. Every gate contact and via takes two cuts, and one only where the placement's fixed shapes or the cell edge close every form of the second cut; the single cuts are listed with their blockers in build/cuts/NAME.cuts, against which the cut check holds the drawn cell. A cell whose synthesis fails is reported and does not stop the other cells, and its log is build/log/NAME.synth.log. Built views stay in build/. `make release-views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and no other target writes there. Signoff compares the committed views with the rebuilt ones.
+Each cell is routed exactly: every placement tried is a satisfiability problem solved by one z3 process with one thread, a fixed seed and the rlimit of the template, and a problem that ends unknown is kept in build/run/NAME/. Every via takes two mcons, and one only where the placement's fixed shapes or the cell edge close every form of the second; the single cuts are listed with their blockers in build/cuts/NAME.cuts, against which the cut check holds the drawn cell. Gate contacts take one licon, because the width search did not route the library with two wherever a second fits (section 4.1 of doc/datasheet.rst). A cell whose synthesis fails is reported and does not stop the other cells, and its log is build/log/NAME.synth.log. Built views stay in build/. `make release-views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and no other target writes there. Signoff compares the committed views with the rebuilt ones.
 
 ## 2 Folders
 
