@@ -346,11 +346,7 @@ proc loom::grow {template placer classes folder name stateName mode} {
             if {$mode eq "tight"} {return ""}
             error "routing: no routing within [dict get $limits sites] added sites and [dict get $limits calls] calls\n[trial_lines $state]"
         }
-        # wide cells step by more than one site, so that their calls reach
-        # the widths where two-licon contacts leave room to route
-        for {set step 0} {$step <= $last / [dict get $limits growth_columns]} {incr step} {
-            dict incr sites [next_site $demand $sites]
-        }
+        dict incr sites [next_site $demand $sites]
     }
 }
 

@@ -125,8 +125,10 @@ dict set ::template least_finger 0.42
 # where it has at most tight_columns columns: in make cells and make cases
 # at ca12106 the growing tight placements of the 6-column cells routed
 # within ten calls, and those of the 9- to 14-column cells had not. A
-# growing placement adds one site a call, and one more for every
-# growth_columns columns.
+# growing placement adds one site a call: two a call for cells of eight
+# columns or more left case_fa28 unknown at every placement from 14.26 um
+# to beyond 17 um in .ci/run at 76848b1, where one a call routes it at
+# 14.26 um.
 # The reserving placement then grows with one gate contact on each column,
 # at the pad that it keeps room for (growth_contacts). Placements narrower
 # than one already routed are tried with contacts on the pads, where there
@@ -141,7 +143,6 @@ dict set ::template routing {
     narrow_calls     6
     tight_calls      10
     tight_columns    6
-    growth_columns   8
     growth_contacts  pads
     narrow_contacts  ladder
     seed             1
