@@ -168,10 +168,6 @@ entries of template/sky130_hd.tcl.
    * - tight calls
      - 32
      - the most growing calls of the tight placement
-   * - growth columns
-     - 8
-     - a growing placement adds one site a call, and one more for every
-       eight columns
    * - seed
      - 1
      - z3's random seed (smt.random_seed and sat.random_seed)
@@ -355,7 +351,11 @@ track node only where every form of the second mcon, 0.37 um away at +x,
 -x, +y and -y, breaks ct.2 against a rail's mcon, m1.2 against a rail or
 the cell edge, or li.3 against a strap, a pad, a rail or the edge, judged
 with met1 by m1.4's 0.03 um round both cuts and li1 over the cuts. A fixed
-shape of the net itself never closes a form. ``make cells`` prints every
+shape of the net itself never closes a form. The template's cut rule
+offers no single mcon (single_mcons 0), because with them offered the
+placement of case_fa28 that routes at 14.26 um without them, and every
+wider one up to 15.18 um, ended unknown at the full rlimit (probe runs at
+fc07fd3), so every via is drawn with two. ``make cells`` prints every
 single mcon and single gate licon with the blocker and rule that close each
 form, and writes them to build/cuts/NAME.cuts, against which the cut check
 holds the drawn cell. A gate
@@ -447,9 +447,9 @@ ca12106 the cells of nine to fourteen columns spent their ten tight calls
 without a routing. Where it has not routed by then, widths are tried in
 increasing order from the reserving compacted placement. Each wider
 placement adds one site at the position with the highest demand per site
-that it already holds, and one more for every eight columns of the cell
-(growth_columns), so that the wide cells take fewer calls to reach a
-routable width. The demand of a junction between two columns is one and
+that it already holds. Two sites a call for cells of eight columns or more
+left case_fa28 unknown at the full rlimit on every placement from 14.26 um
+to beyond 17 um in .ci/run at 76848b1, and drew ex_xorxnr2_1 at 12.88 um. The demand of a junction between two columns is one and
 one more for every signal net whose terminals lie on both sides of it. The
 cell's left and right edges are positions too, with a demand of the nets
 that have a terminal beyond the end column, because a site there always
@@ -490,339 +490,221 @@ undecided, and the target fails.
 4.4 Widths
 ----------
 
-The widths of the library cells and the routing cases are listed in the
-table below against the kit cell of the same function, from the kit's LEF
-sizes. They come from ``make cells JOBS=2`` and ``make cases JOBS=6`` at
-commit ca12106, run side by side on the 8-core machine of the project, one
-Magic process and one z3 thread a cell. The compacted widths are those of
-the tight and of the reserving compaction, where the search reached it, and
-the drawn width names the placement that routed. The last column gives the
-widest placement decided unsat below the drawn width, the calls and the
-whole synthesis time of the cell with its views. ``make signoff-cases``
-(``signoff run signoff/cases.toml --only drc,lvs,lef,logic``) on that
-build passed drc, lvs, lef and logic at both corners for every case, and
-``make signoff`` passed drc, abutment, lvs, pex, lef, original and logic
-for both library cells. The routing cases are sized at the finger limits,
-except case_nand2hc, and synthesised once each, with no retry.
+The widths of the library cells and of the routing cases that the last
+runs drew are listed in the table below against the kit cell of the same
+function, from the kit's LEF sizes. ex_mux2t_1 and the routing cases of up
+to eight devices come from the run of .ci/run on a clean clone of 76848b1
+on the 8-core machine of the project, in which ``make synthesis`` ran every
+cell and case in one pool of eight Magic processes, one z3 thread a cell.
+That run was stopped while case_fa28 was still growing (section 4.6).
+ex_xorxnr2_1 comes from ``make cells JOBS=2`` at fc07fd3, the commit after
+it, which grows every cell by one site a call. case_ha, case_xorxnr2 and
+case_fa28, whose growth that commit changes, are given in section 4.6
+with the run that drew them. The routing cases are sized at the finger
+limits, except case_nand2hc, and synthesised once each, with no retry.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 9 14 10 20 31
+   :widths: 22 12 16 50
 
    * - Cell
      - Devices
-     - Compacted, tight / reserving (um)
      - Drawn (um)
      - Kit cell, width (um)
-     - Search
-   * - case_inv
-     - 2
-     - 1.38 / not tried
-     - 1.38 (tight)
-     - inv_1, 1.38
-     - 1 call, 1 s
-   * - case_nand2
-     - 4
-     - 1.84 / not tried
-     - 1.84 (tight)
-     - nand2_1, 1.38
-     - 1 call, 2 s
-   * - case_nand2hc
-     - 4
-     - 1.84 / not tried
-     - 1.84 (tight)
-     - nand2_1, 1.38
-     - 1 call, 3 s
-   * - case_nand3
-     - 6
-     - 2.30 / not tried
-     - 2.30 (tight)
-     - nand3_1, 1.84
-     - 1 call, 3 s
-   * - case_nor3
-     - 6
-     - 2.30 / not tried
-     - 2.76 (tight)
-     - nor3_1, 1.84
-     - 2.30 um unsat, 6 calls, 18 s
-   * - case_aoi22
-     - 8
-     - 2.76 / not tried
-     - 3.68 (tight)
-     - a22oi_1, 2.76
-     - 3.22 um unsat, 4 calls, 16 s
-   * - case_oai21
-     - 6
-     - 2.30 / not tried
-     - 3.22 (tight)
-     - o21ai_1, 1.84
-     - 2.76 um unsat, 4 calls, 11 s
-   * - case_maj3
-     - 12
-     - 3.68 / not tried
-     - 5.52 (tight)
-     - maj3_1, 3.68
-     - 5.06 um unsat, 12 calls, 101 s
-   * - case_xor2
-     - 12
-     - 4.60 / not tried
-     - 9.20 (tight)
-     - xor2_1, 3.22
-     - 8.74 um unsat, 16 calls, 353 s
-   * - case_xnor2
-     - 12
-     - 4.60 / not tried
-     - 9.20 (tight)
-     - xnor2_1, 3.22
-     - 8.74 um unsat, 16 calls, 512 s
-   * - case_ha
-     - 18
-     - 6.90 / 8.28
-     - 11.50 (reserving)
-     - ha_1, 4.60
-     - 11.04 um unsat, 28 calls, 1009 s
-   * - case_mux2t
-     - 12
-     - 4.60 / not tried
-     - 7.36 (tight)
-     - mux2_1, 4.14
-     - 6.90 um unsat, 16 calls, 263 s
-   * - case_xorxnr2
-     - 18
-     - 6.44 / 8.74
-     - 11.50 (reserving)
-     - xor2_1 plus xnor2_1, 6.44
-     - 11.04 um unsat, 26 calls, 740 s
-   * - case_fa28
-     - 28
-     - 7.82 / 9.66
-     - 14.26 (reserving)
-     - fa_1, 7.36
-     - 13.80 um unsat, 32 calls, 834 s
    * - ex_mux2t_1
      - 12
-     - 4.60 / not tried
-     - 7.36 (tight)
+     - 7.36
      - mux2_1, 4.14
-     - 6.90 um unsat, 16 calls, 255 s
    * - ex_xorxnr2_1
      - 18
-     - 6.90 / 8.74
-     - 11.50 (reserving)
+     - 11.50
      - xor2_1 plus xnor2_1, 6.44
-     - 11.04 um unsat, 26 calls, 683 s
+   * - case_inv
+     - 2
+     - 1.38
+     - inv_1, 1.38
+   * - case_nand2
+     - 4
+     - 1.84
+     - nand2_1, 1.38
+   * - case_nand2hc
+     - 4
+     - 1.84
+     - nand2_1, 1.38
+   * - case_nand3
+     - 6
+     - 2.30
+     - nand3_1, 1.84
+   * - case_nor3
+     - 6
+     - 2.76
+     - nor3_1, 1.84
+   * - case_aoi22
+     - 8
+     - 3.68
+     - a22oi_1, 2.76
+   * - case_oai21
+     - 6
+     - 3.22
+     - o21ai_1, 1.84
+   * - case_maj3
+     - 12
+     - 5.52
+     - maj3_1, 3.68
+   * - case_xor2
+     - 12
+     - 9.20
+     - xor2_1, 3.22
+   * - case_xnor2
+     - 12
+     - 9.20
+     - xnor2_1, 3.22
+   * - case_mux2t
+     - 12
+     - 7.36
+     - mux2_1, 4.14
 
-The routing cases are 1.00 to 2.86 times the width of the kit cell (median
-1.63 over the fourteen, as in the runs of a480692 that section 4.6
-compares), so the 1.15 that the repair of the routing resources asks is not
-reached. The router cannot reach it on these placements: the tight
-compacted widths, the narrowest that the placer gives for each case's
-column order, are 1.00 to 1.50 times the kit's, 1.25 at the median. They
-are set by the placement's rules, the template's margins and the cut rule's
-two cuts on every strap that holds them (sections 1 and 2), and no routing
-is narrower than its placement. ex_mux2t_1 is 1.78 times mux2_1 (1.89
-before) and ex_xorxnr2_1 1.79 times xor2_1 and xnor2_1 side by side. The
-lock's goal for ex_mux2t_1, 5.06 um, is one site past its tight compaction,
-and ``make prove`` on the same commit decided each of the seven placements
-of that width unsat with every contact site (build/log/prove.txt), so 5.06
-um is proved unroutable on the grid for the cell's column order. The goal
-of ex_xorxnr2_1, 6.44 um, lies below its tight compaction of 6.90 um.
-
-The growing tight placement, with every contact site, routed case_nor3,
-case_aoi22, case_oai21, case_maj3, case_xor2, case_xnor2, case_mux2t and
-ex_mux2t_1, and a narrower placement then took ex_mux2t_1 and case_mux2t
-from 8.28 to 7.36 um (7.82 um before). case_xnor2 routed at 9.20 um
-(9.66 um before). case_ha, case_xorxnr2, case_fa28 and ex_xorxnr2_1 did
-not route within the ten tight calls, case_ha's last one ending unknown at
-the rlimit, and were drawn on the reserving placement with their contacts
-on its pads, at the widths that they had before. Many narrower placements
-with every site ended unknown at the narrow rlimit. Of the drawn gate
-contacts, 5 of the 6 of ex_mux2t_1 and of case_mux2t, 3 of 6 in case_maj3,
-2 of 6 in case_xor2 and 1 of 6 in case_xnor2 stand off the kit's height
-(and the high one of case_nand2hc); the cells drawn on the reserving
-placement have all theirs at the kit's height. No cell uses a poly join.
+The drawn widths of these cells equal those before the repair, because the
+gate contacts keep one licon and a single mcon was offered at no via that
+the routings use. ex_mux2t_1 is 1.78 times mux2_1. The lock's goal for
+ex_mux2t_1, 5.06 um, is one site past its tight compaction, and ``make
+prove`` at f74d2e8 decided each of the seven placements of that width
+unsat with every contact site at the full rlimit, so 5.06 um is proved
+unroutable on the grid for the cell's column order. The goal of
+ex_xorxnr2_1, 6.44 um, lies below its tight compaction of 6.90 um.
 
 4.5 Problem sizes
 -----------------
 
-The problems of the three largest routing cases are listed in the table
-below, from the ``route:`` lines of the same run of ``make cases JOBS=6``
-at ca12106 (build/cases/log/NAME.result). The rlimit and the seconds are
-z3's, on one core, summed over the calls that notch fills asked for. A
-problem with every contact site has about twice the clauses of one with
-the contacts on the pads. The tight compacted widths of the three were
-proved unroutable on the grid with every site, because every placement with
-one site more is wider.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 30 12 12 30
-
-   * - Case
-     - Answer
-     - Variables
-     - Clauses
-     - rlimit, time
-   * - case_mux2t
-     - unsat, tight 4.60 um, every site
-     - 21,175
-     - 424,356
-     - 6.6 million, 4.5 s
-   * - case_mux2t
-     - first sat, 8.28 um, tight, every site
-     - 23,938
-     - 434,605
-     - 21.2 million, 9.1 s
-   * - case_xorxnr2
-     - unsat, tight 6.44 um, every site
-     - 34,574
-     - 648,091
-     - 10.2 million, 5.5 s
-   * - case_xorxnr2
-     - unsat, reserving 8.74 um, pads
-     - 18,723
-     - 270,422
-     - 6.7 million, 4.0 s
-   * - case_xorxnr2
-     - first sat, 11.50 um, reserving, pads
-     - 22,168
-     - 314,433
-     - 26.0 million, 8.3 s
-   * - case_fa28
-     - unsat, tight 7.82 um, every site
-     - 47,208
-     - 740,483
-     - 11.8 million, 7.9 s
-   * - case_fa28
-     - unsat, reserving 9.66 um, pads
-     - 25,773
-     - 316,489
-     - 8.4 million, 3.5 s
-   * - case_fa28
-     - first sat, 14.26 um, reserving, pads
-     - 30,345
-     - 343,219
-     - 434 million, 122.6 s
-
-The unsat answers far from a routable width take 3 to 12 s, and the calls
-near it take up to 3 min. case_xorxnr2 took 740 s and case_fa28 834 s in
-all, with their views, where 20 s for an 18-device cell and 2 min for a
-28-device one were expected (brief:part:routing).
+Each call's line of ``make cells`` and ``make cases`` gives the seconds of
+building its clauses in Tcl, of writing them to z3 (which includes z3
+reading them) and of solving. In the run of .ci/run at 76848b1, the
+fourteen calls of case_xorxnr2 took 80.5 s of building, 96.1 s of writing
+and 831.6 s of solving, and the 21 calls of ex_mux2t_1 85.3, 84.6 and
+344.9 s, so the solver now takes most of the time where the Tcl outside it
+took about half before. The problem of case_fa28's tight compacted
+placement has 47,208 variables and 497,716 clauses, against 47,208 and
+740,483 before, because the spacing clauses are written from one side of
+each pair (section 4.2), and it is built in 4.9 s and written in 9.6 s.
 
 4.6 Against the previous search
 -------------------------------
 
-The widths and the synthesis of every cell and case are compared in the
-table below with the search before the growing tight placement, which
-grew the reserving placement alone. The earlier figures are from ``make
-cells JOBS=2`` and ``make cases JOBS=6`` at a480692, and the later ones from
-the same targets at ca12106, both on the 8-core machine of the project.
-Each time is the whole synthesis of the cell with its views.
+The widths, single cuts, calls and synthesis times are compared in the
+table below with the router before the repair. The earlier figures are
+from ``make cells cases JOBS=8`` at ee00ca8 in a clone of the project, and
+the later ones from the run of .ci/run at 76848b1, both on the 8-core
+machine of the project; ex_xorxnr2_1's later figures are from ``make
+cells`` at fc07fd3. The single cuts are those of the cut check (diffusion
+contacts, gate contacts and vias), and each time is the whole synthesis of
+the cell with its views.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 14 26 26
+   :widths: 18 18 24 14 26
 
    * - Cell
-     - Drawn before (um)
-     - Drawn now (um)
-     - Calls and time before
-     - Calls and time now
-   * - case_inv
-     - 1.38
-     - 1.38
-     - 1 call, 2 s
-     - 1 call, 1 s
-   * - case_nand2
-     - 1.84
-     - 1.84
-     - 1 call, 2 s
-     - 1 call, 2 s
-   * - case_nand2hc
-     - 1.84
-     - 1.84
-     - 1 call, 4 s
-     - 1 call, 3 s
-   * - case_nand3
-     - 2.30
-     - 2.30
-     - 1 call, 4 s
-     - 1 call, 3 s
-   * - case_nor3
-     - 2.76
-     - 2.76
-     - 2 calls, 5 s
-     - 6 calls, 18 s
-   * - case_aoi22
-     - 3.68
-     - 3.68
-     - 3 calls, 14 s
-     - 4 calls, 16 s
-   * - case_oai21
-     - 3.22
-     - 3.22
-     - 6 calls, 20 s
-     - 4 calls, 11 s
-   * - case_maj3
-     - 5.52
-     - 5.52
-     - 14 calls, 168 s
-     - 12 calls, 101 s
-   * - case_xor2
-     - 9.20
-     - 9.20
-     - 19 calls, 379 s
-     - 16 calls, 353 s
-   * - case_xnor2
-     - 9.66
-     - 9.20
-     - 18 calls, 346 s
-     - 16 calls, 512 s
-   * - case_ha
-     - 11.50
-     - 11.50
-     - 18 calls, 627 s
-     - 28 calls, 1009 s
-   * - case_mux2t
-     - 7.82
-     - 7.36
-     - 15 calls, 331 s
-     - 16 calls, 263 s
-   * - case_xorxnr2
-     - 11.50
-     - 11.50
-     - 16 calls, 701 s
-     - 26 calls, 740 s
-   * - case_fa28
-     - 14.26
-     - 14.26
-     - 22 calls, 748 s
-     - 32 calls, 834 s
+     - Width (um), before / after
+     - Single cuts, before / after
+     - Calls, before / after
+     - Time (s), before / after
    * - ex_mux2t_1
-     - 7.82
-     - 7.36
-     - 15 calls, 342 s
-     - 16 calls, 255 s
+     - 7.36 / 7.36
+     - 11, 6, 0 / 11, 6, 0
+     - 16 / 21
+     - 268 / 454
    * - ex_xorxnr2_1
-     - 11.50
-     - 11.50
-     - 16 calls, 608 s
-     - 26 calls, 683 s
+     - 11.50 / 11.50
+     - 14, 9, 0 / 14, 9, 0
+     - 16 / 17
+     - 499 / 555
+   * - case_inv
+     - 1.38 / 1.38
+     - 0, 1, 0 / 0, 1, 0
+     - 1 / 1
+     - 2 / 3
+   * - case_nand2
+     - 1.84 / 1.84
+     - 0, 2, 0 / 0, 2, 0
+     - 1 / 2
+     - 3 / 5
+   * - case_nand2hc
+     - 1.84 / 1.84
+     - 3, 2, 0 / 3, 2, 0
+     - 1 / 1
+     - 5 / 6
+   * - case_nand3
+     - 2.30 / 2.30
+     - 0, 3, 0 / 0, 3, 0
+     - 1 / 2
+     - 4 / 9
+   * - case_nor3
+     - 2.76 / 2.76
+     - 0, 3, 0 / 0, 3, 0
+     - 6 / 9
+     - 24 / 46
+   * - case_aoi22
+     - 3.68 / 3.68
+     - 0, 4, 0 / 0, 4, 0
+     - 4 / 5
+     - 22 / 36
+   * - case_oai21
+     - 3.22 / 3.22
+     - 0, 3, 0 / 0, 3, 0
+     - 4 / 5
+     - 14 / 18
+   * - case_maj3
+     - 5.52 / 5.52
+     - 5, 6, 0 / 5, 6, 0
+     - 12 / 14
+     - 189 / 221
+   * - case_xor2
+     - 9.20 / 9.20
+     - 3, 6, 0 / 3, 6, 0
+     - 16 / 18
+     - 743 / 868
+   * - case_xnor2
+     - 9.20 / 9.20
+     - 3, 6, 0 / 3, 6, 0
+     - 16 / 17
+     - 1086 / 896
+   * - case_mux2t
+     - 7.36 / 7.36
+     - 11, 6, 0 / 11, 6, 0
+     - 16 / 21
+     - 473 / 482
 
-The growing tight placement gave ex_mux2t_1, case_mux2t and case_xnor2
-one site less, and ex_mux2t_1 its synthesis in 255 s against 342 s. The
-cells that did not route within the ten tight calls spent them before the
-reserving growth: case_ha took 1009 s against 627 s, its last tight call
-ending unknown at the rlimit after 191 s, and case_fa28, case_xorxnr2 and
-ex_xorxnr2_1 took 6 to 12% longer.
+The calls take longer than before, because the growing calls have the
+full rlimit again and every routed placement gets one improving call, and
+the 12-device cases stay at 3 to 15 min against the target of 60 s.
+In the run at 76848b1, which added two sites a call to cells of eight
+columns or more, case_ha was drawn at 11.50 um in 941 s (981 s before),
+case_xorxnr2 at 11.96 um in 1017 s (11.50 um in 1082 s before) and
+ex_xorxnr2_1 at 12.88 um in 1146 s, and case_fa28 ended unknown at the
+full rlimit on every placement from 14.26 um to beyond 17 um until the run
+was stopped after 34 min of its synthesis. Before, case_fa28 was drawn at
+14.26 um in 1124 s. At fc07fd3, one site a call, case_fa28 still ended
+unknown at 14.26, 14.72 and 15.18 um in a probe run in tclsh, and the
+14.26 um placement routed in that probe once no single mcon was offered
+(313 s of solving over its three calls), so the template offers none
+(section 4.2). The commit that does so was not run through .ci/run in this
+session.
+
+The synthesis of the cells and cases is the stage that the CI budget does
+not hold. Before the repair, ``make cells cases`` took 27 min on the eight
+cores (73 core-minutes), and the cells and cases of the run at 76848b1
+other than case_fa28 took 6,148 core-seconds, so two cores need more than
+51 min for them alone against the 16 min of their budget lines and the 60
+min of the whole run. .ci/run was not run on two cores to its end, and the
+shortfall stands in signoff/pending (brief:part:routing). In the run at
+76848b1 the set-up took 5 s and the unit tests 196 s on eight cores.
 
 Pictures of the drawn cells are in doc/cells, written from the GDS of the
-same build by ``$PYTHON_EXE doc/cells/render.py build/gds/NAME.gds
-doc/cells/NAME.png`` (build/cases/gds for a routing case). They show psdm
-and npc as outlines, so that a notch and the npc around a contact off the
-kit's height show. ex_mux2t_1 has five of its six gate contacts off the
-kit's height, ex_xorxnr2_1 all of its nine at it, and no cell of the build
-uses a poly join. case_maj3 shows contacts below and above the kit's
+run at 76848b1, and for ex_xorxnr2_1 of ``make cells`` at fc07fd3, by
+``$PYTHON_EXE doc/cells/render.py build/gds/NAME.gds doc/cells/NAME.png``
+(build/cases/gds for a routing case). They show psdm and npc as outlines,
+so that a notch and the npc around a contact off the kit's height show.
+No cell of these builds uses a poly join. case_maj3 shows contacts below and above the kit's
 height, and case_nand2hc the high contact on its end column with its psdm
 notch.
 

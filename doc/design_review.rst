@@ -304,8 +304,9 @@ listed in the table below.
        closes a form). Every single cut of a cell is printed with its
        blockers by ``make cells`` and written to build/cuts for the cut
        check. The template asks one licon of a gate contact, because with
-       two the width search did not route ex_xorxnr2_1 (section 4.1 of the
-       datasheet, brief:part:routing).
+       two the width search did not route ex_xorxnr2_1, and offers no
+       single mcon, because with them case_fa28 did not route (sections
+       4.1 and 4.2 of the datasheet, brief:part:routing).
    * - J2
      - The cut check took the drawn pitch as a reason.
      - high

@@ -540,6 +540,7 @@ proc loom::routing::items {} {
             # a single mcon where fixed shapes or the edge close every
             # form of the second one for some net; which nets, is decided
             # with the owners
+            if {![dict get $state(template) cut_rule single_mcons]} continue
             set cut [square locali $ix $iy]
             if {[closed_forms mcon $cut ""] eq ""} continue
             lassign $cut x0 y0 x1 y1

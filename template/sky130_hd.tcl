@@ -312,7 +312,10 @@ apply {{} {
     # row end keeps diff_licon_end and a shared contact runs under its gates.
     # A via takes two mcons, and one only where every form of the second
     # breaks a rule against a fixed shape of the placement or the cell edge
-    # (loom::routing::forms). A gate contact takes one licon: with two
+    # (loom::routing::forms). The router offers no single mcon
+    # (single_mcons 0): with them offered, the placement of case_fa28 that
+    # routes at 14.26 um without them ended unknown at the full rlimit, and
+    # so did every wider one up to 15.18 um (probe runs at fc07fd3). A gate contact takes one licon: with two
     # wherever a second fits (gate_cuts 2, which the router and the cut
     # check also serve) the width search did not route ex_xorxnr2_1 within
     # its 64 calls, up to 21.62 um, and drew case_xor2 at 11.04 um against
@@ -323,6 +326,7 @@ apply {{} {
         two_cuts_wide     [apply $r [expr {2 * [dict get $template enclosures diff_licon] + $pair}]] \
         two_cuts_narrow   [apply $r [expr {2 * [dict get $template enclosures diff_licon_end] + $pair}]] \
         gate_cuts         1 \
+        single_mcons      0 \
         mcon_cuts         2 \
         via_cuts          2 \
     ]

@@ -428,10 +428,13 @@ test routing-mcon-3 {two vias of one net on neighbouring tracks at one x are exc
 # rail's met1 below it and straps of net S to its left, right and above.
 # A second mcon 0.37 um away on either side or above reaches li1 0.175 um
 # from a strap with the gaps given, and one below meets the rail's met1.
-# With every form closed the node offers a single mcon to P and Q.
+# With every form closed the node offers a single mcon to P and Q, where
+# the cut rule lets the router offer single mcons at all.
 proc single_mcon {left right top {fixed 1}} {
     upvar #0 loom::routing::state state
-    loom::routing::grid $::template 2760 {400} {0.51}
+    set template $::template
+    dict set template cut_rule single_mcons 1
+    loom::routing::grid $template 2760 {400} {0.51}
     loom::routing::fix metal1 {0 -48 2760 48} VGND rail
     set straps [list [list 200 60 [expr {309 - $left}] 200] [list [expr {491 + $right}] 60 600 200] \
         [list 360 [expr {193 + $top}] 440 300]]
@@ -462,6 +465,21 @@ test routing-single-2 {a strap 0.005 um past li.3 plus its margin leaves a form 
 test routing-single-3 {shapes of another net that the router places never justify a single mcon} -body {
     single_mcon 35 35 35 0
 } -result none
+
+test routing-single-4 {the template's cut rule offers no single mcon, however closed its forms} -body {
+    loom::routing::grid $::template 2760 {400} {0.51}
+    loom::routing::fix metal1 {0 -48 2760 48} VGND rail
+    foreach strap {{200 60 274 200} {526 60 600 200} {360 228 440 300}} {
+        loom::routing::fix locali $strap S
+    }
+    loom::routing::problem [dict create P {{40 150 74 190} {2660 150 2694 190}}] {}
+    upvar #0 loom::routing::state state
+    set count 0
+    for {set id 1} {$id <= $state(items)} {incr id} {
+        if {[lindex $state(item,$id) 0] eq "via1"} {incr count}
+    }
+    list [dict get $::template cut_rule single_mcons] $count
+} -result {0 0}
 
 # The answer of the solver
 test routing-answer-1 {a garbled answer fails} -body {
