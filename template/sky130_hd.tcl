@@ -114,8 +114,9 @@ dict set ::template least_finger 0.42
 # a call that ends unknown there moves the search on without a claim. The
 # search count is the full one, because in make cases at f74d2e8 case_fa28
 # ended unknown at 200 million on every placement from 14.26 to 22.54 um,
-# where it routed at 14.26 um in a call of 434 million before. calls is the number of calls for one cell over every
-# placement tried, and sites the most sites that the width search adds. A
+# where it routed at 14.26 um in a call of 434 million before. calls is
+# the number of calls for one cell over every placement tried, and sites
+# the most sites that the width search adds. A
 # routed placement gets improve more calls at improve_rlimit that ask for
 # fewer single cuts or less met1; the count is small because such a call
 # on ex_mux2t_1 took 128 s to save one met1 step, and one that ends
@@ -127,8 +128,8 @@ dict set ::template least_finger 0.42
 # within ten calls, and those of the 9- to 14-column cells had not. A
 # growing placement adds one site a call: two a call for cells of eight
 # columns or more left case_fa28 unknown at every placement from 14.26 um
-# to beyond 17 um in .ci/run at 76848b1, where one a call routes it at
-# 14.26 um.
+# to beyond 17 um in .ci/run at 76848b1, and one a call reaches the
+# 14.26 um placement that routed before.
 # The reserving placement then grows with one gate contact on each column,
 # at the pad that it keeps room for (growth_contacts). Placements narrower
 # than one already routed are tried with contacts on the pads, where there
@@ -315,8 +316,8 @@ apply {{} {
     # (loom::routing::forms). The router offers no single mcon
     # (single_mcons 0): with them offered, the placement of case_fa28 that
     # routes at 14.26 um without them ended unknown at the full rlimit, and
-    # so did every wider one up to 15.18 um (probe runs at fc07fd3). A gate contact takes one licon: with two
-    # wherever a second fits (gate_cuts 2, which the router and the cut
+    # so did every wider one up to 15.18 um (probe runs at fc07fd3). A gate
+    # contact takes one licon: with two wherever a second fits (gate_cuts 2, which the router and the cut
     # check also serve) the width search did not route ex_xorxnr2_1 within
     # its 64 calls, up to 21.62 um, and drew case_xor2 at 11.04 um against
     # 9.20 um (make cells at eeeed7c and make cases at 0814b76).
