@@ -755,10 +755,15 @@ Each edge of the input is given 2 ns to settle, and 3 ns more for every ns
 of ramp and 120 ns for every pF of load. Pin capacitance is the charge that
 the input source delivers over its swing, the mean over every transient of
 the pin. Leakage is the supply current at the operating point of every input
-state, written with its ``when`` condition. Internal energy is the supply
-energy of each half of a transient less its leakage and, for an output that
-rises, the energy that charges its load, shared among the outputs that the
-edge moves. It is the mean over the side states of the full tables.
+state, written with its ``when`` condition. The operating point is run at
+ngspice's default gmin of 1e-12 S, which adds a conductance across every
+junction (about 1.8 pA at each reverse-biased junction at 1.8 V). At both
+corners that current can outweigh the devices' own leakage, so the leakage
+of the Liberty files and of section 5.3 is an upper bound. Internal energy
+is the supply energy of each half of a transient less its leakage and, for
+an output that rises, the energy that charges its load, shared among the
+outputs that the edge moves. It is the mean over the side states of the
+full tables.
 
 5.2 Arcs and side states
 ------------------------
@@ -794,10 +799,15 @@ The figures of the first cells are listed in the table below at the middle
 grid point (input slew 0.15 ns, load 8 fF). The delay is the slowest of the
 cell's arcs and edges, with the input that gives it. Energy is the sum of
 the rise and fall entries of an input's internal power at one output, and
-leakage the mean over the input states. They come from ``make lib`` at commit 1bd3534 on
-the cells of ``make cells`` at ca12106. ``make signoff`` on that build
-passed logic, liberty, arcs and rebuilt at both corners, beside drc,
-abutment, lvs, pex, lef and original.
+leakage the mean over the input states, an upper bound (section 5.1).
+The figures are read from the Liberty files in lib/, which ``make lib``
+wrote on the build of commit 3bc8afb and which were released at 4ed16b0.
+The run of .ci/run on a clean clone of 85e7b40, whose code is that of
+3bc8afb, wrote the same Liberty files byte for byte. Its ``make signoff``
+gave SIGNOFF OPEN. The twelve checks that passed were drc, abutment, lvs,
+pex, lef, original, lock and faults, with logic, liberty, arcs and rebuilt
+at both corners. Routed, spec and goals stayed open, and their items are
+the rows of signoff/pending under those checks.
 
 .. list-table::
    :header-rows: 1
@@ -811,27 +821,27 @@ abutment, lvs, pex, lef and original.
      - Leakage (pW)
    * - ex_mux2t_1
      - tt_025C_1v80
-     - 323, A0 to X falling
-     - A0 1.90, A1 1.90, S 3.40
-     - 33 to 35
+     - 331, A1 to X falling
+     - A0 1.81, A1 1.87, S 3.22
+     - A0 34.8, A1 35.3, S 39.0
      - 35.4
    * - ex_mux2t_1
      - ss_100C_1v60
-     - 507, A0 to X falling
-     - A0 1.85, A1 1.86, S 3.33
-     - 27 to 29
-     - 41.7
+     - 525, A1 to X falling
+     - A0 1.76, A1 1.83, S 3.15
+     - A0 28.4, A1 28.9, S 31.5
+     - 43.4
    * - ex_xorxnr2_1
      - tt_025C_1v80
-     - 469, B to Y falling
-     - A 6.66, B 2.22
-     - 34 (A), 49 (B)
+     - 462, B to Y falling
+     - A 6.45, B 2.22
+     - A 32.9, B 47.8
      - 57.3
    * - ex_xorxnr2_1
      - ss_100C_1v60
-     - 767, B to Y falling
-     - A 6.57, B 2.17
-     - 27 (A), 40 (B)
+     - 755, B to Y falling
+     - A 6.36, B 2.17
+     - A 26.7, B 39.1
      - 74.3
 
 The B input of ex_xorxnr2_1 passes two inverters and a transmission gate
@@ -839,10 +849,11 @@ before an output inverter, and A drives four transmission-gate gates
 beside its inverter, which sets the larger capacitance of A and the slower
 paths from B.
 
-The counts and times of the same run are listed in the table below. Each
-time is the sum over the cell's workers, model loading included, and the
-run took 52 s with eight workers at a time. The stage's budget in CI is
-4,000 transients and 17 minutes on two cores for ten cells.
+The counts and times of ``make lib`` in the same run of .ci/run are listed
+in the table below. Each time is the sum over the workers of the cell's
+input pins, model loading included, and the stage took 35 s with eight
+workers at a time. The stage's budget in CI is 3,000 transients and 15
+minutes on two cores for ten cells.
 
 .. list-table::
    :header-rows: 1
@@ -855,26 +866,26 @@ run took 52 s with eight workers at a time. The stage's budget in CI is
    * - ex_xorxnr2_1
      - tt_025C_1v80
      - 100
-     - 72.5
+     - 41.7
    * - ex_mux2t_1
      - tt_025C_1v80
      - 106
-     - 61.4
+     - 37.9
    * - ex_xorxnr2_1
      - ss_100C_1v60
      - 100
-     - 65.7
+     - 41.4
    * - ex_mux2t_1
      - ss_100C_1v60
      - 150
-     - 67.9
+     - 47.2
 
 Signoff's arcs check simulates one point of every table again. As a second
 means, tests/cases/char/ex_xorxnr2_1_entry.sp, a deck kept apart from the
-characteriser with a pulse source and batch measurements, gives 0.2215 ns
+characteriser with a pulse source and batch measurements, gives 0.2212 ns
 for A rising to X rising with B low at 0.15 ns and 8 fF, against the
-table's 0.2216 ns, and ``make lib`` fails where the two are more than 2%
-apart.
+table's 0.2213 ns in the same run of .ci/run, and ``make lib`` fails where
+the two are more than 2% apart.
 
 6 Own checks
 ============

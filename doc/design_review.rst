@@ -287,6 +287,11 @@ listed in the table below.
    :header-rows: 1
    :widths: 5 27 8 33 27
 
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
    * - J1
      - A single cut could be justified by shapes that the solver placed
        itself.
@@ -370,3 +375,26 @@ brief:proof:mutex_balance_point (M1) and brief:proof:mutex_both_orders
      - The 10 ps resolution case drives the requests in one order only.
      - Run the case with each request first.
      - Not built yet. The mutex is drawn in a later part.
+
+6 Findings on the released views
+================================
+
+A finding raised on the released views after the reviews is listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 33 27
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Leakage is inflated by ngspice's default gmin current, and the
+       datasheet's figures came from an earlier build.
+     - medium
+     - The datasheet calls leakage an upper bound and reads its figures
+       from lib/.
+     - Datasheet, sections 5.1 and 5.3.
