@@ -687,17 +687,49 @@ was stopped after 34 min of its synthesis. Before, case_fa28 was drawn at
 unknown at 14.26, 14.72 and 15.18 um in a probe run in tclsh, and the
 14.26 um placement routed in that probe once no single mcon was offered
 (313 s of solving over its three calls), so the template offers none
-(section 4.2). The commit that does so was not run through .ci/run in this
-session.
+(section 4.2). In the two-core run of .ci/run below, with one site a call
+and no single mcon, case_ha was drawn at 11.50 um in 211 s, case_xorxnr2
+at 11.04 um in 331 s and case_fa28 at 14.26 um in 394 s.
 
 The synthesis of the cells and cases is the stage that the CI budget does
 not hold. Before the repair, ``make cells cases`` took 27 min on the eight
-cores (73 core-minutes), and the cells and cases of the run at 76848b1
-other than case_fa28 took 6,148 core-seconds, so two cores need more than
-51 min for them alone against the 16 min of their budget lines and the 60
-min of the whole run. .ci/run was not run on two cores to its end, and the
-shortfall stands in signoff/pending (brief:part:routing). In the run at
-76848b1 the set-up took 5 s and the unit tests 196 s on eight cores.
+cores (73 core-minutes). .ci/run on a fresh clone of commit 81a1252, held
+to two cores by ``taskset -c 0,1``, passed in 1518 s. Each cell and case
+was synthesised on one core, ex_mux2t_1 in 114 s, ex_xorxnr2_1 in 300 s,
+the 12-device routing cases in 59 to 322 s, case_xorxnr2 in 331 s and the
+fourteen routing cases in 1,788 s together, and the synthesis line was
+over its budget. The stages of that run are listed in the table below
+against the budget lines that ``make test`` prints, and the synthesis line
+stands in signoff/pending (brief:part:routing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Budget line
+     - Stages
+     - Seconds on two cores, spent / budget
+   * - setup
+     - set-up of .ci/run and unit tests
+     - 93 / 240
+   * - synthesis
+     - synthesis and prove
+     - 1266 / 960
+   * - cases-signoff
+     - signoff-cases and signoff-h1
+     - 30 / 60
+   * - checks
+     - labels, check and fault-drc
+     - 13 / 120
+   * - char
+     - lib and models
+     - 89 / 900
+   * - signoff
+     - signoff
+     - 27 / 360
+   * - total
+     - every stage
+     - 1518 / 3600
 
 Pictures of the drawn cells are in doc/cells, written from the GDS of the
 run at 76848b1, and for ex_xorxnr2_1 of ``make cells`` at fc07fd3, by
